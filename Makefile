@@ -1,0 +1,45 @@
+# AXMEL build and test
+
+PYTHON312 ?= $(firstword $(wildcard $(PYENV_ROOT)/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
+TOOLS := build/tools
+UV := $(TOOLS)/bin/uv
+VENV := .venv
+PY := $(VENV)/bin/python
+AXMEL := $(VENV)/bin/axmel
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: venv core lef test signoff pending clean
+
+venv: $(VENV)/.done
+
+# Bootstrap uv in a venv of its own, then build the project's venv with it
+$(UV):
+	@test -n "$(PYTHON312)" || { echo "make: no Python 3.12 found (set PYTHON312)"; exit 1; }
+	$(PYTHON312) -m venv $(TOOLS)
+	$(TOOLS)/bin/pip install --quiet --disable-pip-version-check uv
+
+$(VENV)/.done: pyproject.toml | $(UV)
+	$(UV) venv --quiet --allow-existing --python $(PYTHON312) $(VENV)
+	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet -e '.[test]'
+	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf
+	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --no-deps ihp-gdsfactory==2.0.1
+	touch $@
+
+core: venv
+	$(AXMEL) build core
+
+# Copy the LEF just built into the committed lef/
+lef: core
+	cp build/lef/*.lef lef/
+
+signoff: core
+	signoff run signoff/mcml.toml
+
+pending:
+	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
+
+test: venv
+	bash scripts/test.sh
+
+clean:
+	rm -rf build

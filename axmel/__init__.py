@@ -1,0 +1,1 @@
+"""AXMEL: MCML cells for IHP SG13G2"""

@@ -1,0 +1,23 @@
+"""Cell generators"""
+
+import importlib
+
+# Cells in build order; mcml_array places the others, so it comes last
+GENERATORS = {
+    "mcml_latch": "axmel.cells.mcml_latch",
+    "cml_tap": "axmel.cells.cml_tap",
+}
+
+
+class UnknownCell(Exception):
+    pass
+
+
+def known(name):
+    if name not in GENERATORS:
+        raise UnknownCell(f"unknown cell {name}; the library has {', '.join(GENERATORS)}")
+    return name
+
+
+def generator(name):
+    return importlib.import_module(GENERATORS[known(name)])

@@ -1,0 +1,127 @@
+"""mcml_latch: conventional MCML D latch"""
+
+import klayout.db as db
+
+from axmel import draw, template
+from axmel.build import schematic
+from axmel.cells import mos
+
+NAME = "mcml_latch"
+WIDTH = template.SLICE_WIDTH
+
+# Rows, as the y of each active area's bottom edge. Gate contacts sit 0.33 um under it, so the data and clock
+# rows put their gate pins on Metal3 tracks, and the tail's gate vias land on the VBN rail.
+TAIL_Y = 1.98
+CLOCK_Y = 5.16
+PAIR_Y = 8.52
+# Metal1 bars that join the strips between rows (y0, y1)
+TAIL_BAR = (4.16, 4.46)
+SPLIT_BAR = (7.34, 7.64)
+OUTPUT_BAR = (11.40, 11.70)
+# Load resistors, lying along x: centre y of each body
+LOAD_QB_Y = 12.15
+LOAD_Q_Y = 13.50
+QB_LINE = (12.05, 12.25)
+LEFT = 0.25
+GAP = 0.32
+
+
+def resistor(cell, device, right_head_x, centre_y):
+    """Place an rppd along x with its first head on the right; gives the centres of (right, left) heads."""
+    width, length = device.size("w"), device.size("l")
+    pcell = draw.device("rppd", w=f"{width:g}u", l=f"{length:g}u", b=0)
+    heads = draw.shapes_of(pcell, "Metal1")
+    low, high = heads[0], heads[-1]
+    # Turned a quarter left, the PCell's y runs to -x
+    dx = right_head_x + (low[1] + low[3]) / 2
+    dy = centre_y - width / 2
+    cell.kdb_cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Trans.R90, draw.um(dx), draw.um(dy))))
+    return (right_head_x, centre_y), (dx - (high[1] + high[3]) / 2, centre_y)
+
+
+def build():
+    netlist = schematic(NAME)
+    cell = draw.new_cell(NAME)
+    draw.outline(cell, WIDTH)
+    draw.rails(cell, WIDTH, bias_pins=("VBN",))
+    right = WIDTH - LEFT
+
+    # Place the devices
+    tail = mos.place(cell, netlist.device("XMTAIL"), LEFT, TAIL_Y)
+    clock = mos.place(cell, netlist.device("XMCLK0"), LEFT, CLOCK_Y)
+    width = clock.strips[-1] - clock.strips[0] + 2 * (clock.strips[0] - LEFT)
+    clock_bar = mos.place(cell, netlist.device("XMCLK1"), right - width, CLOCK_Y)
+    data = mos.place(cell, netlist.device("XMDATA0"), LEFT, PAIR_Y)
+    pair = data.strips[-1] - data.strips[0] + 2 * (data.strips[0] - LEFT)
+    data_bar = mos.place(cell, netlist.device("XMDATA1"), LEFT + pair + GAP, PAIR_Y)
+    hold = mos.place(cell, netlist.device("XMHOLD0"), right - pair, PAIR_Y)
+    hold_bar = mos.place(cell, netlist.device("XMHOLD1"), right - 2 * pair - GAP, PAIR_Y)
+    devices = (tail, clock, clock_bar, data, data_bar, hold, hold_bar)
+    for device in devices:
+        mos.strap(cell, device)
+    if tail.strips[-1] + 0.15 > right or data_bar.strips[-1] + 0.15 + GAP > hold_bar.strips[0] - 0.15:
+        raise ValueError(f"{NAME}: the devices do not fit a {WIDTH:g} um slice")
+
+    # Tail: sources to VSS, gate to the VBN rail, drains to the tail bar
+    mos.run_down(cell, tail, tail.even(), template.VSS_RAIL[1] - 0.1)
+    for x in tail.odd()[::2]:
+        mos.gate_pad(cell, tail, x, top="Metal2")
+    mos.run_up(cell, tail, tail.odd(), TAIL_BAR[1])
+    draw.box(cell, "Metal1", LEFT, TAIL_BAR[0], right, TAIL_BAR[1])
+
+    # Clock switches: sources to the tail bar, drains to the split bars
+    for switch in (clock, clock_bar):
+        mos.run_down(cell, switch, switch.even(), TAIL_BAR[0] + 0.1)
+        mos.run_up(cell, switch, switch.odd(), SPLIT_BAR[1])
+        draw.box(cell, "Metal1", switch.x, SPLIT_BAR[0], switch.strips[-1] + 0.15, SPLIT_BAR[1])
+    clock_pin = mos.gate_pad(cell, clock, clock.odd()[1], top="Metal3")
+    clock_bar_pin = mos.gate_pad(cell, clock_bar, clock_bar.odd()[-2], top="Metal3")
+
+    # Sample and hold pairs: sources to their split bar, drains to the output bars
+    for device in (data, data_bar, hold, hold_bar):
+        mos.run_down(cell, device, device.even(), SPLIT_BAR[0] + 0.1)
+        mos.run_up(cell, device, device.odd(), OUTPUT_BAR[1])
+    draw.box(cell, "Metal1", data.x, OUTPUT_BAR[0], data.strips[-1] + 0.15, OUTPUT_BAR[1])
+    draw.box(cell, "Metal1", data_bar.x, OUTPUT_BAR[0], hold_bar.strips[-1] + 0.15, OUTPUT_BAR[1])
+    draw.box(cell, "Metal1", hold.x, OUTPUT_BAR[0], hold.strips[-1] + 0.15, OUTPUT_BAR[1])
+    data_pin = mos.gate_pad(cell, data, data.odd()[0], top="Metal3")
+    data_bar_pin = mos.gate_pad(cell, data_bar, data_bar.odd()[0], top="Metal3")
+    hold_gate = mos.gate_pad(cell, hold, hold.odd()[0], top="Metal3")
+    hold_bar_gate = mos.gate_pad(cell, hold_bar, hold_bar.odd()[0], top="Metal3")
+
+    # Loads: each left head to VDD, each right head to its output
+    bar_middle = sum(OUTPUT_BAR) / 2
+    q_x = hold_bar.strips[-1] - 0.15
+    (qb_head, qb_supply) = resistor(cell, netlist.device("XRLOAD1"), hold_bar_gate[0] - 0.27, LOAD_QB_Y)
+    (q_head, q_supply) = resistor(cell, netlist.device("XRLOAD0"), q_x, LOAD_Q_Y)
+    for x, y in (qb_supply, q_supply):
+        draw.box(cell, "Metal1", x - 0.15, y, x + 0.15, template.VDD_RAIL[0] + 0.1)
+
+    # QB: both QB bars, the QB load and the hold pair's gate, on a Metal2 line over the loads
+    qb_left, qb_right = data.odd()[0], hold.odd()[0] + 0.5
+    draw.box(cell, "Metal2", qb_left - 0.19, QB_LINE[0], qb_right + 0.19, QB_LINE[1])
+    for x in (qb_left, qb_right):
+        draw.via(cell, x, bar_middle, "Metal1", "Metal2", land=False)
+        draw.box(cell, "Metal2", x - 0.19, bar_middle, x + 0.19, QB_LINE[1])
+    draw.via(cell, qb_head[0], qb_head[1], "Metal1", "Metal2")
+    draw.via(cell, hold_bar_gate[0], sum(QB_LINE) / 2, "Metal2", "Metal3")
+    draw.box(cell, "Metal3", hold_bar_gate[0] - 0.1, hold_bar_gate[1], hold_bar_gate[0] + 0.1, sum(QB_LINE) / 2)
+
+    # Q: the Q bar, the Q load and the hold pair's other gate, on Metal3
+    draw.via(cell, q_x, bar_middle, "Metal1", "Metal3", land=False)
+    draw.via(cell, q_head[0], q_head[1], "Metal1", "Metal3")
+    q_track = template.pin_tracks()[-1]
+    draw.box(cell, "Metal3", q_x - 0.1, q_track, q_x + 0.1, q_head[1])
+    draw.box(cell, "Metal3", hold_gate[0] - 0.1, hold_gate[1], hold_gate[0] + 0.1, q_track)
+
+    # Pins on Metal3 tracks
+    half = template.PIN_MIN_LENGTH / 2
+    pin_half = template.PIN_WIDTH / 2
+    for name, (x, y) in (("CK", clock_pin), ("CKB", clock_bar_pin), ("D", data_pin), ("DB", data_bar_pin)):
+        draw.pin(cell, name, "Metal3", x - half, y - pin_half, x + half, y + pin_half)
+    draw.pin(cell, "Q", "Metal3", q_x - 0.13, q_track - pin_half, hold_gate[0] + 0.13, q_track + pin_half)
+    qb_track = template.pin_tracks()[-2]
+    x = hold_bar_gate[0]
+    draw.pin(cell, "QB", "Metal3", x - half, qb_track - pin_half, x + half, qb_track + pin_half)
+    return cell
+

@@ -1,0 +1,85 @@
+"""Placed MOS devices and their wiring"""
+
+import dataclasses
+
+from axmel import draw
+
+# Offsets below the active area, in um: gate strap, gate contact and the Metal1 pad around it
+STRAP = (-0.48, -0.17)
+CONTACT_Y = -0.33
+PAD_HALF_WIDTH = 0.16
+PAD = (-0.475, -0.185)
+STRIP_HALF = 0.08
+
+
+@dataclasses.dataclass
+class Mos:
+    """An nmos PCell placed with its active area's lower-left corner at (x, y)."""
+
+    name: str
+    x: float
+    y: float
+    finger: float
+    strips: list  # centre x of each source/drain strip, left to right
+    gates: list  # (x0, x1) of each gate finger
+
+    @property
+    def top(self):
+        return self.y + self.finger
+
+    def even(self):
+        return self.strips[0::2]
+
+    def odd(self):
+        return self.strips[1::2]
+
+
+def place(cell, device, x, y):
+    """Place a schematic device's PCell at (x, y) and return its geometry."""
+    ng = device.count("ng")
+    width, length = device.size("w"), device.size("l")
+    finger = round(width / ng, 3)
+    if abs(finger * ng - width) > 1e-6:
+        raise ValueError(f"{device.name}: w={width:g}u is no whole number of {ng} fingers on the 1 nm grid")
+    pcell = draw.device("nmos", w=f"{width:g}u", l=f"{length:g}u", ng=ng)
+    draw.place(cell, pcell, x, y)
+    strips = [x + (x0 + x1) / 2 for x0, _, x1, _ in draw.shapes_of(pcell, "Metal1")]
+    gates = [(x + x0, x + x1) for x0, _, x1, _ in draw.shapes_of(pcell, "GatPoly")]
+    strips.sort()
+    gates.sort()
+    if len(strips) != ng + 1 or len(gates) != ng:
+        raise ValueError(f"{device.name}: the PCell drew {len(strips)} strips and {len(gates)} gates for ng={ng}")
+    return Mos(device.name, x, y, finger, strips, gates)
+
+
+def strap(cell, mos):
+    """Join every gate finger under the active area."""
+    draw.box(cell, "GatPoly", mos.gates[0][0], mos.y + STRAP[0], mos.gates[-1][1], mos.y + STRAP[1])
+
+
+def gate_pad(cell, mos, x, top="Metal2"):
+    """Contact the gate strap at a strip column whose strip runs up, and stack vias to a metal; gives the centre."""
+    y = mos.y + CONTACT_Y
+    draw.box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    draw.box(cell, "Metal1", x - PAD_HALF_WIDTH, mos.y + PAD[0], x + PAD_HALF_WIDTH, mos.y + PAD[1])
+    if top != "Metal1":
+        draw.box(cell, "Via1", x - draw.VIA / 2, y - draw.VIA / 2, x + draw.VIA / 2, y + draw.VIA / 2)
+        level = draw.METALS.index(top)
+        for metal in draw.METALS[1:level + 1]:
+            draw.box(cell, metal, x - draw.PAD / 2, y - draw.PAD / 2, x + draw.PAD / 2, y + draw.PAD / 2)
+        for low, high in zip(draw.METALS[1:level], draw.METALS[2:level + 1]):
+            cut = draw.VIAS[(low, high)]
+            draw.box(cell, cut, x - draw.VIA / 2, y - draw.VIA / 2, x + draw.VIA / 2, y + draw.VIA / 2)
+    return x, y
+
+
+def run_down(cell, mos, strips, to):
+    """Extend strips from the bottom of the active area down to y."""
+    for x in strips:
+        draw.box(cell, "Metal1", x - STRIP_HALF, to, x + STRIP_HALF, mos.y + 0.05)
+
+
+def run_up(cell, mos, strips, to):
+    """Extend strips from the top of the active area up to y."""
+    for x in strips:
+        draw.box(cell, "Metal1", x - STRIP_HALF, mos.top - 0.05, x + STRIP_HALF, to)
