@@ -21,13 +21,16 @@ def build_cells(names, out=ROOT / "build"):
     """Draw each named cell, write its GDS and LEF, and the core GDS when all are drawn."""
     from axmel import draw, lef
 
+    wanted = []
     for name in names:
-        cells.known(name)
+        for needed in [*cells.NEEDS.get(cells.known(name), []), name]:
+            if needed not in wanted:
+                wanted.append(needed)
     started = time.monotonic()
     drawn = {}
-    for name in names:
+    for name in wanted:
         log(f"drawing {name}")
-        drawn[name] = cells.generator(name).build()
+        drawn[name] = cells.generator(name).build(drawn)
     written = []
     try:
         for name, cell in drawn.items():
@@ -38,12 +41,12 @@ def build_cells(names, out=ROOT / "build"):
             directions = {port: subcircuit.directions.get(port, "B") for port in subcircuit.ports}
             written.append(lef.write(path, out / "lef" / f"{name}.lef", directions, HEADER.format(cell=name)))
             log(f"wrote {path.relative_to(out.parent)} and its LEF")
-        if set(names) == set(cells.GENERATORS):
-            draw.write_gds([drawn[name] for name in names], out / "core.gds")
+        if set(wanted) == set(cells.GENERATORS):
+            draw.write_gds([drawn[name] for name in wanted], out / "core.gds")
             log("wrote build/core.gds")
     except BaseException:
         # Leave no view of a half-finished build
         for path in written:
             path.unlink(missing_ok=True)
         raise
-    log(f"built {len(names)} cells in {time.monotonic() - started:.1f} s")
+    log(f"built {len(wanted)} cells in {time.monotonic() - started:.1f} s")

@@ -90,7 +90,9 @@ def read(path, name=None):
         elif head[0] in "mx" and current:
             plain = [w for w in words if "=" not in w]
             model = plain[-1].lower()
-            if model not in TERMINALS or len(plain) != TERMINALS[model] + 2:
+            kit_device = model in TERMINALS and len(plain) == TERMINALS[model] + 2
+            # An X line may also place another cell of the library, with any number of nodes
+            if not kit_device and (head[0] != "x" or model in TERMINALS or len(plain) < 3):
                 raise CdlError(f"{path}:{number_}: unparsed device line: {line}")
             values = {}
             for word in (w for w in words if "=" in w):

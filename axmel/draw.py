@@ -157,8 +157,8 @@ def rails(cell, width, bias_pins=("VBN",), ptap=True):
         low, high = template.PTAP_ROW
         tie = device("ptap1", w=f"{width - 2 * template.EDGE_KEEP:.3f}u", l=f"{high - low:.3f}u")
         place(cell, tie, template.EDGE_KEEP, low)
-        # pSD runs to both edges, where it merges with the neighbour's (pSD.b)
-        box(cell, "pSD", 0, low - 0.03, width, high + 0.03)
+        # pSD runs to both sides and down to the outline, where it merges with the neighbour's (pSD.b)
+        box(cell, "pSD", 0, 0, width, high + 0.03)
 
 
 def write_gds(cells, path):

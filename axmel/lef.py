@@ -33,17 +33,17 @@ def _boxes(region):
 
 
 def read_pins(layout, cell):
-    """{net: {metal: Region}} from the pin shapes, each named by the label inside it."""
+    """{net: {metal: Region}} from the top cell's pin shapes, each named by the label inside it."""
     pins = {}
     for metal in METALS:
-        shapes = _region(layout, cell, f"{metal}.pin").merged()
+        found = _layer(layout, f"{metal}.pin")
+        shapes = (db.Region(cell.shapes(found)) if found is not None else db.Region()).merged()
         texts = _layer(layout, f"{metal}.text")
         labels = []
         if texts is not None:
-            for shape in cell.begin_shapes_rec(texts).each():
-                if shape.shape().is_text():
-                    text = shape.shape().text.transformed(shape.trans())
-                    labels.append((text.string, db.Point(text.x, text.y)))
+            for shape in cell.shapes(texts).each():
+                if shape.is_text():
+                    labels.append((shape.text.string, db.Point(shape.text.x, shape.text.y)))
         for polygon in shapes.each():
             names = {name for name, point in labels if polygon.inside(point) or polygon.bbox().contains(point)}
             if len(names) != 1:

@@ -28,10 +28,13 @@ PIN_WIDTH = 0.26
 
 # Inner shapes keep this far from the left and right edges, so abutted slices keep half of each spacing rule
 EDGE_KEEP = 0.12
+# N+ active at or above NWELL_BAND[0] - NWELL_SIDE_KEEP keeps this far from the sides, where a neighbour's
+# NWell may end (NW.d)
+NWELL_SIDE_KEEP = 0.32
 
 # Taps
 MAX_SLICES_BETWEEN_TAPS = 8
-RAIL_CURRENT_LIMIT_MA = 1.0
+RAIL_CURRENT_LIMIT_MA_PER_UM = 1.0
 TAP_VIA_COLUMNS = 2
 
 

@@ -6,7 +6,10 @@ import importlib
 GENERATORS = {
     "mcml_latch": "axmel.cells.mcml_latch",
     "cml_tap": "axmel.cells.cml_tap",
+    "mcml_array": "axmel.cells.mcml_array",
 }
+# Cells that place others, with what they place
+NEEDS = {"mcml_array": ["mcml_latch", "cml_tap"]}
 
 
 class UnknownCell(Exception):

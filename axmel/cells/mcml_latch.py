@@ -24,6 +24,8 @@ LOAD_Q_Y = 13.50
 QB_LINE = (12.05, 12.25)
 LEFT = 0.25
 GAP = 0.32
+# The pair row reaches the NWell band's height, so it keeps NW.d from a neighbour's NWell
+PAIR_LEFT = template.NWELL_SIDE_KEEP
 
 
 def resistor(cell, device, right_head_x, centre_y):
@@ -39,7 +41,7 @@ def resistor(cell, device, right_head_x, centre_y):
     return (right_head_x, centre_y), (dx - (high[1] + high[3]) / 2, centre_y)
 
 
-def build():
+def build(drawn=None):
     netlist = schematic(NAME)
     cell = draw.new_cell(NAME)
     draw.outline(cell, WIDTH)
@@ -51,11 +53,11 @@ def build():
     clock = mos.place(cell, netlist.device("XMCLK0"), LEFT, CLOCK_Y)
     width = clock.strips[-1] - clock.strips[0] + 2 * (clock.strips[0] - LEFT)
     clock_bar = mos.place(cell, netlist.device("XMCLK1"), right - width, CLOCK_Y)
-    data = mos.place(cell, netlist.device("XMDATA0"), LEFT, PAIR_Y)
-    pair = data.strips[-1] - data.strips[0] + 2 * (data.strips[0] - LEFT)
-    data_bar = mos.place(cell, netlist.device("XMDATA1"), LEFT + pair + GAP, PAIR_Y)
-    hold = mos.place(cell, netlist.device("XMHOLD0"), right - pair, PAIR_Y)
-    hold_bar = mos.place(cell, netlist.device("XMHOLD1"), right - 2 * pair - GAP, PAIR_Y)
+    data = mos.place(cell, netlist.device("XMDATA0"), PAIR_LEFT, PAIR_Y)
+    pair = data.strips[-1] - data.strips[0] + 2 * (data.strips[0] - PAIR_LEFT)
+    data_bar = mos.place(cell, netlist.device("XMDATA1"), PAIR_LEFT + pair + GAP, PAIR_Y)
+    hold = mos.place(cell, netlist.device("XMHOLD0"), WIDTH - PAIR_LEFT - pair, PAIR_Y)
+    hold_bar = mos.place(cell, netlist.device("XMHOLD1"), WIDTH - PAIR_LEFT - 2 * pair - GAP, PAIR_Y)
     devices = (tail, clock, clock_bar, data, data_bar, hold, hold_bar)
     for device in devices:
         mos.strap(cell, device)

@@ -1,0 +1,96 @@
+"""mcml_array: every cell in four abutted rows"""
+
+import klayout.db as db
+
+from axmel import draw, rails, template
+from axmel.cells import cml_tap
+
+NAME = "mcml_array"
+# Rows from the bottom; odd rows are mirrored about x, so that neighbours share VDD or VSS
+ROWS = [["cml_tap", "mcml_latch", "mcml_latch", "cml_tap"]] * 4
+# Bias strap on Metal4 in the free column of each row's first tap (x0, x1 within the tap)
+VBN_STRAP = (1.07, 1.33)
+PIN_METAL = "Metal3"
+# Inputs shared by every latch of a column, on Metal4 lines over the column
+SHARED = ("D", "DB", "CK", "CKB")
+LINE = 0.26
+
+
+def pins_of(cell, metal):
+    """{port: [boxes]} of a drawn cell's pin shapes on a metal, named by their labels."""
+    pin_layer = draw.index(f"{metal}.pin")
+    text_layer = draw.index(f"{metal}.text")
+    texts = [(shape.text.string, shape.text.x, shape.text.y) for shape in cell.shapes(text_layer).each() if shape.is_text()]
+    found = {}
+    for shape in cell.shapes(pin_layer).each():
+        box = shape.bbox()
+        names = {name for name, x, y in texts if box.contains(db.Point(x, y))}
+        if len(names) != 1:
+            raise ValueError(f"{cell.name}: pin at {box} has labels {sorted(names)}")
+        found.setdefault(names.pop(), []).append(box)
+    return found
+
+
+def build(drawn):
+    """Place the cells drawn in this build; drawn maps each name to its component."""
+    cell = draw.new_cell(NAME)
+    height = template.SLICE_HEIGHT
+    widths = {name: drawn[name].kdb_cell.bbox().width() * template.DBU for name in drawn}
+    for row in ROWS:
+        rails.check_row(row, sizes=widths)
+    width = sum(widths[name] for name in ROWS[0])
+    if any(abs(sum(widths[name] for name in row) - width) > 1e-6 for row in ROWS):
+        raise ValueError(f"{NAME}: rows of unequal width")
+    draw.box(cell, "prBoundary.boundary", 0, 0, width, height * len(ROWS))
+
+    # Place the rows and bring each cell's signal pins to the top with an index
+    instance = 0
+    tap_columns = []
+    shared = {}
+    for number, row in enumerate(ROWS):
+        mirrored = number % 2 == 1
+        base = (number + 1) * height if mirrored else number * height
+        x = 0.0
+        for name in row:
+            trans = db.Trans(db.Trans.M0 if mirrored else db.Trans.R0, draw.um(x), draw.um(base))
+            cell.kdb_cell.insert(db.CellInstArray(drawn[name].kdb_cell.cell_index(), trans))
+            if name == cml_tap.NAME:
+                if number == 0:
+                    tap_columns.append(x)
+            else:
+                for port, boxes in pins_of(drawn[name].kdb_cell, PIN_METAL).items():
+                    for box in boxes:
+                        moved = box.transformed(trans).to_dtype(template.DBU)
+                        if port in SHARED:
+                            shared.setdefault((x, port), []).append(moved)
+                        else:
+                            draw.pin(cell, f"{port}{instance}", PIN_METAL, moved.left, moved.bottom, moved.right, moved.top)
+                instance += 1
+            x += widths[name]
+
+    # Join each column's inputs on Metal4 lines
+    columns = sorted({x for x, _ in shared})
+    for (x, port), boxes in shared.items():
+        middle = sum((box.left + box.right) / 2 for box in boxes) / len(boxes)
+        if any(abs((box.left + box.right) / 2 - middle) > 1e-6 for box in boxes):
+            raise ValueError(f"{NAME}: pin {port} lies at different x in one column")
+        for box in boxes:
+            draw.via(cell, middle, (box.bottom + box.top) / 2, "Metal3", "Metal4")
+        low, high = min(box.bottom for box in boxes), max(box.top for box in boxes)
+        draw.pin(cell, f"{port}{columns.index(x)}", "Metal4", middle - LINE / 2, low, middle + LINE / 2, high)
+
+    # Feed every row from Metal5 straps over the tap columns
+    top = height * len(ROWS)
+    for column in tap_columns:
+        draw.pin(cell, "VSS", "Metal5", column + cml_tap.VSS_STRAP[0], 0, column + cml_tap.VSS_STRAP[1], top)
+        draw.pin(cell, "VDD", "Metal5", column + cml_tap.VDD_STRAP[0], 0, column + cml_tap.VDD_STRAP[1], top)
+
+    # Join the rows' VBN rails with a Metal4 strap in the first tap column
+    x0, x1 = VBN_STRAP
+    middle = (x0 + x1) / 2
+    rail = sum(template.VBN_RAIL) / 2
+    for number in range(len(ROWS)):
+        y = (number + 1) * height - rail if number % 2 else number * height + rail
+        draw.via(cell, middle, y, "Metal2", "Metal4")
+    draw.pin(cell, "VBN", "Metal4", x0, 0, x1, top)
+    return cell
