@@ -49,6 +49,12 @@ def activate():
     return _pdk
 
 
+def reset():
+    """Forget every cell drawn before, so that a build starts from an empty layout."""
+    activate()
+    gf.kcl.clear(keep_layers=True)
+
+
 def um(value):
     return round(value / template.DBU)
 

@@ -48,6 +48,7 @@ def check_row(row, currents=None, sizes=None):
     """Refuse a row whose rails carry more than the kit's limit for a rail of the template's width."""
     limit = template.RAIL_CURRENT_LIMIT_MA_PER_UM * (template.VSS_RAIL[1] - template.VSS_RAIL[0])
     current = worst_rail_current(row, currents, sizes)
-    if current > limit:
+    # Compare at a nanoampere, below which the sum of shares is rounding
+    if round(current, 6) > limit:
         raise RailError(f"{current:.3f} mA on a rail limited to {limit:.3f} mA: {' '.join(row)}")
     return current

@@ -1,0 +1,278 @@
+Design review
+=============
+
+AXMEL is a library of MOS current-mode logic cells for IHP SG13G2 at 1.2 V,
+drawn as differential slices of one height, and the PRBS7 loopback test chip
+that proves them in silicon. This document lists the faults found in the two
+reviews of the architecture, with the fix each one received and the test or
+run that shows it holds today.
+
+The first issue builds the slice template, kit access, mcml_latch, cml_tap,
+the four-row abutment array mcml_array and the LEF writer, and runs
+``signoff run signoff/mcml.toml`` in CI. A finding whose fix lies in a part
+that is not built yet is marked as such, and the part is named so that you
+know where its cover will come from. These items are on the pending list,
+``signoff/pending``.
+
+Findings of the design review
+-----------------------------
+
+The findings below are those of the design review of the architecture, R1 to
+R10, with the severity given there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 8 25 25 25
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - CI cannot finish within 60 minutes.
+     - blocker
+     - A loopback sample of about 230 MOSFETs over 75 ns costs 400 to 450
+       core-seconds, so 30 samples alone take 27 to 30 minutes on 8 cores.
+       The step budgets added up to 70 minutes.
+     - Budgets are kept in runs and MOSFET-ns. The loopback deck starts from
+       an .ic state with C-only extraction and an edge-driven step, and its
+       sample count is set from a timed run. Bisections are bracketed from
+       the neighbouring grid point, and CI prints the wall time of each step.
+     - In part. The CI of the first issue runs pytest, ``axmel build core``
+       and one full ``signoff run signoff/mcml.toml`` and prints the wall
+       time of each step. The closing note of the first issue gives the
+       measured times. For the budgets of characterisation and the
+       loopback, not yet: comes with characterisation and with prbs7_core
+       with the loopback and clock benches.
+   * - R2
+     - One buffer cannot drive the 1 GHz clock.
+     - blocker
+     - Seventeen clock switches put about 250 fF on one clock net. Behind a
+       2.19 kohm load at the slow corner that is 550 ps, longer than the half
+       period, and the clock swing falls to 0.17 V.
+     - The clock is driven by cml_buf_4, each driving at most eight switches,
+       and a driver's RC stays under an eighth of the clock period.
+     - not yet: comes with cml_buf_4 and with prbs7_core with the loopback
+       and clock benches.
+   * - R3
+     - The deserialiser samples at the bit boundary.
+     - major
+     - The serialiser's select and the deserialiser's latches shared one
+       clock edge, and the serial line changed 40 to 105 ps after it. One
+       extra buffer on the deserialiser's clock made it capture the next bit.
+     - mcml_msff divides a 2 GHz input clock into I and Q a quarter period
+       apart. I clocks the generator and serialiser and Q the deserialiser,
+       and one serialiser input is retimed on the opposite phase.
+     - not yet: comes with prbs7_core with the loopback and clock benches.
+   * - R4
+     - The replica does not copy the cells' tail.
+     - major
+     - The replica's tail ran at 0.72 to 0.80 V while a cell's tail sits near
+       0.35 to 0.5 V. At the slow corner a transparent latch then drew 138 uA
+       against the replica's 162 uA and swung 0.30 V.
+     - The replica is a whole conducting half-circuit, VRB is set to two
+       thirds of VDD by an rppd divider, and cml2cmos compares A with AB.
+     - not yet: comes with cml_bias and its dc, startup and loop benches, and
+       with cml2cmos for its threshold sweep. Until then the logic check feeds
+       VBN from a 200 uA mirror in a fixture.
+   * - R5
+     - The checker passes a dead link and a wrong-phase lane.
+     - major
+     - A self-synchronising check reports no error on a stream stuck at zero.
+       Each lane of PRBS7 is itself PRBS7, so a lane one cycle late also
+       passes.
+     - The checker checks the interleaved stream two bits a cycle, flags
+       seven zeros in a row and counts error events. The bench's post script
+       does the same.
+     - not yet: comes with the checker RTL and prbs7_loop, and the post
+       script with prbs7_core.
+   * - R6
+     - Supply rails are unreachable, unjoined and over their current limit.
+     - major
+     - With the supplies only on Metal1 under full obstructions, a four-row
+       core extracts two VDD nets. A 17-tail row fed from its ends carries
+       1.7 mA on a 1.0 um rail, and its VSS drop cuts the far tails' current
+       by 22%.
+     - cml_tap stacks vias from both rails to Metal5, and Metal5 straps feed
+       each tap. Taps are placed by summed cell current (second review,
+       case 2). mcml_array has four rows, the odd ones mirrored, with the VBN
+       rows joined by a Metal4 strap.
+     - In part. ``signoff run signoff/mcml.toml`` runs drc and lvs on the
+       four-row mcml_array with its taps and straps. axmel/rails.py checks
+       the rows of mcml_array when the generator runs, and
+       tests/test_rails.py tests it. For the dc bench on mcml_array and the
+       rail current from that bench, not yet: comes with cml_bias and its
+       dc, startup and loop benches. For the check on the placed prbs7_core,
+       not yet: comes with prbs7_core.
+   * - R7
+     - The bias loop is checked at its most stable load.
+     - major
+     - The dominant pole is at VBN. A loop set to 60 degrees with a row's
+       230 fF keeps about 13 degrees with the 30 fF of one cell in a fixture,
+       and VBN rings in the logic and arc runs.
+     - cml_bias carries a VBN decoupling capacitor of at least five times the
+       largest row's gate load.
+     - not yet: comes with cml_bias and its dc, startup and loop benches.
+   * - R8
+     - Monte Carlo loads every corner's sections.
+     - major
+     - Taking all sections named _mismatch or _stat loads six sections of
+       the MOS library. ngspice keeps the redefinitions without an error, and
+       a typical run carried 124 to 130 uA where mos_tt gives 100 uA.
+     - One mismatch section is taken from each library for the run's corner,
+       a redefinition fails the run, and global variation is a separate run.
+     - not yet: comes with the Monte Carlo runs.
+   * - R9
+     - The off clock switch has 25 mV of margin, not 100 mV.
+     - major
+     - At the slow corner with the partial replica, the off clock device saw
+       a VGS of 0.393 V against a threshold of 0.418 V.
+     - The architecture asked for a data pair of about 18 um. In
+       benches/latch_op.sp that width left the ON data device 14 to 35 mV of
+       saturation margin at the slow corner, so the data pair is 7.2 um in
+       3 fingers and 16 um clock switches in 8 fingers keep the off margin.
+     - The operating-point run of benches/latch_op.sp on 2026-12-19, whose
+       margins are in the table below. For the margins bench as a gate with
+       its tests, not yet: comes with the three latch kinds and mcml_msff.
+   * - R10
+     - The checker's parity path misses 1 ns at the slow corner.
+     - minor
+     - A flip-flop, two XOR2 and setup take about 0.91 ns at the slow corner
+       before derates and clock uncertainty.
+     - The parity is pipelined.
+     - not yet: comes with the checker RTL and prbs7_loop.
+
+The operating-point run of benches/latch_op.sp on 2026-12-19 used the
+committed schematic of mcml_latch with its tail fed from a 200 uA mirror, and
+gave these margins and swings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 14 14 14
+
+   * - Quantity
+     - Limit
+     - typ
+     - slow
+     - fast
+   * - Least off margin of a clock switch
+     - 100 mV
+     - 158 mV
+     - 154 mV
+     - 146 mV
+   * - Least saturation margin
+     - 50 mV
+     - 94 mV
+     - 59 mV
+     - 102 mV
+   * - Single-ended swing
+     - 0.32 to 0.48 V
+     - 394 mV
+     - 405 to 408 mV
+     - 383 mV
+
+The swing limit is the specification's range, as quoted in the AXMEL
+architecture, section Circuits at 1.2 V.
+
+Cases of the second review
+--------------------------
+
+The second review of the architecture raised three cases from the text alone.
+Case 2 held for the architecture and is fixed for the template and the array.
+Cases 1 and 3 concern the chip, which is not built yet, so their rules are
+given in the section Rules for the chip below. The second review gave no
+severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 14 7 22 20 10 22
+
+   * - Case
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Status
+     - Covered by
+   * - 1
+     - The two deserialised lanes are valid together for only 250 ps, and no
+       bench uses the checker's clock.
+     - not graded
+     - Latch 0 shows its bit from 250 to 1000 ps and latch 1 the next bit
+       from 750 to 1500 ps, so both are right together for 250 ps. A checker
+       clock 150 ps later than the data captures after latch 0 has reopened,
+       while the post script, which ignores that clock, still passes.
+     - The rule Lanes to the checker, in the section Rules for the chip.
+     - not built yet
+     - not yet: comes with prbs7_core with the loopback and clock benches,
+       and with the checker RTL and prbs7_loop.
+   * - 2
+     - The tap rule counts slices, so clock drivers overload the Metal1
+       supply rails.
+     - not graded
+     - Four two-slice cml_buf_4 of 0.8 mA each between two taps meet a rule
+       of eight slices, yet draw 3.2 mA, so 1.6 mA enters at each end of a
+       rail allowed 1 mA.
+     - Taps are placed by the summed fast-corner current of the cells
+       between them, a row begins and ends with a tap, and no piece of a
+       1.0 um rail carries more than 1 mA.
+     - fixed for the template and mcml_array, not built yet for prbs7_core
+     - axmel/rails.py splits each cell's fast-corner current (0.22 mA for
+       mcml_latch) between the two taps by position and refuses a row that
+       breaks the rule. The mcml_array generator runs it on every row, and
+       tests/test_rails.py includes this case, which must fail. For the
+       check on the placed prbs7_core, not yet: comes with prbs7_core.
+   * - 3
+     - A dead clock path reads as an error-free link.
+     - not graded
+     - If any stage of the checker's clock path is dead on silicon, no edge
+       reaches the checker after reset. Its error count stays at zero, as
+       for a perfect link, and the flag for seven zeros needs the same clock.
+     - The rule Proof of a running clock, in the section Rules for the
+       chip.
+     - not built yet
+     - not yet: comes with the checker RTL and prbs7_loop.
+
+Changes to the architecture
+---------------------------
+
+The AXMEL architecture, section Slice template, fixes the slice at 7.68 um
+(16 pitches of 0.48 um) and lets the first latch layout confirm it. That
+width did not hold, and the change below is an architecture change.
+
+Failing case
+   The devices of mcml_latch did not fit in 7.68 um. They are a tail of
+   20 um by 0.5 um in 10 fingers, clock switches of 16 um in 8 fingers, a
+   data pair of 7.2 um in 3 fingers, a hold pair of 8.1 um in 3 fingers, and
+   two rppd loads of 0.5 um by 3.6 um.
+
+Fix
+   The slice is 9.60 um wide, 20 pitches of 0.48 um, and cml_tap stays a
+   quarter slice at 2.40 um. The width is set once in axmel/template.py, and
+   the generators take it from there.
+
+Covered by
+   ``signoff run signoff/mcml.toml`` runs drc, lvs and lef on mcml_latch and
+   mcml_array, and tests/test_build.py checks that the latch fits one slice.
+
+The tap rule of the same section has changed from a count of slices to a
+rail current, as case 2 of the second review describes above.
+
+Rules for the chip
+------------------
+
+The chip parts must carry these two rules from the second review.
+
+Lanes to the checker (case 1)
+   prbs7_core holds both deserialised lanes in latches loaded from one Q
+   edge, so that the pair is valid together for a full cycle, and the path
+   from the core to the checker has setup and hold constraints at all
+   three corners. The loopback post script samples the lanes at the checker's
+   capture edge.
+
+Proof of a running clock (case 3)
+   The checker counts the words it has checked and makes that count
+   readable beside the error count. A chip passes only when the word count
+   has advanced by the expected amount and the error count is zero.

@@ -1,0 +1,74 @@
+Slice template
+==============
+
+Every AXMEL cell is a whole number of slices of one fixed height, so that cells abut left to right and rows stack
+with every other row mirrored about the x axis. The numbers below live in ``axmel/template.py``, and every generator
+takes them from there. When you change one, change it in both places and give the reason here.
+
+Outline and rails
+-----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Slice height
+     - 15.12 um, four sg13g2 rows of 3.78 um, 36 Metal1 pitches of 0.42 um
+   * - Slice width
+     - 9.60 um, 20 pitches of 0.48 um; cml_tap is a quarter slice, 2.40 um
+   * - Origin and outline
+     - lower-left corner at (0, 0), outline on prBoundary (189/4)
+   * - VSS rail
+     - Metal1, y = 0 to 1.0 um, full width
+   * - VDD rail
+     - Metal1, y = 14.12 to 15.12 um, full width
+   * - VBN rail (tail bias)
+     - Metal2, y = 1.40 to 1.90 um, full width
+   * - VRB rail (replica bias)
+     - Metal2, y = 2.30 to 2.80 um, full width
+
+The four rails run through a row by abutment. A cell that does not use VBN or VRB still draws the rail, as plain
+metal without a label, so the rail is not one of its ports.
+
+The slice was first planned at 7.68 um. The conventional latch did not fit it, because its tail (20 um in ten
+fingers of L = 0.5 um) alone is 9.1 um wide, and its clock switches need 16 um each to keep the off switch 100 mV
+below threshold. The first latch fixes the width, so the slice is now 9.60 um. doc/design_review.rst lists this
+change with its cover.
+
+Wells, implants and ties
+------------------------
+
+The substrate tie is a ptap1 PCell under the VSS rail (y = 0.12 to 0.88 um), 0.12 um in from each side. Its pSD
+runs to both sides and down to the outline, where it merges with the neighbour's, because two pSD regions must be
+0.31 um apart or joined (pSD.b).
+
+NWell lies only in the band y = 11.0 to 15.12 um, from side to side, with an ntap1 under the VDD rail. A slice
+without PMOS draws no NWell, but its N+ active at or above y = 10.68 um keeps 0.32 um from both sides, so that a
+neighbour's NWell stays clear of it (NW.d, 0.31 um). Every other inner shape keeps 0.12 um from the sides, which
+leaves half of each spacing rule on either side of a junction.
+
+Pins and obstructions
+---------------------
+
+Signal pins are on Metal3, on the track grid y = 0.21 + k x 0.42 um, between y = 3.4 and 10.6 um, 0.26 um wide
+and at least 0.48 um long in x. Supply pins are the Metal1 rails, and VBN is the Metal2 rail where a cell uses it.
+
+The LEF obstructs Metal1 and Metal2 over the whole cell but its pins, and Metal3 over the cell's own wires.
+Metal4 and above stay free for routing, apart from cml_tap's via stacks.
+
+Taps and supply current
+-----------------------
+
+cml_tap stacks vias from both Metal1 rails up to Metal5. The VSS stack sits on the left (x = 0.12 to 0.82 um)
+and the VDD stack on the right (x = 1.58 to 2.28 um), each with 2 x 2 vias on every level and a plate on Metal2
+to Metal4. Its Metal5 pins are VSS at x = 0 to 1.09 um and VDD at x = 1.31 to 2.40 um, so a column of taps
+carries one vertical Metal5 strap for each supply. The plates reach the outline at the rail's outer edge, where
+they merge with those of the mirrored row. The free column between the stacks (x = 1.07 to 1.33 um) carries a
+Metal4 strap that joins the VBN rails of several rows.
+
+Every row begins and ends with a tap. Between two taps, each cell's supply current is split between them by
+where the cell lies, as in a uniform wire, and no piece of a 1.0 um Metal1 rail may carry more than the kit's
+1 mA/um. The rule counts current, not slices, because a clock driver draws four times a latch's tail.
+``axmel/rails.py`` computes the worst rail current of a row from each cell's fast-corner current (0.22 mA for
+mcml_latch), and the array generator refuses a row over the limit.

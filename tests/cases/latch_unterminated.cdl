@@ -1,0 +1,3 @@
+* mcml_latch with no .ends
+.subckt mcml_latch D DB CK CKB Q QB VBN VDD VSS
+XMTAIL nt VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10 m=1

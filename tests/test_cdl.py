@@ -1,0 +1,63 @@
+"""CDL reader"""
+
+import pytest
+
+from axmel import cdl
+
+
+def test_latch_schematic_reads(cases):
+    latch = cdl.read(cases.parent.parent / "cells" / "mcml_latch.cdl", "mcml_latch")
+    print(latch.ports, sorted(latch.devices))
+    assert latch.ports == ["D", "DB", "CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"]
+    assert latch.directions["Q"] == "O" and latch.directions["D"] == "I"
+    tail = latch.device("XMTAIL")
+    assert tail.size("w") == pytest.approx(20.0)
+    assert tail.size("l") == pytest.approx(0.5)
+    assert tail.count("ng") == 10
+    assert latch.device("XRLOAD0").nodes == ["VDD", "Q", "VSS"]
+
+
+def test_missing_device_fails(cases):
+    latch = cdl.read(cases / "latch_missing_tail.cdl")
+    with pytest.raises(cdl.CdlError, match="no device XMTAIL"):
+        latch.device("XMTAIL")
+
+
+def test_garbled_device_line_fails(cases):
+    with pytest.raises(cdl.CdlError, match=":3: unparsed device line"):
+        cdl.read(cases / "latch_garbled.cdl")
+
+
+def test_unterminated_subcircuit_fails(cases):
+    with pytest.raises(cdl.CdlError, match="has no .ends"):
+        cdl.read(cases / "latch_unterminated.cdl")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(cdl.CdlError):
+        cdl.read(tmp_path / "none.cdl")
+
+
+def test_wrong_subcircuit_name_fails(cases):
+    with pytest.raises(cdl.CdlError, match="no .subckt nothere"):
+        cdl.read(cases.parent.parent / "cells" / "mcml_latch.cdl", "nothere")
+
+
+def test_missing_size_fails(tmp_path):
+    path = tmp_path / "one.cdl"
+    path.write_text(".subckt one A VSS\nXM1 A A VSS VSS sg13_lv_nmos l=0.13u\n.ends one\n")
+    with pytest.raises(cdl.CdlError, match="gives no w"):
+        cdl.read(path).device("XM1").size("w")
+
+
+def test_fractional_finger_count_fails(tmp_path):
+    path = tmp_path / "one.cdl"
+    path.write_text(".subckt one A VSS\nXM1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1.5\n.ends one\n")
+    with pytest.raises(cdl.CdlError, match="not a whole count"):
+        cdl.read(path).device("XM1").count("ng")
+
+
+def test_array_places_latches(cases):
+    array = cdl.read(cases.parent.parent / "cells" / "mcml_array.cdl")
+    latches = [device for device in array.devices.values() if device.model == "mcml_latch"]
+    assert len(latches) == 8

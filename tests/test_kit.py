@@ -1,0 +1,92 @@
+"""Kit access: layer maps and PCells"""
+
+import pytest
+
+from axmel import kit
+
+
+def test_lyp_reads_each_layer(cases):
+    layers = kit.read_lyp(cases / "layers_ok.lyp")
+    print(layers)
+    assert layers == {"Activ.drawing": (1, 0), "Metal1.drawing": (8, 0), "Metal1.pin": (8, 2)}
+
+
+def test_garbled_lyp_fails(cases):
+    with pytest.raises(kit.KitError, match="no layer/datatype"):
+        kit.read_lyp(cases / "layers_garbled.lyp")
+
+
+def test_cut_lyp_fails(cases):
+    with pytest.raises(kit.KitError, match="unreadable"):
+        kit.read_lyp(cases / "layers_cut.lyp")
+
+
+def test_missing_lyp_fails(tmp_path):
+    with pytest.raises(kit.KitError):
+        kit.read_lyp(tmp_path / "none.lyp")
+
+
+def test_stream_map_names_each_purpose(cases):
+    layers = kit.read_stream_map(cases / "stream_ok.map")
+    assert layers["Metal1.lefobs"] == (8, 4)
+    assert layers["Metal1.pin"] == (8, 0)
+    assert layers["Via1.pin"] == (19, 0)
+
+
+def test_garbled_stream_map_fails(cases):
+    with pytest.raises(kit.KitError, match=":2: unparsed"):
+        kit.read_stream_map(cases / "stream_garbled.map")
+
+
+def test_gdsfactory_numbers_come_first(cases):
+    # Unequal numbers for one layer, each way round: the gdsfactory table wins, the tech files fill the rest
+    layers = kit.build_layer_map(cases / "layers_ok.lyp", cases / "stream_ok.map", {"Activdrawing": (1, 7)})
+    assert layers["Activ.drawing"] == (1, 7)
+    assert layers["Metal1.drawing"] == (8, 0)
+    layers = kit.build_layer_map(cases / "layers_ok.lyp", cases / "stream_ok.map", {"Metal1drawing": (9, 9)})
+    assert layers["Activ.drawing"] == (1, 0)
+    assert layers["Metal1.drawing"] == (9, 9)
+    assert layers["Metal1.lefobs"] == (8, 4)
+
+
+def test_kit_layer_map_has_the_template_layers():
+    for name, pair in {"Metal1.drawing": (8, 0), "Metal1.pin": (8, 2), "Metal1.text": (8, 25),
+                       "prBoundary.boundary": (189, 4), "Via4.drawing": (66, 0), "Metal5.drawing": (67, 0)}.items():
+        assert kit.layer(name) == pair, name
+
+
+def test_unknown_layer_fails():
+    with pytest.raises(kit.KitError, match="no layer Metal9"):
+        kit.layer("Metal9.drawing")
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(kit.KitError, match="kit nokit is not under PDK_ROOT"):
+        kit.kit_root("nokit")
+
+
+def test_pcell_of_unknown_kit_fails():
+    with pytest.raises(kit.KitError, match="nokit"):
+        kit.static_pcell("nmos", {"w": "1u", "l": "0.13u", "ng": 1}, kit="nokit")
+
+
+def test_unknown_pcell_fails():
+    with pytest.raises(kit.KitError, match="not one of the PCells"):
+        kit.static_pcell("npn13G2", {})
+
+
+def test_unknown_parameter_fails():
+    with pytest.raises(kit.KitError, match="no parameter width"):
+        kit.static_pcell("nmos", {"width": "1u"})
+
+
+def test_pcell_copy_is_static_and_flat():
+    layout, cell = kit.static_pcell("nmos", {"w": "4u", "l": "0.13u", "ng": 2})
+    names = [layout.get_info(index) for index in layout.layer_indexes() if not cell.shapes(index).is_empty()]
+    print("layers", [str(name) for name in names])
+    assert cell.child_cells() == 0
+    assert not any(info.datatype == 2 for info in names)
+    texts = [shape for index in layout.layer_indexes() for shape in cell.shapes(index).each() if shape.is_text()]
+    assert texts == []
+    metal = layout.find_layer(8, 0)
+    assert cell.shapes(metal).size() == 3

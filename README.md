@@ -1,0 +1,55 @@
+# AXMEL
+
+AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The slice template is described in doc/template.rst.
+
+The library holds these cells so far.
+
+| Cell | Function | Ports | Size |
+| --- | --- | --- | --- |
+| mcml_latch | D latch, transparent while CK is high | D DB CK CKB, Q QB, VBN, VDD VSS | 9.60 x 15.12 um, one slice |
+| cml_tap | substrate and NWell ties, VDD and VSS via stacks up to Metal5 | VDD VSS | 2.40 x 15.12 um, a quarter slice |
+| mcml_array | abutment array: four rows of tap, latch, latch, tap, odd rows mirrored | D0 DB0 CK0 CKB0 D1 DB1 CK1 CKB1, Q0 QB0 to Q7 QB7, VBN, VDD VSS | 24.00 x 60.48 um |
+
+Everything the specification asks for that is not built yet is listed in signoff/pending.
+
+## Tools you need
+
+- `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- KLayout, Magic, Netgen, ngspice, Icarus Verilog and OpenROAD on the PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
+- Python 3.12. The Makefile builds the venv in .venv with uv, which it installs first into build/tools. It installs gdsfactory 9.51 and ihp-gdsfactory 2.0.1 (with --no-deps, plus the packages that ihp-gdsfactory imports).
+
+## Set-up and use
+
+You need two commands on a fresh machine.
+
+    make core     # the venv, then `axmel build core`
+    make test     # the unit tests, a rebuild of every cell, and `signoff run signoff/mcml.toml`
+
+`make test` is the project's test command, and CI runs it through .ci/run. It prints signoff/pending and the wall time of each step at the end. A FAIL from signoff fails it.
+
+The command line, once the venv exists:
+
+| Command | Does |
+| --- | --- |
+| `.venv/bin/axmel build core` | every cell's GDS in build/gds, build/core.gds with all cells, and LEF in build/lef |
+| `.venv/bin/axmel build CELL` | one cell, with the cells it places |
+| `.venv/bin/axmel check drc build/core.gds` | `signoff run signoff/mcml.toml --only drc`, then prints the items of every library cell in that GDS |
+| `.venv/bin/axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items |
+
+`axmel --help` and every command that draws nothing import no layout package. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
+
+The committed LEF in lef/ must equal the LEF that the build writes, which signoff's rebuilt check compares. After a layout change, run `make lef` to copy build/lef into lef/.
+
+## Files
+
+| Path | Holds |
+| --- | --- |
+| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, rail current, command line |
+| cells/ | CDL schematics and Verilog models |
+| lef/ | committed LEF, each with a line naming the command that wrote it |
+| benches/ | SPICE benches |
+| signoff/ | the signoff configuration, the locked limits of the specification, and the pending list |
+| tests/ | pytest tests, with inputs written for them in tests/cases |
+| doc/ | the slice template, the circuits and the design review table |
+
+The specification's limits in signoff/mcml.limits.toml are locked and kept equal to the copy the project was given. `signoff run` compares them itself.
