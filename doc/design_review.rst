@@ -7,7 +7,7 @@ that proves them in silicon. This document lists the faults found in the two
 reviews of the architecture, with the fix each one received and the test or
 run that shows it holds today.
 
-The first issue builds the slice template, kit access, mcml_latch, cml_tap,
+The project so far holds the slice template, kit access, mcml_latch, cml_tap,
 the four-row abutment array mcml_array and the LEF writer, and runs
 ``signoff run signoff/mcml.toml`` in CI. A finding whose fix lies in a part
 that is not built yet is marked as such, and the part is named so that you
@@ -40,12 +40,12 @@ R10, with the severity given there.
        an .ic state with C-only extraction and an edge-driven step, and its
        sample count is set from a timed run. Bisections are bracketed from
        the neighbouring grid point, and CI prints the wall time of each step.
-     - In part. The CI of the first issue runs pytest, ``axmel build core``
-       and one full ``signoff run signoff/mcml.toml`` and prints the wall
-       time of each step. The closing note of the first issue gives the
-       measured times. For the budgets of characterisation and the
-       loopback, not yet: comes with characterisation and with prbs7_core
-       with the loopback and clock benches.
+     - In part. CI runs pytest, ``axmel build core`` and one full
+       ``signoff run signoff/mcml.toml`` and prints the wall time of each
+       step. The section CI time below gives the measured run. For the
+       budgets of characterisation and the loopback, not yet: comes with
+       characterisation and with prbs7_core with the loopback and clock
+       benches.
    * - R2
      - One buffer cannot drive the 1 GHz clock.
      - blocker

@@ -90,3 +90,19 @@ def test_pcell_copy_is_static_and_flat():
     assert texts == []
     metal = layout.find_layer(8, 0)
     assert cell.shapes(metal).size() == 3
+
+
+@pytest.mark.parametrize("name, params", [
+    ("nmos", {"w": "2u", "l": "0.13u", "ng": 2}),
+    ("pmos", {"w": "2u", "l": "0.13u", "ng": 2}),
+    ("rppd", {"w": "0.5u", "l": "3.6u", "b": 0}),
+    ("rsil", {"w": "0.5u", "l": "1u"}),
+    ("ptap1", {"w": "1u", "l": "0.76u"}),
+    ("ntap1", {"w": "1u", "l": "0.76u"}),
+])
+def test_each_pcell_converts(name, params):
+    layout, cell = kit.static_pcell(name, params)
+    layers = sorted(str(layout.get_info(index)) for index in layout.layer_indexes() if not cell.shapes(index).is_empty())
+    print(name, layers)
+    assert cell.child_cells() == 0
+    assert "8/0" in " ".join(layers)
