@@ -13,18 +13,10 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 VIAS = {("Metal1", "Metal2"): "Via1", ("Metal2", "Metal3"): "Via2", ("Metal3", "Metal4"): "Via3",
         ("Metal4", "Metal5"): "Via4"}
 
-# Kit rules the generators lean on, in um
-CONT = 0.16
-CONT_SPACE = 0.18
-CONT_IN_POLY = 0.07
+# Via size, in um. Every via gets a square pad this wide on both metals: 0.095 enclosure, and over Metal2's
+# least area
 VIA = 0.19
-VIA_SPACE = 0.22
-# Every via gets a square pad this wide on both metals: 0.095 enclosure, and over Metal2's least area
 PAD = 0.38
-M1_WIDTH = 0.16
-M1_SPACE = 0.18
-MX_WIDTH = 0.20
-MX_SPACE = 0.21
 
 
 class Layers(LayerMap):
@@ -124,15 +116,6 @@ def via(cell, x, y, bottom, top, land=True):
     for level in range(low, high):
         cut = VIAS[(METALS[level], METALS[level + 1])]
         box(cell, cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def contact(cell, x, y, on="GatPoly"):
-    """One contact from poly or active to Metal1, with its enclosures."""
-    half = CONT / 2
-    box(cell, "Cont", x - half, y - half, x + half, y + half)
-    grow = half + CONT_IN_POLY
-    box(cell, on, x - grow, y - grow, x + grow, y + grow)
-    box(cell, "Metal1", x - half - 0.05, y - half, x + half + 0.05, y + half)
 
 
 def pin(cell, name, metal, x0, y0, x1, y1):

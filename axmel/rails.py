@@ -44,10 +44,25 @@ def worst_rail_current(row, currents=None, sizes=None):
     return worst
 
 
+def widest_span(row, sizes):
+    """The most slices that lie between two taps of a row."""
+    widest, span = 0.0, 0.0
+    for name in row:
+        if name == TAP:
+            widest, span = max(widest, span), 0.0
+        else:
+            span += template.slices(sizes[name])
+    return max(widest, span)
+
+
 def check_row(row, currents=None, sizes=None):
-    """Refuse a row whose rails carry more than the kit's limit for a rail of the template's width."""
+    """Refuse a row with too many slices between taps, or whose rails carry more than the kit's limit for a rail
+    of the template's width."""
     limit = template.RAIL_CURRENT_LIMIT_MA_PER_UM * (template.VSS_RAIL[1] - template.VSS_RAIL[0])
     current = worst_rail_current(row, currents, sizes)
+    sizes = widths() if sizes is None else sizes
+    if (span := widest_span(row, sizes)) > template.MAX_SLICES_BETWEEN_TAPS:
+        raise RailError(f"{span:g} slices between two taps, more than {template.MAX_SLICES_BETWEEN_TAPS}: {' '.join(row)}")
     # Compare at a nanoampere, below which the sum of shares is rounding
     if round(current, 6) > limit:
         raise RailError(f"{current:.3f} mA on a rail limited to {limit:.3f} mA: {' '.join(row)}")

@@ -32,10 +32,9 @@ EDGE_KEEP = 0.12
 # NWell may end (NW.d)
 NWELL_SIDE_KEEP = 0.32
 
-# Taps
+# Taps: the most slices between two, and the kit's current limit on a Metal1 rail
 MAX_SLICES_BETWEEN_TAPS = 8
 RAIL_CURRENT_LIMIT_MA_PER_UM = 1.0
-TAP_VIA_COLUMNS = 2
 
 
 def pin_tracks():

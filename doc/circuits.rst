@@ -91,7 +91,7 @@ committed schematic, at each corner's models, supply and temperature.
      - 102
      - 146
 
-As a check of the swing by hand, the kit's rppd model gives 260 ohm/sq x 3.6 um / 0.506 um plus 35 ohm um / 0.5 um
+As a hand calculation of the swing, the kit's rppd model gives 260 ohm/sq x 3.6 um / 0.506 um plus 35 ohm um / 0.5 um
 at each head, about 1.99 kohm, and 200 uA across it is 0.40 V, within 1.5% of the bench's 394 mV at typ.
 
 Every margin meets the architecture's 50 mV and 100 mV. The bench is not yet gated in CI and has no tests of its

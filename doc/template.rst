@@ -67,8 +67,9 @@ carries one vertical Metal5 strap for each supply. The plates reach the outline 
 they merge with those of the mirrored row. The free column between the stacks (x = 1.07 to 1.33 um) carries a
 Metal4 strap that joins the VBN rails of several rows.
 
-Every row begins and ends with a tap. Between two taps, each cell's supply current is split between them by
-where the cell lies, as in a uniform wire, and no piece of a 1.0 um Metal1 rail may carry more than the kit's
-1 mA/um. The rule counts current, not slices, because a clock driver draws four times a latch's tail.
-``axmel/rails.py`` computes the worst rail current of a row from each cell's fast-corner current (0.22 mA for
-mcml_latch), and the array generator refuses a row over the limit.
+Every row begins and ends with a tap, and at most eight slices lie between two taps. Between two taps, each
+cell's supply current is split between them by where the cell lies, as in a uniform wire, and no piece of a
+1.0 um Metal1 rail may carry more than the kit's 1 mA/um. The slice count alone is not enough, because a clock
+driver draws four times a latch's tail. ``axmel/rails.py`` computes the worst rail current of a row from each
+cell's fast-corner current (0.22 mA for mcml_latch), and the array generator refuses a row that breaks either
+rule.

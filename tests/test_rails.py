@@ -72,3 +72,17 @@ def test_clock_drivers_between_taps_fail():
     assert rails.worst_rail_current(row, currents, sizes) == pytest.approx(1.6)
     with pytest.raises(rails.RailError):
         rails.check_row(row, currents, sizes)
+
+
+def test_slices_between_taps_just_met_and_just_past():
+    currents = {"cml_tap": 0.0, "cell": 0.01}
+    eight = ["cml_tap", *["cell"] * 8, "cml_tap"]
+    print("eight slices", rails.check_row(eight, currents, SIZES))
+    with pytest.raises(rails.RailError, match="9 slices between two taps"):
+        rails.check_row(["cml_tap", *["cell"] * 9, "cml_tap"], currents, SIZES)
+
+
+def test_widest_span_either_order():
+    sizes = {"cml_tap": 2.4, "cell": 9.6, "wide": 19.2}
+    assert rails.widest_span(["cml_tap", "wide", "cml_tap", "cell", "cml_tap"], sizes) == 2
+    assert rails.widest_span(["cml_tap", "cell", "cml_tap", "wide", "cml_tap"], sizes) == 2

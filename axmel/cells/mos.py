@@ -63,13 +63,7 @@ def gate_pad(cell, mos, x, top="Metal2"):
     draw.box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     draw.box(cell, "Metal1", x - PAD_HALF_WIDTH, mos.y + PAD[0], x + PAD_HALF_WIDTH, mos.y + PAD[1])
     if top != "Metal1":
-        draw.box(cell, "Via1", x - draw.VIA / 2, y - draw.VIA / 2, x + draw.VIA / 2, y + draw.VIA / 2)
-        level = draw.METALS.index(top)
-        for metal in draw.METALS[1:level + 1]:
-            draw.box(cell, metal, x - draw.PAD / 2, y - draw.PAD / 2, x + draw.PAD / 2, y + draw.PAD / 2)
-        for low, high in zip(draw.METALS[1:level], draw.METALS[2:level + 1]):
-            cut = draw.VIAS[(low, high)]
-            draw.box(cell, cut, x - draw.VIA / 2, y - draw.VIA / 2, x + draw.VIA / 2, y + draw.VIA / 2)
+        draw.via(cell, x, y, "Metal1", top, land=False)
     return x, y
 
 
