@@ -276,3 +276,40 @@ Proof of a running clock (case 3)
    The checker counts the words it has checked and makes that count
    readable beside the error count. A chip passes only when the word count
    has advanced by the expected amount and the error count is zero.
+
+CI time
+-------
+
+The table gives the wall time of each step of ``.ci/run``, from its runs on
+clean clones of main on 2026-12-19, once on all 8 cores and once under
+``taskset -c 0,1``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - 8 cores
+     - 2 cores
+   * - Set-up (uv and the venv)
+     - 29 s
+     - 44 s
+   * - Unit tests
+     - 26 s
+     - 28 s
+   * - ``axmel build core``
+     - 21 s
+     - 22 s
+   * - ``signoff run signoff/mcml.toml``
+     - 270 s
+     - 642 s
+   * - Whole run
+     - 346 s
+     - 736 s
+
+Almost all of the sign-off time is its logic check, which runs one ngspice
+transient for each cell and corner. For mcml_latch that is 7 devices and the
+fixture's mirror over 384 ns, about 3,100 MOSFET-ns and 9 s a run. For
+mcml_array it is 56 devices and the mirror over 1,536 ns, about 88,000
+MOSFET-ns and 262 s a run on one core. The six runs add up to about
+270,000 MOSFET-ns. ``axmel build core`` spends about 19 s of its 21 s importing
+gdsfactory, and draws the three cells in under 2 s.
