@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from axmel import draw, rails, template
+from axmel import cells, draw, lef, rails, template
 from axmel.cells import cml_tap
 
 NAME = "mcml_array"
@@ -16,26 +16,11 @@ SHARED = ("D", "DB", "CK", "CKB")
 LINE = 0.26
 
 
-def pins_of(cell, metal):
-    """{port: [boxes]} of a drawn cell's pin shapes on a metal, named by their labels."""
-    pin_layer = draw.index(f"{metal}.pin")
-    text_layer = draw.index(f"{metal}.text")
-    texts = [(shape.text.string, shape.text.x, shape.text.y) for shape in cell.shapes(text_layer).each() if shape.is_text()]
-    found = {}
-    for shape in cell.shapes(pin_layer).each():
-        box = shape.bbox()
-        names = {name for name, x, y in texts if box.contains(db.Point(x, y))}
-        if len(names) != 1:
-            raise ValueError(f"{cell.name}: pin at {box} has labels {sorted(names)}")
-        found.setdefault(names.pop(), []).append(box)
-    return found
-
-
 def build(drawn):
     """Place the cells drawn in this build; drawn maps each name to its component."""
     cell = draw.new_cell(NAME)
     height = template.SLICE_HEIGHT
-    widths = {name: drawn[name].kdb_cell.bbox().width() * template.DBU for name in drawn}
+    widths = {name: cells.generator(name).WIDTH for row in ROWS for name in row}
     for row in ROWS:
         rails.check_row(row, sizes=widths)
     width = sum(widths[name] for name in ROWS[0])
@@ -58,9 +43,9 @@ def build(drawn):
                 if number == 0:
                     tap_columns.append(x)
             else:
-                for port, boxes in pins_of(drawn[name].kdb_cell, PIN_METAL).items():
-                    for box in boxes:
-                        moved = box.transformed(trans).to_dtype(template.DBU)
+                for port, metals in lef.read_pins(drawn[name].kdb_cell.layout(), drawn[name].kdb_cell).items():
+                    for box in metals.get(PIN_METAL, db.Region()).each():
+                        moved = box.bbox().transformed(trans).to_dtype(template.DBU)
                         if port in SHARED:
                             shared.setdefault((x, port), []).append(moved)
                         else:
