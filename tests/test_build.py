@@ -127,3 +127,20 @@ def test_help_imports_no_layout_package():
     result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=60)
     print(result.stdout.strip().splitlines()[-1])
     assert result.returncode == 0
+
+
+def test_lef_of_extra_pin_fails(built, tmp_path):
+    with pytest.raises(lef.LefError, match="pins VDD are not ports"):
+        lef.write(built / "gds" / "cml_tap.gds", tmp_path / "tap.lef", {"VSS": "B"}, "# test")
+
+
+def test_fingers_off_the_grid_fail(tmp_path):
+    from axmel import draw
+    from axmel.cells import mos
+
+    path = tmp_path / "one.cdl"
+    path.write_text(".subckt one A VSS\nXM1 A A VSS VSS sg13_lv_nmos w=1u l=0.13u ng=3\n.ends one\n")
+    device = cdl.read(path).device("XM1")
+    draw.reset()
+    with pytest.raises(ValueError, match="no whole number of 3 fingers"):
+        mos.place(draw.new_cell("one"), device, 0, 0)
