@@ -4,12 +4,14 @@ import dataclasses
 import re
 from pathlib import Path
 
+from axmel import InputError
+
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # Terminal counts of the kit devices a cell may hold
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "rsil": 3}
 
 
-class CdlError(Exception):
+class CdlError(InputError):
     """A schematic that can't be read, or lacks what a generator asks of it."""
 
 

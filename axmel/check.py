@@ -5,12 +5,14 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from axmel import InputError
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/mcml.toml"
 REPORT = ROOT / "build" / "signoff" / "mcml" / "report.json"
 
 
-class CheckError(Exception):
+class CheckError(InputError):
     """Signoff could not judge the cells."""
 
 

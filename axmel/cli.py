@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from axmel import cells
+from axmel import InputError, cells
 
 
 def build(args):
@@ -38,14 +38,9 @@ def main(argv=None):
     args = parser().parse_args(argv)
     try:
         return args.run(args) or 0
-    except Exception as error:
-        from axmel import cdl, kit
-
-        known = (cells.UnknownCell, cdl.CdlError, kit.KitError, ValueError, OSError)
-        if isinstance(error, known) or type(error).__name__ in ("LefError", "CheckError"):
-            print(f"axmel: error: {error}", file=sys.stderr)
-            return 2
-        raise
+    except (InputError, ValueError, OSError) as error:
+        print(f"axmel: error: {error}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

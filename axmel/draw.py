@@ -19,24 +19,18 @@ VIA = 0.19
 PAD = 0.38
 
 
-class Layers(LayerMap):
-    Activ: Layer = (1, 0)
-    GatPoly: Layer = (5, 0)
-    Cont: Layer = (6, 0)
-    Metal1: Layer = (8, 0)
-    Metal2: Layer = (10, 0)
-    Metal3: Layer = (30, 0)
-    prBoundary: Layer = (189, 4)
-
-
 _pdk = None
 
 
 def activate():
-    """Make gdsfactory's active PDK ours, so that it never imports the one named by the PDK variable."""
+    """Make gdsfactory's active PDK ours, with the kit's drawing layers, so that it never imports the one named
+    by the PDK variable."""
     global _pdk
     if _pdk is None:
-        _pdk = gf.Pdk(name="axmel_sg13g2", layers=Layers)
+        drawing = {name.split(".")[0]: pair for name, pair in kit.layer_map().items()
+                   if name.endswith(".drawing") and name.split(".")[0].isidentifier()}
+        layers = type("Layers", (LayerMap,), {"__annotations__": dict.fromkeys(drawing, Layer), **drawing})
+        _pdk = gf.Pdk(name="axmel_sg13g2", layers=layers)
         _pdk.activate()
     return _pdk
 
@@ -89,9 +83,9 @@ def device(name, **params):
     return target
 
 
-def place(cell, device_cell, x, y, mirror_x=False):
+def place(cell, device_cell, x, y):
     """An instance of a device cell with its origin at (x, y) um."""
-    trans = db.Trans(db.Trans.M0 if mirror_x else db.Trans.R0, um(x), um(y))
+    trans = db.Trans(um(x), um(y))
     cell.kdb_cell.insert(db.CellInstArray(device_cell.cell_index(), trans))
 
 

@@ -8,6 +8,8 @@ import sys
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
+from axmel import InputError
+
 KIT = "ihp-sg13g2"
 PCELL_LIBRARY = "SG13_dev"
 PCELLS = ("nmos", "pmos", "rppd", "rsil", "ptap1", "ntap1")
@@ -16,7 +18,7 @@ PCELLS = ("nmos", "pmos", "rppd", "rsil", "ptap1", "ntap1")
 PCELL_DROPPED = {"pin", "label", "text"}
 
 
-class KitError(Exception):
+class KitError(InputError):
     """The kit or one of its files can't serve the build."""
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from axmel import kit
+from axmel import InputError, kit
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 # Layers a router meets everywhere in a slice, obstructed over the whole cell but its pins
@@ -13,7 +13,7 @@ USES = {"VDD": "POWER", "VSS": "GROUND", "VBN": "ANALOG", "VRB": "ANALOG", "CK":
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 
 
-class LefError(Exception):
+class LefError(InputError):
     """The layout can't give a LEF abstract."""
 
 

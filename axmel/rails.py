@@ -1,20 +1,21 @@
 """Supply rail current between taps"""
 
-from axmel import template
+from axmel import InputError, template
 
 TAP = "cml_tap"
 # Fast-corner supply current of each cell in mA, from the operating-point bench (tail current 216 uA)
 CELL_CURRENT_MA = {"cml_tap": 0.0, "mcml_latch": 0.22}
 
 
-class RailError(Exception):
+class RailError(InputError):
     """A row whose rails are fed badly, or that names a cell of unknown current."""
 
 
-def widths():
-    from axmel.cells import cml_tap, mcml_latch
+def widths(row):
+    """Each cell's width, from its generator."""
+    from axmel import cells
 
-    return {cml_tap.NAME: cml_tap.WIDTH, mcml_latch.NAME: mcml_latch.WIDTH}
+    return {name: cells.generator(name).WIDTH for name in row if name in cells.GENERATORS}
 
 
 def worst_rail_current(row, currents=None, sizes=None):
@@ -23,7 +24,7 @@ def worst_rail_current(row, currents=None, sizes=None):
     Between two taps a rail is fed from both ends, and each cell's current splits by where it lies, as in a uniform
     wire. A row that does not begin and end with a tap is refused."""
     currents = CELL_CURRENT_MA if currents is None else currents
-    sizes = widths() if sizes is None else sizes
+    sizes = widths(row) if sizes is None else sizes
     if not row or row[0] != TAP or row[-1] != TAP:
         raise RailError(f"a row must begin and end with {TAP}: {' '.join(row) or 'empty'}")
     if unknown := sorted({name for name in row if name not in currents or name not in sizes}):
@@ -59,8 +60,8 @@ def check_row(row, currents=None, sizes=None):
     """Refuse a row with too many slices between taps, or whose rails carry more than the kit's limit for a rail
     of the template's width."""
     limit = template.RAIL_CURRENT_LIMIT_MA_PER_UM * (template.VSS_RAIL[1] - template.VSS_RAIL[0])
+    sizes = widths(row) if sizes is None else sizes
     current = worst_rail_current(row, currents, sizes)
-    sizes = widths() if sizes is None else sizes
     if (span := widest_span(row, sizes)) > template.MAX_SLICES_BETWEEN_TAPS:
         raise RailError(f"{span:g} slices between two taps, more than {template.MAX_SLICES_BETWEEN_TAPS}: {' '.join(row)}")
     # Compare at a nanoampere, below which the sum of shares is rounding

@@ -2,6 +2,8 @@
 
 import importlib
 
+from axmel import InputError
+
 # Cells in build order; mcml_array places the others, so it comes last
 GENERATORS = {
     "mcml_latch": "axmel.cells.mcml_latch",
@@ -12,8 +14,8 @@ GENERATORS = {
 NEEDS = {"mcml_array": ["mcml_latch", "cml_tap"]}
 
 
-class UnknownCell(Exception):
-    pass
+class UnknownCell(InputError):
+    """A cell the library has no generator for."""
 
 
 def known(name):
