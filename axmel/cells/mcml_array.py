@@ -1,4 +1,4 @@
-"""mcml_array: every cell in four abutted rows"""
+"""Abutment array"""
 
 import klayout.db as db
 
@@ -21,8 +21,7 @@ def build(drawn):
     cell = draw.new_cell(NAME)
     height = template.SLICE_HEIGHT
     widths = {name: cells.generator(name).WIDTH for row in ROWS for name in row}
-    for row in ROWS:
-        rails.check_row(row, sizes=widths)
+    rails.check_rows(ROWS, sizes=widths)
     width = sum(widths[name] for name in ROWS[0])
     if any(abs(sum(widths[name] for name in row) - width) > 1e-6 for row in ROWS):
         raise ValueError(f"{NAME}: rows of unequal width")
