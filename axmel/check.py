@@ -1,4 +1,4 @@
-"""Signoff's drc and lvs on the library, narrowed to some cells"""
+"""Signoff on some cells"""
 
 import json
 import shutil
@@ -10,14 +10,17 @@ from axmel import InputError
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/mcml.toml"
 REPORT = ROOT / "build" / "signoff" / "mcml" / "report.json"
+# Folder of the cells that `axmel check drc` judges, relative to the project
+CHECKED = "build/check/gds"
 
 
 class CheckError(InputError):
     """Signoff could not judge the cells."""
 
 
-def library_cells(gds):
-    """Names of the library's cells that a GDS file holds, at any level."""
+def split(gds, folder):
+    """Write each library cell that a GDS file holds, at any level, with its subcells to folder/CELL.gds, and
+    give their names. Files left in the folder by an earlier run are removed first."""
     from axmel.cells import GENERATORS
 
     import klayout.db as db
@@ -33,15 +36,28 @@ def library_cells(gds):
     found = sorted(cell.name for cell in layout.each_cell() if cell.name in GENERATORS)
     if not found:
         raise CheckError(f"{gds}: holds no cell of the library")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("*.gds"):
+        old.unlink()
+    for name in found:
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        options.clear_cells()
+        options.add_cell(layout.cell(name).cell_index())
+        layout.write(str(folder / f"{name}.gds"), options)
     return found
 
 
-def run_signoff(check):
+def run_signoff(check, variables=None):
     if shutil.which("signoff") is None:
         raise CheckError("signoff is not on the PATH")
     REPORT.unlink(missing_ok=True)
-    print(f"axmel: signoff run {CONFIG} --only {check}", flush=True)
-    subprocess.run(["signoff", "run", CONFIG, "--only", check], cwd=ROOT, check=False)
+    command = ["signoff", "run", CONFIG, "--only", check]
+    for key, value in (variables or {}).items():
+        command += ["-D", f"{key}={value}"]
+    print(f"axmel: {' '.join(command)}", flush=True)
+    subprocess.run(command, cwd=ROOT, check=False)
 
 
 def items(report, check, names):
@@ -62,8 +78,8 @@ def items(report, check, names):
     return found
 
 
-def report_cells(check, names):
-    run_signoff(check)
+def report_cells(check, names, variables=None):
+    run_signoff(check, variables)
     found = items(REPORT, check, names)
     for status, name, text in found:
         print(f"{status:6} {check} {name}: {text}")
@@ -73,7 +89,10 @@ def report_cells(check, names):
 
 
 def drc(gds):
-    return report_cells("drc", library_cells(gds))
+    """Signoff's drc on exactly the cells of a GDS file, through the layout folder that the configuration takes
+    from its variable gds."""
+    names = split(gds, ROOT / CHECKED)
+    return report_cells("drc", names, {"gds": CHECKED})
 
 
 def lvs(cell):

@@ -1,4 +1,4 @@
-"""axmel command line"""
+"""Command line"""
 
 import argparse
 import sys
@@ -16,9 +16,15 @@ def build(args):
 def check(args):
     from axmel import check as checker
 
+    if args.kind == "wide":
+        from axmel import widemetal
+
+        return widemetal.report(args.targets)
+    if len(args.targets) != 1:
+        raise InputError(f"check {args.kind} takes one {'GDS file' if args.kind == 'drc' else 'cell'}")
     if args.kind == "drc":
-        return checker.drc(args.target)
-    return checker.lvs(cells.known(args.target))
+        return checker.drc(args.targets[0])
+    return checker.lvs(cells.known(args.targets[0]))
 
 
 def parser():
@@ -27,9 +33,10 @@ def parser():
     one = commands.add_parser("build", help="draw cells: 'core' for every cell, build/core.gds and LEF")
     one.add_argument("target", help="core, or one cell's name")
     one.set_defaults(run=build)
-    one = commands.add_parser("check", help="run signoff's drc or lvs on the library and print the cells' items")
-    one.add_argument("kind", choices=["drc", "lvs"])
-    one.add_argument("target", help="drc: a GDS file such as build/core.gds; lvs: a cell's name")
+    one = commands.add_parser("check", help="signoff's drc or lvs on some cells, or the wide-metal spacing check")
+    one.add_argument("kind", choices=["drc", "lvs", "wide"])
+    one.add_argument("targets", nargs="+", metavar="target",
+                     help="drc: one GDS file such as build/core.gds; lvs: one cell's name; wide: GDS files")
     one.set_defaults(run=check)
     return top
 

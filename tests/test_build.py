@@ -77,17 +77,32 @@ def test_lef_of_garbled_gds_fails(tmp_path):
 def test_unknown_cell_fails(tmp_path):
     with pytest.raises(UnknownCell, match="unknown cell nocell"):
         build.build_cells(["nocell"], tmp_path)
-    assert not (tmp_path / "gds").exists()
 
 
-def test_missing_device_leaves_no_gds(tmp_path, cases, monkeypatch):
+def test_missing_device_fails(tmp_path, cases, monkeypatch):
     cells = tmp_path / "cells"
     cells.mkdir()
     (cells / "mcml_latch.cdl").write_text((cases / "latch_missing_tail.cdl").read_text())
     monkeypatch.setattr(build, "CELLS", cells)
     with pytest.raises(cdl.CdlError, match="no device XMTAIL"):
         build.build_cells(["mcml_latch"], tmp_path / "out")
-    assert not list((tmp_path / "out").rglob("*.gds")) if (tmp_path / "out").exists() else True
+
+
+def test_error_after_writing_leaves_no_view(tmp_path, cases, monkeypatch):
+    # The tap's schematic is read after the latch's GDS and LEF and the tap's GDS are written
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    for name in ("mcml_latch", "mcml_array"):
+        (cells / f"{name}.cdl").write_text((build.CELLS / f"{name}.cdl").read_text())
+    (cells / "cml_tap.cdl").write_text(".subckt cml_tap VDD VSS\nXbad VDD\n.ends cml_tap\n")
+    monkeypatch.setattr(build, "CELLS", cells)
+    out = tmp_path / "out"
+    with pytest.raises(cdl.CdlError, match="unparsed device line"):
+        build.build_cells(["mcml_array"], out)
+    left = sorted(path.name for path in out.rglob("*") if path.is_file())
+    print("left behind", left)
+    assert (out / "gds").is_dir()
+    assert left == []
 
 
 def test_bad_lef_leaves_no_gds(tmp_path, monkeypatch):
@@ -113,6 +128,34 @@ def test_command_line_refuses_unknown_cell():
                                                       "mcml_latch, cml_tap, mcml_array"]
 
 
+def test_check_drc_judges_the_given_file(built, tmp_path):
+    # Plant two 50 nm Metal1 slivers in the tap of a copy of the array; the latch beside it stays clean
+    layout = read(built / "gds" / "mcml_array.gds")
+    tap = layout.cell("cml_tap")
+    metal = layout.layer(8, 0)
+    tap.shapes(metal).insert(db.Box(1000, 5000, 1050, 7000))
+    tap.shapes(metal).insert(db.Box(1300, 5000, 1350, 7000))
+    layout.write(str(tmp_path / "planted.gds"))
+    result = axmel("check", "drc", str(tmp_path / "planted.gds"))
+    lines = [line for line in result.stdout.splitlines() if " drc " in line or line.startswith("axmel:")]
+    print("\n".join(lines))
+    assert result.returncode == 1
+    assert any(line.startswith("fail") and "cml_tap/M1.a" in line for line in lines)
+    assert any(line.startswith("pass") and "drc mcml_latch:" in line for line in lines)
+
+
+def test_check_wide_judges_every_file(built, tmp_path):
+    paths = [str(built / "gds" / f"{name}.gds") for name in ("cml_tap", "mcml_latch", "mcml_array")]
+    result = axmel("check", "wide", *paths)
+    summaries = [line for line in result.stdout.splitlines() if line.startswith("axmel: wide-metal spacing of")]
+    print("\n".join(summaries))
+    assert result.returncode == 0
+    assert len(summaries) == 3 and all(": 0 violations" in line for line in summaries)
+    result = axmel("check", "wide", paths[0], str(tmp_path / "none.gds"))
+    assert result.returncode == 2
+    assert "none.gds: no such file" in result.stderr
+
+
 def test_command_line_refuses_missing_gds(tmp_path):
     result = axmel("check", "drc", str(tmp_path / "none.gds"))
     assert result.returncode == 2
@@ -127,6 +170,16 @@ def test_help_imports_no_layout_package():
     result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=60)
     print(result.stdout.strip().splitlines()[-1])
     assert result.returncode == 0
+
+
+def test_checks_import_no_gdsfactory(tmp_path):
+    for words in (["check", "wide", str(tmp_path / "none.gds")], ["check", "drc", str(tmp_path / "none.gds")]):
+        code = (f"import sys; from axmel import cli\nstatus = cli.main({words!r})\n"
+                "heavy = [name for name in ('gdsfactory', 'kfactory') if name in sys.modules]\n"
+                "print('heavy', heavy, 'status', status); sys.exit(1 if heavy or status != 2 else 0)")
+        result = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=60)
+        print(words[:2], result.stdout.strip().splitlines()[-1])
+        assert result.returncode == 0
 
 
 def test_lef_of_extra_pin_fails(built, tmp_path):
