@@ -64,11 +64,12 @@ def read(path, name=None):
     except OSError as error:
         raise CdlError(f"{path}: {error}") from None
     lines, found, current = [], {}, None
-    for raw in text.splitlines():
+    # Join continuations, keeping the file line of each statement's start
+    for number_, raw in enumerate(text.splitlines(), 1):
         if raw.startswith("+") and lines:
             lines[-1] = (lines[-1][0], lines[-1][1] + " " + raw[1:])
         else:
-            lines.append((len(lines) + 1, raw))
+            lines.append((number_, raw))
     for number_, line in lines:
         line = line.strip()
         if line.upper().startswith("*.PININFO") and current:

@@ -34,3 +34,34 @@ def test_cut_report_fails(cases):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(check.CheckError, match="no readable report"):
         check.items(tmp_path / "report.json", "drc", ["mcml_latch"])
+
+
+@pytest.fixture
+def stored_report(cases, monkeypatch):
+    """Point report_cells at a stored report instead of running signoff."""
+    monkeypatch.setattr(check, "run_signoff", lambda *args, **kwargs: None)
+    monkeypatch.setattr(check, "REPORT", cases / "report_ok.json")
+
+
+def test_failed_item_fails_the_cells(stored_report, capsys):
+    result = check.report_cells("drc", ["mcml_latch", "cml_tap"])
+    out = capsys.readouterr().out
+    print(out, "result", result)
+    assert result == 1
+    assert "drc failed for mcml_latch/M1.b" in out
+
+
+def test_passed_cell_passes(stored_report, capsys):
+    result = check.report_cells("drc", ["cml_tap"])
+    out = capsys.readouterr().out
+    print(out, "result", result)
+    assert result == 0
+    assert "drc passed (1 items)" in out
+
+
+def test_errored_item_fails_the_cell(stored_report, capsys):
+    result = check.report_cells("drc", ["mcml_latch_fbclk"])
+    out = capsys.readouterr().out
+    print(out, "result", result)
+    assert result == 1
+    assert "drc failed for mcml_latch_fbclk" in out

@@ -38,6 +38,12 @@ def test_garbled_stream_map_fails(cases):
         kit.read_stream_map(cases / "stream_garbled.map")
 
 
+def test_empty_stream_map_fails(cases):
+    with pytest.raises(kit.KitError, match=r"stream_empty\.map: no layers") as error:
+        kit.read_stream_map(cases / "stream_empty.map")
+    print(error.value)
+
+
 def test_gdsfactory_numbers_come_first(cases):
     # Unequal numbers for one layer, each way round: the gdsfactory table wins, the tech files fill the rest
     layers = kit.build_layer_map(cases / "layers_ok.lyp", cases / "stream_ok.map", {"Activdrawing": (1, 7)})
@@ -63,6 +69,13 @@ def test_unknown_layer_fails():
 def test_unknown_kit_fails():
     with pytest.raises(kit.KitError, match="kit nokit is not under PDK_ROOT"):
         kit.kit_root("nokit")
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set") as error:
+        kit.kit_root()
+    print(error.value)
 
 
 def test_pcell_of_unknown_kit_fails():
