@@ -21,7 +21,6 @@ $(UV):
 $(VENV)/.done: pyproject.toml | $(UV)
 	$(UV) venv --quiet --allow-existing --python $(PYTHON312) $(VENV)
 	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet -e '.[test]'
-	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet 'gplugins[sax]~=2.1.0' pdk-schema scikit-rf
 	VIRTUAL_ENV=$(VENV) $(UV) pip install --quiet --no-deps ihp-gdsfactory==2.0.1
 	touch $@
 

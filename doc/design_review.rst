@@ -8,7 +8,8 @@ reviews of the architecture, with the fix each one received and the test or
 run that shows it holds today.
 
 The project so far holds the slice template, kit access, mcml_latch, cml_tap,
-the four-row abutment array mcml_array and the LEF writer, and runs
+the four-row abutment array mcml_array, the LEF writer, the supply current
+check of placed rows and the wide-metal spacing check, and runs
 ``signoff run signoff/mcml.toml`` in CI. A finding whose fix lies in a part
 that is not built yet is marked as such, and the part is named so that you
 know where its cover will come from. These items are on the pending list,
@@ -96,13 +97,16 @@ R10, with the severity given there.
        1.7 mA on a 1.0 um rail, and its VSS drop cuts the far tails' current
        by 22%.
      - cml_tap stacks vias from both rails to Metal5, and Metal5 straps feed
-       each tap. Taps are placed by summed cell current (second review,
-       case 2). mcml_array has four rows, the odd ones mirrored, with the VBN
-       rows joined by a Metal4 strap.
+       each tap. mcml_array has four rows, the odd ones mirrored, with the VBN
+       rows joined by a Metal4 strap. axmel/rails.py checks a set of placed
+       rows against the summed cell current: each rail piece, each tap stack
+       and each Metal5 strap (S3). The generator does not place taps by
+       current. It refuses its fixed rows if they break a limit.
      - In part. ``signoff run signoff/mcml.toml`` runs drc and lvs on the
-       four-row mcml_array with its taps and straps. axmel/rails.py checks
-       the rows of mcml_array when the generator runs, and
-       tests/test_rails.py tests it. For the dc bench on mcml_array and the
+       four-row mcml_array with its taps and straps. The mcml_array
+       generator runs axmel/rails.py on its rows, and tests/test_rails.py
+       tests the check and that the generator refuses a row of nine
+       slices between taps. For the dc bench on mcml_array and the
        rail current from that bench, not yet: comes with cml_bias and its
        dc, startup and loop benches. For the check on the placed prbs7_core,
        not yet: comes with prbs7_core.
@@ -176,10 +180,92 @@ gave these margins and swings.
 The swing limit is the specification's range, as quoted in the AXMEL
 architecture, section Circuits at 1.2 V.
 
-Cases of the second review
---------------------------
+Findings of the second review, after the first cells
+-----------------------------------------------------
 
-The second review of the architecture raised three cases from the text alone.
+The second review judged the drawn mcml_latch, cml_tap and mcml_array, and a
+sign-off run found S6. The severities are those of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 8 25 25 25
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - S1
+     - The Metal5 supply straps are 0.22 um apart, under Mn.e.
+     - major
+     - cml_tap's Metal5 pins, and mcml_array's straps over them, were VSS at
+       x = 0 to 1.09 um and VDD at 1.31 to 2.40 um over 60.48 um. The kit's
+       deck passed them, because its Mn.e line reports no pair of wide
+       lines.
+     - The pins are now VSS at 0 to 1.08 um and VDD at 1.32 to 2.40 um. The
+       project's own check of M1.e, M1.f, Mn.e and Mn.f stands in for the
+       deck's lines, and a 'tool:' row on the pending list names the gap.
+     - ``axmel check wide`` on every built cell in ``make test`` (0
+       violations), and tests/test_widemetal.py with pairs at 0.23 and
+       0.24 um, widths of 0.39 and 0.40 um and runs of 1.00 and 1.01 um.
+       On the old straps the check found the review's two pairs in
+       mcml_array (run of 2026-12-20).
+   * - S2
+     - VBN cannot be routed as a signal net.
+     - major
+     - With VBN as an ordinary net, the router left VBN pins unvisited
+       (DRT-0206) and Metal2 shorts, because no Metal3 track falls inside
+       the rail's via window on a mirrored row.
+     - VBN and VRB are special nets, LEF pins with SHAPE ABUTMENT, joined by
+       abutment and by Metal4 straps in the tap columns.
+     - not yet: comes with mcml_block and signoff's routed check.
+   * - S3
+     - A shared tap's via stack collects more current than its cuts carry.
+     - major
+     - A tap between two spans of eight latches collected 1.76 mA through
+       2 x 2 cuts a level, 0.44 mA a cut against 0.4 mA.
+     - Every via level of a stack has 3 x 2 cuts, 2.4 mA at the process
+       specification's 0.4 mA a via, for the 2.0 mA a tap can collect.
+       axmel/rails.py checks each rail piece, each tap stack and each
+       Metal5 strap of the rows a generator places. doc/template.rst
+       records the unit of the kit's via limit.
+     - tests/test_rails.py: a stack one cut short and a strap 1 nm too
+       narrow both fail, the array generator refuses a bad row, and the
+       array's currents agree with a hand calculation (0.22 mA a tap,
+       0.88 mA a strap). ``signoff run`` passes drc and lvs on cml_tap and
+       mcml_array with the new stacks.
+   * - S4
+     - The VBN load is three times the plan's figure.
+     - major
+     - An AC run of the committed latch schematic gave 87 fF on VBN, so
+       mcml_array loads it with about 0.74 pF.
+     - The loop keeps 60 degrees by its own compensation, a smaller tail
+       gate, or both, judged at one cell and at mcml_array.
+     - not yet: comes with cml_bias and its loop bench, whose row
+       bias_phase_margin is on the pending list.
+   * - S5
+     - A clock switch loads its net with twice the plan's figure.
+     - moderate
+     - The 16 um switch puts 24.6 fF on CK at typ. A cml_buf at the slow
+       corner driving four switches takes 203 ps against 125 ps.
+     - cml_buf drives at most two switches, cml_buf_4 at most eight with
+       about 80 um of wire.
+     - not yet: comes with cml_buf_4 and the slow-corner clock bench of
+       prbs7_core.
+   * - S6
+     - No routed block is judged while the cells are blocks.
+     - major
+     - ``signoff run signoff/mcml.toml`` reports routed as N/A, because no
+       cell is a row cell.
+     - mcml_block, placed by axmel and routed by OpenROAD, becomes the
+       [routed] entry of signoff/mcml.toml.
+     - not yet: comes with mcml_block.
+
+Cases from a review of the plan's text
+--------------------------------------
+
+A review of the architecture's text raised three cases.
 Case 2 held for the architecture and is fixed for the template and the array.
 Cases 1 and 3 concern the chip, which is not built yet, so their rules are
 given in the section Rules for the chip below. The second review gave no
@@ -215,9 +301,10 @@ severity.
      - Four two-slice cml_buf_4 of 0.8 mA each between two taps meet a rule
        of eight slices, yet draw 3.2 mA, so 1.6 mA enters at each end of a
        rail allowed 1 mA.
-     - Taps are placed by the summed fast-corner current of the cells
-       between them, a row begins and ends with a tap, and no piece of a
-       1.0 um rail carries more than 1 mA.
+     - A row begins and ends with a tap, and no piece of a 1.0 um rail may
+       carry more than 1 mA of the summed fast-corner current of the cells
+       between its taps. A generator that places rows checks them and
+       refuses a row that breaks the rule. It does not move taps itself.
      - fixed for the template and mcml_array, not built yet for prbs7_core
      - axmel/rails.py splits each cell's fast-corner current (0.22 mA for
        mcml_latch) between the two taps by position and refuses a row that

@@ -61,15 +61,71 @@ Taps and supply current
 -----------------------
 
 cml_tap stacks vias from both Metal1 rails up to Metal5. The VSS stack sits on the left (x = 0.12 to 0.82 um)
-and the VDD stack on the right (x = 1.58 to 2.28 um), each with 2 x 2 vias on every level and a plate on Metal2
-to Metal4. Its Metal5 pins are VSS at x = 0 to 1.09 um and VDD at x = 1.31 to 2.40 um, so a column of taps
-carries one vertical Metal5 strap for each supply. The plates reach the outline at the rail's outer edge, where
-they merge with those of the mirrored row. The free column between the stacks (x = 1.07 to 1.33 um) carries a
-Metal4 strap that joins the VBN rails of several rows.
+and the VDD stack on the right (x = 1.58 to 2.28 um). Each has 3 x 2 cuts on every via level and a plate on
+Metal1 to Metal4 that reaches 1.15 um in from the outline, past the 1.0 um rail, to hold the third row of cuts.
+The first row of cuts keeps 0.11 um from the outline, so the cuts of a mirrored row stay 0.22 um away (Vn.b).
+The plates reach the outline, where they merge with those of the mirrored row.
+
+Its Metal5 pins are VSS at x = 0 to 1.08 um and VDD at x = 1.32 to 2.40 um, so a column of taps carries one
+vertical Metal5 strap for each supply. The two straps are wider than 0.39 um and run side by side, so they keep
+the 0.24 um of rule Mn.e. The free column between the stacks (x = 1.07 to 1.33 um) carries a Metal4 strap that
+joins the VBN rails of several rows, 0.25 um from each plate.
 
 Every row begins and ends with a tap, and at most eight slices lie between two taps. Between two taps, each
-cell's supply current is split between them by where the cell lies, as in a uniform wire, and no piece of a
-1.0 um Metal1 rail may carry more than the kit's 1 mA/um. The slice count alone is not enough, because a clock
-driver draws four times a latch's tail. ``axmel/rails.py`` computes the worst rail current of a row from each
-cell's fast-corner current (0.22 mA for mcml_latch), and the array generator refuses a row that breaks either
-rule.
+cell's supply current is split between them by where the cell lies, as in a uniform wire. The slice count alone
+is not enough, because a clock driver draws four times a latch's tail. ``axmel/rails.py`` takes each cell's
+fast-corner current (0.22 mA for mcml_latch) and checks three limits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Kit limit
+     - Carries at most
+   * - Piece of a 1.0 um Metal1 rail
+     - 1 mA/um
+     - 1.0 mA
+   * - Tap stack, 6 cuts a level
+     - 0.4 mA a cut
+     - 2.4 mA
+   * - Metal5 strap, 1.08 um
+     - 2 mA/um
+     - 2.16 mA
+
+The limits are those of the SG13G2 process specification, section Maximum Current Densities, for 11 years at
+105 C. The kit's tech LEF gives the cut limit as ``DCCURRENTDENSITY AVERAGE 0.4`` on Via1 to Via4, which LEF
+reads as mA/um2 on a cut layer (0.014 mA for a 0.19 um cut). The specification states 0.4 mA a via, and the
+project uses that unit. A tap collects at most its two rail pieces, 2.0 mA, which needs five cuts a level. A
+strap is taken as fed from one end, so it carries the sum of the taps under it in every row.
+
+The checks run when a generator places rows. Today that is mcml_array, whose generator refuses its fixed rows if
+any limit is broken. The generator does not choose where taps go. In mcml_array a rail piece carries 0.22 mA,
+each tap collects 0.22 mA, and each strap 0.88 mA.
+
+Wide-metal spacing
+------------------
+
+The kit's KLayout deck reports no pair of wide lines that face each other under M1.e, M1.f, Mn.e or Mn.f,
+although the rules are in the kit's rule table. ``axmel check wide FILE ...`` applies these four rules to every
+metal from Metal1 to Metal5, with the values of the kit's rule table, and ``make test`` runs it on every cell in
+build/gds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Space
+     - One line wider than
+     - Parallel run over
+   * - M1.e
+     - 0.22 um
+     - 0.3 um
+     - 1.0 um
+   * - M1.f, Mn.f
+     - 0.60 um
+     - 10 um
+     - 10 um
+   * - Mn.e (Metal2 to Metal5)
+     - 0.24 um
+     - 0.39 um
+     - 1.0 um

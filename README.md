@@ -16,14 +16,14 @@ Everything the specification asks for that is not built yet is listed in signoff
 
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - KLayout, Magic, Netgen, ngspice, Icarus Verilog and OpenROAD on the PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
-- Python 3.12. The Makefile builds the venv in .venv with uv, which it installs first into build/tools. It installs gdsfactory 9.51 and ihp-gdsfactory 2.0.1 (with --no-deps, plus the packages that ihp-gdsfactory imports).
+- Python 3.12. The Makefile builds the venv in .venv with uv, which it installs first into build/tools. It installs gdsfactory 9.51 and ihp-gdsfactory 2.0.1 with --no-deps, because axmel reads only its layer table and never imports it.
 
 ## Set-up and use
 
 You need two commands on a fresh machine.
 
     make core     # the venv, then `axmel build core`
-    make test     # the unit tests, a rebuild of every cell, and `signoff run signoff/mcml.toml`
+    make test     # the unit tests, a rebuild of every cell, the wide-metal spacing check, and `signoff run signoff/mcml.toml`
 
 `make test` is the project's test command, and CI runs it through .ci/run. It prints signoff/pending and the wall time of each step at the end. A FAIL from signoff fails it.
 
@@ -33,10 +33,11 @@ The command line, once the venv exists:
 | --- | --- |
 | `.venv/bin/axmel build core` | every cell's GDS in build/gds, build/core.gds with all cells, and LEF in build/lef |
 | `.venv/bin/axmel build CELL` | one cell, with the cells it places |
-| `.venv/bin/axmel check drc build/core.gds` | `signoff run signoff/mcml.toml --only drc`, then prints the items of every library cell in that GDS |
+| `.venv/bin/axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items |
 | `.venv/bin/axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items |
+| `.venv/bin/axmel check wide FILE ...` | the project's own check of the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f, which the kit's deck misses |
 
-`axmel --help` and every command that draws nothing import no layout package. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
+`axmel --help` and `axmel check lvs` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
 
 The committed LEF in lef/ must equal the LEF that the build writes, which signoff's rebuilt check compares. After a layout change, run `make lef` to copy build/lef into lef/.
 
@@ -44,7 +45,7 @@ The committed LEF in lef/ must equal the LEF that the build writes, which signof
 
 | Path | Holds |
 | --- | --- |
-| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, rail current, command line |
+| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, wide-metal spacing, command line |
 | cells/ | CDL schematics and Verilog models |
 | lef/ | committed LEF, each with a line naming the command that wrote it |
 | benches/ | SPICE benches |
