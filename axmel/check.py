@@ -5,7 +5,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from axmel import InputError
+from axmel import InputError, kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/mcml.toml"
@@ -25,14 +25,7 @@ def split(gds, folder):
 
     import klayout.db as db
 
-    path = Path(gds)
-    if not path.is_file():
-        raise CheckError(f"{gds}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{gds}: unreadable ({error})") from None
+    layout = kit.read_gds(gds, CheckError)
     found = sorted(cell.name for cell in layout.each_cell() if cell.name in GENERATORS)
     if not found:
         raise CheckError(f"{gds}: holds no cell of the library")

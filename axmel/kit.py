@@ -175,3 +175,17 @@ def static_pcell(name, params, kit=KIT):
     if cell.bbox().empty():
         raise KitError(f"PCell {name} {params} drew nothing")
     return scratch, cell
+
+
+def read_gds(path, error=KitError):
+    """A GDS file as a klayout.db Layout; a missing or unreadable file raises error."""
+    import klayout.db as db
+
+    if not Path(path).is_file():
+        raise error(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as failure:
+        raise error(f"{path}: unreadable ({failure})") from None
+    return layout

@@ -54,11 +54,7 @@ def read_pins(layout, cell):
 
 def write(gds, out, directions, header):
     """Write the LEF of the top cell of a GDS file. directions maps each port to I, O or B."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise LefError(f"{gds}: unreadable ({error})") from None
+    layout = kit.read_gds(gds, LefError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise LefError(f"{gds}: {len(tops)} top cells")

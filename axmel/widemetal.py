@@ -81,14 +81,7 @@ def check(gds_path, rules=None):
 
     # Read the one top cell
     rules = read_rules() if rules is None else rules
-    path = Path(gds_path)
-    if not path.is_file():
-        raise WideMetalError(f"{gds_path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WideMetalError(f"{gds_path}: unreadable ({error})") from None
+    layout = kit.read_gds(gds_path, WideMetalError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise WideMetalError(f"{gds_path}: {len(tops)} top cells, one expected")
