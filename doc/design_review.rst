@@ -262,13 +262,13 @@ sign-off run found S6. The severities are those of the review.
        [routed] entry of signoff/mcml.toml.
      - not yet: comes with mcml_block.
 
-Cases from a review of the plan's text
+Cases from a review of the architecture's text
 --------------------------------------
 
 A review of the architecture's text raised three cases.
 Case 2 held for the architecture and is fixed for the template and the array.
 Cases 1 and 3 concern the chip, which is not built yet, so their rules are
-given in the section Rules for the chip below. The second review gave no
+given in the section Rules for the chip below. That review gave no
 severity.
 
 .. list-table::
@@ -345,12 +345,14 @@ Covered by
    mcml_array, and tests/test_build.py checks that the latch fits one slice.
 
 The tap rule of the same section has changed from a count of slices to a
-rail current, as case 2 of the second review describes above.
+rail current, as case 2 of the review of the architecture's text describes
+above.
 
 Rules for the chip
 ------------------
 
-The chip parts must carry these two rules from the second review.
+The chip parts must carry these two rules from the review of the
+architecture's text.
 
 Lanes to the checker (case 1)
    prbs7_core holds both deserialised lanes in latches loaded from one Q
@@ -368,7 +370,7 @@ CI time
 -------
 
 The table gives the wall time of each step of ``.ci/run``, from its runs on
-clean clones of main on 2026-12-19, once on all 8 cores and once under
+clean clones of main on 2026-12-20, once on all 8 cores and once under
 ``taskset -c 0,1``.
 
 .. list-table::
@@ -378,25 +380,29 @@ clean clones of main on 2026-12-19, once on all 8 cores and once under
      - 8 cores
      - 2 cores
    * - Set-up (uv and the venv)
-     - 29 s
-     - 44 s
-   * - Unit tests
-     - 26 s
-     - 28 s
-   * - ``axmel build core``
      - 21 s
-     - 22 s
+     - 24 s
+   * - Unit tests
+     - 41 s
+     - 41 s
+   * - ``axmel build core``
+     - 17 s
+     - 16 s
+   * - ``axmel check wide``
+     - 2 s
+     - 1 s
    * - ``signoff run signoff/mcml.toml``
-     - 270 s
-     - 642 s
+     - 214 s
+     - 451 s
    * - Whole run
-     - 346 s
-     - 736 s
+     - 295 s
+     - 533 s
 
 Almost all of the sign-off time is its logic check, which runs one ngspice
 transient for each cell and corner. For mcml_latch that is 7 devices and the
-fixture's mirror over 384 ns, about 3,100 MOSFET-ns and 9 s a run. For
-mcml_array it is 56 devices and the mirror over 1,536 ns, about 88,000
-MOSFET-ns and 262 s a run on one core. The six runs add up to about
-270,000 MOSFET-ns. ``axmel build core`` spends about 19 s of its 21 s importing
-gdsfactory, and draws the three cells in under 2 s.
+fixture's mirror over 384 ns, about 3,100 MOSFET-ns. For mcml_array it is 56
+devices and the mirror over 1,536 ns, about 88,000 MOSFET-ns. The six runs add
+up to about 270,000 MOSFET-ns. The unit tests include one narrowed
+``signoff run --only drc`` through ``axmel check drc`` (about 15 s).
+``axmel build core`` spends most of its time importing gdsfactory, and draws
+the three cells in about 2 s.
