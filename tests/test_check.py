@@ -43,25 +43,15 @@ def stored_report(cases, monkeypatch):
     monkeypatch.setattr(check, "REPORT", cases / "report_ok.json")
 
 
-def test_failed_item_fails_the_cells(stored_report, capsys):
-    result = check.report_cells("drc", ["mcml_latch", "cml_tap"])
+@pytest.mark.parametrize("names, status, says", [
+    (["mcml_latch", "cml_tap"], 1, "drc failed for mcml_latch/M1.b"),
+    (["cml_tap"], 0, "drc passed (1 items)"),
+    (["mcml_latch_fbclk"], 1, "drc failed for mcml_latch_fbclk"),
+])
+def test_exit_status_follows_the_items(stored_report, capsys, names, status, says):
+    # A failed item, a passed cell, and an item in error that counts as a failure
+    result = check.report_cells("drc", names)
     out = capsys.readouterr().out
     print(out, "result", result)
-    assert result == 1
-    assert "drc failed for mcml_latch/M1.b" in out
-
-
-def test_passed_cell_passes(stored_report, capsys):
-    result = check.report_cells("drc", ["cml_tap"])
-    out = capsys.readouterr().out
-    print(out, "result", result)
-    assert result == 0
-    assert "drc passed (1 items)" in out
-
-
-def test_errored_item_fails_the_cell(stored_report, capsys):
-    result = check.report_cells("drc", ["mcml_latch_fbclk"])
-    out = capsys.readouterr().out
-    print(out, "result", result)
-    assert result == 1
-    assert "drc failed for mcml_latch_fbclk" in out
+    assert result == status
+    assert says in out
