@@ -40,6 +40,18 @@ def test_latch_fits_one_slice(built):
     assert box.right <= template.SLICE_WIDTH + 1e-9 and box.top <= template.SLICE_HEIGHT + 1e-9
 
 
+def test_tap_draws_the_cuts_the_rails_check_counts(built):
+    from axmel import kit, rails
+
+    layout = read(built / "gds" / "cml_tap.gds")
+    cuts, _ = rails.tap_design()
+    for via in ("Via1", "Via2", "Via3", "Via4"):
+        index = layout.find_layer(*kit.layer(f"{via}.drawing"))
+        count = layout.top_cell().shapes(index).size()
+        print(via, count, "cuts in two stacks")
+        assert count == 2 * cuts, via
+
+
 def test_latch_pins_are_on_tracks(built):
     text = (built / "lef" / "mcml_latch.lef").read_text()
     for name in ("D", "DB", "CK", "CKB", "Q", "QB"):
