@@ -103,7 +103,9 @@ def test_one_finger_count_passes(tmp_path):
     assert count == 1
 
 
-def test_array_places_latches(cases):
+def test_array_places_every_sequential_cell(cases):
     array = cdl.read(cases.parent.parent / "cells" / "mcml_array.cdl")
-    latches = [device for device in array.devices.values() if device.model == "mcml_latch"]
-    assert len(latches) == 8
+    models = sorted(device.model for device in array.devices.values())
+    print(models)
+    assert models == ["mcml_latch", "mcml_latch", "mcml_latch_fbclk", "mcml_latch_fbclk", "mcml_latch_split",
+                      "mcml_latch_split", "mcml_msff"]

@@ -58,13 +58,14 @@ def test_unknown_cell_fails():
 def test_array_rows_meet_the_limit():
     from axmel.cells import mcml_array
 
-    # Each latch sends half its 0.22 mA to each tap, and a strap collects one tap of each of the four rows
-    sizes = {"cml_tap": 2.4, "mcml_latch": 9.6}
+    # Each latch sends half its 0.22 mA to each tap, as does the 0.44 mA flip-flop from the middle of its row,
+    # and a strap collects one tap of each of the four rows
+    sizes = {"cml_tap": 2.4, "mcml_latch": 9.6, "mcml_latch_split": 9.6, "mcml_latch_fbclk": 9.6, "mcml_msff": 19.2}
     for row in mcml_array.ROWS:
         load = rails.check_row(row, sizes=sizes)
         print(row, load)
         assert load.rail_ma == pytest.approx(0.22)
-        assert load.taps == [(0.0, pytest.approx(0.22)), (21.6, pytest.approx(0.22))]
+        assert load.taps == [(0.0, pytest.approx(0.22)), (pytest.approx(21.6), pytest.approx(0.22))]
     strap = rails.check_rows(mcml_array.ROWS, sizes=sizes)
     print("strap", strap)
     assert strap == pytest.approx(4 * 0.22)

@@ -7,11 +7,15 @@ from axmel import InputError
 # Cells in build order; mcml_array places the others, so it comes last
 GENERATORS = {
     "mcml_latch": "axmel.cells.mcml_latch",
+    "mcml_latch_split": "axmel.cells.mcml_latch_split",
+    "mcml_latch_fbclk": "axmel.cells.mcml_latch_fbclk",
+    "mcml_msff": "axmel.cells.mcml_msff",
     "cml_tap": "axmel.cells.cml_tap",
     "mcml_array": "axmel.cells.mcml_array",
 }
 # Cells that place others, with what they place
-NEEDS = {"mcml_array": ["mcml_latch", "cml_tap"]}
+NEEDS = {"mcml_msff": ["mcml_latch_fbclk"],
+         "mcml_array": ["mcml_latch", "mcml_latch_split", "mcml_latch_fbclk", "mcml_msff", "cml_tap"]}
 
 
 class UnknownCell(InputError):

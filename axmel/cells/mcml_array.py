@@ -7,11 +7,15 @@ from axmel.cells import cml_tap
 
 NAME = "mcml_array"
 # Rows from the bottom; odd rows are mirrored about x, so that neighbours share VDD or VSS
-ROWS = [["cml_tap", "mcml_latch", "mcml_latch", "cml_tap"]] * 4
+ROWS = [["cml_tap", "mcml_latch", "mcml_latch_split", "cml_tap"],
+        ["cml_tap", "mcml_latch_fbclk", "mcml_latch", "cml_tap"],
+        ["cml_tap", "mcml_msff", "cml_tap"],
+        ["cml_tap", "mcml_latch_split", "mcml_latch_fbclk", "cml_tap"]]
 # Bias strap on Metal4 in the free column of each row's first tap (x0, x1 within the tap)
 VBN_STRAP = (1.07, 1.33)
 PIN_METAL = "Metal3"
-# Inputs shared by every latch of a column, on Metal4 lines over the column
+# Inputs shared by every cell whose pin lies in one column, on Metal4 lines over the column. The flip-flop
+# spans both columns: its D DB lie in the left one, its CK CKB in the right one.
 SHARED = ("D", "DB", "CK", "CKB")
 LINE = 0.26
 
@@ -46,22 +50,21 @@ def build(drawn):
                     for box in metals.get(PIN_METAL, db.Region()).each():
                         moved = box.bbox().transformed(trans).to_dtype(template.DBU)
                         if port in SHARED:
-                            shared.setdefault((x, port), []).append(moved)
+                            shared.setdefault((round((moved.left + moved.right) / 2, 3), port), []).append(moved)
                         else:
                             draw.pin(cell, f"{port}{instance}", PIN_METAL, moved.left, moved.bottom, moved.right, moved.top)
                 instance += 1
             x += widths[name]
 
-    # Join each column's inputs on Metal4 lines
-    columns = sorted({x for x, _ in shared})
-    for (x, port), boxes in shared.items():
-        middle = sum((box.left + box.right) / 2 for box in boxes) / len(boxes)
-        if any(abs((box.left + box.right) / 2 - middle) > 1e-6 for box in boxes):
-            raise ValueError(f"{NAME}: pin {port} lies at different x in one column")
+    # Join each column's inputs on Metal4 lines, numbered from the left
+    for (middle, port), boxes in shared.items():
+        column = sorted(x for x, name in shared if name == port).index(middle)
+        if len(boxes) < 2:
+            raise ValueError(f"{NAME}: pin {port} at x = {middle:g} um lies in no column of another cell")
         for box in boxes:
             draw.via(cell, middle, (box.bottom + box.top) / 2, "Metal3", "Metal4")
         low, high = min(box.bottom for box in boxes), max(box.top for box in boxes)
-        draw.pin(cell, f"{port}{columns.index(x)}", "Metal4", middle - LINE / 2, low, middle + LINE / 2, high)
+        draw.pin(cell, f"{port}{column}", "Metal4", middle - LINE / 2, low, middle + LINE / 2, high)
 
     # Feed every row from Metal5 straps over the tap columns
     top = height * len(ROWS)

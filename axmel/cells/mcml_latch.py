@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from axmel import draw, template
+from axmel import cdl, draw, template
 from axmel.build import schematic
 from axmel.cells import mos
 
@@ -42,14 +42,40 @@ def resistor(cell, device, right_head_x, centre_y):
 
 
 def build(drawn=None):
-    netlist = schematic(NAME)
-    cell = draw.new_cell(NAME)
+    return draw_latch(NAME)
+
+
+def tail_device(netlist):
+    """The tail row as one device. A split latch draws its two tails as fingers of one row, so the row holds
+    their sum."""
+    if "XMTAIL" in netlist.devices:
+        return netlist.device("XMTAIL"), 0
+    sample, hold = netlist.device("XMTAIL0"), netlist.device("XMTAIL1")
+    if sample.size("l") != hold.size("l"):
+        raise ValueError(f"{netlist.name}: the tails differ in l")
+    # Each drain strip serves two fingers, so the hold tail takes whole strips
+    if hold.count("ng") % 2:
+        raise ValueError(f"{netlist.name}: the hold tail has an odd finger count")
+    values = dict(sample.values)
+    values["w"] = sample.values["w"] + hold.values["w"]
+    values["ng"] = sample.count("ng") + hold.count("ng")
+    if abs(values["w"] / values["ng"] - hold.values["w"] / hold.count("ng")) > 1e-12:
+        raise ValueError(f"{netlist.name}: the two tails have unequal fingers")
+    return cdl.Device("XMTAIL", sample.nodes, sample.model, values), hold.count("ng")
+
+
+def draw_latch(name, feedback=None):
+    """Draw a latch of the conventional plan. The split latch's hold tail takes the last fingers of the tail
+    row, and feedback, when given, draws the fbclk latch's cross-coupled pair."""
+    netlist = schematic(name)
+    cell = draw.new_cell(name)
     draw.outline(cell, WIDTH)
     draw.rails(cell, WIDTH, bias_pins=("VBN",))
     right = WIDTH - LEFT
 
     # Place the devices
-    tail = mos.place(cell, netlist.device("XMTAIL"), LEFT, TAIL_Y)
+    tail_row, hold_fingers = tail_device(netlist)
+    tail = mos.place(cell, tail_row, LEFT, TAIL_Y)
     clock = mos.place(cell, netlist.device("XMCLK0"), LEFT, CLOCK_Y)
     width = clock.strips[-1] - clock.strips[0] + 2 * (clock.strips[0] - LEFT)
     clock_bar = mos.place(cell, netlist.device("XMCLK1"), right - width, CLOCK_Y)
@@ -62,13 +88,15 @@ def build(drawn=None):
     for device in devices:
         mos.strap(cell, device)
     if tail.strips[-1] + 0.15 > right or data_bar.strips[-1] + 0.15 + GAP > hold_bar.strips[0] - 0.15:
-        raise ValueError(f"{NAME}: the devices do not fit a {WIDTH:g} um slice")
+        raise ValueError(f"{name}: the devices do not fit a {WIDTH:g} um slice")
 
     # Tail: sources to VSS, gate to the VBN rail, drains to the tail bar
     mos.run_down(cell, tail, tail.even(), template.VSS_RAIL[1] - 0.1)
     for x in tail.odd()[::2]:
         mos.gate_pad(cell, tail, x, top="Metal2")
-    mos.run_up(cell, tail, tail.odd(), TAIL_BAR[1])
+    drains = tail.odd()
+    sample_drains, hold_drains = drains[:len(drains) - hold_fingers // 2], drains[len(drains) - hold_fingers // 2:]
+    mos.run_up(cell, tail, sample_drains, TAIL_BAR[1])
     draw.box(cell, "Metal1", LEFT, TAIL_BAR[0], right, TAIL_BAR[1])
 
     # Clock switches: sources to the tail bar, drains to the split bars
@@ -78,6 +106,15 @@ def build(drawn=None):
         draw.box(cell, "Metal1", switch.x, SPLIT_BAR[0], switch.strips[-1] + 0.15, SPLIT_BAR[1])
     clock_pin = mos.gate_pad(cell, clock, clock.odd()[1], top="Metal3")
     clock_bar_pin = mos.gate_pad(cell, clock_bar, clock_bar.odd()[-2], top="Metal3")
+
+    # Hold tail: its drains up to the hold split bar on Metal2, over the tail bar and the clock row
+    split_middle = sum(SPLIT_BAR) / 2
+    for x in hold_drains:
+        if abs(x - clock_bar_pin[0]) < draw.PAD + 0.21:
+            raise ValueError(f"{name}: a hold tail drain lies under the CKB pad")
+        draw.via(cell, x, tail.top - 0.3, "Metal1", "Metal2")
+        draw.box(cell, "Metal2", x - 0.1, tail.top - 0.3, x + 0.1, split_middle)
+        draw.via(cell, x, split_middle, "Metal1", "Metal2", land=False)
 
     # Sample and hold pairs: sources to their split bar, drains to the output bars
     for device in (data, data_bar, hold, hold_bar):
@@ -125,5 +162,8 @@ def build(drawn=None):
     qb_track = template.pin_tracks()[-2]
     x = hold_bar_gate[0]
     draw.pin(cell, "QB", "Metal3", x - half, qb_track - pin_half, x + half, qb_track + pin_half)
+
+    if feedback:
+        feedback(cell, netlist, data_bar, hold_bar)
     return cell
 
