@@ -27,6 +27,12 @@ def check(args):
     return checker.lvs(cells.known(args.targets[0]))
 
 
+def margins(args):
+    from axmel import margins as bench
+
+    return bench.main(args.cells, args.corner, args.jobs)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="axmel", description="MCML cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -38,6 +44,12 @@ def parser():
     one.add_argument("targets", nargs="+", metavar="target",
                      help="drc: one GDS file such as build/core.gds; lvs: one cell's name; wide: GDS files")
     one.set_defaults(run=check)
+    one = commands.add_parser("margins", help="DC operating-point margins of the cells with clock switches, "
+                              "on their schematics")
+    one.add_argument("cells", nargs="*", metavar="cell", help="cells to bench; every cell with a clock switch if none")
+    one.add_argument("--corner", action="append", help="typ, slow or fast; repeat for more (default: all three)")
+    one.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default: the CPU count)")
+    one.set_defaults(run=margins)
     return top
 
 

@@ -23,6 +23,7 @@ step() {
 
 step "unit tests" "$PY" -m pytest
 step "build core" "$AXMEL" build core
+step "margins" "$AXMEL" margins
 step "wide-metal spacing" "$AXMEL" check wide build/gds/*.gds
 step "signoff mcml" signoff run signoff/mcml.toml
 

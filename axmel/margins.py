@@ -1,0 +1,497 @@
+"""Operating-point margins"""
+
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from pathlib import Path
+
+from axmel import InputError, cdl, kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+BUILD = ROOT / "build" / "margins"
+PENDING = ROOT / "signoff" / "pending"
+
+SATURATION = 0.050
+OFF = 0.100
+SWING = 0.40
+# Crash guard only: one run takes about a second, and a run that reaches it fails
+TIMEOUT = 600
+
+LATCH_PORTS = ["D", "DB", "CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"]
+FLOP_PORTS = ["D", "DB", "CK", "CKB", "Q", "QB", "M", "MB", "VBN", "VDD", "VSS"]
+# gm is read for the hand check of vth and vdss
+PARAMETERS = ("ids", "gm", "vth", "vdss")
+OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+# ngspice exits 0 after most of these, and may print them in the middle of a progress line
+FAILED = re.compile(r".*\b(error|fatal|aborted|singular matrix|no convergence)\b.*", re.IGNORECASE)
+DECK, LOG, OUTPUT = "margins.sp", "ngspice.log", "readings.txt"
+PRINTING = threading.Lock()
+
+
+class MarginError(InputError):
+    """A margin run that could not be set up, made or read."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    mos: str
+    res: str
+    cap: str
+    vdd: float
+    temp: float
+
+
+CORNERS = {corner.name: corner for corner in (
+    Corner("typ", "mos_tt", "res_typ", "cap_typ", 1.20, 25),
+    Corner("slow", "mos_ss", "res_wcs", "cap_wcs", 1.08, 125),
+    Corner("fast", "mos_ff", "res_bcs", "cap_bcs", 1.32, -40),
+)}
+
+
+@dataclasses.dataclass(frozen=True)
+class State:
+    clock: bool
+    data: bool
+
+    @property
+    def name(self):
+        return f"ck{int(self.clock)}d{int(self.data)}"
+
+
+STATES = [State(clock, data) for clock in (True, False) for data in (True, False)]
+
+
+@dataclasses.dataclass
+class Latch:
+    """One latch in one copy of a cell: its instance path in the deck and the deck nets on its ports."""
+    path: str
+    label: str
+    schematic: cdl.Subcircuit
+    nets: dict
+
+    def net(self, node):
+        return self.nets.get(node, f"{self.path}.{node}").lower()
+
+    def parameter(self, device, name):
+        return f"@n.{self.path}.{device.name}.nsg13_lv_nmos[{name}]".lower()
+
+    def where(self, device):
+        return f"{self.label}.{device.name}" if self.label else device.name
+
+
+@dataclasses.dataclass
+class Check:
+    kind: str
+    state: str
+    latch: Latch
+    device: cdl.Device
+
+
+@dataclasses.dataclass
+class Output:
+    state: str
+    latch: Latch
+    high: str
+    low: str
+    tails: list
+
+
+@dataclasses.dataclass
+class Bench:
+    cell: str
+    corner: Corner
+    includes: list
+    copies: list
+    nodesets: dict
+    checks: list = dataclasses.field(default_factory=list)
+    outputs: list = dataclasses.field(default_factory=list)
+
+    def names(self):
+        """Every reading the judge needs, in print order."""
+        found = []
+        for check in self.checks:
+            latch, device = check.latch, check.device
+            found += [latch.parameter(device, name) for name in PARAMETERS]
+            found += [voltage(latch.net(node)) for node in device.nodes[:3]]
+        for output in self.outputs:
+            found += [voltage(output.high), voltage(output.low)]
+            found += [output.latch.parameter(tail, "ids") for tail in output.tails]
+        return list(dict.fromkeys(found))
+
+
+@dataclasses.dataclass
+class Point:
+    vgs: float
+    vds: float
+    ids: float
+    gm: float
+    vth: float
+    vdss: float
+
+
+@dataclasses.dataclass
+class Result:
+    cell: str
+    corner: str
+    saturation: tuple = None
+    off: tuple = None
+    notes: list = dataclasses.field(default_factory=list)
+    error: str = ""
+    seconds: float = 0.0
+
+
+def voltage(net):
+    return f"v({net})"
+
+
+def say(text):
+    with PRINTING:
+        sys.stdout.write(text + "\n")
+        sys.stdout.flush()
+
+
+def is_latch(schematic):
+    return any(name.startswith("XMCLK") for name in schematic.devices)
+
+
+def roles(schematic):
+    """The devices of a latch by their names: data pair, hold pair, clock switches and tails."""
+    tails = [device for name, device in sorted(schematic.devices.items()) if name.startswith("XMTAIL")]
+    if not tails:
+        raise MarginError(f"{schematic.path}: {schematic.name} has no tail device XMTAIL*")
+    found = {"data": [schematic.device("XMDATA0"), schematic.device("XMDATA1")],
+             "hold": [schematic.device("XMHOLD0"), schematic.device("XMHOLD1")],
+             "clock": [schematic.device("XMCLK0"), schematic.device("XMCLK1")],
+             "tail": tails}
+    for device in sum(found.values(), []):
+        if device.model != "sg13_lv_nmos":
+            raise MarginError(f"{schematic.path}: {device.name} is {device.model}, not sg13_lv_nmos")
+    return found
+
+
+def load(cell, folder=CELLS):
+    """A cell's schematic and its latches as [(instance or None, schematic)], or None for a cell that is
+    neither a latch nor a flip-flop of latches."""
+    folder = Path(folder)
+    schematic = cdl.read(folder / f"{cell}.cdl", cell)
+    if is_latch(schematic):
+        if schematic.ports != LATCH_PORTS:
+            raise MarginError(f"{schematic.path}: latch ports {' '.join(schematic.ports)}, "
+                              f"expected {' '.join(LATCH_PORTS)}")
+        return schematic, [(None, schematic)]
+    inner = [(device, cdl.read(folder / f"{device.model}.cdl", device.model))
+             for device in schematic.devices.values() if (folder / f"{device.model}.cdl").is_file()]
+    if schematic.ports == FLOP_PORTS and inner and all(is_latch(latch) for _, latch in inner):
+        return schematic, inner
+    return None
+
+
+def benched_cells(folder=CELLS):
+    """The cells of the folder that are latches or flip-flops of latches, and the others."""
+    found, skipped = [], []
+    for path in sorted(Path(folder).glob("*.cdl")):
+        (found if load(path.stem, folder) else skipped).append(path.stem)
+    return found, skipped
+
+
+def deck_net(state, port):
+    """The net of the deck on a port of the copy for a state: a level, a supply or the copy's own output."""
+    levels = {"D": state.data, "DB": not state.data, "CK": state.clock, "CKB": not state.clock}
+    if port in levels:
+        return "hi" if levels[port] else "lo"
+    if port in ("VBN", "VDD", "VSS"):
+        return port.lower()
+    return f"{state.name}_{port}".lower()
+
+
+def plan(cell, corner, folder=CELLS):
+    """The bench of one cell at one corner: one copy of the cell for each state, with what to read and judge."""
+    loaded = load(cell, folder)
+    if loaded is None:
+        raise MarginError(f"{cell} is neither a latch with clock switches nor a flip-flop of latches")
+    schematic, latches = loaded
+    includes = list(dict.fromkeys([schematic.path] + [latch.path for _, latch in latches]))
+    bench = Bench(cell, corner, [Path(path).resolve() for path in includes], [], {"vbn": 0.45})
+
+    for state in STATES:
+        copy = f"x{state.name}"
+        nets = {port: deck_net(state, port) for port in schematic.ports}
+        bench.copies.append(f"{copy} {' '.join(nets[port] for port in schematic.ports)} {cell}")
+        known = {"hi": True, "lo": False}
+
+        # Place each latch once the level on its data inputs is known
+        remaining = list(latches)
+        while remaining:
+            for instance, latch_schematic in remaining:
+                if instance is None:
+                    latch = Latch(copy, "", latch_schematic, nets)
+                else:
+                    inner_nets = {port: nets.get(node, f"{copy}.{node}")
+                                  for port, node in zip(latch_schematic.ports, instance.nodes)}
+                    latch = Latch(f"{copy}.{instance.name}", instance.name, latch_schematic, inner_nets)
+                devices = roles(latch_schematic)
+                if all(latch.net(device.nodes[1]) in known for device in devices["data"]):
+                    remaining.remove((instance, latch_schematic))
+                    break
+            else:
+                raise MarginError(f"{cell}: no latch has known levels on its data inputs in {state.name}")
+            place(bench, state, latch, devices, known)
+    return bench
+
+
+def place(bench, state, latch, devices, known):
+    """Add the checks, output levels and nodesets of one latch in one state."""
+    vdd = bench.corner.vdd
+
+    def level(device):
+        return known.get(latch.net(device.nodes[1]))
+
+    # Find the phase from the switch under the data pair
+    common = devices["data"][0].nodes[2]
+    feeding = [device for device in devices["clock"] if device.nodes[0] == common]
+    if len(feeding) != 1 or level(feeding[0]) is None:
+        raise MarginError(f"{latch.schematic.path}: no clock switch with a known level feeds {common}")
+    transparent = level(feeding[0])
+    data = {level(device): device for device in devices["data"]}
+    if set(data) != {True, False}:
+        raise MarginError(f"{bench.cell} {state.name}: the data pair of {latch.path} is not driven apart")
+
+    # Store the opposite of D in a holding copy
+    low = data[transparent].nodes[0]
+    high = data[not transparent].nodes[0]
+    known[latch.net(low)], known[latch.net(high)] = False, True
+    bench.outputs.append(Output(state.name, latch, latch.net(high), latch.net(low), devices["tail"]))
+
+    # Set the stored state and the inner nodes so the fast corner does not fall back to gmin stepping
+    bench.nodesets[latch.net(high)] = vdd
+    bench.nodesets[latch.net(low)] = vdd - SWING
+    for device in devices["data"][:1] + devices["hold"][:1]:
+        bench.nodesets.setdefault(latch.net(device.nodes[2]), vdd - 0.6)
+    for device in devices["clock"]:
+        bench.nodesets.setdefault(latch.net(device.nodes[2]), vdd - 0.65)
+
+    # Judge the conducting data device, the tails and the off clock switch
+    if transparent:
+        bench.checks.append(Check("saturation", state.name, latch, data[True]))
+    bench.checks += [Check("saturation", state.name, latch, device) for device in devices["tail"]]
+    off = [device for device in devices["clock"] if level(device) is False]
+    if len(off) != 1:
+        raise MarginError(f"{bench.cell} {state.name}: {len(off)} clock switches of {latch.path} are off")
+    bench.checks.append(Check("off", state.name, latch, off[0]))
+
+
+def deck(bench, models):
+    corner, vdd = bench.corner, bench.corner.vdd
+    lines = [f"{bench.cell} operating-point margins at {corner.name}",
+             f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
+             f'.lib "{models}/cornerRES.lib" {corner.res}',
+             f'.lib "{models}/cornerCAP.lib" {corner.cap}']
+    lines += [f'.include "{path}"' for path in bench.includes]
+    lines += ["", f".temp {corner.temp:g}", "",
+              "* supplies and CML levels",
+              f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0", f"VHI hi 0 {vdd:g}", f"VLO lo 0 {vdd - SWING:g}", "",
+              "* tail bias, a 200 uA mirror of the conventional tail",
+              "IREF vdd vbn 200u",
+              "XMREF vbn vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=1", "",
+              "* one copy per state"]
+    lines += bench.copies
+    lines += [f".nodeset v({net})={value:.4f}" for net, value in bench.nodesets.items()]
+    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += [f"print {name} {'>' if index == 0 else '>>'} {OUTPUT}" for index, name in enumerate(bench.names())]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def check_log(text, where=LOG):
+    if not text.strip():
+        raise MarginError(f"{where}: empty log")
+    if match := FAILED.search(text):
+        raise MarginError(f"{where}: {match[0].strip()}")
+
+
+def parse(text, names, where=OUTPUT):
+    """{reading: value} from ngspice's print lines; every name must be there, finite and read once."""
+    readings = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        name, equals, word = line.strip().partition(" = ")
+        try:
+            value = float(word)
+        except ValueError:
+            value = None
+        if not equals or " " in name or value is None:
+            raise MarginError(f"{where}:{number}: unparsed line: {line!r}")
+        if not math.isfinite(value):
+            raise MarginError(f"{where}:{number}: {name} is {word}")
+        if name in readings:
+            raise MarginError(f"{where}:{number}: {name} read twice")
+        readings[name] = value
+    if not readings:
+        raise MarginError(f"{where}: no readings")
+    if missing := [name for name in names if name not in readings]:
+        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
+        raise MarginError(f"{where}: no reading of {missing[0]}{more}")
+    return readings
+
+
+def point(readings, latch, device):
+    drain, gate, source = (readings[voltage(latch.net(node))] for node in device.nodes[:3])
+    values = {name: readings[latch.parameter(device, name)] for name in PARAMETERS}
+    return Point(vgs=gate - source, vds=drain - source, **values)
+
+
+def judge(bench, readings):
+    """The least saturation and off margins of a run, as (volts, where), with one sanity line per latch
+    and state."""
+    result = Result(bench.cell, bench.corner.name)
+    figures = {"saturation": [], "off": []}
+    for check in bench.checks:
+        found = point(readings, check.latch, check.device)
+        margin = found.vds - found.vdss if check.kind == "saturation" else found.vth - found.vgs
+        figures[check.kind].append((margin, f"{check.state} {check.latch.where(check.device)}"))
+    result.saturation = worst(figures["saturation"])
+    result.off = worst(figures["off"])
+
+    # Check that every copy settled in the state it was set up for
+    for output in bench.outputs:
+        swing = readings[voltage(output.high)] - readings[voltage(output.low)]
+        current = sum(readings[output.latch.parameter(tail, "ids")] for tail in output.tails)
+        name = f"{output.state} {output.latch.label}".strip()
+        if swing < SWING / 2:
+            raise MarginError(f"{bench.cell} {bench.corner.name} {name}: {output.high} is {swing * 1e3:.0f} mV "
+                              f"above {output.low}, not the state the copy was set to")
+        result.notes.append(f"{name:16} tail {current * 1e6:6.1f} uA  swing {swing * 1e3:4.0f} mV")
+    return result
+
+
+def worst(figures):
+    if not figures:
+        raise MarginError("no figure to judge")
+    return min(figures, key=lambda figure: figure[0])
+
+
+def simulate(bench, folder, ngspice, models, osdi):
+    """Run one bench in its own folder and judge it; a run that fails gives a result with its error."""
+    start = time.monotonic()
+    say(f"start {bench.cell} {bench.corner.name}")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        for name in (LOG, OUTPUT):
+            (folder / name).unlink(missing_ok=True)
+        (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
+        (folder / DECK).write_text(deck(bench, models))
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+        with open(folder / LOG, "w") as log:
+            try:
+                completed = subprocess.run([ngspice, "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                           env=environment, timeout=TIMEOUT, check=False)
+            except subprocess.TimeoutExpired:
+                raise MarginError(f"ngspice ran past the {TIMEOUT} s crash guard") from None
+        check_log((folder / LOG).read_text(), folder / LOG)
+        if completed.returncode:
+            raise MarginError(f"ngspice exited with {completed.returncode}, see {folder / LOG}")
+        output = folder / OUTPUT
+        text = output.read_text() if output.is_file() else ""
+        result = judge(bench, parse(text, bench.names(), output))
+    except (MarginError, OSError) as error:
+        result = Result(bench.cell, bench.corner.name, error=str(error))
+    result.seconds = time.monotonic() - start
+    say(f"done  {bench.cell} {bench.corner.name} in {result.seconds:.1f} s"
+        f"{': ERROR ' + result.error if result.error else ''}")
+    return result
+
+
+def pending_keys(path=PENDING):
+    path = Path(path)
+    if not path.exists():
+        return set()
+    keys = set()
+    for line in path.read_text().splitlines():
+        line = line.strip()
+        if line and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def verdict(result, pending):
+    if result.error:
+        return "ERROR"
+    if result.saturation[0] >= SATURATION and result.off[0] >= OFF:
+        return "pass"
+    return "OPEN" if f"axmel:margins:{result.cell}" in pending else "FAIL"
+
+
+def report(results, pending):
+    """Print the table and give the exit status: 0 only when every run was read and met or is pending."""
+    print(f"\n{'cell':18} {'corner':6} {'saturation':>10}  {'at':28} {'off':>10}  {'at':28} verdict")
+    failed = 0
+    for result in results:
+        status = verdict(result, pending)
+        if status in ("FAIL", "ERROR"):
+            failed = 1
+        if result.error:
+            print(f"{result.cell:18} {result.corner:6} {'-':>10}  {'':28} {'-':>10}  {'':28} {status}: {result.error}")
+            continue
+        saturation, off = result.saturation, result.off
+        print(f"{result.cell:18} {result.corner:6} {saturation[0] * 1e3:7.1f} mV  {saturation[1]:28} "
+              f"{off[0] * 1e3:7.1f} mV  {off[1]:28} {status}")
+    print(f"Limits: saturation at least {SATURATION * 1e3:.0f} mV, off at least {OFF * 1e3:.0f} mV. "
+          "State ck1d0 has CK high and D low.")
+    return failed
+
+
+def tools():
+    """ngspice, the kit's model folder and its OSDI files."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise MarginError("ngspice is not on the PATH")
+    folder = kit.kit_root() / "libs.tech" / "ngspice"
+    models, osdi = folder / "models", [folder / "osdi" / name for name in OSDI]
+    for path in [models / "cornerMOSlv.lib", models / "cornerRES.lib", models / "cornerCAP.lib"] + osdi:
+        if not path.is_file():
+            raise MarginError(f"kit file {path} is missing")
+    return ngspice, models, osdi
+
+
+def main(cells=None, corners=None, jobs=None):
+    ngspice, models, osdi = tools()
+    if unknown := [name for name in corners or [] if name not in CORNERS]:
+        raise MarginError(f"unknown corner {unknown[0]}; the corners are {', '.join(CORNERS)}")
+    corners = list(dict.fromkeys(corners or CORNERS))
+    if jobs is None:
+        jobs = os.cpu_count() or 1
+    if jobs < 1:
+        raise MarginError(f"at least one worker is needed, not {jobs}")
+
+    # Collect the cells and plan every run before starting any
+    if not cells:
+        cells, skipped = benched_cells()
+        if skipped:
+            print(f"not benched, neither a latch nor a flip-flop of latches: {', '.join(skipped)}")
+    benches = [plan(cell, CORNERS[corner]) for cell in dict.fromkeys(cells) for corner in corners]
+    pending = pending_keys()
+    print(f"axmel: {len(benches)} ngspice runs on {jobs} workers", flush=True)
+
+    # Run in parallel and report in plan order
+    start = time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        futures = [pool.submit(simulate, bench, BUILD / bench.cell / bench.corner.name, ngspice, models, osdi)
+                   for bench in benches]
+        results = [future.result() for future in futures]
+    for result in results:
+        if result.notes:
+            print(f"{result.cell} {result.corner}")
+            print("".join(f"  {note}\n" for note in result.notes), end="")
+    status = report(results, pending)
+    print(f"axmel: margins {'failed' if status else 'passed'} in {time.monotonic() - start:.1f} s wall time")
+    return status

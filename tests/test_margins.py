@@ -1,0 +1,220 @@
+"""Operating-point margins"""
+
+import re
+
+import pytest
+
+from axmel import cdl, margins
+
+TYP = margins.CORNERS["typ"]
+
+
+@pytest.fixture
+def bench(cases):
+    return margins.plan("margins_latch", TYP, cases)
+
+
+# Read from a real typ run of mcml_latch, whose schematic margins_latch.cdl copies
+@pytest.fixture
+def canned(cases):
+    return (cases / "margins_latch_typ.txt").read_text()
+
+
+def replaced(text, name, value):
+    """The readings with one value replaced."""
+    pattern = re.compile(rf"^{re.escape(name)} = \S+$", re.MULTILINE)
+    assert len(pattern.findall(text)) == 1, name
+    return pattern.sub(f"{name} = {value}", text)
+
+
+def with_margin(text, bench, kind, where, margin):
+    """The readings with one figure set to a margin in volts, through vdss or vth."""
+    check = next(check for check in bench.checks
+                 if check.kind == kind and f"{check.state} {check.latch.where(check.device)}" == where)
+    found = margins.point(margins.parse(text, []), check.latch, check.device)
+    name, value = ("vdss", found.vds - margin) if kind == "saturation" else ("vth", found.vgs + margin)
+    return replaced(text, check.latch.parameter(check.device, name), f"{value:.9e}")
+
+
+def judged(text, bench):
+    result = margins.judge(bench, margins.parse(text, bench.names()))
+    print(result.saturation, result.off)
+    return result
+
+
+def test_canned_run_passes(canned, bench):
+    result = judged(canned, bench)
+    assert result.saturation == (pytest.approx(0.0943, abs=1e-4), "ck1d1 XMDATA0")
+    assert result.off == (pytest.approx(0.1577, abs=1e-4), "ck1d1 XMCLK1")
+    assert len(result.notes) == 4
+    assert margins.verdict(result, set()) == "pass"
+
+
+@pytest.mark.parametrize("kind, where, margin, expected", [
+    ("saturation", "ck1d1 XMDATA0", 0.0499, "FAIL"),
+    ("saturation", "ck1d1 XMDATA0", 0.0501, "pass"),
+    ("saturation", "ck0d0 XMTAIL", 0.0499, "FAIL"),
+    ("saturation", "ck0d0 XMTAIL", 0.0501, "pass"),
+    ("off", "ck1d1 XMCLK1", 0.0999, "FAIL"),
+    ("off", "ck1d1 XMCLK1", 0.1001, "pass"),
+    ("off", "ck0d1 XMCLK0", 0.0999, "FAIL"),
+    ("off", "ck0d1 XMCLK0", 0.1001, "pass"),
+])
+def test_margin_at_each_limit(canned, bench, kind, where, margin, expected):
+    result = judged(with_margin(canned, bench, kind, where, margin), bench)
+    assert getattr(result, kind) == (pytest.approx(margin, abs=1e-7), where)
+    assert margins.verdict(result, set()) == expected
+
+
+@pytest.mark.parametrize("kind, first, second, values", [
+    ("saturation", "ck1d1 XMDATA0", "ck1d0 XMDATA1", (0.060, 0.055)),
+    ("saturation", "ck1d1 XMDATA0", "ck1d0 XMDATA1", (0.055, 0.060)),
+    ("off", "ck1d1 XMCLK1", "ck0d0 XMCLK0", (0.120, 0.110)),
+    ("off", "ck1d1 XMCLK1", "ck0d0 XMCLK0", (0.110, 0.120)),
+])
+def test_worst_is_picked_in_both_orders(canned, bench, kind, first, second, values):
+    text = with_margin(canned, bench, kind, first, values[0])
+    text = with_margin(text, bench, kind, second, values[1])
+    result = judged(text, bench)
+    assert getattr(result, kind) == (pytest.approx(min(values), abs=1e-7), first if values[0] < values[1] else second)
+
+
+def test_schematic_without_clock_switch_fails(cases):
+    with pytest.raises(cdl.CdlError, match="has no device XMCLK1"):
+        margins.plan("margins_noclk1", TYP, cases)
+
+
+def test_missing_reading_fails(canned, bench):
+    text = "\n".join(line for line in canned.splitlines() if not line.startswith("@n.xck0d0.xmclk0.nsg13_lv_nmos[vth]"))
+    with pytest.raises(margins.MarginError, match=r"no reading of @n\.xck0d0\.xmclk0\.nsg13_lv_nmos\[vth\]"):
+        margins.parse(text, bench.names())
+
+
+def test_garbled_line_fails(cases, bench):
+    with pytest.raises(margins.MarginError, match=r"margins_garbled\.txt:21: unparsed line"):
+        margins.parse((cases / "margins_garbled.txt").read_text(), bench.names(), cases / "margins_garbled.txt")
+
+
+def test_garbled_value_fails(canned, bench):
+    text = replaced(canned, "v(xck1d1.nt)", "4.604302e-0l")
+    with pytest.raises(margins.MarginError, match=r":\d+: unparsed line"):
+        margins.parse(text, bench.names())
+
+
+def test_reading_given_twice_fails(canned, bench):
+    with pytest.raises(margins.MarginError, match=r":63: v\(vbn\) read twice"):
+        margins.parse(canned + "v(vbn) = 4.5e-01\n", bench.names())
+
+
+def test_empty_output_fails(cases, bench):
+    with pytest.raises(margins.MarginError, match="no readings"):
+        margins.parse((cases / "margins_empty.txt").read_text(), bench.names())
+
+
+def test_nan_fails(canned, bench):
+    text = replaced(canned, "@n.xck1d1.xmtail.nsg13_lv_nmos[vdss]", "nan")
+    with pytest.raises(margins.MarginError, match=r"vdss\] is nan"):
+        margins.parse(text, bench.names())
+
+
+def test_clean_log_passes(cases):
+    margins.check_log((cases / "margins_latch_log.txt").read_text())
+
+
+@pytest.mark.parametrize("lines", [None, 10])
+def test_error_line_fails(cases, lines):
+    # ngspice prints its first error after a carriage return on a progress line, so the log is also cut there
+    text = "\n".join((cases / "margins_error_log.txt").read_bytes().decode().split("\n")[:lines])
+    print(repr(text.split("\n")[-1]))
+    with pytest.raises(margins.MarginError, match="Error: no such device or model name n.xck1d1.xmclk1"):
+        margins.check_log(text)
+
+
+def test_empty_log_fails(cases):
+    with pytest.raises(margins.MarginError, match="empty log"):
+        margins.check_log((cases / "margins_empty.txt").read_text())
+
+
+def test_copy_in_the_wrong_state_fails(canned, bench):
+    text = replaced(canned, "v(ck0d0_q)", "8.0e-01")
+    text = replaced(text, "v(ck0d0_qb)", "1.2e+00")
+    with pytest.raises(margins.MarginError, match="ck0d0: ck0d0_q is -400 mV above ck0d0_qb"):
+        judged(text, bench)
+
+
+def test_pending_row_opens_only_its_cell(cases, canned, bench):
+    result = judged(with_margin(canned, bench, "off", "ck1d1 XMCLK1", 0.0999), bench)
+    own = margins.pending_keys(cases / "margins_pending")
+    other = margins.pending_keys(cases / "margins_pending_other")
+    print(own, other)
+    assert margins.verdict(result, own) == "OPEN"
+    assert margins.verdict(result, other) == "FAIL"
+    assert margins.report([result], own) == 0
+    assert margins.report([result], other) == 1
+
+
+def test_failed_run_fails_the_report():
+    assert margins.report([margins.Result("margins_latch", "typ", error="no readings")], set()) == 1
+
+
+def test_missing_kit_or_ngspice_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(margins.InputError, match="PDK_ROOT is not set"):
+        margins.tools()
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(margins.MarginError, match="ngspice is not on the PATH"):
+        margins.tools()
+
+
+@pytest.mark.parametrize("script, message", [
+    ("sleep 5", "ran past the 0.5 s crash guard"),
+    ("echo Circuit: stopped; exit 1", "ngspice exited with 1"),
+])
+def test_stopped_ngspice_fails(tmp_path, monkeypatch, bench, script, message):
+    ngspice = tmp_path / "ngspice"
+    ngspice.write_text(f"#!/bin/sh\n{script}\n")
+    ngspice.chmod(0o755)
+    monkeypatch.setattr(margins, "TIMEOUT", 0.5)
+    result = margins.simulate(bench, tmp_path / "run", str(ngspice), tmp_path, [])
+    print(result.error)
+    assert message in result.error
+    assert margins.verdict(result, set()) == "ERROR"
+
+
+def test_every_latch_and_flip_flop_is_benched():
+    found, skipped = margins.benched_cells()
+    print(found, skipped)
+    assert {"mcml_latch", "mcml_latch_fbclk", "mcml_latch_split", "mcml_msff"} <= set(found)
+    assert "cml_tap" in skipped
+
+
+def test_flip_flop_runs_in_ngspice(tmp_path):
+    bench = margins.plan("mcml_msff", TYP)
+    result = margins.simulate(bench, tmp_path, *margins.tools())
+    print(result)
+    assert not result.error, result.error
+    assert [note.split()[:2] for note in result.notes] == [[state.name, latch] for state in margins.STATES
+                                                            for latch in ("XMASTER", "XSLAVE")]
+    assert result.saturation[1].split()[1].startswith(("XMASTER.", "XSLAVE."))
+
+
+def test_readings_match_a_hand_calculation(tmp_path):
+    bench = margins.plan("mcml_latch", TYP)
+    result = margins.simulate(bench, tmp_path, *margins.tools())
+    assert not result.error, result.error
+    readings = margins.parse((tmp_path / margins.OUTPUT).read_text(), bench.names())
+
+    # Square law: VGS - VTH = 2 ID / gm, and VDSAT is about the same. Measured at typ on the conducting data
+    # device, VTH 498 mV against 478 mV by hand and VDSAT 212 mV against 223 mV, and on the tail VTH 287 mV
+    # against 255 mV and VDSAT 186 mV against 202 mV. A factor of two in either reading, or VDS taken for
+    # VGS (307 mV on the data device), lands far outside 45 mV and 15%.
+    for where in ("ck1d1 XMDATA0", "ck1d1 XMTAIL"):
+        check = next(check for check in bench.checks
+                     if f"{check.state} {check.latch.where(check.device)}" == where)
+        found = margins.point(readings, check.latch, check.device)
+        overdrive = 2 * found.ids / found.gm
+        print(f"{where}: VGS {found.vgs:.4f} V, ID {found.ids * 1e6:.1f} uA, gm {found.gm * 1e3:.3f} mS, "
+              f"VTH {found.vth:.4f} V by hand {found.vgs - overdrive:.4f} V, "
+              f"VDSAT {found.vdss:.4f} V by hand {overdrive:.4f} V")
+        assert found.vth == pytest.approx(found.vgs - overdrive, abs=0.045)
+        assert found.vdss == pytest.approx(overdrive, rel=0.15)
