@@ -7,9 +7,11 @@ that proves them in silicon. This document lists the faults found in the two
 reviews of the architecture, with the fix each one received and the test or
 run that shows it holds today.
 
-The project so far holds the slice template, kit access, mcml_latch, cml_tap,
-the four-row abutment array mcml_array, the LEF writer, the supply current
-check of placed rows and the wide-metal spacing check, and runs
+The project so far holds the slice template, kit access, the three latch
+kinds mcml_latch, mcml_latch_split and mcml_latch_fbclk, the flip-flop
+mcml_msff, cml_tap, the four-row abutment array mcml_array, the LEF writer,
+the supply current check of placed rows, the wide-metal spacing check and the
+operating-margin bench, and runs
 ``signoff run signoff/mcml.toml`` in CI. A finding whose fix lies in a part
 that is not built yet is marked as such, and the part is named so that you
 know where its cover will come from. These items are on the pending list,
@@ -133,24 +135,23 @@ R10, with the severity given there.
      - major
      - At the slow corner with the partial replica, the off clock device saw
        a VGS of 0.393 V against a threshold of 0.418 V.
-     - The architecture asked for a data pair of about 18 um. In
-       benches/latch_op.sp that width left the ON data device 14 to 35 mV of
-       saturation margin at the slow corner, so the data pair is 7.2 um in
+     - The architecture asked for a data pair of about 18 um. On the first
+       operating-point bench that width left the ON data device 14 to 35 mV
+       of saturation margin at the slow corner, so the data pair is 7.2 um in
        3 fingers and 16 um clock switches in 8 fingers keep the off margin.
-     - The operating-point run of benches/latch_op.sp on 2026-12-19, whose
-       margins are in the table below. For the margins bench as a gate with
-       its tests, not yet: comes with the three latch kinds and mcml_msff.
-   * - R10
-     - The checker's parity path misses 1 ns at the slow corner.
-     - minor
-     - A flip-flop, two XOR2 and setup take about 0.91 ns at the slow corner
-       before derates and clock uncertainty.
-     - The parity is pipelined.
-     - not yet: comes with the checker RTL and prbs7_loop.
+       mcml_latch_split's data pair is 5.7 um, because at 7.2 um it kept
+       only 40.6 mV at the slow corner.
+     - ``axmel margins``, run by ``make test`` as a gate, on the schematic of
+       every cell with a clock switch at typ, slow and fast. Its tests in
+       tests/test_margins.py cover a margin just past each limit, the worst
+       picked in both orders, a missing device and unparsed ngspice output,
+       and compare its VDSAT and VTH readings with a hand calculation from
+       the drain current. The least margins of its run on 2026-12-20 are in
+       the table below. The figures of every cell and corner are in
+       doc/circuits.rst, section Operating margins.
 
-The operating-point run of benches/latch_op.sp on 2026-12-19 used the
-committed schematic of mcml_latch with its tail fed from a 200 uA mirror, and
-gave these margins and swings.
+The run of ``axmel margins`` on 2026-12-20 gave these least margins over
+mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff.
 
 .. list-table::
    :header-rows: 1
@@ -163,19 +164,19 @@ gave these margins and swings.
      - fast
    * - Least off margin of a clock switch
      - 100 mV
-     - 158 mV
-     - 154 mV
-     - 146 mV
+     - 157 mV
+     - 152 mV
+     - 145 mV
    * - Least saturation margin
      - 50 mV
-     - 94 mV
-     - 59 mV
-     - 102 mV
+     - 93 mV
+     - 58 mV
+     - 101 mV
    * - Single-ended swing
      - 0.32 to 0.48 V
-     - 394 mV
-     - 405 to 408 mV
-     - 383 mV
+     - 393 to 399 mV
+     - 405 to 415 mV
+     - 382 to 387 mV
 
 The swing limit is the specification's range, as quoted in the AXMEL
 architecture, section Circuits at 1.2 V.

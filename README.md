@@ -1,14 +1,17 @@
 # AXMEL
 
-AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The slice template is described in doc/template.rst.
+AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The slice template is described in doc/template.rst, and the circuits with their operating margins in doc/circuits.rst.
 
 The library holds these cells so far.
 
 | Cell | Function | Ports | Size |
 | --- | --- | --- | --- |
 | mcml_latch | D latch, transparent while CK is high | D DB CK CKB, Q QB, VBN, VDD VSS | 9.60 x 15.12 um, one slice |
+| mcml_latch_split | as mcml_latch, with separate sample and hold tails | D DB CK CKB, Q QB, VBN, VDD VSS | 9.60 x 15.12 um, one slice |
+| mcml_latch_fbclk | as mcml_latch, with a cross-coupled feedback pair at the clock switches | D DB CK CKB, Q QB, VBN, VDD VSS | 9.60 x 15.12 um, one slice |
+| mcml_msff | flip-flop on the rising edge of CK, two mcml_latch_fbclk, master output on M MB | D DB CK CKB, Q QB, M MB, VBN, VDD VSS | 19.20 x 15.12 um, two slices |
 | cml_tap | substrate and NWell ties, VDD and VSS via stacks up to Metal5 | VDD VSS | 2.40 x 15.12 um, a quarter slice |
-| mcml_array | abutment array: four rows of tap, latch, latch, tap, odd rows mirrored | D0 DB0 CK0 CKB0 D1 DB1 CK1 CKB1, Q0 QB0 to Q7 QB7, VBN, VDD VSS | 24.00 x 60.48 um |
+| mcml_array | abutment array: every latch kind and mcml_msff in four rows between taps, odd rows mirrored | D0 DB0 CK0 CKB0 D1 DB1 CK1 CKB1, Q0 QB0 to Q6 QB6, M4 MB4, VBN, VDD VSS | 24.00 x 60.48 um |
 
 Everything the specification asks for that is not built yet is listed in signoff/pending.
 
@@ -23,7 +26,7 @@ Everything the specification asks for that is not built yet is listed in signoff
 You need two commands on a fresh machine.
 
     make core     # the venv, then `axmel build core`
-    make test     # the unit tests, a rebuild of every cell, the wide-metal spacing check, and `signoff run signoff/mcml.toml`
+    make test     # the unit tests, a rebuild of every cell, the operating margins, the wide-metal spacing check, and `signoff run signoff/mcml.toml`
 
 `make test` is the project's test command, and CI runs it through .ci/run. It prints signoff/pending and the wall time of each step at the end. A FAIL from signoff fails it.
 
@@ -36,8 +39,9 @@ The command line, once the venv exists:
 | `.venv/bin/axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items |
 | `.venv/bin/axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items |
 | `.venv/bin/axmel check wide FILE ...` | the project's own check of the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f, which the kit's deck misses |
+| `.venv/bin/axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a clock switch, on its schematic at typ, slow and fast; fails below 50 mV and 100 mV |
 
-`axmel --help` and `axmel check lvs` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
+`axmel --help`, `axmel check lvs` and `axmel margins` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
 
 The committed LEF in lef/ must equal the LEF that the build writes, which signoff's rebuilt check compares. After a layout change, run `make lef` to copy build/lef into lef/.
 
@@ -45,12 +49,11 @@ The committed LEF in lef/ must equal the LEF that the build writes, which signof
 
 | Path | Holds |
 | --- | --- |
-| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, wide-metal spacing, command line |
+| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, wide-metal spacing, operating margins, command line |
 | cells/ | CDL schematics and Verilog models |
 | lef/ | committed LEF, each with a line naming the command that wrote it |
-| benches/ | SPICE benches |
 | signoff/ | the signoff configuration, the locked limits of the specification, and the pending list |
-| tests/ | pytest tests, with inputs written for them in tests/cases |
+| tests/ | pytest tests, with inputs written for them in tests/cases and planted faults in tests/faults |
 | doc/ | the slice template, the circuits and the design review table |
 
 The specification's limits in signoff/mcml.limits.toml are locked and kept equal to the copy the project was given. `signoff run` compares them itself.
