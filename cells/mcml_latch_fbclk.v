@@ -3,12 +3,7 @@
 module mcml_latch_fbclk (D, DB, CK, CKB, Q, QB);
   input D, DB, CK, CKB;
   output Q, QB;
-  reg state;
 
-  always @(*)
-    if (CK && !CKB)
-      state = D;
-
-  assign Q = state;
-  assign QB = !state;
+  // Same function as the conventional latch
+  mcml_latch latch (.D(D), .DB(DB), .CK(CK), .CKB(CKB), .Q(Q), .QB(QB));
 endmodule
