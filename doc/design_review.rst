@@ -371,7 +371,8 @@ CI time
 -------
 
 The table gives the wall time of each step of ``.ci/run``, from its runs on
-clean clones of main on 2026-12-20, once on all 8 cores and once under
+clean clones of main at the commit that added the latch kinds' Verilog
+wrappers, on 2026-12-20, once on all 8 cores and once under
 ``taskset -c 0,1``.
 
 .. list-table::
@@ -381,29 +382,37 @@ clean clones of main on 2026-12-20, once on all 8 cores and once under
      - 8 cores
      - 2 cores
    * - Set-up (uv and the venv)
-     - 21 s
-     - 24 s
+     - 20 s
+     - 30 s
    * - Unit tests
-     - 41 s
-     - 41 s
+     - 43 s
+     - 53 s
    * - ``axmel build core``
      - 17 s
-     - 16 s
+     - 21 s
+   * - ``axmel margins``
+     - 1 s
+     - 2 s
    * - ``axmel check wide``
      - 2 s
-     - 1 s
+     - 2 s
    * - ``signoff run signoff/mcml.toml``
-     - 214 s
-     - 451 s
+     - 334 s
+     - 632 s
    * - Whole run
-     - 295 s
-     - 533 s
+     - 417 s
+     - 740 s
 
 Almost all of the sign-off time is its logic check, which runs one ngspice
-transient for each cell and corner. For mcml_latch that is 7 devices and the
-fixture's mirror over 384 ns, about 3,100 MOSFET-ns. For mcml_array it is 56
-devices and the mirror over 1,536 ns, about 88,000 MOSFET-ns. The six runs add
-up to about 270,000 MOSFET-ns. The unit tests include one narrowed
-``signoff run --only drc`` through ``axmel check drc`` (about 15 s).
-``axmel build core`` spends most of its time importing gdsfactory, and draws
-the three cells in about 2 s.
+transient for each cell and corner. Counted in schematic devices with the
+fixture's mirror, mcml_latch is 8 devices over 384 ns (about 3,100 MOSFET-ns),
+mcml_latch_split 9 (3,500), mcml_latch_fbclk 10 (3,800) and mcml_msff 19
+(7,300), each over 384 ns. mcml_array is 67 devices over 1,536 ns, about
+103,000 MOSFET-ns, and one of its runs took 240 to 262 s on one core. The
+fifteen runs add up to about 362,000 MOSFET-ns, against 270,000 before the
+latch kinds. The planted fault adds one rebuild and one lvs (about 25 s).
+``axmel margins`` makes twelve operating-point runs of about 0.4 s each. The
+unit tests include one narrowed ``signoff run --only drc`` through
+``axmel check drc`` (about 15 s) and two ngspice operating points of the
+margin tests. ``axmel build core`` spends most of its time importing
+gdsfactory, and draws the six cells in about 2 s.
