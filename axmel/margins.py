@@ -10,6 +10,7 @@ import subprocess
 import sys
 import threading
 import time
+import tomllib
 from pathlib import Path
 
 from axmel import InputError, cdl, kit
@@ -18,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
 BUILD = ROOT / "build" / "margins"
 PENDING = ROOT / "signoff" / "pending"
+LIMITS = ROOT / "signoff" / "mcml.limits.toml"
 
 SATURATION = 0.050
 OFF = 0.100
@@ -50,11 +52,30 @@ class Corner:
     temp: float
 
 
-CORNERS = {corner.name: corner for corner in (
-    Corner("typ", "mos_tt", "res_typ", "cap_typ", 1.20, 25),
-    Corner("slow", "mos_ss", "res_wcs", "cap_wcs", 1.08, 125),
-    Corner("fast", "mos_ff", "res_bcs", "cap_bcs", 1.32, -40),
-)}
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+SPREADS = ("typ", "bcs", "wcs")
+
+
+def read_corners(path=LIMITS):
+    """The specification's corners, by name, with the kit's model sections for each."""
+    path = Path(path)
+    try:
+        limits = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise MarginError(f"{path}: {error}") from None
+    found = {}
+    for entry in limits.get("corner", []):
+        try:
+            name, process, vdd, temp = entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])
+        except (KeyError, TypeError, ValueError) as error:
+            raise MarginError(f"{path}: a corner lacks or garbles {error}") from None
+        res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
+        if process not in PROCESSES or res not in SPREADS or cap not in SPREADS:
+            raise MarginError(f"{path}: corner {name} has process {process}, res {res}, cap {cap}")
+        found[name] = Corner(name, f"mos_{process}", f"res_{res}", f"cap_{cap}", vdd, temp)
+    if not found:
+        raise MarginError(f"{path}: no corner")
+    return found
 
 
 @dataclasses.dataclass(frozen=True)
@@ -465,9 +486,10 @@ def tools():
 
 def main(cells=None, corners=None, jobs=None):
     ngspice, models, osdi = tools()
-    if unknown := [name for name in corners or [] if name not in CORNERS]:
-        raise MarginError(f"unknown corner {unknown[0]}; the corners are {', '.join(CORNERS)}")
-    corners = list(dict.fromkeys(corners or CORNERS))
+    known = read_corners()
+    if unknown := [name for name in corners or [] if name not in known]:
+        raise MarginError(f"unknown corner {unknown[0]}; the corners are {', '.join(known)}")
+    corners = list(dict.fromkeys(corners or known))
     if jobs is None:
         jobs = os.cpu_count() or 1
     if jobs < 1:
@@ -478,7 +500,7 @@ def main(cells=None, corners=None, jobs=None):
         cells, skipped = benched_cells()
         if skipped:
             print(f"not benched, neither a latch nor a flip-flop of latches: {', '.join(skipped)}")
-    benches = [plan(cell, CORNERS[corner]) for cell in dict.fromkeys(cells) for corner in corners]
+    benches = [plan(cell, known[corner]) for cell in dict.fromkeys(cells) for corner in corners]
     pending = pending_keys()
     print(f"axmel: {len(benches)} ngspice runs on {jobs} workers", flush=True)
 

@@ -6,7 +6,7 @@ import pytest
 
 from axmel import cdl, margins
 
-TYP = margins.CORNERS["typ"]
+TYP = margins.read_corners()["typ"]
 
 
 @pytest.fixture
@@ -218,3 +218,31 @@ def test_readings_match_a_hand_calculation(tmp_path):
               f"VDSAT {found.vdss:.4f} V by hand {overdrive:.4f} V")
         assert found.vth == pytest.approx(found.vgs - overdrive, abs=0.045)
         assert found.vdss == pytest.approx(overdrive, rel=0.15)
+
+
+def test_corners_come_from_the_specification():
+    found = margins.read_corners()
+    print(found)
+    assert found == {"typ": margins.Corner("typ", "mos_tt", "res_typ", "cap_typ", 1.2, 25),
+                     "slow": margins.Corner("slow", "mos_ss", "res_wcs", "cap_wcs", 1.08, 125),
+                     "fast": margins.Corner("fast", "mos_ff", "res_bcs", "cap_bcs", 1.32, -40)}
+
+
+@pytest.mark.parametrize("text, says", [
+    ('[[corner]]\nname = "odd"\nprocess = "xx"\nvdd = 1.2\ntemp = 25\n', "process xx"),
+    ('[[corner]]\nname = "odd"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nres = "high"\n', "res high"),
+    ('[[corner]]\nname = "odd"\nprocess = "tt"\ntemp = 25\n', "lacks or garbles 'vdd'"),
+    ('[[corner]]\nname = "odd"\nprocess = "tt"\nvdd = "low"\ntemp = 25\n', "lacks or garbles"),
+    ('kind = "cells"\n', "no corner"),
+    ('[[corner]\nname = ', "Expected"),
+])
+def test_bad_corners_fail(tmp_path, text, says):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(margins.MarginError, match=says):
+        margins.read_corners(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(margins.MarginError, match="No such file"):
+        margins.read_corners(tmp_path / "none.toml")
