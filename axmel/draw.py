@@ -69,6 +69,11 @@ def box(cell, layer, x0, y0, x1, y1):
     return shape
 
 
+def square(cell, layer, x, y, size=VIA):
+    """A square cut centred at (x, y), a via by default."""
+    return box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
 def device(name, **params):
     """A static gdsfactory cell of one SG13_dev PCell variant, made once a build."""
     activate()
@@ -109,7 +114,7 @@ def via(cell, x, y, bottom, top, land=True):
         box(cell, METALS[level], x - half, y - half, x + half, y + half)
     for level in range(low, high):
         cut = VIAS[(METALS[level], METALS[level + 1])]
-        box(cell, cut, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+        square(cell, cut, x, y)
 
 
 def pin(cell, name, metal, x0, y0, x1, y1):

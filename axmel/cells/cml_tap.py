@@ -42,7 +42,7 @@ def via_stack(cell, net, edge, stack, strap):
         cut = draw.VIAS[(bottom, top)]
         for x in columns:
             for y in rows:
-                draw.box(cell, cut, x - draw.VIA / 2, y - draw.VIA / 2, x + draw.VIA / 2, y + draw.VIA / 2)
+                draw.square(cell, cut, x, y)
 
 
 def build(drawn=None):

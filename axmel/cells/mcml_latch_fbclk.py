@@ -15,7 +15,6 @@ LOWER_Y = 8.00
 UPPER_Y = 9.30
 POLY_STUB = 0.13
 POLY_PAD = 0.30
-CONT = 0.16
 
 
 def turned(cell, device, x_middle, y):
@@ -60,15 +59,15 @@ def feedback(cell, netlist, data_bar, hold_bar):
     draw.box(cell, "GatPoly", stub + POLY_STUB - POLY_PAD, pad_y[0], stub + POLY_STUB, pad_y[1])
     contact_x = stub + POLY_STUB - POLY_PAD / 2
     contact_y = sum(pad_y) / 2
-    draw.box(cell, "Cont", contact_x - CONT / 2, contact_y - CONT / 2, contact_x + CONT / 2, contact_y + CONT / 2)
-    draw.box(cell, "Metal1", contact_x - CONT / 2, split[0], contact_x + CONT / 2, pad_y[1])
+    draw.square(cell, "Cont", contact_x, contact_y, mos.CONT)
+    draw.box(cell, "Metal1", contact_x - mos.CONT / 2, split[0], contact_x + mos.CONT / 2, pad_y[1])
 
     # Sources: a Metal1 bar between the two, then Metal3 down to the tail bar
     draw.box(cell, "Metal1", left, low_top[0], right, up_bottom[1])
     source_y = (low_top[1] + up_bottom[0]) / 2
-    draw.box(cell, "Via1", middle - draw.VIA / 2, source_y - draw.VIA / 2, middle + draw.VIA / 2, source_y + draw.VIA / 2)
+    draw.square(cell, "Via1", middle, source_y)
     draw.box(cell, "Metal2", middle - 0.105, source_y - 0.345, middle + 0.105, source_y + 0.345)
-    draw.box(cell, "Via2", middle - draw.VIA / 2, source_y - draw.VIA / 2, middle + draw.VIA / 2, source_y + draw.VIA / 2)
+    draw.square(cell, "Via2", middle, source_y)
     tail_middle = sum(mcml_latch.TAIL_BAR) / 2
     draw.via(cell, middle, tail_middle, "Metal1", "Metal3", land=False)
     draw.box(cell, "Metal3", middle - 0.19, tail_middle, middle + 0.19, source_y + 0.19)
@@ -80,12 +79,12 @@ def feedback(cell, netlist, data_bar, hold_bar):
     draw.box(cell, "GatPoly", stub - 0.02, gate_y, stub - 0.02 + POLY_PAD, gate_y + POLY_PAD)
     contact_x = stub - 0.02 + POLY_PAD / 2
     contact_y = gate_y + POLY_PAD / 2
-    draw.box(cell, "Cont", contact_x - CONT / 2, contact_y - CONT / 2, contact_x + CONT / 2, contact_y + CONT / 2)
+    draw.square(cell, "Cont", contact_x, contact_y, mos.CONT)
     # Reach up over Metal1's least area
     draw.box(cell, "Metal1", contact_x - 0.105, contact_y - 0.145, contact_x + 0.105, contact_y + 0.285)
-    draw.box(cell, "Via1", contact_x - draw.VIA / 2, contact_y - draw.VIA / 2, contact_x + draw.VIA / 2, contact_y + draw.VIA / 2)
+    draw.square(cell, "Via1", contact_x, contact_y)
     column = middle - 0.105 - 0.245 - 0.1
-    draw.box(cell, "Via1", column - draw.VIA / 2, split_middle - draw.VIA / 2, column + draw.VIA / 2, split_middle + draw.VIA / 2)
+    draw.square(cell, "Via1", column, split_middle)
     jog = source_y + 0.345 + 0.21
     draw.box(cell, "Metal2", column - 0.1, split[0], column + 0.1, jog + 0.2)
     draw.box(cell, "Metal2", column - 0.1, jog, contact_x + 0.105, jog + 0.2)
@@ -95,11 +94,11 @@ def feedback(cell, netlist, data_bar, hold_bar):
     drain_x = right - 0.05
     drain_y = sum(up_top) / 2
     draw.box(cell, "Metal1", drain_x - 0.105, drain_y - 0.145, drain_x + 0.105, drain_y + 0.145)
-    draw.box(cell, "Via1", drain_x - draw.VIA / 2, drain_y - draw.VIA / 2, drain_x + draw.VIA / 2, drain_y + draw.VIA / 2)
+    draw.square(cell, "Via1", drain_x, drain_y)
     column = middle + 0.105 + 0.245 + 0.1
     draw.box(cell, "Metal2", drain_x - 0.105, drain_y - 0.145, column + 0.1, drain_y + 0.145)
     draw.box(cell, "Metal2", column - 0.1, split[0], column + 0.1, drain_y + 0.145)
-    draw.box(cell, "Via1", column - draw.VIA / 2, split_middle - draw.VIA / 2, column + draw.VIA / 2, split_middle + draw.VIA / 2)
+    draw.square(cell, "Via1", column, split_middle)
 
 
 def build(drawn=None):

@@ -10,6 +10,7 @@ CONTACT_Y = -0.33
 PAD_HALF_WIDTH = 0.16
 PAD = (-0.475, -0.185)
 STRIP_HALF = 0.08
+CONT = 0.16
 
 
 @dataclasses.dataclass
@@ -60,7 +61,7 @@ def strap(cell, mos):
 def gate_pad(cell, mos, x, top="Metal2"):
     """Contact the gate strap at a strip column whose strip runs up, and stack vias to a metal; gives the centre."""
     y = mos.y + CONTACT_Y
-    draw.box(cell, "Cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    draw.square(cell, "Cont", x, y, CONT)
     draw.box(cell, "Metal1", x - PAD_HALF_WIDTH, mos.y + PAD[0], x + PAD_HALF_WIDTH, mos.y + PAD[1])
     if top != "Metal1":
         draw.via(cell, x, y, "Metal1", top, land=False)
