@@ -310,6 +310,14 @@ def place(bench, state, latch, devices, known):
     bench.checks.append(Check("off", state.name, latch, off[0]))
 
 
+def reference_tail(folder=CELLS):
+    """The tail of the conventional latch as instance values, for the mirror that sets VBN."""
+    tail = cdl.read(Path(folder) / "mcml_latch.cdl", "mcml_latch").device("XMTAIL")
+    if tail.model != "sg13_lv_nmos":
+        raise MarginError(f"{tail.name} of mcml_latch is {tail.model}, not sg13_lv_nmos")
+    return f"w={tail.size('w'):g}u l={tail.size('l'):g}u ng={tail.count('ng')}"
+
+
 def deck(bench, models):
     corner, vdd = bench.corner, bench.corner.vdd
     lines = [f"{bench.cell} operating-point margins at {corner.name}",
@@ -322,7 +330,7 @@ def deck(bench, models):
               f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0", f"VHI hi 0 {vdd:g}", f"VLO lo 0 {vdd - SWING:g}", "",
               "* tail bias, a 200 uA mirror of the conventional tail",
               "IREF vdd vbn 200u",
-              "XMREF vbn vbn vss vss sg13_lv_nmos w=20u l=0.5u ng=10 m=1", "",
+              f"XMREF vbn vbn vss vss sg13_lv_nmos {reference_tail()} m=1", "",
               "* one copy per state"]
     lines += bench.copies
     lines += [f".nodeset v({net})={value:.4f}" for net, value in bench.nodesets.items()]

@@ -247,9 +247,9 @@ def test_flip_flop_refuses_a_master_on_the_slave_clock(tmp_path, monkeypatch, ca
 
 def test_split_latch_refuses_tails_it_cannot_draw_as_one_row(tmp_path, monkeypatch):
     text = (build.CELLS / "mcml_latch_split.cdl").read_text()
-    for old, new, says in (("w=4u l=0.5u ng=2", "w=4u l=0.6u ng=2", "differ in l"),
-                           ("w=16u l=0.5u ng=8", "w=16u l=0.5u ng=7", "unequal fingers"),
-                           ("w=4u l=0.5u ng=2", "w=2u l=0.5u ng=1", "odd finger count")):
+    for old, new, says in (("w=2u l=0.25u ng=2", "w=2u l=0.3u ng=2", "differ in l"),
+                           ("w=8u l=0.25u ng=8", "w=8u l=0.25u ng=7", "unequal fingers"),
+                           ("w=2u l=0.25u ng=2", "w=1u l=0.25u ng=1", "odd finger count")):
         case = tmp_path / says.replace(" ", "_")
         case.mkdir()
         assert old in text

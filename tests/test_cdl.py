@@ -11,8 +11,8 @@ def test_latch_schematic_reads(cases):
     assert latch.ports == ["D", "DB", "CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"]
     assert latch.directions["Q"] == "O" and latch.directions["D"] == "I"
     tail = latch.device("XMTAIL")
-    assert tail.size("w") == pytest.approx(20.0)
-    assert tail.size("l") == pytest.approx(0.5)
+    assert tail.size("w") == pytest.approx(10.0)
+    assert tail.size("l") == pytest.approx(0.25)
     assert tail.count("ng") == 10
     assert latch.device("XRLOAD0").nodes == ["VDD", "Q", "VSS"]
 

@@ -24,6 +24,8 @@ LOAD_Q_Y = 13.50
 QB_LINE = (12.05, 12.25)
 LEFT = 0.25
 GAP = 0.32
+# Room between the sample and hold pairs for mcml_latch_fbclk's feedback pair
+FEEDBACK_GAP = 1.0
 # The pair row reaches the NWell band's height, so it keeps NW.d from a neighbour's NWell
 PAIR_LEFT = template.NWELL_SIDE_KEEP
 
@@ -74,21 +76,26 @@ def draw_latch(name, feedback=None):
     right = WIDTH - LEFT
 
     # Place the devices
+    # The tail lies to the right, so the split latch's hold tail drains lie under the nh split bar. The hold
+    # pairs take the right side of the pair row, and the sample pairs end FEEDBACK_GAP left of them.
     tail_row, hold_fingers = tail_device(netlist)
-    tail = mos.place(cell, tail_row, LEFT, TAIL_Y)
+    tail = mos.place(cell, tail_row, right - mos.footprint(tail_row), TAIL_Y)
     clock = mos.place(cell, netlist.device("XMCLK0"), LEFT, CLOCK_Y)
-    width = clock.strips[-1] - clock.strips[0] + 2 * (clock.strips[0] - LEFT)
-    clock_bar = mos.place(cell, netlist.device("XMCLK1"), right - width, CLOCK_Y)
-    data = mos.place(cell, netlist.device("XMDATA0"), PAIR_LEFT, PAIR_Y)
-    pair = data.strips[-1] - data.strips[0] + 2 * (data.strips[0] - PAIR_LEFT)
-    data_bar = mos.place(cell, netlist.device("XMDATA1"), PAIR_LEFT + pair + GAP, PAIR_Y)
-    hold = mos.place(cell, netlist.device("XMHOLD0"), WIDTH - PAIR_LEFT - pair, PAIR_Y)
-    hold_bar = mos.place(cell, netlist.device("XMHOLD1"), WIDTH - PAIR_LEFT - 2 * pair - GAP, PAIR_Y)
+    clock_bar = mos.place(cell, netlist.device("XMCLK1"), right - mos.footprint(netlist.device("XMCLK1")), CLOCK_Y)
+    pair = mos.footprint(netlist.device("XMDATA0"))
+    hold_pair = mos.footprint(netlist.device("XMHOLD0"))
+    hold = mos.place(cell, netlist.device("XMHOLD0"), WIDTH - PAIR_LEFT - hold_pair, PAIR_Y)
+    hold_bar = mos.place(cell, netlist.device("XMHOLD1"), hold.x - GAP - hold_pair, PAIR_Y)
+    data_bar = mos.place(cell, netlist.device("XMDATA1"), hold_bar.x - FEEDBACK_GAP - pair, PAIR_Y)
+    data = mos.place(cell, netlist.device("XMDATA0"), data_bar.x - GAP - pair, PAIR_Y)
     devices = (tail, clock, clock_bar, data, data_bar, hold, hold_bar)
     for device in devices:
         mos.strap(cell, device)
-    if tail.strips[-1] + 0.15 > right or data_bar.strips[-1] + 0.15 + GAP > hold_bar.strips[0] - 0.15:
+    if tail.x < LEFT or data.x < PAIR_LEFT or clock.strips[-1] + 0.15 + GAP > clock_bar.strips[0] - 0.15:
         raise ValueError(f"{name}: the devices do not fit a {WIDTH:g} um slice")
+    # The two split bars part under the middle of the feedback gap
+    middle = (data_bar.x + pair + hold_bar.x) / 2
+    split_ends = {"ns": (clock.x, middle - 0.05), "nh": (middle + 0.17, clock_bar.strips[-1] + 0.15)}
 
     # Tail: sources to VSS, gate to the VBN rail, drains to the tail bar
     mos.run_down(cell, tail, tail.even(), template.VSS_RAIL[1] - 0.1)
@@ -100,12 +107,12 @@ def draw_latch(name, feedback=None):
     draw.box(cell, "Metal1", LEFT, TAIL_BAR[0], right, TAIL_BAR[1])
 
     # Clock switches: sources to the tail bar, drains to the split bars
-    for switch in (clock, clock_bar):
+    for switch, (x0, x1) in zip((clock, clock_bar), split_ends.values()):
         mos.run_down(cell, switch, switch.even(), TAIL_BAR[0] + 0.1)
         mos.run_up(cell, switch, switch.odd(), SPLIT_BAR[1])
-        draw.box(cell, "Metal1", switch.x, SPLIT_BAR[0], switch.strips[-1] + 0.15, SPLIT_BAR[1])
-    clock_pin = mos.gate_pad(cell, clock, clock.odd()[1], top="Metal3")
-    clock_bar_pin = mos.gate_pad(cell, clock_bar, clock_bar.odd()[-2], top="Metal3")
+        draw.box(cell, "Metal1", x0, SPLIT_BAR[0], x1, SPLIT_BAR[1])
+    clock_pin = mos.gate_pad(cell, clock, clock.odd()[0], top="Metal3")
+    clock_bar_pin = mos.gate_pad(cell, clock_bar, clock_bar.odd()[0], top="Metal3")
 
     # Hold tail: its drains up to the hold split bar on Metal2, over the tail bar and the clock row
     split_middle = sum(SPLIT_BAR) / 2

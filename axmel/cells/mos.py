@@ -35,17 +35,29 @@ class Mos:
         return self.strips[1::2]
 
 
-def place(cell, device, x, y):
-    """Place a schematic device's PCell at (x, y) and return its geometry."""
+def pcell(device):
+    """A schematic device's PCell and its finger width."""
     ng = device.count("ng")
     width, length = device.size("w"), device.size("l")
     finger = round(width / ng, 3)
     if abs(finger * ng - width) > 1e-6:
         raise ValueError(f"{device.name}: w={width:g}u is no whole number of {ng} fingers on the 1 nm grid")
-    pcell = draw.device("nmos", w=f"{width:g}u", l=f"{length:g}u", ng=ng)
-    draw.place(cell, pcell, x, y)
-    strips = [x + (x0 + x1) / 2 for x0, _, x1, _ in draw.shapes_of(pcell, "Metal1")]
-    gates = [(x + x0, x + x1) for x0, _, x1, _ in draw.shapes_of(pcell, "GatPoly")]
+    return draw.device("nmos", w=f"{width:g}u", l=f"{length:g}u", ng=ng), finger
+
+
+def footprint(device):
+    """The width a device takes in a row: its strips with their margin on both sides."""
+    strips = sorted((x0 + x1) / 2 for x0, _, x1, _ in draw.shapes_of(pcell(device)[0], "Metal1"))
+    return strips[-1] + strips[0]
+
+
+def place(cell, device, x, y):
+    """Place a schematic device's PCell at (x, y) and return its geometry."""
+    ng = device.count("ng")
+    device_cell, finger = pcell(device)
+    draw.place(cell, device_cell, x, y)
+    strips = [x + (x0 + x1) / 2 for x0, _, x1, _ in draw.shapes_of(device_cell, "Metal1")]
+    gates = [(x + x0, x + x1) for x0, _, x1, _ in draw.shapes_of(device_cell, "GatPoly")]
     strips.sort()
     gates.sort()
     if len(strips) != ng + 1 or len(gates) != ng:
