@@ -33,6 +33,12 @@ def margins(args):
     return bench.main(args.cells, args.corner, args.jobs)
 
 
+def rate(args):
+    from axmel import rate as bench
+
+    return bench.main(args.schematic, args.corner, args.jobs)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="axmel", description="MCML cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -50,6 +56,13 @@ def parser():
     one.add_argument("--corner", action="append", help="typ, slow or fast; repeat for more (default: all three)")
     one.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default: the CPU count)")
     one.set_defaults(run=margins)
+    one = commands.add_parser("rate", help="top clock of a divide-by-two for mcml_msff, each latch kind and the "
+                              "kit's flip-flop, on the schematics or under signoff")
+    one.add_argument("--schematic", action="store_true", help="run on the CDL schematics in cells/")
+    one.add_argument("--corner", action="append", help="with --schematic: typ, slow or fast; repeat for more "
+                     "(default: all three)")
+    one.add_argument("-j", "--jobs", type=int, help="searches at a time, one ngspice run each (default: 4)")
+    one.set_defaults(run=rate)
     return top
 
 

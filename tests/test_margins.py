@@ -205,9 +205,9 @@ def test_readings_match_a_hand_calculation(tmp_path):
     readings = margins.parse((tmp_path / margins.OUTPUT).read_text(), bench.names())
 
     # Square law: VGS - VTH = 2 ID / gm, and VDSAT is about the same. Measured at typ on the conducting data
-    # device, VTH 498 mV against 478 mV by hand and VDSAT 212 mV against 223 mV, and on the tail VTH 287 mV
-    # against 255 mV and VDSAT 186 mV against 202 mV. A factor of two in either reading, or VDS taken for
-    # VGS (307 mV on the data device), lands far outside 45 mV and 15%.
+    # device, VTH 494 mV against 478 mV by hand and VDSAT 225 mV against 241 mV, and on the tail VTH 353 mV
+    # against 321 mV and VDSAT 196 mV against 216 mV. A factor of two in either reading, or VDS taken for
+    # VGS (346 mV on the data device), lands far outside 45 mV and 15%.
     for where in ("ck1d1 XMDATA0", "ck1d1 XMTAIL"):
         check = next(check for check in bench.checks
                      if f"{check.state} {check.latch.where(check.device)}" == where)

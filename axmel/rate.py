@@ -1,0 +1,642 @@
+"""Rate bench"""
+
+import bisect
+import concurrent.futures
+import dataclasses
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from axmel import InputError, cdl, kit, margins
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ROOT / "cells"
+BUILD = ROOT / "build" / "rate"
+
+# Search, in GHz
+LOW = 0.5
+HIGH = 16.0
+STEPS = 8
+GRID = 0.5
+
+# Run length in clock periods, and time steps per period at least
+CYCLES = 16
+JUDGED = 8
+POINTS = 100
+
+# Clock swing, and output levels below VDD
+SWING = 0.40
+HIGH_LEVEL = 0.12
+LOW_LEVEL = 0.28
+
+# CMOS output levels, as shares of VDD
+CMOS_HIGH = 0.9
+CMOS_LOW = 0.1
+
+# A clock driver settles its net within an eighth of the period, so the ramps last that long too
+SETTLING = 8
+RAMP = 1 / SETTLING
+
+# Clock driver current, in units of C x swing x f. A CMOS driver only delivers the charge of each period, without
+# the static current of a CML driver.
+CML_DRIVER = SETTLING
+CMOS_DRIVER = 1
+
+# About 20 um of routing on each net between two cells
+WIRE = 3e-15
+
+# Bias, a mirror of the conventional latch's tail
+TAIL_CURRENT = 200e-6
+BIAS_CELL = "mcml_latch"
+BIAS_SCHEMATIC = CELLS / "mcml_latch.cdl"
+BIAS_DEVICE = "XMTAIL"
+
+# The kit's own divider, from its schematic netlist
+KIT_NETLIST = Path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+KIT_FLOP = "sg13g2_dfrbpq_1"
+KIT_INVERTER = "sg13g2_inv_1"
+
+WORKERS = 4
+# Crash guard only: a run takes seconds
+TIMEOUT = 600
+DECK, LOG, OUTPUT = "rate.sp", "ngspice.log", "waves.txt"
+SUPPLY, CLOCK = "i(vvdd)", "i(vck)"
+
+
+class RateError(InputError):
+    """A rate run that could not be set up, made or read, or a unit that never divides."""
+
+
+@dataclasses.dataclass(frozen=True)
+class Pair:
+    """A differential output, or a single one where minus is None."""
+    plus: str
+    minus: str | None
+    edge: str
+
+    @property
+    def name(self):
+        return self.plus if self.minus is None else f"{self.plus}/{self.minus}"
+
+
+@dataclasses.dataclass(frozen=True)
+class Levels:
+    """The least high and the greatest low of an output, each as a share of VDD less a drop in volts."""
+    high_share: float
+    high_drop: float
+    low_share: float
+    low_drop: float
+
+    def at(self, vdd):
+        return self.high_share * vdd - self.high_drop, self.low_share * vdd - self.low_drop
+
+
+CML_LEVELS = Levels(1.0, HIGH_LEVEL, 1.0, LOW_LEVEL)
+CMOS_LEVELS = Levels(CMOS_HIGH, 0.0, CMOS_LOW, 0.0)
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    """A divide-by-two: its instances as (name, cell, {port: net}), with its supplies added to each."""
+    name: str
+    cell: str
+    latches: int
+    instances: tuple
+    pairs: tuple
+    wires: tuple
+    start: dict
+    cmos: bool = False
+    levels: Levels = CML_LEVELS
+    driver: int = CML_DRIVER
+
+    @property
+    def supplies(self):
+        return CMOS_SUPPLIES if self.cmos else SUPPLIES
+
+    def swing(self, vdd):
+        """The swing of the clock and of the outputs."""
+        return vdd if self.cmos else SWING
+
+    def driver_ma(self, clock_ff, vdd, ghz):
+        return self.driver * clock_ff * 1e-15 * self.swing(vdd) * ghz * 1e9 * 1e3
+
+
+def divider(name, cell):
+    """Two latches of one kind in a loop, the first with its clock ports swapped."""
+    first = {"D": "qb2", "DB": "q2", "CK": "ckb", "CKB": "ck", "Q": "q1", "QB": "qb1"}
+    second = {"D": "q1", "DB": "qb1", "CK": "ck", "CKB": "ckb", "Q": "q2", "QB": "qb2"}
+    return Unit(name, cell, 2, (("X1", cell, first), ("X2", cell, second)), (Pair("q2", "qb2", "rise"),),
+                ("q1", "qb1", "q2", "qb2"), {"q2": True, "qb2": False, "q1": False, "qb1": True})
+
+
+# The flip-flop in toggle, with its master output as the quadrature phase
+TOGGLE = {"D": "qb", "DB": "q", "CK": "ck", "CKB": "ckb", "Q": "q", "QB": "qb", "M": "m", "MB": "mb"}
+# The kit's flip-flop with an inverter from Q back to D, out of reset
+KIT_TOGGLE = (("X1", KIT_FLOP, {"Q": "q", "CLK": "ck", "D": "d", "RESET_B": "vdd"}),
+              ("X2", KIT_INVERTER, {"Y": "d", "A": "q"}))
+UNITS = {
+    "msff": Unit("msff", "mcml_msff", 2, (("X1", "mcml_msff", TOGGLE),),
+                 (Pair("q", "qb", "rise"), Pair("m", "mb", "fall")),
+                 ("q", "qb"), {"q": True, "qb": False, "m": False, "mb": True}),
+    "latch": divider("latch", "mcml_latch"),
+    "split": divider("split", "mcml_latch_split"),
+    "fbclk": divider("fbclk", "mcml_latch_fbclk"),
+    "kit": Unit("kit", KIT_FLOP, 0, KIT_TOGGLE, (Pair("q", None, "rise"),), ("q", "d"), {"q": False},
+                cmos=True, levels=CMOS_LEVELS, driver=CMOS_DRIVER),
+}
+SUPPLIES = {"VBN": "vbn", "VDD": "vdd", "VSS": "vss"}
+CMOS_SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
+
+@dataclasses.dataclass
+class Setting:
+    """Where and how one corner runs: the deck's header lines, the netlists it includes and the tools. Files in
+    included come in through the header already."""
+    corner: str
+    vdd: float
+    header: list
+    netlists: dict
+    folder: Path
+    ngspice: str
+    osdi: list
+    included: frozenset = frozenset()
+
+
+@dataclasses.dataclass
+class Run:
+    ghz: float
+    failure: str = ""
+    supply_ma: float = math.nan
+    clock_ff: float = math.nan
+    driver_ma: float = math.nan
+
+    @property
+    def passed(self):
+        return not self.failure
+
+
+@dataclasses.dataclass
+class Top:
+    ghz: float
+    run: Run
+    notes: list
+    runs: int
+
+
+@dataclasses.dataclass
+class Result:
+    unit: str
+    corner: str
+    top: Top = None
+    error: str = ""
+    seconds: float = 0.0
+
+
+def period(ghz):
+    return 1e-9 / ghz
+
+
+def windows(edge, ghz):
+    """The (start, end) of the judged windows of one edge kind, in seconds: the second half period after each edge,
+    for every window within the judged periods."""
+    half = period(ghz) / 2
+    # Edges are taken at the start of the clock's ramp, so a window closes as the next ramp starts
+    parity = 1 if edge == "rise" else 0
+    return [(index * half, (index + 1) * half) for index in range(2 * (CYCLES - JUDGED), 2 * CYCLES)
+            if index % 2 == parity]
+
+
+def judge(times, plus, minus, spans, vdd, levels=CML_LEVELS):
+    """Why an output fails to toggle over the windows, or "" when it is high or low in each window and alternates.
+    Of a pair (minus not None), one output must be high and the other low."""
+    high, low = levels.at(vdd)
+    previous = None
+    for start, end in spans:
+        first, last = bisect.bisect_left(times, start), bisect.bisect_left(times, end)
+        if first == last:
+            return f"no sample from {start * 1e9:.3f} ns"
+        top, bottom = max(plus[first:last]), min(plus[first:last])
+        plus_up, minus_up = top >= high, bottom <= low
+        if minus is None:
+            where = f"from {start * 1e9:.3f} ns: {bottom:.3f} to {top:.3f} V"
+        else:
+            other_top, other_bottom = max(minus[first:last]), min(minus[first:last])
+            plus_up, minus_up = plus_up and other_bottom <= low, minus_up and other_top >= high
+            where = (f"from {start * 1e9:.3f} ns: plus {bottom:.3f} to {top:.3f} V, "
+                     f"minus {other_bottom:.3f} to {other_top:.3f} V")
+        if plus_up and minus_up:
+            return f"switches within the window {where}"
+        if not (plus_up or minus_up):
+            return f"no valid level {where}"
+        if plus_up == previous:
+            return f"keeps its sense {where}"
+        previous = plus_up
+    return ""
+
+
+def integral(times, values, start, end):
+    """The trapezoid integral of a sampled waveform from start to end, interpolated at both ends."""
+    def at(moment):
+        index = min(max(bisect.bisect_right(times, moment), 1), len(times) - 1)
+        before, after = times[index - 1], times[index]
+        share = (moment - before) / (after - before) if after > before else 0.0
+        return values[index - 1] + share * (values[index] - values[index - 1])
+
+    first, last = bisect.bisect_right(times, start), bisect.bisect_left(times, end)
+    points = [(start, at(start))] + [(times[i], values[i]) for i in range(first, last)] + [(end, at(end))]
+    return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+
+
+def figures(run, waves, unit, vdd):
+    """The cells' mean supply current, the clock load and its driver's current over the judged periods."""
+    times, length = waves["time"], period(run.ghz)
+    start, end = (CYCLES - JUDGED) * length, CYCLES * length
+    run.supply_ma = -integral(times, waves[SUPPLY], start, end) / (end - start) * 1e3
+    charges = [abs(integral(times, waves[CLOCK], start + edge * length / 2, start + (edge + 1) * length / 2))
+               for edge in range(2 * JUDGED)]
+    run.clock_ff = sum(charges) / len(charges) / unit.swing(vdd) * 1e15
+    run.driver_ma = unit.driver_ma(run.clock_ff, vdd, run.ghz)
+    return run
+
+
+def read_waves(path, names):
+    """{vector: values} from the table that wrdata writes, with a header line of vector names."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RateError(f"{path}: {error.strerror or error}") from None
+    lines = text.splitlines()
+    if not lines or not lines[0].strip():
+        raise RateError(f"{path}: empty")
+
+    # Catch a last line cut within a number, which would still read as one
+    if not text.endswith("\n"):
+        raise RateError(f"{path}:{len(lines)}: cut off: {lines[-1]!r}")
+
+    header = lines[0].split()
+    if header != ["time"] + names:
+        raise RateError(f"{path}:1: vectors {' '.join(header)}, expected time {' '.join(names)}")
+    columns = [[] for _ in header]
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            values = []
+        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
+            raise RateError(f"{path}:{number}: unparsed line: {line!r}")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise RateError(f"{path}: no waveform")
+    return dict(zip(header, columns))
+
+
+def check_log(text, where=LOG):
+    try:
+        margins.check_log(text, where)
+    except margins.MarginError as error:
+        raise RateError(str(error)) from None
+
+
+def subcircuit_ports(paths, cell):
+    """The ports of a subcircuit as the netlists define it, in order."""
+    for path in paths:
+        try:
+            text = Path(path).read_text()
+        except OSError as error:
+            raise RateError(f"{path}: {error.strerror or error}") from None
+        text = re.sub(r"\n\+", " ", text)
+        for line in text.splitlines():
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+                return [word for word in words[2:] if "=" not in word]
+    raise RateError(f"no .subckt {cell} in {' '.join(str(path) for path in paths)}")
+
+
+def kit_netlist():
+    """The kit's schematic netlist of its standard cells."""
+    try:
+        path = kit.kit_root() / KIT_NETLIST
+    except kit.KitError as error:
+        raise RateError(str(error)) from None
+    if not path.is_file():
+        raise RateError(f"kit netlist {path} is missing")
+    return path.resolve()
+
+
+def header_includes(header):
+    """The files that the header lines include, and those that each of them includes in turn."""
+    found = set()
+
+    def read(lines, folder, deeper):
+        for line in lines:
+            match = re.match(r"""\s*\.inc\w*\s+["']?([^"'\s]+)""", line, re.IGNORECASE)
+            path = match and (folder / match[1]).resolve()
+            if path and path.is_file() and path not in found:
+                found.add(path)
+                if deeper:
+                    read(path.read_text(errors="replace").splitlines(), path.parent, False)
+
+    read(header, Path.cwd(), True)
+    return frozenset(found)
+
+
+def bias_device(latches, schematic=BIAS_SCHEMATIC):
+    """A diode-connected copy of the latch's tail, sized for the tails of every latch."""
+    tail = cdl.read(schematic, BIAS_CELL).device(BIAS_DEVICE)
+    values = dict(tail.values, m=tail.count("m") * latches)
+    sizes = " ".join(f"{key}={value:g}" for key, value in values.items())
+    return f"XMREF vbn vbn vss vss {tail.model} {sizes}"
+
+
+def deck(unit, setting, ghz, bias=BIAS_SCHEMATIC):
+    length, vdd = period(ghz), setting.vdd
+    ramp, width = RAMP * length, length / 2 - RAMP * length
+    netlists = setting.netlists[unit.name]
+    timing = f"0 {ramp:.6e} {ramp:.6e} {width:.6e} {length:.6e}"
+    lines = [f"{unit.name} divide-by-two at {ghz:g} GHz, {setting.corner}"]
+    lines += setting.header
+    lines += [f'.include "{path}"' for path in netlists if Path(path).resolve() not in setting.included]
+    lines += ["", "* supplies", "VVDD vdd 0 {vdd}", "VVSS vss 0 0", ""]
+
+    # Clock and bias
+    if unit.cmos:
+        lines += ["* clock, rail to rail", f"VCK ck 0 PULSE(0 {{vdd}} {timing})", ""]
+    else:
+        lines += ["* tail bias, fed apart from the cells' own supply",
+                  "VREF ref 0 {vdd}",
+                  f"IREF ref vbn {TAIL_CURRENT * unit.latches * 1e6:g}u",
+                  bias_device(unit.latches, bias), "",
+                  "* clock",
+                  f"VCK ck 0 PULSE({{vdd-{SWING:g}}} {{vdd}} {timing})",
+                  f"VCKB ckb 0 PULSE({{vdd}} {{vdd-{SWING:g}}} {timing})", ""]
+
+    # Cells, with their ports matched by name
+    lines += ["* cells"]
+    for name, cell, nets in unit.instances:
+        ports = subcircuit_ports(netlists, cell)
+        nets = nets | unit.supplies
+        if sorted(port.upper() for port in ports) != sorted(nets):
+            raise RateError(f"{cell} has ports {' '.join(ports)}, expected {' '.join(nets)}")
+        lines.append(f"{name} {' '.join(nets[port.upper()] for port in ports)} {cell}")
+    lines += ["", "* wiring between cells"]
+    lines += [f"CW{net} {net} vss {WIRE * 1e15:g}f" for net in unit.wires]
+
+    # Hold the start state through the operating point, because a nodeset alone lets the fast corner settle at
+    # the balanced point, where a symmetric divider stays in simulation
+    low = vdd - unit.swing(vdd)
+    lines += ["", "* start in one state, as a divider has no reset"]
+    lines += [f".ic v({net})={vdd if high else low:.4f}" for net, high in unit.start.items()]
+    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              f"tran {length / POINTS:.6e} {CYCLES * length:.6e} 0 {length / POINTS:.6e}",
+              f"wrdata {OUTPUT} {' '.join(vectors(unit))}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def vectors(unit):
+    nets = [net for pair in unit.pairs for net in (pair.plus, pair.minus) if net is not None]
+    return [f"v({net})" for net in nets] + [SUPPLY, CLOCK]
+
+
+def simulate(unit, setting, ghz, folder):
+    """One run at one clock in its own folder, judged and with its figures."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (LOG, OUTPUT):
+        (folder / name).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in setting.osdi))
+    (folder / DECK).write_text(deck(unit, setting, ghz))
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / LOG, "w") as log:
+        try:
+            completed = subprocess.run([setting.ngspice, "-b", DECK], cwd=folder, stdout=log,
+                                       stderr=subprocess.STDOUT, env=environment, timeout=TIMEOUT, check=False)
+        except subprocess.TimeoutExpired:
+            raise RateError(f"{folder}: ngspice ran past the {TIMEOUT} s crash guard") from None
+    check_log((folder / LOG).read_text(), folder / LOG)
+    if completed.returncode:
+        raise RateError(f"ngspice exited with {completed.returncode}, see {folder / LOG}")
+    waves = read_waves(folder / OUTPUT, vectors(unit))
+    run = Run(ghz)
+    for pair in unit.pairs:
+        minus = None if pair.minus is None else waves[f"v({pair.minus})"]
+        failure = judge(waves["time"], waves[f"v({pair.plus})"], minus, windows(pair.edge, ghz), setting.vdd,
+                        unit.levels)
+        if failure:
+            run.failure = f"{pair.name} {failure}"
+            return run
+    return figures(run, waves, unit, setting.vdd)
+
+
+def search(attempt, grid=True):
+    """The top clock at which attempt(ghz) passes: a bisection, then every grid clock up to its top."""
+    runs = {}
+
+    def run(ghz):
+        if ghz not in runs:
+            runs[ghz] = attempt(ghz)
+        return runs[ghz]
+
+    if not (first := run(LOW)).passed:
+        raise RateError(f"never divides at {LOW:g} GHz: {first.failure}")
+    low, high = LOW, HIGH
+    for _ in range(STEPS):
+        middle = (low + high) / 2
+        if run(middle).passed:
+            low = middle
+        else:
+            high = middle
+
+    # Check the slow clocks, where some dividers fail though they pass near their top
+    top, notes = low, []
+    if grid:
+        for step in range(1, int(top / GRID + 1e-9) + 1):
+            ghz = step * GRID
+            if not (found := run(ghz)).passed:
+                notes.append(f"fails at {ghz:g} GHz ({found.failure}), under the bisection's {top:.3f} GHz")
+                top = ghz - GRID
+                break
+    if top >= HIGH - (HIGH - LOW) / 2 ** STEPS:
+        notes.append(f"passes up to the search's top of {HIGH:g} GHz")
+    return Top(top, runs[top], notes, len(runs))
+
+
+def clock_name(ghz):
+    return f"{ghz:.4f}GHz"
+
+
+def measure(unit, setting):
+    """Search one unit's top clock at one corner, each run in a folder of its own."""
+    start = time.monotonic()
+    result = Result(unit.name, setting.corner)
+    margins.say(f"start {unit.name} {setting.corner}")
+
+    def attempt(ghz):
+        run = simulate(unit, setting, ghz, setting.folder / unit.name / setting.corner / clock_name(ghz))
+        margins.say(f"  {unit.name} {setting.corner} {ghz:7.3f} GHz "
+                    f"{'pass' if run.passed else 'fail: ' + run.failure}")
+        return run
+
+    try:
+        result.top = search(attempt)
+    except (RateError, OSError) as error:
+        result.error = str(error)
+    result.seconds = time.monotonic() - start
+    margins.say(f"done  {unit.name} {setting.corner} in {result.seconds:.1f} s"
+                f"{': ERROR ' + result.error if result.error else ''}")
+    return result
+
+
+def run_all(jobs, settings):
+    """Every unit at every setting, in a pool of threads, in the order given."""
+    # Write one deck of each before any run, so a bad netlist or schematic stops everything at once
+    for setting in settings:
+        for unit in UNITS.values():
+            deck(unit, setting, LOW)
+
+    with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        futures = [pool.submit(measure, unit, setting) for setting in settings for unit in UNITS.values()]
+        return [future.result() for future in futures]
+
+
+def least(tops):
+    """The least top clock over the corners, as (GHz, corner), from {corner: GHz}."""
+    if not tops:
+        raise RateError("no corner to compare")
+    corner = min(tops, key=lambda name: tops[name])
+    return tops[corner], corner
+
+
+def schematic_setting(corner, tools, folder=CELLS):
+    ngspice, models, osdi = tools
+    header = [f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
+              f'.lib "{models}/cornerRES.lib" {corner.res}',
+              f'.lib "{models}/cornerCAP.lib" {corner.cap}',
+              f".temp {corner.temp:g}",
+              f".param vdd={corner.vdd:g}"]
+    netlists = {}
+    for unit in UNITS.values():
+        if unit.cmos:
+            netlists[unit.name] = [kit_netlist()]
+            continue
+        cell = cdl.read(Path(folder) / f"{unit.cell}.cdl", unit.cell)
+        inner = [Path(folder) / f"{device.model}.cdl" for device in cell.devices.values()]
+        found = [cell.path] + [path for path in inner if path.is_file()]
+        netlists[unit.name] = list(dict.fromkeys(Path(path).resolve() for path in found))
+    return Setting(corner.name, corner.vdd, header, netlists, BUILD, ngspice, osdi, header_includes(header))
+
+
+def signoff_setting(environment, tools):
+    ngspice, _, osdi = tools
+    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    if missing := [name for name in names if not environment.get(name)]:
+        raise RateError(f"signoff did not set {', '.join(missing)}")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise RateError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}") from None
+    extracted = [Path(path).resolve() for path in environment["SIGNOFF_NETLIST"].split()]
+    header = [f'.include "{Path(environment["SIGNOFF_HEADER"]).resolve()}"']
+    netlists = {name: [kit_netlist()] if unit.cmos else extracted for name, unit in UNITS.items()}
+    return Setting(environment["SIGNOFF_CORNER"], vdd, header, netlists, Path(environment["SIGNOFF_DIR"]).resolve(),
+                   ngspice, osdi, header_includes(header))
+
+
+def sources(setting):
+    """A note for each unit that is not built from the project's own cells."""
+    notes = []
+    for unit in UNITS.values():
+        if unit.cmos:
+            cells = " and ".join(dict.fromkeys(cell for _, cell, _ in unit.instances))
+            notes.append(f"{unit.name} is {cells} from the kit's schematic netlist "
+                         f"{' '.join(str(path) for path in setting.netlists[unit.name])}, not an extraction. "
+                         f"Its clock swings from 0 to VDD, and its driver current is C x VDD x f.")
+    return notes
+
+
+def print_figures(results):
+    """The figures as signoff reads them, one "name = number" line each; 1 when any unit has none."""
+    failed = 0
+    for result in results:
+        if result.error:
+            print(f"rate: {result.unit} {result.corner} failed: {result.error}")
+            failed = 1
+            continue
+        top, name = result.top, "msff_toggle" if result.unit == "msff" else result.unit
+        for note in top.notes:
+            print(f"rate: {result.unit} {result.corner} {note}")
+        print(f"{name}_ghz = {top.ghz:.4f}")
+        print(f"{result.unit}_ma = {top.run.supply_ma:.4f}")
+        print(f"{result.unit}_ck_ff = {top.run.clock_ff:.3f}")
+        print(f"{result.unit}_driver_ma = {top.run.driver_ma:.4f}")
+    return failed
+
+
+def print_table(results):
+    """The table of every unit and corner and the least top clock of each unit; 1 when a run failed."""
+    print(f"\n{'unit':6} {'corner':6} {'top GHz':>8} {'supply mA':>9} {'CK fF':>7} {'driver mA':>9} "
+          f"{'runs':>4} {'seconds':>7}  note")
+    failed, tops = 0, {}
+    for result in results:
+        tops.setdefault(result.unit, {})
+        if result.error:
+            failed = 1
+            tops[result.unit] = None
+            print(f"{result.unit:6} {result.corner:6} {'-':>8} {'-':>9} {'-':>7} {'-':>9} {'':>4} "
+                  f"{result.seconds:7.1f}  ERROR: {result.error}")
+            continue
+        top = result.top
+        if tops[result.unit] is not None:
+            tops[result.unit][result.corner] = top.ghz
+        print(f"{result.unit:6} {result.corner:6} {top.ghz:8.3f} {top.run.supply_ma:9.3f} {top.run.clock_ff:7.2f} "
+              f"{top.run.driver_ma:9.3f} {top.runs:4} {result.seconds:7.1f}  {'; '.join(top.notes)}")
+    print()
+    for unit, corners in tops.items():
+        if corners is None:
+            print(f"{unit}: no least top clock, as a corner failed")
+            continue
+        ghz, corner = least(corners)
+        print(f"{unit}: least top clock {ghz:.3f} GHz, at {corner}")
+    return failed
+
+
+def main(schematic=False, corners=None, jobs=None):
+    environment = os.environ
+    jobs = WORKERS if jobs is None else jobs
+    if jobs < 1:
+        raise RateError(f"at least one worker is needed, not {jobs}")
+    tools = margins.tools()
+    start = time.monotonic()
+
+    # Run one corner for signoff, on the netlists it extracted
+    if environment.get("SIGNOFF_DIR"):
+        if schematic or corners:
+            raise RateError("under signoff the corner and the netlists come from signoff, "
+                            "so --schematic and --corner are not taken")
+        setting = signoff_setting(environment, tools)
+        results = run_all(jobs, [setting])
+        for note in sources(setting):
+            print(f"rate: {note}")
+        status = print_figures(results)
+        print(f"rate: {'failed' if status else 'done'} in {time.monotonic() - start:.1f} s wall time")
+        return status
+
+    # Run the schematics at the specification's corners
+    if not schematic:
+        raise RateError("axmel rate runs on the schematics with --schematic, or on extracted netlists "
+                        "under `signoff run` or `signoff sim`")
+    known = margins.read_corners()
+    if unknown := [name for name in corners or [] if name not in known]:
+        raise RateError(f"unknown corner {unknown[0]}; the corners are {', '.join(known)}")
+    settings = [schematic_setting(known[name], tools) for name in dict.fromkeys(corners or known)]
+    print(f"axmel: {len(settings) * len(UNITS)} searches on {jobs} workers", flush=True)
+    results = run_all(jobs, settings)
+    status = print_table(results)
+    for note in sources(settings[0]):
+        print(note)
+    print(f"axmel: rate {'failed' if status else 'done'} in {time.monotonic() - start:.1f} s wall time")
+    return status

@@ -1,0 +1,408 @@
+"""Rate bench"""
+
+import os
+import re
+import subprocess
+import sys
+
+import pytest
+
+from axmel import cdl, cli, margins, rate
+
+VDD = 1.2
+GHZ = 1.0
+PERIOD = 1e-9
+# Bisection resolution
+STEP = (rate.HIGH - rate.LOW) / 2 ** rate.STEPS
+
+
+def pair(edge="rise", high=VDD, low=VDD - 0.4, every=1.0, delay=25):
+    """Times and a pair of outputs that toggle delay samples (of 100 a period) after every edge of one kind, or
+    after every other edge or half period."""
+    offset = 0 if edge == "rise" else 50
+    span = round(100 * every)
+    times, plus, minus = [], [], []
+    for index in range(rate.CYCLES * 100 + 1):
+        up = (index - offset - delay) // span % 2 == 0
+        times.append(index * PERIOD / 100)
+        plus.append(high if up else low)
+        minus.append(low if up else high)
+    return times, plus, minus
+
+
+def judged(times, plus, minus, edge="rise", levels=rate.CML_LEVELS):
+    failure = rate.judge(times, plus, minus, rate.windows(edge, GHZ), VDD, levels)
+    print(repr(failure))
+    return failure
+
+
+# Judge
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_clean_toggle_passes(edge):
+    assert judged(*pair(edge), edge) == ""
+
+
+def test_eight_windows_in_the_last_periods():
+    for edge in ("rise", "fall"):
+        spans = rate.windows(edge, GHZ)
+        print(edge, spans[0], spans[-1])
+        assert len(spans) == rate.JUDGED
+        assert spans[0][0] >= (rate.CYCLES - rate.JUDGED) * PERIOD
+        assert spans[-1][1] <= rate.CYCLES * PERIOD * (1 + 1e-12)
+
+
+def test_pair_judged_on_the_other_edge_fails():
+    assert "switches within the window" in judged(*pair("rise"), "fall")
+
+
+@pytest.mark.parametrize("high, low, passes", [
+    (VDD - 0.119, VDD - 0.4, True),
+    (VDD - 0.121, VDD - 0.4, False),
+    (VDD, VDD - 0.281, True),
+    (VDD, VDD - 0.279, False),
+])
+def test_levels(high, low, passes):
+    failure = judged(*pair(high=high, low=low))
+    assert (failure == "") == passes
+    if not passes:
+        assert "no valid level" in failure
+
+
+@pytest.mark.parametrize("high, low, passes", [
+    (0.9 * VDD + 0.001, 0.0, True),
+    (0.9 * VDD - 0.001, 0.0, False),
+    (VDD, 0.1 * VDD - 0.001, True),
+    (VDD, 0.1 * VDD + 0.001, False),
+])
+def test_cmos_levels(high, low, passes):
+    times, q, _ = pair(high=high, low=low)
+    failure = judged(times, q, None, levels=rate.UNITS["kit"].levels)
+    assert (failure == "") == passes
+    if not passes:
+        assert "no valid level" in failure
+
+
+def test_stuck_outputs_fail():
+    times = pair()[0]
+    assert "no valid level" in judged(times, [VDD - 0.2] * len(times), [VDD - 0.2] * len(times))
+    assert "keeps its sense" in judged(times, [VDD] * len(times), [VDD - 0.4] * len(times))
+
+
+def test_pair_that_keeps_one_sense_fails():
+    # Following the clock and dividing by four
+    assert "keeps its sense from 9.500 ns" in judged(*pair(every=0.5, delay=0))
+    assert "keeps its sense from 9.500 ns" in judged(*pair(every=2.0))
+
+
+# Figures
+
+@pytest.mark.parametrize("unit, swing, driver", [("msff", 0.4, 8), ("latch", 0.4, 8), ("kit", VDD, 1)])
+def test_figures_of_a_known_load(unit, swing, driver):
+    times = [index * PERIOD / 100 for index in range(rate.CYCLES * 100 + 1)]
+    # A triangle of 16 fC at the start of each half period, into CK and back out
+    clock = [(-1 if index // 50 % 2 == 0 else 1) * 0.16e-3 * max(0, 10 - abs(index % 50 - 10)) / 10
+             for index in range(len(times))]
+    # 1 mA before the judged periods, 0.4 mA in them
+    supply = [-1e-3 if index < (rate.CYCLES - rate.JUDGED) * 100 else -0.4e-3 for index in range(len(times))]
+    waves = {"time": times, rate.SUPPLY: supply, rate.CLOCK: clock}
+    run = rate.figures(rate.Run(GHZ), waves, rate.UNITS[unit], VDD)
+    print(unit, run)
+    load = 16e-15 / swing
+    assert run.supply_ma == pytest.approx(0.4, rel=1e-9)
+    assert run.clock_ff == pytest.approx(load * 1e15, rel=1e-9)
+    assert run.driver_ma == pytest.approx(driver * load * swing * GHZ * 1e9 * 1e3, rel=1e-9)
+
+
+# Search
+
+def fake(limit, holes=()):
+    """A run that passes at and below a limit, except at the clocks in holes."""
+    tried = []
+
+    def attempt(ghz):
+        tried.append(ghz)
+        passed = ghz <= limit and ghz not in holes
+        return rate.Run(ghz, "" if passed else "no valid level", 0.4, 48.0)
+
+    return attempt, tried
+
+
+@pytest.mark.parametrize("limit", [0.6, 3.3, 12.0, 15.5])
+def test_top_lies_within_one_step_of_the_limit(limit):
+    attempt, tried = fake(limit)
+    top = rate.search(attempt)
+    print(limit, top.ghz, sorted(tried))
+    assert limit - STEP < top.ghz <= limit
+    assert top.run.ghz == top.ghz and top.run.passed
+    assert any(top.ghz < ghz <= top.ghz + STEP for ghz in tried if ghz > limit)
+    assert top.notes == []
+
+
+def test_top_at_the_search_limit_is_noted():
+    attempt, tried = fake(30.0)
+    top = rate.search(attempt)
+    print(top.ghz, top.notes)
+    assert top.ghz == rate.HIGH - STEP
+    assert top.notes == [f"passes up to the search's top of {rate.HIGH:g} GHz"]
+
+
+def test_failing_grid_clock_lowers_the_top():
+    attempt, tried = fake(7.3, holes=(2.5,))
+    top = rate.search(attempt)
+    print(top.ghz, top.notes, sorted(tried))
+    assert top.ghz == 2.0
+    assert top.run.ghz == 2.0
+    assert len(top.notes) == 1 and "fails at 2.5 GHz" in top.notes[0]
+    assert max(tried) > 7.0
+
+
+def test_grid_is_skipped_on_request():
+    attempt, tried = fake(7.3, holes=(2.5,))
+    top = rate.search(attempt, grid=False)
+    print(top.ghz, sorted(tried))
+    assert 7.3 - STEP < top.ghz <= 7.3
+    assert 2.5 not in tried
+
+
+def test_failing_low_clock_raises():
+    attempt, tried = fake(0.4)
+    with pytest.raises(rate.RateError, match="never divides at 0.5 GHz: no valid level"):
+        rate.search(attempt)
+    assert tried == [rate.LOW]
+
+
+# Least over corners
+
+@pytest.mark.parametrize("tops, expected", [
+    ({"typ": 6.0, "slow": 5.5}, (5.5, "slow")),
+    ({"slow": 6.0, "typ": 5.5}, (5.5, "typ")),
+])
+def test_least_corner(tops, expected):
+    print(tops, rate.least(tops))
+    assert rate.least(tops) == expected
+
+
+# Reports
+
+def result(unit, corner, ghz=None, error=""):
+    run = rate.Run(ghz or 0.0, "", 0.393, 47.9, 0.153)
+    return rate.Result(unit, corner, rate.Top(ghz, run, [], 17) if ghz else None, error)
+
+
+def test_figures_for_signoff(capsys):
+    status = rate.print_figures([result("msff", "typ", 6.25), result("latch", "typ", 6.0)])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 0
+    names = [line.split(" = ")[0] for line in printed.splitlines()]
+    assert names == ["msff_toggle_ghz", "msff_ma", "msff_ck_ff", "msff_driver_ma",
+                     "latch_ghz", "latch_ma", "latch_ck_ff", "latch_driver_ma"]
+    assert "msff_toggle_ghz = 6.2500" in printed
+
+
+def test_failed_unit_fails_both_reports(capsys):
+    failed = result("split", "typ", error="never divides at 0.5 GHz: no valid level")
+    assert rate.print_figures([result("msff", "typ", 6.25), failed]) == 1
+    assert rate.print_table([result("split", "fast", 6.5), failed, result("split", "slow", 5.5)]) == 1
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "split_ghz" not in printed
+    assert "split: no least top clock, as a corner failed" in printed
+
+
+def test_table_names_the_least_corner(capsys):
+    assert rate.print_table([result("msff", "typ", 6.25), result("msff", "slow", 5.5)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "msff: least top clock 5.500 GHz, at slow" in printed
+
+
+def test_command_needs_schematic_or_signoff(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert cli.main(["rate"]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert "runs on the schematics with --schematic" in error
+
+
+def test_benches_import_no_layout_package():
+    for words in (["rate"], ["margins", "--corner", "nokit"]):
+        code = (f"import sys; from axmel import cli\nstatus = cli.main({words!r})\n"
+                "heavy = [name for name in ('gdsfactory', 'klayout', 'pya', 'kfactory') if name in sys.modules]\n"
+                "print('heavy', heavy, 'status', status); sys.exit(1 if heavy or status != 2 else 0)")
+        completed = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, timeout=60,
+                                   env={key: value for key, value in os.environ.items() if key != "SIGNOFF_DIR"})
+        print(words, completed.stdout.strip().splitlines()[-1])
+        assert completed.returncode == 0
+
+
+# Input
+
+def test_output_reads(cases):
+    waves = rate.read_waves(cases / "rate_waves.txt", ["v(q2)", "v(qb2)", rate.SUPPLY, rate.CLOCK])
+    print({name: values[0] for name, values in waves.items()})
+    assert len(waves["time"]) == 4
+    assert waves["v(qb2)"][1] == pytest.approx(1.16603073)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("rate_missing.txt", "No such file"),
+    ("rate_waves_garbled.txt", r"rate_waves_garbled\.txt:3: unparsed line"),
+    ("rate_waves_truncated.txt", r"rate_waves_truncated\.txt:5: unparsed line"),
+    ("rate_empty.txt", "empty"),
+])
+def test_bad_output_fails(cases, name, message):
+    with pytest.raises(rate.RateError, match=message) as caught:
+        rate.read_waves(cases / name, ["v(q2)", "v(qb2)", rate.SUPPLY, rate.CLOCK])
+    print(caught.value)
+
+
+def test_output_cut_within_a_number_fails(cases, tmp_path):
+    path = tmp_path / "waves.txt"
+    path.write_text((cases / "rate_waves.txt").read_text().rstrip()[:-6])
+    with pytest.raises(rate.RateError, match=r"waves\.txt:5: cut off") as caught:
+        rate.read_waves(path, ["v(q2)", "v(qb2)", rate.SUPPLY, rate.CLOCK])
+    print(caught.value)
+
+
+def test_error_line_in_the_log_fails(cases):
+    with pytest.raises(rate.RateError, match="Error: unknown subckt") as caught:
+        rate.check_log((cases / "rate_error_log.txt").read_text())
+    print(caught.value)
+
+
+# Deck
+
+def test_bias_follows_the_tail_and_ports_go_by_name(cases, tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mcml_latch VDD VSS D DB\n+ CK CKB Q QB VBN\n.ends\n")
+    setting = rate.Setting("typ", VDD, [], {"latch": [netlist]}, tmp_path, "ngspice", [])
+    text = rate.deck(rate.UNITS["latch"], setting, GHZ, cases / "rate_latch.cdl")
+    print(text)
+    assert "XMREF vbn vbn vss vss sg13_lv_nmos w=2.4e-05 l=6e-07 ng=12 m=2" in text
+    assert "IREF ref vbn 400u" in text
+    assert "X1 vdd vss qb2 q2 ckb ck q1 qb1 vbn mcml_latch" in text
+
+
+def test_missing_port_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mcml_latch D DB CK CKB Q QB VDD VSS\n.ends\n")
+    setting = rate.Setting("typ", VDD, [], {"latch": [netlist]}, tmp_path, "ngspice", [])
+    with pytest.raises(rate.RateError, match="mcml_latch has ports D DB CK CKB Q QB VDD VSS"):
+        rate.deck(rate.UNITS["latch"], setting, GHZ)
+
+
+@pytest.mark.parametrize("where, message", [
+    ("netlist", r"kit netlist .*sg13g2_missing\.spice is missing"),
+    ("kit", "kit ihp-sg13g2 is not under PDK_ROOT"),
+])
+def test_missing_kit_netlist_fails(monkeypatch, tmp_path, where, message):
+    if where == "netlist":
+        monkeypatch.setattr(rate, "KIT_NETLIST", rate.KIT_NETLIST.with_name("sg13g2_missing.spice"))
+    else:
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2",
+                   "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    with pytest.raises(rate.RateError, match=message) as caught:
+        rate.signoff_setting(environment, ("ngspice", None, []))
+    print(caught.value)
+
+
+def test_kit_netlist_is_included_once(tmp_path):
+    netlist = rate.kit_netlist()
+    header = tmp_path / "header.spice"
+    header.write_text(f'.param vdd=1.2\n.include "{netlist}"\n')
+    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2",
+                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
+    setting = rate.signoff_setting(environment, ("ngspice", None, []))
+    text = rate.deck(rate.UNITS["kit"], setting, GHZ)
+    print(text)
+    assert "sg13g2_stdcell.spice" not in text
+    assert "X1 q ck d vdd vdd vss sg13g2_dfrbpq_1" in text
+
+
+# Second simulation
+
+def check_deck(corner, models, ghz):
+    """A plain transient of the latch divider with a level sample of q2 and qb2 at the end of each
+    judged period."""
+    tail = cdl.read(rate.CELLS / "mcml_latch.cdl", "mcml_latch").device("XMTAIL")
+    sizes = " ".join(f"{key}={value:g}" for key, value in tail.values.items() if key != "m")
+    length = 1e-9 / ghz
+    ramp = length / 8
+    low = corner.vdd - 0.4
+    lines = [f"latch divider check at {ghz:.4f} GHz",
+             f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
+             f'.lib "{models}/cornerRES.lib" {corner.res}',
+             f'.lib "{models}/cornerCAP.lib" {corner.cap}',
+             f'.include "{rate.CELLS / "mcml_latch.cdl"}"',
+             f".temp {corner.temp:g}",
+             f"VDD vdd 0 {corner.vdd}",
+             "VSS vss 0 0",
+             f"VBIAS bias 0 {corner.vdd}",
+             "IBIAS bias vbn 400u",
+             f"XREF vbn vbn vss vss sg13_lv_nmos {sizes} m={2 * tail.count('m')}",
+             f"VCLK ck 0 PULSE({low} {corner.vdd} 0 {ramp} {ramp} {length / 2 - ramp} {length})",
+             f"VCLKB ckb 0 PULSE({corner.vdd} {low} 0 {ramp} {ramp} {length / 2 - ramp} {length})",
+             "XA qb2 q2 ckb ck q1 qb1 vbn vdd vss mcml_latch",
+             "XB q1 qb1 ck ckb q2 qb2 vbn vdd vss mcml_latch"]
+    lines += [f"C{net} {net} 0 3f" for net in ("q1", "qb1", "q2", "qb2")]
+    lines += [f".ic v(q2)={corner.vdd} v(qb2)={low} v(q1)={low} v(qb1)={corner.vdd}",
+              f".tran {length / 200} {16 * length} 0 {length / 200}"]
+    for cycle in range(8, 16):
+        moment = (cycle + 1) * length - length / 100
+        lines += [f".meas tran q_{cycle} find v(q2) at={moment}", f".meas tran qb_{cycle} find v(qb2) at={moment}"]
+    return "\n".join(lines + [".end", ""])
+
+
+def divides(folder, corner, models, osdi, ghz):
+    """True when every sample has one output at the high level, the other at the low level, and the sense
+    alternates."""
+    folder.mkdir()
+    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
+    (folder / "check.sp").write_text(check_deck(corner, models, ghz))
+    completed = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
+                               timeout=300, check=False)
+    assert completed.returncode == 0, completed.stdout[-2000:]
+    found = dict(re.findall(r"^(q_\d+|qb_\d+)\s*=\s*(\S+)", completed.stdout, re.MULTILINE))
+    assert len(found) == 16, completed.stdout[-2000:]
+    senses = []
+    for cycle in range(8, 16):
+        q, qb = float(found[f"q_{cycle}"]), float(found[f"qb_{cycle}"])
+        high, low = max(q, qb), min(q, qb)
+        print(f"  {ghz:.3f} GHz cycle {cycle}: q2 {q:.3f} V, qb2 {qb:.3f} V")
+        if high < corner.vdd - 0.12 or low > corner.vdd - 0.28:
+            return False
+        senses.append(q > qb)
+    return all(first != second for first, second in zip(senses, senses[1:]))
+
+
+def test_latch_divider_top_agrees_with_a_plain_transient(tmp_path):
+    ngspice, models, osdi = margins.tools()
+    corner = margins.read_corners()["typ"]
+    setting = rate.schematic_setting(corner, (ngspice, models, osdi))
+    unit = rate.UNITS["latch"]
+
+    def attempt(ghz):
+        run = rate.simulate(unit, setting, ghz, tmp_path / rate.clock_name(ghz))
+        print(f"  {ghz:.3f} GHz {'pass' if run.passed else run.failure}")
+        return run
+
+    top = rate.search(attempt, grid=False)
+    print(f"top {top.ghz:.3f} GHz, {top.run.supply_ma:.3f} mA, {top.run.clock_ff:.1f} fF")
+    assert 0.3 < top.run.supply_ma < 0.5
+    assert divides(tmp_path / "slower", corner, models, osdi, 0.9 * top.ghz)
+    assert not divides(tmp_path / "faster", corner, models, osdi, 1.1 * top.ghz)
+
+
+def test_kit_divides_at_one_gigahertz(tmp_path):
+    tools = margins.tools()
+    setting = rate.schematic_setting(margins.read_corners()["typ"], tools)
+    text = rate.deck(rate.UNITS["kit"], setting, GHZ)
+    assert text.count(str(rate.kit_netlist())) == 1
+    run = rate.simulate(rate.UNITS["kit"], setting, GHZ, tmp_path)
+    print(f"{run.failure or 'pass'}: {run.supply_ma:.4f} mA, {run.clock_ff:.3f} fF, driver {run.driver_ma:.4f} mA")
+    assert run.passed
+    assert 0.0 < run.supply_ma < 1.0
+    assert 0.5 < run.clock_ff < 20.0

@@ -40,8 +40,11 @@ The command line, once the venv exists:
 | `.venv/bin/axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items |
 | `.venv/bin/axmel check wide FILE ...` | the project's own check of the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f, which the kit's deck misses |
 | `.venv/bin/axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a clock switch, on its schematic at typ, slow and fast; fails below 50 mV and 100 mV |
+| `.venv/bin/axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast |
 
-`axmel --help`, `axmel check lvs` and `axmel margins` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
+`signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner (`signoff sim signoff/mcml.toml rate --corner typ` runs one corner while you work).
+
+`axmel --help`, `axmel check lvs`, `axmel margins` and `axmel rate` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
 
 The committed LEF in lef/ must equal the LEF that the build writes, which signoff's rebuilt check compares. After a layout change, run `make lef` to copy build/lef into lef/.
 
@@ -49,7 +52,7 @@ The committed LEF in lef/ must equal the LEF that the build writes, which signof
 
 | Path | Holds |
 | --- | --- |
-| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, wide-metal spacing, operating margins, command line |
+| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, wide-metal spacing, operating margins, rate bench, command line |
 | cells/ | CDL schematics and Verilog models |
 | lef/ | committed LEF, each with a line naming the command that wrote it |
 | signoff/ | the signoff configuration, the locked limits of the specification, and the pending list |
