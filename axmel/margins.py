@@ -24,6 +24,12 @@ LIMITS = ROOT / "signoff" / "mcml.limits.toml"
 SATURATION = 0.050
 OFF = 0.100
 SWING = 0.40
+# Each copy starts in its state and settles in a transient, because an operating point of a holding latch
+# can land in its other stable state or at the balanced point. The readings are those of the last time point,
+# and an output that still moves by more than SETTLED over the last fifth fails.
+SETTLE_STEPS = 500
+SETTLE_TIME = 5e-9
+SETTLED = 0.001
 # Crash guard only: one run takes about a second, and a run that reaches it fails
 TIMEOUT = 600
 
@@ -132,7 +138,8 @@ class Bench:
     corner: Corner
     includes: list
     copies: list
-    nodesets: dict
+    start: dict
+    reference: Path = CELLS
     checks: list = dataclasses.field(default_factory=list)
     outputs: list = dataclasses.field(default_factory=list)
 
@@ -144,7 +151,7 @@ class Bench:
             found += [latch.parameter(device, name) for name in PARAMETERS]
             found += [voltage(latch.net(node)) for node in device.nodes[:3]]
         for output in self.outputs:
-            found += [voltage(output.high), voltage(output.low)]
+            found += [voltage(output.high), voltage(output.low), earlier(output.high), earlier(output.low)]
             found += [output.latch.parameter(tail, "ids") for tail in output.tails]
         return list(dict.fromkeys(found))
 
@@ -170,8 +177,14 @@ class Result:
     seconds: float = 0.0
 
 
+def earlier(net):
+    """The reading of a net a fifth of the run before its end."""
+    return f"v({net})[early]"
+
+
 def voltage(net):
-    return f"v({net})"
+    """The reading of a net at the end of the run."""
+    return f"v({net})[last]"
 
 
 def say(text):
@@ -234,14 +247,14 @@ def deck_net(state, port):
     return f"{state.name}_{port}".lower()
 
 
-def plan(cell, corner, folder=CELLS):
+def plan(cell, corner, folder=CELLS, reference=CELLS):
     """The bench of one cell at one corner: one copy of the cell for each state, with what to read and judge."""
     loaded = load(cell, folder)
     if loaded is None:
         raise MarginError(f"{cell} is neither a latch with clock switches nor a flip-flop of latches")
     schematic, latches = loaded
     includes = list(dict.fromkeys([schematic.path] + [latch.path for _, latch in latches]))
-    bench = Bench(cell, corner, [Path(path).resolve() for path in includes], [], {"vbn": 0.45})
+    bench = Bench(cell, corner, [Path(path).resolve() for path in includes], [], {"vbn": 0.45}, Path(reference))
 
     for state in STATES:
         copy = f"x{state.name}"
@@ -270,7 +283,7 @@ def plan(cell, corner, folder=CELLS):
 
 
 def place(bench, state, latch, devices, known):
-    """Add the checks, output levels and nodesets of one latch in one state."""
+    """Add the checks, output levels and start values of one latch in one state."""
     vdd = bench.corner.vdd
 
     def level(device):
@@ -293,12 +306,12 @@ def place(bench, state, latch, devices, known):
     bench.outputs.append(Output(state.name, latch, latch.net(high), latch.net(low), devices["tail"]))
 
     # Set the stored state and the inner nodes so the fast corner does not fall back to gmin stepping
-    bench.nodesets[latch.net(high)] = vdd
-    bench.nodesets[latch.net(low)] = vdd - SWING
+    bench.start[latch.net(high)] = vdd
+    bench.start[latch.net(low)] = vdd - SWING
     for device in devices["data"][:1] + devices["hold"][:1]:
-        bench.nodesets.setdefault(latch.net(device.nodes[2]), vdd - 0.6)
+        bench.start.setdefault(latch.net(device.nodes[2]), vdd - 0.6)
     for device in devices["clock"]:
-        bench.nodesets.setdefault(latch.net(device.nodes[2]), vdd - 0.65)
+        bench.start.setdefault(latch.net(device.nodes[2]), vdd - 0.65)
 
     # Judge the conducting data device, the tails and the off clock switch
     if transparent:
@@ -330,11 +343,13 @@ def deck(bench, models):
               f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0", f"VHI hi 0 {vdd:g}", f"VLO lo 0 {vdd - SWING:g}", "",
               "* tail bias, a 200 uA mirror of the conventional tail",
               "IREF vdd vbn 200u",
-              f"XMREF vbn vbn vss vss sg13_lv_nmos {reference_tail()} m=1", "",
+              f"XMREF vbn vbn vss vss sg13_lv_nmos {reference_tail(bench.reference)} m=1", "",
               "* one copy per state"]
     lines += bench.copies
-    lines += [f".nodeset v({net})={value:.4f}" for net, value in bench.nodesets.items()]
-    lines += ["", ".control", "set num_threads=1", "op"]
+    lines += [f".ic v({net})={value:.4f}" for net, value in bench.start.items()]
+    lines += ["", ".control", "set num_threads=1",
+              f"tran {SETTLE_TIME / SETTLE_STEPS:.4e} {SETTLE_TIME:.4e} 0 {SETTLE_TIME / SETTLE_STEPS:.4e}",
+              "let last = length(time) - 1", "let early = floor(last * 4 / 5)"]
     lines += [f"print {name} {'>' if index == 0 else '>>'} {OUTPUT}" for index, name in enumerate(bench.names())]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -393,6 +408,10 @@ def judge(bench, readings):
 
     # Check that every copy settled in the state it was set up for
     for output in bench.outputs:
+        for net in (output.high, output.low):
+            if abs(readings[voltage(net)] - readings[earlier(net)]) > SETTLED:
+                raise MarginError(f"{bench.cell} {bench.corner.name} {output.state}: {net} still moves from "
+                                  f"{readings[earlier(net)]:.4f} to {readings[voltage(net)]:.4f} V")
         swing = readings[voltage(output.high)] - readings[voltage(output.low)]
         current = sum(readings[output.latch.parameter(tail, "ids")] for tail in output.tails)
         name = f"{output.state} {output.latch.label}".strip()

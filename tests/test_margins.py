@@ -44,8 +44,8 @@ def judged(text, bench):
 
 def test_canned_run_passes(canned, bench):
     result = judged(canned, bench)
-    assert result.saturation == (pytest.approx(0.0943, abs=1e-4), "ck1d1 XMDATA0")
-    assert result.off == (pytest.approx(0.1577, abs=1e-4), "ck1d1 XMCLK1")
+    assert result.saturation == (pytest.approx(0.1116, abs=1e-4), "ck1d1 XMDATA0")
+    assert result.off == (pytest.approx(0.1302, abs=1e-4), "ck1d1 XMCLK1")
     assert len(result.notes) == 4
     assert margins.verdict(result, set()) == "pass"
 
@@ -96,14 +96,16 @@ def test_garbled_line_fails(cases, bench):
 
 
 def test_garbled_value_fails(canned, bench):
-    text = replaced(canned, "v(xck1d1.nt)", "4.604302e-0l")
+    text = replaced(canned, margins.voltage("xck1d1.nt"), "4.604302e-0l")
     with pytest.raises(margins.MarginError, match=r":\d+: unparsed line"):
         margins.parse(text, bench.names())
 
 
 def test_reading_given_twice_fails(canned, bench):
-    with pytest.raises(margins.MarginError, match=r":63: v\(vbn\) read twice"):
-        margins.parse(canned + "v(vbn) = 4.5e-01\n", bench.names())
+    first = canned.splitlines()[0]
+    with pytest.raises(margins.MarginError, match=rf":{len(canned.splitlines()) + 1}: {re.escape(first.split()[0])} "
+                       "read twice"):
+        margins.parse(canned + first + "\n", bench.names())
 
 
 def test_empty_output_fails(cases, bench):
@@ -136,10 +138,29 @@ def test_empty_log_fails(cases):
 
 
 def test_copy_in_the_wrong_state_fails(canned, bench):
-    text = replaced(canned, "v(ck0d0_q)", "8.0e-01")
-    text = replaced(text, "v(ck0d0_qb)", "1.2e+00")
+    text = canned
+    for net, value in (("ck0d0_q", "8.0e-01"), ("ck0d0_qb", "1.2e+00")):
+        text = replaced(text, margins.voltage(net), value)
+        text = replaced(text, margins.earlier(net), value)
     with pytest.raises(margins.MarginError, match="ck0d0: ck0d0_q is -400 mV above ck0d0_qb"):
         judged(text, bench)
+
+
+@pytest.mark.parametrize("net, step, settled", [
+    ("ck1d1_q", 0.0009, True),
+    ("ck1d1_q", 0.0011, False),
+    ("ck0d0_qb", -0.0009, True),
+    ("ck0d0_qb", -0.0011, False),
+])
+def test_output_still_moving_fails(canned, bench, net, step, settled):
+    final = margins.parse(canned, [])[margins.voltage(net)]
+    text = replaced(canned, margins.earlier(net), f"{final - step:.9e}")
+    print(net, "moved by", step)
+    if settled:
+        judged(text, bench)
+    else:
+        with pytest.raises(margins.MarginError, match=f"{net} still moves"):
+            judged(text, bench)
 
 
 def test_pending_row_opens_only_its_cell(cases, canned, bench):
@@ -205,9 +226,9 @@ def test_readings_match_a_hand_calculation(tmp_path):
     readings = margins.parse((tmp_path / margins.OUTPUT).read_text(), bench.names())
 
     # Square law: VGS - VTH = 2 ID / gm, and VDSAT is about the same. Measured at typ on the conducting data
-    # device, VTH 494 mV against 478 mV by hand and VDSAT 225 mV against 241 mV, and on the tail VTH 353 mV
-    # against 321 mV and VDSAT 196 mV against 216 mV. A factor of two in either reading, or VDS taken for
-    # VGS (346 mV on the data device), lands far outside 45 mV and 15%.
+    # device, VTH 499 mV against 477 mV by hand and VDSAT 209 mV against 218 mV, and on the tail VTH 353 mV
+    # against 320 mV and VDSAT 196 mV against 216 mV. A factor of two in either reading, or VDS taken for
+    # VGS (320 mV on the data device), lands far outside 45 mV and 15%.
     for where in ("ck1d1 XMDATA0", "ck1d1 XMTAIL"):
         check = next(check for check in bench.checks
                      if f"{check.state} {check.latch.where(check.device)}" == where)
@@ -246,3 +267,13 @@ def test_bad_corners_fail(tmp_path, text, says):
 def test_missing_limits_fail(tmp_path):
     with pytest.raises(margins.MarginError, match="No such file"):
         margins.read_corners(tmp_path / "none.toml")
+
+
+def test_narrow_hold_pair_is_judged(cases, tmp_path):
+    # With a 6 um hold pair and 8 um clock switches, a plain operating point put the copy that holds Q low
+    # against D high in its other stable state at typ, though a transient from the stored state holds it
+    bench = margins.plan("margins_narrow_hold", TYP, cases)
+    result = margins.simulate(bench, tmp_path, *margins.tools())
+    print(result.error or result.notes)
+    assert not result.error
+    assert margins.verdict(result, set()) == "pass"

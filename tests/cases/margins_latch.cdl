@@ -7,16 +7,14 @@
 XRLOAD0 VDD Q VSS rppd w=0.5u l=3.6u b=0
 XRLOAD1 VDD QB VSS rppd w=0.5u l=3.6u b=0
 * sample pair
-* A narrow pair on purpose: the higher VGS keeps the ON device saturated at
-* the slow corner, and the wide clock switches still hold the off margin.
 XMDATA0 QB D ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
 XMDATA1 Q DB ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
 * hold pair
 XMHOLD0 QB Q nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 XMHOLD1 Q QB nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 * clock switches
-XMCLK0 ns CK nt VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
-XMCLK1 nh CKB nt VSS sg13_lv_nmos w=16u l=0.13u ng=8 m=1
+XMCLK0 ns CK nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMCLK1 nh CKB nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 * tail
-XMTAIL nt VBN VSS VSS sg13_lv_nmos w=20u l=0.5u ng=10 m=1
+XMTAIL nt VBN VSS VSS sg13_lv_nmos w=10u l=0.25u ng=10 m=1
 .ends margins_latch

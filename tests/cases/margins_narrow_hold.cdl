@@ -1,0 +1,21 @@
+* margins_narrow_hold: mcml_latch with a 6 um hold pair, whose holding copies
+* a plain operating point put in the wrong state (see tests/test_margins.py)
+* MOS lines carry an X prefix because the kit defines sg13_lv_nmos as a
+* subcircuit and ngspice rejects M lines that point at a subcircuit.
+.subckt margins_narrow_hold D DB CK CKB Q QB VBN VDD VSS
+*.PININFO D:I DB:I CK:I CKB:I Q:O QB:O VBN:I VDD:B VSS:B
+* load resistors
+XRLOAD0 VDD Q VSS rppd w=0.5u l=3.6u b=0
+XRLOAD1 VDD QB VSS rppd w=0.5u l=3.6u b=0
+* sample pair
+XMDATA0 QB D ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
+XMDATA1 Q DB ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
+* hold pair
+XMHOLD0 QB Q nh VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+XMHOLD1 Q QB nh VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+* clock switches
+XMCLK0 ns CK nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMCLK1 nh CKB nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+* tail
+XMTAIL nt VBN VSS VSS sg13_lv_nmos w=10u l=0.25u ng=10 m=1
+.ends margins_narrow_hold
