@@ -7,17 +7,17 @@
 XRLOAD0 VDD Q VSS rppd w=0.5u l=3.6u b=0
 XRLOAD1 VDD QB VSS rppd w=0.5u l=3.6u b=0
 * sample pair
-* Sized for toggle rate per mW with the clock driver's share. The clock
-* switches are the narrowest that keep the off margin above 110 mV at the
-* fast corner, and the data pair the narrowest that holds it with them.
-XMDATA0 QB D ns VSS sg13_lv_nmos w=5.4u l=0.13u ng=2 m=1
-XMDATA1 Q DB ns VSS sg13_lv_nmos w=5.4u l=0.13u ng=2 m=1
+* Sized for toggle rate per mW with the clock driver's share: the clock
+* switches are the narrowest that keep the off margin, and the wide data
+* pair raises the switches' drain to hold it.
+XMDATA0 QB D ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
+XMDATA1 Q DB ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
 * hold pair
-XMHOLD0 QB Q nh VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMHOLD1 Q QB nh VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+XMHOLD0 QB Q nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
+XMHOLD1 Q QB nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 * clock switches
-XMCLK0 ns CK nt VSS sg13_lv_nmos w=10u l=0.13u ng=5 m=1
-XMCLK1 nh CKB nt VSS sg13_lv_nmos w=10u l=0.13u ng=5 m=1
+XMCLK0 ns CK nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMCLK1 nh CKB nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 * tail
 XMTAIL nt VBN VSS VSS sg13_lv_nmos w=10u l=0.25u ng=10 m=1
 .ends mcml_latch

@@ -7,16 +7,16 @@
 XRLOAD0 VDD Q VSS rppd w=0.5u l=3.6u b=0
 XRLOAD1 VDD QB VSS rppd w=0.5u l=3.6u b=0
 * sample pair
-XMDATA0 QB D ns VSS sg13_lv_nmos w=5.4u l=0.13u ng=2 m=1
-XMDATA1 Q DB ns VSS sg13_lv_nmos w=5.4u l=0.13u ng=2 m=1
+XMDATA0 QB D ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
+XMDATA1 Q DB ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
 * hold pair
-XMHOLD0 QB Q nh VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
-XMHOLD1 Q QB nh VSS sg13_lv_nmos w=6u l=0.13u ng=3 m=1
+XMHOLD0 QB Q nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
+XMHOLD1 Q QB nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 * clock switches
-XMCLK0 ns CK nt VSS sg13_lv_nmos w=10u l=0.13u ng=5 m=1
-XMCLK1 nh CKB nt VSS sg13_lv_nmos w=10u l=0.13u ng=5 m=1
+XMCLK0 ns CK nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMCLK1 nh CKB nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
 * feedback pair, cross-coupled across the clock switches' drains
-* Its W/L is about 1/60 of a clock switch's, so it only helps the switch
+* Its W/L is about 1/46 of a clock switch's, so it only helps the switch
 * that is already on and cannot hold the tail current on its own.
 XMFB0 ns nh nt VSS sg13_lv_nmos w=0.4u l=0.3u ng=1 m=1
 XMFB1 nh ns nt VSS sg13_lv_nmos w=0.4u l=0.3u ng=1 m=1

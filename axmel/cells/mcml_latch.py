@@ -91,7 +91,7 @@ def draw_latch(name, feedback=None):
     devices = (tail, clock, clock_bar, data, data_bar, hold, hold_bar)
     for device in devices:
         mos.strap(cell, device)
-    if tail.x < LEFT or data.x < PAIR_LEFT or clock.strips[-1] + 0.15 + GAP > clock_bar.strips[0] - 0.15:
+    if tail.x < LEFT - 1e-6 or data.x < PAIR_LEFT - 1e-6 or clock.strips[-1] + 0.15 + GAP > clock_bar.strips[0] - 0.15:
         raise ValueError(f"{name}: the devices do not fit a {WIDTH:g} um slice")
     # The two split bars part under the middle of the feedback gap
     middle = (data_bar.x + pair + hold_bar.x) / 2
@@ -111,7 +111,7 @@ def draw_latch(name, feedback=None):
         mos.run_down(cell, switch, switch.even(), TAIL_BAR[0] + 0.1)
         mos.run_up(cell, switch, switch.odd(), SPLIT_BAR[1])
         draw.box(cell, "Metal1", x0, SPLIT_BAR[0], x1, SPLIT_BAR[1])
-    clock_pin = mos.gate_pad(cell, clock, clock.odd()[0], top="Metal3")
+    clock_pin = mos.gate_pad(cell, clock, clock.odd()[1], top="Metal3")
     clock_bar_pin = mos.gate_pad(cell, clock_bar, clock_bar.odd()[0], top="Metal3")
 
     # Hold tail: its drains up to the hold split bar on Metal2, over the tail bar and the clock row
