@@ -163,6 +163,7 @@ class Setting:
     ngspice: str
     osdi: list
     included: frozenset = frozenset()
+    bias: Path = BIAS_SCHEMATIC
 
 
 @dataclasses.dataclass
@@ -409,7 +410,7 @@ def simulate(unit, setting, ghz, folder):
     for name in (LOG, OUTPUT):
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in setting.osdi))
-    (folder / DECK).write_text(deck(unit, setting, ghz))
+    (folder / DECK).write_text(deck(unit, setting, ghz, setting.bias))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / LOG, "w") as log:
         try:
@@ -511,13 +512,18 @@ def least(tops):
     return tops[corner], corner
 
 
+def corner_header(corner, models):
+    """The model sections, temperature and supply of a corner, as deck lines."""
+    return [f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
+            f'.lib "{models}/cornerRES.lib" {corner.res}',
+            f'.lib "{models}/cornerCAP.lib" {corner.cap}',
+            f".temp {corner.temp:g}",
+            f".param vdd={corner.vdd:g}"]
+
+
 def schematic_setting(corner, tools, folder=CELLS):
     ngspice, models, osdi = tools
-    header = [f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
-              f'.lib "{models}/cornerRES.lib" {corner.res}',
-              f'.lib "{models}/cornerCAP.lib" {corner.cap}',
-              f".temp {corner.temp:g}",
-              f".param vdd={corner.vdd:g}"]
+    header = corner_header(corner, models)
     netlists = {}
     for unit in UNITS.values():
         if unit.cmos:

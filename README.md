@@ -42,6 +42,8 @@ The command line, once the venv exists:
 | `.venv/bin/axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a clock switch, on its schematic at typ, slow and fast; fails below 50 mV and 100 mV |
 | `.venv/bin/axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast |
 
+`.venv/bin/python scripts/latch_sweep.py` reruns the search that sized the latches: the margin bench and the rate bench's latch divider on 90 candidate schematics, about 6 minutes on 8 cores (doc/circuits.rst, section Toggle rate).
+
 `signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner (`signoff sim signoff/mcml.toml rate --corner typ` runs one corner while you work).
 
 `axmel --help`, `axmel check lvs`, `axmel margins` and `axmel rate` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
@@ -57,6 +59,7 @@ The committed LEF in lef/ must equal the LEF that the build writes, which signof
 | lef/ | committed LEF, each with a line naming the command that wrote it |
 | signoff/ | the signoff configuration, the locked limits of the specification, and the pending list |
 | tests/ | pytest tests, with inputs written for them in tests/cases and planted faults in tests/faults |
+| scripts/ | the test command's steps (test.sh) and the latch sizing sweep (latch_sweep.py) |
 | doc/ | the slice template, the circuits and the design review table |
 
 The specification's limits in signoff/mcml.limits.toml are locked and kept equal to the copy the project was given. `signoff run` compares them itself.
