@@ -33,26 +33,28 @@ While CK is low MCLK1 steers it into the cross-coupled hold pair, which keeps th
      - hold pair
    * - XMCLK0, XMCLK1
      - ns CK nt, nh CKB nt
-     - 16 um / 0.13 um, 8 fingers
+     - 8 um / 0.13 um, 4 fingers
      - clock switches
    * - XMTAIL
      - nt VBN VSS
-     - 20 um / 0.5 um, 10 fingers
-     - tail, about 200 uA at typ
+     - 10 um / 0.25 um, 10 fingers
+     - tail, about 190 uA at typ
 
 Every device is sg13_lv_nmos with its bulk at VSS. The sizes live in cells/mcml_latch.cdl, and the generator
 reads them from there.
 
 Because the clock swings only 0.4 V, the clock pair cannot stay saturated under the data pair. It works as a
 switch. The conducting side runs in triode with about 50 mV across it, and the other side must stay at least
-100 mV below its threshold. The wide clock switches keep the common source of the data pair high, which holds
-that margin. The data pair is narrower than the architecture's 18 um, because at 18 um the conducting data
-device's VGS is so low that it falls out of saturation at the slow corner (14 to 35 mV of margin against 50 mV).
-With 7.2 um its VGS rises enough to keep 59 mV.
+100 mV below its threshold. The conducting switch sets the tail node, and the off switch sees the conducting
+switch's VGS less 0.4 V, so a narrower switch or a narrower data pair (whose common source is the switch's
+drain) eats into that margin. The sizes are chosen for toggle rate per milliwatt, as the section Toggle rate
+describes, and the first latch's sizes are listed there too.
 
 Until cml_bias exists, VBN comes from a 200 uA current source into a diode-connected copy of the tail, both in
 the margin bench and in signoff's fixture. The tail current then tracks the device corner but not the load,
-so the swing moves with the rppd corner.
+so the swing moves with the rppd corner. The copy's drain sits at its gate, about 0.54 V at typ, while a
+cell's tail sits near 0.43 V, and at L = 0.25 um that difference costs about 5% of the current at typ and 13%
+at slow (190 uA and 175 uA). cml_bias will set the current from the replica's own drain voltage instead.
 
 mcml_latch_fbclk
 ----------------
@@ -87,7 +89,7 @@ study warns of. A pair between the clock inputs and the switch drains, the
 other reading that was weighed, has no feedback and no cross-coupling in
 the study's sense, so it was not taken.
 
-The feedback devices are 0.4 um by 0.3 um, a W/L of 1.3 against 123 for a
+The feedback devices are 0.4 um by 0.3 um, a W/L of 1.3 against 62 for a
 clock switch. The pair stands turned a quarter in the gap between the sample
 and hold pairs, directly over the ends of the two split bars.
 
@@ -133,11 +135,11 @@ clock pair as in mcml_latch, into the sample pair while CK is high and into
 the hold pair while CK is low. The hold tail XMTAIL1 feeds the hold pair's
 source nh directly and is always on.
 
-Both tails are biased from VBN and set by their device ratio, 16 um to 4 um,
-so 160 uA and 40 uA at the typical corner. Their sum is the conventional
-tail's 200 uA, so the swing and the power equal mcml_latch's. While CK is
-high the hold pair keeps its 40 uA on the stored side, and a new D must
-first overcome it with the sample pair's 160 uA. The two tails are fingers
+Both tails are biased from VBN and set by their device ratio, 8 um to 2 um,
+so four fifths and one fifth of the current. Their sum is the conventional
+tail's current, so the swing and the power equal mcml_latch's. While CK is
+high the hold pair keeps its fifth of the current on the stored side, and a
+new D must first overcome it with the sample pair's four fifths. The two tails are fingers
 of one device row, eight to nt and two to nh, so that the ratio does not
 depend on the devices' placement.
 
@@ -154,15 +156,15 @@ depend on the devices' placement.
      - as in mcml_latch
    * - XMDATA0, XMDATA1
      - QB D ns, Q DB ns
-     - 5.7 um / 0.13 um, 3 fingers
+     - 5.76 um / 0.13 um, 3 fingers
      - sample pair, for the sample tail's current
    * - XMTAIL0
      - nt VBN VSS
-     - 16 um / 0.5 um, 8 fingers
+     - 8 um / 0.25 um, 8 fingers
      - sample tail, steered by the clock pair
    * - XMTAIL1
      - nh VBN VSS
-     - 4 um / 0.5 um, 2 fingers
+     - 2 um / 0.25 um, 2 fingers
      - hold tail, always on the hold pair
 
 mcml_msff
@@ -214,7 +216,8 @@ as ``axmel:margins:CELL``, and it fails on any ngspice error or unread value.
 because it holds the same schematics.
 
 The figures below are from ``axmel margins`` on 2026-12-20, on the committed
-schematics. Swing and tail current are the ranges over the four states.
+schematics after the sizing for toggle rate. Swing and tail current are the
+ranges over the four states.
 
 .. list-table::
    :header-rows: 1
@@ -227,98 +230,344 @@ schematics. Swing and tail current are the ranges over the four states.
      - Least off margin (mV)
    * - mcml_latch
      - typ
-     - 394
-     - 200 to 201
-     - 94.3
-     - 157.7
+     - 373 to 374
+     - 190 to 191
+     - 111.6
+     - 130.2
    * - 
      - slow
-     - 405 to 408
-     - 188 to 189
-     - 59.2
-     - 154.0
+     - 376 to 380
+     - 175 to 176
+     - 78.0
+     - 128.1
    * - 
      - fast
-     - 383
-     - 215 to 216
-     - 102.4
-     - 145.6
+     - 366
+     - 206
+     - 117.5
+     - 117.4
    * - mcml_latch_fbclk
      - typ
-     - 394
-     - 200 to 201
-     - 94.3
-     - 157.7
+     - 373 to 374
+     - 190 to 191
+     - 111.6
+     - 130.3
    * - 
      - slow
-     - 405 to 408
-     - 188 to 189
-     - 59.2
-     - 154.0
+     - 376 to 380
+     - 175 to 176
+     - 78.0
+     - 128.1
    * - 
      - fast
-     - 383
-     - 215 to 216
-     - 102.4
-     - 145.6
+     - 366
+     - 206
+     - 117.5
+     - 117.4
    * - mcml_latch_split
      - typ
-     - 396 to 399
-     - 202 to 203
-     - 93.2
-     - 160.4
+     - 378 to 382
+     - 193 to 194
+     - 107.5
+     - 139.6
    * - 
      - slow
-     - 409 to 415
-     - 190 to 191
-     - 57.9
-     - 156.5
+     - 384 to 391
+     - 179 to 180
+     - 77.0
+     - 137.4
    * - 
      - fast
-     - 386 to 387
-     - 217 to 218
-     - 101.3
-     - 148.6
+     - 370 to 372
+     - 209 to 210
+     - 114.2
+     - 127.1
    * - mcml_msff
      - typ
-     - 393 to 394
-     - 200 to 201
-     - 94.3
-     - 157.1
+     - 373 to 374
+     - 190 to 191
+     - 111.6
+     - 129.6
    * - 
      - slow
-     - 405 to 408
-     - 188 to 189
-     - 59.2
-     - 151.8
+     - 376 to 380
+     - 175 to 176
+     - 76.3
+     - 126.3
    * - 
      - fast
-     - 382 to 383
-     - 215 to 216
-     - 102.4
-     - 145.3
+     - 365 to 366
+     - 206
+     - 117.5
+     - 117.1
 
-The least saturation margin is always that of the conducting data device, and
-the least off margin that of the off clock switch under the hold pair. Every
-figure meets its margin. The feedback pair of mcml_latch_fbclk moves no figure
-by more than 0.1 mV, because it carries almost no current at rest.
-mcml_latch_split first had mcml_latch's 7.2 um data pair and kept only
-40.6 mV of saturation margin at the slow corner, because its data device
-carries only the sample tail's 160 uA. Its data pair is now 5.7 um, the
-same current density as in mcml_latch, which gives 57.9 mV.
+The least off margin is that of the off clock switch, and it is least at the
+fast corner. The least saturation margin is that of the conducting data
+device, or of the tail at the slow corner. Every figure meets its margin.
+The feedback pair of mcml_latch_fbclk moves no figure by more than 0.1 mV,
+because it carries almost no current at rest. mcml_latch_split's data pair is
+four fifths of mcml_latch's, the same current density for the sample tail's
+share, because with the first latch's sizes an equal data pair kept only
+40.6 mV of saturation margin at the slow corner.
 
 The bench's VDSAT and VTH readings were compared with a hand calculation
 from the drain current. With the square law, VGS - VTH = 2 ID / gm. For
 XMDATA0 of mcml_latch at typ, transparent with D high, ngspice gives
-ID = 199.7 uA and gm = 1.794 mS, so 2 ID / gm = 0.223 V. That puts VTH at
-0.478 V against the model's 0.498 V, and VDSAT at 0.223 V against 0.213 V.
-For the tail the figures are 0.255 V against 0.288 V and 0.202 V against
-0.186 V. tests/test_margins.py repeats this comparison with 45 mV and 15% of
+ID = 189.6 uA and gm = 1.740 mS, so 2 ID / gm = 0.218 V. That puts VTH at
+0.477 V against the model's 0.499 V, and VDSAT at 0.218 V against 0.209 V.
+For the tail the figures are 0.320 V against 0.353 V and 0.216 V against
+0.196 V. tests/test_margins.py repeats this comparison with 45 mV and 15% of
 tolerance, which a factor of two in either reading fails.
 
 As a hand calculation of the swing, the kit's rppd model gives 260 ohm/sq x
 3.6 um / 0.506 um plus 35 ohm um / 0.5 um at each head, about 1.99 kohm, and
-200 uA across it is 0.40 V, within 1.5% of the bench's 394 mV at typ.
+190.2 uA across it is 0.379 V, within 1.6% of the bench's 373 mV at typ.
+
+Toggle rate
+-----------
+
+An MCML cell draws its tail current at every clock, so it earns its power
+only by speed. ``axmel rate`` finds the highest clock at which a
+divide-by-two works, for mcml_msff in toggle (D taken from QB) and for a
+divider of two latches of each kind. For comparison it runs the kit's
+sg13g2_dfrbpq_1 with an sg13g2_inv_1 from Q back to D, from the kit's own
+schematic netlist.
+
+Each run starts in a fixed state and lasts 16 clock periods, with clock
+ramps of an eighth of the period. In the second half of each of the last 8
+periods, one output must reach VDD - 0.12 V and the other VDD - 0.28 V, the
+specification's levels, and the sense must alternate. mcml_msff is judged
+on Q after each rising edge and on M after each falling edge. The kit's
+flip-flop is judged on Q against 0.9 VDD and 0.1 VDD. A bisection of 8
+steps between 0.5 and 16 GHz finds the top clock to about 0.06 GHz, and
+then every clock of a 0.5 GHz grid up to it must pass too, because a
+divider can fail at a low clock while it passes near its top. VBN comes
+from a 200 uA mirror of the conventional tail for each latch, and each net
+between two cells carries 3 fF for its wiring.
+
+The bench also reports the supply current over the judged periods and the
+clock load, the charge through the CK source at each edge over the swing. A
+CML clock driver settles a net within an eighth of the period only if its
+load resistor R times that load C is at most T / 8, so its current, the
+swing over R, is at least 8 C x 0.4 V x f. That current is counted as the
+clock driver's share. For the kit's CMOS clock the driver's share is the
+charge of each period, C x VDD x f.
+
+``signoff run`` runs the bench as its bench rate on the extracted cells at
+every corner, and the specification's row msff_toggle (a stretch row, at
+least 12 GHz) reads its figure rate.msff_toggle_ghz. The kit's cells are
+not extracted, which favours them somewhat. tests/test_rate.py checks the
+bench against a second simulation: it finds the latch divider's top clock
+on the schematic at typ, and a plain transient judged by its own samples
+must divide at 0.9 times that clock and fail at 1.1 times it.
+
+The table gives the figures of ``signoff sim signoff/mcml.toml rate`` on
+2026-12-20 at typ and slow, on the extracted cells. Power and GHz/mW are
+those of the whole divider, two latches or one flip-flop, at typ. The VBN
+load is that of an ngspice AC run of each schematic at typ, the method of
+the design review's S4.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider
+     - Top clock, typ / slow (GHz)
+     - Power (uW)
+     - GHz/mW
+     - GHz/mW with clock driver
+     - CK load per cell (fF)
+     - VBN load per cell (fF)
+     - Area per cell (um2)
+   * - two mcml_latch
+     - 5.40 / 4.74
+     - 446
+     - 12.1
+     - 5.55
+     - 12.7
+     - 27.2
+     - 145
+   * - two mcml_latch_split
+     - 4.68 / 4.13
+     - 452
+     - 10.4
+     - 5.19
+     - 12.5
+     - 27.3
+     - 145
+   * - two mcml_latch_fbclk
+     - 5.34 / 4.74
+     - 446
+     - 12.0
+     - 5.52
+     - 12.7
+     - 27.2
+     - 145
+   * - mcml_msff
+     - 5.46 / 4.80
+     - 446
+     - 12.2
+     - 5.54
+     - 25.7
+     - 54.1
+     - 290
+   * - sg13g2_dfrbpq_1 and sg13g2_inv_1
+     - 2.86 / 1.77
+     - 152
+     - 18.8
+     - 17.1
+     - 3.8 (0 to VDD)
+     - none
+     - 54.4
+
+The MCML dividers reach about twice the kit flip-flop's top clock, at
+about a third of its GHz/mW when the clock driver is counted. The kit
+flip-flop's power is mostly switching, so it falls with the clock, while an
+MCML divider draws the same current at any clock. At the fast corner the
+dividers reach 5.1 to 5.8 GHz and the kit flip-flop 4.4 GHz.
+
+As a hand check of the VBN load, the square-law gate charge of the tail,
+2/3 Cox W L with the model's 2.24 nm oxide (15.4 fF/um2), is 25.7 fF, and
+its gate-source overlap (29 nm) adds 4.5 fF, so 30 fF against the AC run's
+27.2 fF.
+
+Sizing for toggle rate per milliwatt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latches are sized for the highest toggle rate per milliwatt at 200 uA
+with the clock driver's share counted. The first sizes (16 um clock
+switches) put about 50 fF on each clock net of a divider, which needs
+0.87 mA of driver current at 5.5 GHz, more than twice the two tails'
+0.39 mA. The same bench, on the extracted cells with the first sizes, gives
+these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Divider
+     - First sizes, typ / slow (GHz)
+     - GHz/mW
+     - with clock driver
+     - Now, typ / slow (GHz)
+     - GHz/mW
+     - with clock driver
+   * - two mcml_latch
+     - 5.46 / 4.80
+     - 11.6
+     - 3.62
+     - 5.40 / 4.74
+     - 12.1
+     - 5.55
+   * - two mcml_latch_split
+     - 4.68 / 4.13
+     - 9.9
+     - 3.44
+     - 4.68 / 4.13
+     - 10.4
+     - 5.19
+   * - two mcml_latch_fbclk
+     - 5.46 / 4.80
+     - 11.6
+     - 3.63
+     - 5.34 / 4.74
+     - 12.0
+     - 5.52
+   * - mcml_msff
+     - 5.53 / 4.86
+     - 11.7
+     - 3.61
+     - 5.46 / 4.80
+     - 12.2
+     - 5.54
+
+``scripts/latch_sweep.py`` searched the sizes. It writes a copy of
+cells/mcml_latch.cdl for each of 90 candidates (clock switches of 6, 8, 10,
+12 and 16 um, data pairs of 4.5, 5.4 and 7.2 um, hold pairs of 4.5, 6 and
+8.1 um, and tails of 20 um by 0.5 um or 10 um by 0.25 um), runs the margin
+bench at every corner and the rate bench's latch divider on the schematic
+at typ and slow, and sorts them by GHz/mW with the clock driver. Its run on
+2026-12-20 (6 minutes on 8 cores) gave these leading candidates, with the
+margins least over the three corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock switch, data pair, hold pair, tail (um)
+     - Saturation / off margin (mV)
+     - Top clock typ (GHz)
+     - GHz/mW
+     - with clock driver
+   * - 6, 4.5, 4.5, 20 x 0.5
+     - 18 / 61, misses both
+     - 8.31
+     - 18.3
+     - 7.51
+   * - 6, 5.4, 6, 10 x 0.25
+     - 46 / 84, misses both
+     - 7.16
+     - 16.3
+     - 7.24
+   * - 8, 5.4, 6, 10 x 0.25
+     - 62 / 101
+     - 7.16
+     - 16.2
+     - 6.21
+   * - 8, 7.2, 6, 10 x 0.25
+     - 62 / 103
+     - 6.80
+     - 15.3
+     - 6.14
+   * - 8, 7.2, 8.1, 10 x 0.25 (chosen)
+     - 78 / 117
+     - 6.13
+     - 13.8
+     - 5.87
+   * - 10, 5.4, 6, 10 x 0.25
+     - 73 / 112
+     - 7.10
+     - 15.9
+     - 5.44
+   * - 16, 7.2, 8.1, 20 x 0.5 (first sizes)
+     - 59 / 146
+     - 6.13
+     - 13.0
+     - 3.82
+
+The clock driver's share settles the clock switches. A switch loads its
+clock pin with about 1.6 fF per um, and the top clock hardly depends on the
+switch's width, so the narrowest switch that keeps the off margin wins.
+Every 6 um candidate keeps less than 100 mV of off margin, and 8 um is the
+narrowest width that keeps it. The review's sweep favoured 36 um switches
+for their top clock. At about 1.6 fF per um, two of them put some 115 fF on
+a divider's clock net, and at the review's 9.06 GHz the driver would need
+8 x 115 fF x 0.4 V x 9.06 GHz = 3.3 mA, which leaves about 2 GHz/mW.
+
+Narrower data and hold pairs raise the top clock, because the output node
+sets the speed, but they lower both margins. The candidate with a 5.4 um
+data pair and a 6 um hold pair leads by 6% and keeps only 0.8 mV of off
+margin. The cells keep at least a tenth over each margin (55 mV and
+110 mV), because the bench judges the schematic and cml_bias will move
+each corner's tail current, so the chosen sizes are 8 um clock switches, a
+7.2 um data pair and an 8.1 um hold pair, with 78 mV and 117 mV. The data
+pair is wide on purpose: its lower VGS lifts the clock switches' drain,
+which holds the off margin with narrow switches.
+
+The tail is 10 um by 0.25 um, in ten fingers of 1 um so that the split
+latch's two tails stay fingers of one row. Against the first 20 um by
+0.5 um tail it loads VBN with 27 fF instead of 89 fF (design review S4)
+and takes a quarter of the gate area. The smaller area makes its threshold
+mismatch, and so the mismatch of the tail current between cells, about
+twice as large, which the swing_tracking row will measure once cml_bias
+exists. With the fixture's mirror the short channel costs 5% of the tail
+current at typ and 13% at slow, as described above. That lower current
+is also part of why the short tail keeps more saturation margin in the
+sweep. The least swing is 365 mV (fast) and 376 mV at slow, against the
+specification's 320 mV. The review's 9.58 um by 0.13 um tail was not
+swept.
+
+The output nets set the speed. In the extraction of mcml_latch, Q carries
+4.5 fF and QB 4.8 fF of wiring, and the extracted divider tops out at
+5.40 GHz against 6.13 GHz on the schematic with its 3 fF of wiring on each
+net.
 
 cml_tap
 -------

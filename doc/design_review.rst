@@ -10,8 +10,8 @@ run that shows it holds today.
 The project so far holds the slice template, kit access, the three latch
 kinds mcml_latch, mcml_latch_split and mcml_latch_fbclk, the flip-flop
 mcml_msff, cml_tap, the four-row abutment array mcml_array, the LEF writer,
-the supply current check of placed rows, the wide-metal spacing check and the
-operating-margin bench, and runs
+the supply current check of placed rows, the wide-metal spacing check, the
+operating-margin bench and the rate bench, and runs
 ``signoff run signoff/mcml.toml`` in CI. A finding whose fix lies in a part
 that is not built yet is marked as such, and the part is named so that you
 know where its cover will come from. These items are on the pending list,
@@ -137,10 +137,12 @@ R10, with the severity given there.
        a VGS of 0.393 V against a threshold of 0.418 V.
      - The architecture asked for a data pair of about 18 um. On the first
        operating-point bench that width left the ON data device 14 to 35 mV
-       of saturation margin at the slow corner, so the data pair is 7.2 um in
-       3 fingers and 16 um clock switches in 8 fingers keep the off margin.
-       mcml_latch_split's data pair is 5.7 um, because at 7.2 um it kept
-       only 40.6 mV at the slow corner.
+       of saturation margin at the slow corner, so the first latch had a
+       7.2 um data pair and 16 um clock switches. The sizing for toggle rate
+       (section Changes to the architecture) kept the 7.2 um pair and took
+       the switches to 8 um, the narrowest that keep the off margin at every
+       corner. mcml_latch_split's data pair is four fifths of that, for its
+       sample tail's share of the current.
      - ``axmel margins``, run by ``make test`` as a gate, on the schematic of
        every cell with a clock switch at typ, slow and fast. Its tests in
        tests/test_margins.py cover a margin just past each limit, the worst
@@ -150,8 +152,9 @@ R10, with the severity given there.
        the table below. The figures of every cell and corner are in
        doc/circuits.rst, section Operating margins.
 
-The run of ``axmel margins`` on 2026-12-20 gave these least margins over
-mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff.
+The run of ``axmel margins`` on 2026-12-20 on the resized schematics gave
+these least margins over mcml_latch, mcml_latch_split, mcml_latch_fbclk and
+mcml_msff.
 
 .. list-table::
    :header-rows: 1
@@ -164,19 +167,19 @@ mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff.
      - fast
    * - Least off margin of a clock switch
      - 100 mV
-     - 157 mV
-     - 152 mV
-     - 145 mV
+     - 130 mV
+     - 126 mV
+     - 117 mV
    * - Least saturation margin
      - 50 mV
-     - 93 mV
-     - 58 mV
-     - 101 mV
+     - 108 mV
+     - 76 mV
+     - 114 mV
    * - Single-ended swing
      - 0.32 to 0.48 V
-     - 393 to 399 mV
-     - 405 to 415 mV
-     - 382 to 387 mV
+     - 373 to 382 mV
+     - 376 to 391 mV
+     - 365 to 372 mV
 
 The swing limit is the specification's range, as quoted in the AXMEL
 architecture, section Circuits at 1.2 V.
@@ -242,7 +245,10 @@ sign-off run found S6. The severities are those of the review.
      - An AC run of the committed latch schematic gave 87 fF on VBN, so
        mcml_array loads it with about 0.74 pF.
      - The loop keeps 60 degrees by its own compensation, a smaller tail
-       gate, or both, judged at one cell and at mcml_array.
+       gate, or both, judged at one cell and at mcml_array. The sizing for
+       toggle rate took the tail to 10 um by 0.25 um, 27 fF on VBN in the
+       same AC run (89 fF for the old tail), so mcml_array's eight latches
+       now load VBN with about 0.22 pF before wiring.
      - not yet: comes with cml_bias and its loop bench, whose row
        bias_phase_margin is on the pending list.
    * - S5
@@ -251,7 +257,10 @@ sign-off run found S6. The severities are those of the review.
      - The 16 um switch puts 24.6 fF on CK at typ. A cml_buf at the slow
        corner driving four switches takes 203 ps against 125 ps.
      - cml_buf drives at most two switches, cml_buf_4 at most eight with
-       about 80 um of wire.
+       about 80 um of wire. The sizing for toggle rate took the switch to
+       8 um, 12.7 fF on each clock pin of an extracted latch at typ (rate
+       bench, doc/circuits.rst, section Toggle rate), which leaves these
+       limits with more margin.
      - not yet: comes with cml_buf_4 and the slow-corner clock bench of
        prbs7_core.
    * - S6
@@ -331,7 +340,7 @@ The AXMEL architecture, section Slice template, fixes the slice at 7.68 um
 width did not hold, and the change below is an architecture change.
 
 Failing case
-   The devices of mcml_latch did not fit in 7.68 um. They are a tail of
+   The devices of the first mcml_latch did not fit in 7.68 um. They were a tail of
    20 um by 0.5 um in 10 fingers, clock switches of 16 um in 8 fingers, a
    data pair of 7.2 um in 3 fingers, a hold pair of 8.1 um in 3 fingers, and
    two rppd loads of 0.5 um by 3.6 um.
@@ -348,6 +357,36 @@ Covered by
 The tap rule of the same section has changed from a count of slices to a
 rail current, as case 2 of the review of the architecture's text describes
 above.
+
+The AXMEL architecture, section Circuits at 1.2 V, reports the review's
+sweep, which favoured narrow pairs with clock switches of up to 36 um and
+a short tail. The latches were sized with the clock driver's share
+counted, and that changes the answer. This is an architecture change too,
+because the clock load per switch sets how many switches a clock buffer
+drives (section Clocking and drive).
+
+Failing case
+   With the first sizes (16 um clock switches, 20 um by 0.5 um tail) a
+   divider of two extracted mcml_latch tops out at 5.46 GHz at typ, and
+   its clock net of 49.5 fF needs 0.87 mA of driver current, more than
+   twice the tails' current. That is 11.6 GHz/mW, and 3.62 GHz/mW with the
+   driver counted. With 36 um switches the driver's share would be larger
+   still.
+
+Fix
+   8 um clock switches in 4 fingers, a 7.2 um data pair and an 8.1 um hold
+   pair in 3 fingers each, and a 10 um by 0.25 um tail in 10 fingers,
+   chosen by scripts/latch_sweep.py as the best candidate that keeps a
+   tenth over both margins. The divider then gives 5.40 GHz, 12.1 GHz/mW
+   and 5.55 GHz/mW with the driver. A clock pin carries 12.7 fF instead of
+   about 25 fF, and VBN 27 fF per latch instead of 89 fF. The slice stays
+   9.60 um wide and the pins keep their places.
+
+Covered by
+   The rate bench in ``signoff run signoff/mcml.toml`` on the extracted
+   cells at every corner, ``axmel margins`` at every corner, and the
+   sweep's run of 2026-12-20. doc/circuits.rst, section Toggle rate, gives
+   the figures and the trade-offs.
 
 Rules for the chip
 ------------------

@@ -31,10 +31,11 @@ Outline and rails
 The four rails run through a row by abutment. A cell that does not use VBN or VRB still draws the rail, as plain
 metal without a label, so the rail is not one of its ports.
 
-The slice was first planned at 7.68 um. The conventional latch did not fit it, because its tail (20 um in ten
-fingers of L = 0.5 um) alone is 9.1 um wide, and its clock switches need 16 um each to keep the off switch 100 mV
-below threshold. The first latch fixes the width, so the slice is now 9.60 um. doc/design_review.rst lists this
-change with its cover.
+The slice was first planned at 7.68 um. The first conventional latch did not fit it, because its tail (20 um in
+ten fingers of L = 0.5 um) alone was 9.1 um wide, beside two 16 um clock switches. The first latch fixed the width,
+so the slice is now 9.60 um. The latches were later resized for toggle rate per milliwatt (doc/circuits.rst,
+section Toggle rate) and keep that width, because their pair row (four pairs of three fingers and the gap for
+mcml_latch_fbclk's feedback pair) fills it. doc/design_review.rst lists both changes with their cover.
 
 Wells, implants and ties
 ------------------------
