@@ -50,7 +50,7 @@ def parser():
     one.add_argument("targets", nargs="+", metavar="target",
                      help="drc: one GDS file such as build/core.gds; lvs: one cell's name; wide: GDS files")
     one.set_defaults(run=check)
-    one = commands.add_parser("margins", help="DC operating-point margins of the cells with clock switches, "
+    one = commands.add_parser("margins", help="DC operating margins of the cells with clock switches, "
                               "on their schematics")
     one.add_argument("cells", nargs="*", metavar="cell", help="cells to bench; every cell with a clock switch if none")
     one.add_argument("--corner", action="append", help="typ, slow or fast; repeat for more (default: all three)")

@@ -305,7 +305,7 @@ def place(bench, state, latch, devices, known):
     known[latch.net(low)], known[latch.net(high)] = False, True
     bench.outputs.append(Output(state.name, latch, latch.net(high), latch.net(low), devices["tail"]))
 
-    # Set the stored state and the inner nodes so the fast corner does not fall back to gmin stepping
+    # Start each copy in its stored state, with the inner nodes near their levels
     bench.start[latch.net(high)] = vdd
     bench.start[latch.net(low)] = vdd - SWING
     for device in devices["data"][:1] + devices["hold"][:1]:
@@ -333,7 +333,7 @@ def reference_tail(folder=CELLS):
 
 def deck(bench, models):
     corner, vdd = bench.corner, bench.corner.vdd
-    lines = [f"{bench.cell} operating-point margins at {corner.name}",
+    lines = [f"{bench.cell} operating margins at {corner.name}",
              f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
              f'.lib "{models}/cornerRES.lib" {corner.res}',
              f'.lib "{models}/cornerCAP.lib" {corner.cap}']

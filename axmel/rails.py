@@ -5,7 +5,7 @@ import dataclasses
 from axmel import InputError, template
 
 TAP = "cml_tap"
-# Fast-corner supply current of each cell in mA, from the operating-point bench (tail current 216 uA)
+# Fast-corner supply current of each cell in mA, rounded up from the margin bench (tail current 206 uA)
 CELL_CURRENT_MA = {"cml_tap": 0.0, "mcml_latch": 0.22, "mcml_latch_split": 0.22, "mcml_latch_fbclk": 0.22,
                    "mcml_msff": 0.44}
 # Kit limits from the SG13G2 process specification, section Maximum Current Densities. The tech LEF gives the

@@ -205,10 +205,14 @@ VDS - VDSAT on the data pair and the tail, and at least 100 mV of VTH - VGS on
 the off clock switch, at every corner.
 
 ``axmel margins`` checks both on the schematic of every cell with a clock
-switch. For each cell and corner it runs one ngspice operating point on four
-copies of the cell (CK high and low, each with D high and low) and reads the
-device values at that bias, so VTH includes the body effect. A holding copy is
-set to store the opposite of its D. In the flip-flop both latches of every
+switch. For each cell and corner it runs one ngspice transient of 5 ns on four
+copies of the cell (CK high and low, each with D high and low), each started
+in its state, and reads the device values at the last time point, so VTH
+includes the body effect. A holding copy is set to store the opposite of its
+D. A plain operating point is not enough, because it can put a holding copy
+in its other stable state or at the balanced point; a latch with a 6 um hold
+pair and 8 um clock switches failed that way. An output that still moves by
+more than 1 mV over the last fifth of the run fails. In the flip-flop both latches of every
 copy are judged. VBN comes from the 200 uA mirror described above. The command
 fails when a figure misses its margin, unless signoff/pending lists the cell
 as ``axmel:margins:CELL``, and it fails on any ngspice error or unread value.
