@@ -410,8 +410,8 @@ CI time
 -------
 
 The table gives the wall time of each step of ``.ci/run``, from its runs on
-clean clones of main at the commit that added the latch kinds' Verilog
-wrappers, on 2026-12-20, once on all 8 cores and once under
+clean clones of main at the commit that tests the margin bench's mirror
+(47cd484), on 2026-12-20, once on all 8 cores and once under
 ``taskset -c 0,1``.
 
 .. list-table::
@@ -421,37 +421,40 @@ wrappers, on 2026-12-20, once on all 8 cores and once under
      - 8 cores
      - 2 cores
    * - Set-up (uv and the venv)
-     - 20 s
-     - 30 s
+     - 10 s
+     - 11 s
    * - Unit tests
-     - 43 s
-     - 53 s
+     - 27 s
+     - 28 s
    * - ``axmel build core``
-     - 17 s
-     - 21 s
+     - 8 s
+     - 8 s
    * - ``axmel margins``
      - 1 s
      - 2 s
    * - ``axmel check wide``
-     - 2 s
-     - 2 s
+     - 0 s
+     - 1 s
    * - ``signoff run signoff/mcml.toml``
-     - 334 s
-     - 632 s
+     - 112 s
+     - 356 s
    * - Whole run
-     - 417 s
-     - 740 s
+     - 158 s
+     - 406 s
 
-Almost all of the sign-off time is its logic check, which runs one ngspice
-transient for each cell and corner. Counted in schematic devices with the
-fixture's mirror, mcml_latch is 8 devices over 384 ns (about 3,100 MOSFET-ns),
-mcml_latch_split 9 (3,500), mcml_latch_fbclk 10 (3,800) and mcml_msff 19
-(7,300), each over 384 ns. mcml_array is 67 devices over 1,536 ns, about
-103,000 MOSFET-ns, and one of its runs took 240 to 262 s on one core. The
-fifteen runs add up to about 362,000 MOSFET-ns, against 270,000 before the
-latch kinds. The planted fault adds one rebuild and one lvs (about 25 s).
-``axmel margins`` makes twelve operating-point runs of about 0.4 s each. The
+Almost all of the sign-off time is its logic check and the rate bench,
+which run side by side. The logic check runs one ngspice transient for
+each cell and corner: counted in schematic devices with the fixture's
+mirror, mcml_latch is 8 devices over 384 ns (about 3,100 MOSFET-ns),
+mcml_latch_split 9 (3,500), mcml_latch_fbclk 10 (3,800), mcml_msff 19
+(7,300) and mcml_array 67 over 1,536 ns (about 103,000 MOSFET-ns), about
+362,000 MOSFET-ns for the fifteen runs. It took 101 s on 8 cores and 346 s
+on 2. The rate bench made 253 ngspice runs of 16 clock periods each, about
+84 for each corner, and took 72 to 81 s a corner with four workers, the
+three corners at once. Its share is the spec step, 81 s on 8 cores and
+254 s on 2. The planted fault adds one rebuild and one lvs (about 10 s).
+``axmel margins`` makes twelve transient runs of about 0.4 s each. The
 unit tests include one narrowed ``signoff run --only drc`` through
-``axmel check drc`` (about 15 s) and two ngspice operating points of the
-margin tests. ``axmel build core`` spends most of its time importing
-gdsfactory, and draws the six cells in about 2 s.
+``axmel check drc``, the margin tests' ngspice runs and the rate tests' two
+(about 15 s together). ``axmel build core`` spends most of its time
+importing gdsfactory, and draws the six cells in about 1 s.
