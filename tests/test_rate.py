@@ -227,7 +227,7 @@ def test_command_needs_schematic_or_signoff(monkeypatch, capsys):
 
 
 def test_benches_import_no_layout_package():
-    for words in (["rate"], ["margins", "--corner", "nokit"]):
+    for words in (["rate"], ["margins", "--corner", "nocorner"]):
         code = (f"import sys; from axmel import cli\nstatus = cli.main({words!r})\n"
                 "heavy = [name for name in ('gdsfactory', 'klayout', 'pya', 'kfactory') if name in sys.modules]\n"
                 "print('heavy', heavy, 'status', status); sys.exit(1 if heavy or status != 2 else 0)")
