@@ -363,7 +363,12 @@ least 12 GHz) reads its figure rate.msff_toggle_ghz. The kit's cells are
 not extracted, which favours them somewhat. tests/test_rate.py checks the
 bench against a second simulation: it finds the latch divider's top clock
 on the schematic at typ, and a plain transient judged by its own samples
-must divide at 0.9 times that clock and fail at 1.1 times it.
+must divide at 0.9 times that clock and fail at 1.1 times it. At 2 GHz the
+same plain transient's own measures of the clock charge at one edge and of
+the mean supply current must lie within 5% and 2% of the bench's figures
+(24.6 fF and 0.378 mA in both). The first sizes' clock load on the
+extracted divider, 24.8 fF for each 16 um switch, also agrees with the
+design review's separate charge measurement of 24.6 fF (S5).
 
 The table gives the figures of ``signoff sim signoff/mcml.toml rate`` on
 2026-12-20 at typ and slow, on the extracted cells. Power and GHz/mW are

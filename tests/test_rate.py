@@ -353,20 +353,30 @@ def check_deck(corner, models, ghz):
     for cycle in range(8, 16):
         moment = (cycle + 1) * length - length / 100
         lines += [f".meas tran q_{cycle} find v(q2) at={moment}", f".meas tran qb_{cycle} find v(qb2) at={moment}"]
+
+    # Charge into CK at the rising edge that opens the second judged period, and the cells' mean current
+    lines += [f".meas tran charge integ i(vclk) from={8 * length} to={8.5 * length}",
+              f".meas tran supply avg i(vdd) from={8 * length} to={16 * length}"]
     return "\n".join(lines + [".end", ""])
 
 
-def divides(folder, corner, models, osdi, ghz):
-    """True when every sample has one output at the high level, the other at the low level, and the sense
-    alternates."""
+def plain_run(folder, corner, models, osdi, ghz):
+    """The measures of the plain transient, by name."""
     folder.mkdir()
     (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
     (folder / "check.sp").write_text(check_deck(corner, models, ghz))
     completed = subprocess.run(["ngspice", "-b", "check.sp"], cwd=folder, capture_output=True, text=True,
                                timeout=300, check=False)
     assert completed.returncode == 0, completed.stdout[-2000:]
-    found = dict(re.findall(r"^(q_\d+|qb_\d+)\s*=\s*(\S+)", completed.stdout, re.MULTILINE))
-    assert len(found) == 16, completed.stdout[-2000:]
+    found = dict(re.findall(r"^(q_\d+|qb_\d+|charge|supply)\s*=\s*(\S+)", completed.stdout, re.MULTILINE))
+    assert len(found) == 18, completed.stdout[-2000:]
+    return found
+
+
+def divides(folder, corner, models, osdi, ghz):
+    """True when every sample has one output at the high level, the other at the low level, and the sense
+    alternates."""
+    found = plain_run(folder, corner, models, osdi, ghz)
     senses = []
     for cycle in range(8, 16):
         q, qb = float(found[f"q_{cycle}"]), float(found[f"qb_{cycle}"])
@@ -394,6 +404,22 @@ def test_latch_divider_top_agrees_with_a_plain_transient(tmp_path):
     assert 0.3 < top.run.supply_ma < 0.5
     assert divides(tmp_path / "slower", corner, models, osdi, 0.9 * top.ghz)
     assert not divides(tmp_path / "faster", corner, models, osdi, 1.1 * top.ghz)
+
+
+def test_latch_divider_figures_agree_with_a_plain_transient(tmp_path):
+    ngspice, models, osdi = margins.tools()
+    corner = margins.read_corners()["typ"]
+    setting = rate.schematic_setting(corner, (ngspice, models, osdi))
+    run = rate.simulate(rate.UNITS["latch"], setting, 2.0, tmp_path / "bench")
+    found = plain_run(tmp_path / "plain", corner, models, osdi, 2.0)
+    clock_ff = abs(float(found["charge"])) / 0.4 * 1e15
+    supply_ma = -float(found["supply"]) * 1e3
+    print(f"bench {run.clock_ff:.2f} fF {run.supply_ma:.4f} mA, plain transient {clock_ff:.2f} fF {supply_ma:.4f} mA")
+
+    # One edge against the mean of sixteen, so a few percent apart; a factor of two in either lands far outside
+    assert run.passed
+    assert run.clock_ff == pytest.approx(clock_ff, rel=0.05)
+    assert run.supply_ma == pytest.approx(supply_ma, rel=0.02)
 
 
 def test_kit_divides_at_one_gigahertz(tmp_path):
