@@ -455,6 +455,6 @@ three corners at once. Its share is the spec step, 81 s on 8 cores and
 254 s on 2. The planted fault adds one rebuild and one lvs (about 10 s).
 ``axmel margins`` makes twelve transient runs of about 0.4 s each. The
 unit tests include one narrowed ``signoff run --only drc`` through
-``axmel check drc``, the margin tests' ngspice runs and the rate tests' two
+``axmel check drc``, the margin tests' ngspice runs and the rate tests' three
 (about 15 s together). ``axmel build core`` spends most of its time
 importing gdsfactory, and draws the six cells in about 1 s.
