@@ -139,7 +139,7 @@ class Bench:
     includes: list
     copies: list
     start: dict
-    reference: Path = CELLS
+    reference: Path = CELLS / "mcml_latch.cdl"
     checks: list = dataclasses.field(default_factory=list)
     outputs: list = dataclasses.field(default_factory=list)
 
@@ -247,7 +247,7 @@ def deck_net(state, port):
     return f"{state.name}_{port}".lower()
 
 
-def plan(cell, corner, folder=CELLS, reference=CELLS):
+def plan(cell, corner, folder=CELLS, reference=CELLS / "mcml_latch.cdl"):
     """The bench of one cell at one corner: one copy of the cell for each state, with what to read and judge."""
     loaded = load(cell, folder)
     if loaded is None:
@@ -323,27 +323,38 @@ def place(bench, state, latch, devices, known):
     bench.checks.append(Check("off", state.name, latch, off[0]))
 
 
-def reference_tail(folder=CELLS):
-    """The tail of the conventional latch as instance values, for the mirror that sets VBN."""
-    tail = cdl.read(Path(folder) / "mcml_latch.cdl", "mcml_latch").device("XMTAIL")
+def reference_tail(schematic=CELLS / "mcml_latch.cdl"):
+    """The conventional latch's tail, which the mirror that sets VBN copies."""
+    tail = cdl.read(schematic, "mcml_latch").device("XMTAIL")
     if tail.model != "sg13_lv_nmos":
         raise MarginError(f"{tail.name} of mcml_latch is {tail.model}, not sg13_lv_nmos")
-    return f"w={tail.size('w'):g}u l={tail.size('l'):g}u ng={tail.count('ng')}"
+    return tail
+
+
+def mirror(tail, latches=1):
+    """The diode-connected copy of a tail, sized for the tails of some latches."""
+    return (f"XMREF vbn vbn vss vss {tail.model} w={tail.size('w'):g}u l={tail.size('l'):g}u ng={tail.count('ng')} "
+            f"m={tail.count('m') * latches}")
+
+
+def corner_lines(corner, models):
+    """The model sections, temperature and supply of a corner, as deck lines."""
+    return [f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
+            f'.lib "{models}/cornerRES.lib" {corner.res}',
+            f'.lib "{models}/cornerCAP.lib" {corner.cap}',
+            f".temp {corner.temp:g}",
+            f".param vdd={corner.vdd:g}"]
 
 
 def deck(bench, models):
     corner, vdd = bench.corner, bench.corner.vdd
-    lines = [f"{bench.cell} operating margins at {corner.name}",
-             f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
-             f'.lib "{models}/cornerRES.lib" {corner.res}',
-             f'.lib "{models}/cornerCAP.lib" {corner.cap}']
+    lines = [f"{bench.cell} operating margins at {corner.name}"] + corner_lines(corner, models)
     lines += [f'.include "{path}"' for path in bench.includes]
-    lines += ["", f".temp {corner.temp:g}", "",
-              "* supplies and CML levels",
+    lines += ["", "* supplies and CML levels",
               f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0", f"VHI hi 0 {vdd:g}", f"VLO lo 0 {vdd - SWING:g}", "",
               "* tail bias, a 200 uA mirror of the conventional tail",
               "IREF vdd vbn 200u",
-              f"XMREF vbn vbn vss vss sg13_lv_nmos {reference_tail(bench.reference)} m=1", "",
+              mirror(reference_tail(bench.reference)), "",
               "* one copy per state"]
     lines += bench.copies
     lines += [f".ic v({net})={value:.4f}" for net, value in bench.start.items()]

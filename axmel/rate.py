@@ -50,9 +50,7 @@ WIRE = 3e-15
 
 # Bias, a mirror of the conventional latch's tail
 TAIL_CURRENT = 200e-6
-BIAS_CELL = "mcml_latch"
 BIAS_SCHEMATIC = CELLS / "mcml_latch.cdl"
-BIAS_DEVICE = "XMTAIL"
 
 # The kit's own divider, from its schematic netlist
 KIT_NETLIST = Path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -347,12 +345,12 @@ def header_includes(header):
     return frozenset(found)
 
 
-def bias_device(latches, schematic=BIAS_SCHEMATIC):
-    """A diode-connected copy of the latch's tail, sized for the tails of every latch."""
-    tail = cdl.read(schematic, BIAS_CELL).device(BIAS_DEVICE)
-    values = dict(tail.values, m=tail.count("m") * latches)
-    sizes = " ".join(f"{key}={value:g}" for key, value in values.items())
-    return f"XMREF vbn vbn vss vss {tail.model} {sizes}"
+def mirror(latches, schematic):
+    """The mirror that sets VBN, for the tails of every latch."""
+    try:
+        return margins.mirror(margins.reference_tail(schematic), latches)
+    except margins.MarginError as error:
+        raise RateError(str(error)) from None
 
 
 def deck(unit, setting, ghz, bias=BIAS_SCHEMATIC):
@@ -372,7 +370,7 @@ def deck(unit, setting, ghz, bias=BIAS_SCHEMATIC):
         lines += ["* tail bias, fed apart from the cells' own supply",
                   "VREF ref 0 {vdd}",
                   f"IREF ref vbn {TAIL_CURRENT * unit.latches * 1e6:g}u",
-                  bias_device(unit.latches, bias), "",
+                  mirror(unit.latches, bias), "",
                   "* clock",
                   f"VCK ck 0 PULSE({{vdd-{SWING:g}}} {{vdd}} {timing})",
                   f"VCKB ckb 0 PULSE({{vdd}} {{vdd-{SWING:g}}} {timing})", ""]
@@ -512,18 +510,9 @@ def least(tops):
     return tops[corner], corner
 
 
-def corner_header(corner, models):
-    """The model sections, temperature and supply of a corner, as deck lines."""
-    return [f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
-            f'.lib "{models}/cornerRES.lib" {corner.res}',
-            f'.lib "{models}/cornerCAP.lib" {corner.cap}',
-            f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}"]
-
-
 def schematic_setting(corner, tools, folder=CELLS):
     ngspice, models, osdi = tools
-    header = corner_header(corner, models)
+    header = margins.corner_lines(corner, models)
     netlists = {}
     for unit in UNITS.values():
         if unit.cmos:

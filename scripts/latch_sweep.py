@@ -62,7 +62,7 @@ def evaluate(candidate, tools, corners):
     # Margins at every corner, with the mirror copying this tail
     least = []
     for corner in corners.values():
-        bench = margins.plan("mcml_latch", corner, folder, reference=folder)
+        bench = margins.plan("mcml_latch", corner, folder, reference=path)
         result = margins.simulate(bench, folder / "margins" / corner.name, *tools)
         if result.error:
             row["margins"] = f"error at {corner.name}"
@@ -75,7 +75,7 @@ def evaluate(candidate, tools, corners):
     ngspice, models, osdi = tools
     for corner in RATE_CORNERS:
         found = corners[corner]
-        setting = rate.Setting(corner, found.vdd, rate.corner_header(found, models), {"latch": [path]}, folder,
+        setting = rate.Setting(corner, found.vdd, margins.corner_lines(found, models), {"latch": [path]}, folder,
                                ngspice, osdi, bias=path)
         row[corner] = rate.measure(rate.UNITS["latch"], setting)
     return row

@@ -281,12 +281,14 @@ def test_narrow_hold_pair_is_judged(cases, tmp_path):
 
 def test_mirror_copies_the_conventional_tail(tmp_path):
     tail = cdl.read(margins.CELLS / "mcml_latch.cdl", "mcml_latch").device("XMTAIL")
-    print(margins.reference_tail())
-    assert margins.reference_tail() == f"w={tail.size('w'):g}u l={tail.size('l'):g}u ng={tail.count('ng')}"
+    line = margins.mirror(margins.reference_tail(), 2)
+    print(line)
+    assert line == (f"XMREF vbn vbn vss vss sg13_lv_nmos w={tail.size('w'):g}u l={tail.size('l'):g}u "
+                    f"ng={tail.count('ng')} m={2 * tail.count('m')}")
     with pytest.raises(cdl.CdlError):
-        margins.reference_tail(tmp_path)
+        margins.reference_tail(tmp_path / "mcml_latch.cdl")
     text = (margins.CELLS / "mcml_latch.cdl").read_text()
     (tmp_path / "mcml_latch.cdl").write_text(text.replace("XMTAIL nt VBN VSS VSS sg13_lv_nmos",
                                                          "XMTAIL nt VBN VSS VSS sg13_lv_pmos"))
     with pytest.raises(margins.MarginError, match="XMTAIL of mcml_latch is sg13_lv_pmos"):
-        margins.reference_tail(tmp_path)
+        margins.reference_tail(tmp_path / "mcml_latch.cdl")

@@ -280,7 +280,7 @@ def test_bias_follows_the_tail_and_ports_go_by_name(cases, tmp_path):
     setting = rate.Setting("typ", VDD, [], {"latch": [netlist]}, tmp_path, "ngspice", [])
     text = rate.deck(rate.UNITS["latch"], setting, GHZ, cases / "rate_latch.cdl")
     print(text)
-    assert "XMREF vbn vbn vss vss sg13_lv_nmos w=2.4e-05 l=6e-07 ng=12 m=2" in text
+    assert "XMREF vbn vbn vss vss sg13_lv_nmos w=24u l=0.6u ng=12 m=2" in text
     assert "IREF ref vbn 400u" in text
     assert "X1 vdd vss qb2 q2 ckb ck q1 qb1 vbn mcml_latch" in text
 
