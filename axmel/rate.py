@@ -151,8 +151,7 @@ CMOS_SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 @dataclasses.dataclass
 class Setting:
-    """Where and how one corner runs: the deck's header lines, the netlists it includes and the tools. Files in
-    included come in through the header already."""
+    """Where and how one corner runs: the deck's header lines, the netlists it includes and the tools."""
     corner: str
     vdd: float
     header: list
@@ -160,7 +159,6 @@ class Setting:
     folder: Path
     ngspice: str
     osdi: list
-    included: frozenset = frozenset()
     bias: Path = BIAS_SCHEMATIC
 
 
@@ -328,23 +326,6 @@ def kit_netlist():
     return path.resolve()
 
 
-def header_includes(header):
-    """The files that the header lines include, and those that each of them includes in turn."""
-    found = set()
-
-    def read(lines, folder, deeper):
-        for line in lines:
-            match = re.match(r"""\s*\.inc\w*\s+["']?([^"'\s]+)""", line, re.IGNORECASE)
-            path = match and (folder / match[1]).resolve()
-            if path and path.is_file() and path not in found:
-                found.add(path)
-                if deeper:
-                    read(path.read_text(errors="replace").splitlines(), path.parent, False)
-
-    read(header, Path.cwd(), True)
-    return frozenset(found)
-
-
 def mirror(latches, schematic):
     """The mirror that sets VBN, for the tails of every latch."""
     try:
@@ -360,7 +341,7 @@ def deck(unit, setting, ghz, bias=BIAS_SCHEMATIC):
     timing = f"0 {ramp:.6e} {ramp:.6e} {width:.6e} {length:.6e}"
     lines = [f"{unit.name} divide-by-two at {ghz:g} GHz, {setting.corner}"]
     lines += setting.header
-    lines += [f'.include "{path}"' for path in netlists if Path(path).resolve() not in setting.included]
+    lines += [f'.include "{path}"' for path in netlists]
     lines += ["", "* supplies", "VVDD vdd 0 {vdd}", "VVSS vss 0 0", ""]
 
     # Clock and bias
@@ -522,7 +503,7 @@ def schematic_setting(corner, tools, folder=CELLS):
         inner = [Path(folder) / f"{device.model}.cdl" for device in cell.devices.values()]
         found = [cell.path] + [path for path in inner if path.is_file()]
         netlists[unit.name] = list(dict.fromkeys(Path(path).resolve() for path in found))
-    return Setting(corner.name, corner.vdd, header, netlists, BUILD, ngspice, osdi, header_includes(header))
+    return Setting(corner.name, corner.vdd, header, netlists, BUILD, ngspice, osdi)
 
 
 def signoff_setting(environment, tools):
@@ -538,7 +519,7 @@ def signoff_setting(environment, tools):
     header = [f'.include "{Path(environment["SIGNOFF_HEADER"]).resolve()}"']
     netlists = {name: [kit_netlist()] if unit.cmos else extracted for name, unit in UNITS.items()}
     return Setting(environment["SIGNOFF_CORNER"], vdd, header, netlists, Path(environment["SIGNOFF_DIR"]).resolve(),
-                   ngspice, osdi, header_includes(header))
+                   ngspice, osdi)
 
 
 def sources(setting):

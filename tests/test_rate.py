@@ -309,19 +309,6 @@ def test_missing_kit_netlist_fails(monkeypatch, tmp_path, where, message):
     print(caught.value)
 
 
-def test_kit_netlist_is_included_once(tmp_path):
-    netlist = rate.kit_netlist()
-    header = tmp_path / "header.spice"
-    header.write_text(f'.param vdd=1.2\n.include "{netlist}"\n')
-    environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2",
-                   "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
-    setting = rate.signoff_setting(environment, ("ngspice", None, []))
-    text = rate.deck(rate.UNITS["kit"], setting, GHZ)
-    print(text)
-    assert "sg13g2_stdcell.spice" not in text
-    assert "X1 q ck d vdd vdd vss sg13g2_dfrbpq_1" in text
-
-
 # Second simulation
 
 def check_deck(corner, models, ghz):
