@@ -3,14 +3,16 @@
 import bisect
 import concurrent.futures
 import dataclasses
+import functools
 import math
 import os
 import re
+import shutil
 import subprocess
 import time
 from pathlib import Path
 
-from axmel import InputError, cdl, kit, margins
+from axmel import InputError, cdl, margins
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -52,10 +54,11 @@ WIRE = 3e-15
 TAIL_CURRENT = 200e-6
 BIAS_SCHEMATIC = CELLS / "mcml_latch.cdl"
 
-# The kit's own divider, from its schematic netlist
-KIT_NETLIST = Path("libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+# The kit's own divider, from the netlists that `signoff extract` writes for its cells
 KIT_FLOP = "sg13g2_dfrbpq_1"
 KIT_INVERTER = "sg13g2_inv_1"
+CONFIG = "signoff/mcml.toml"
+EXTRACTED = ROOT / "build" / "extracted"
 
 WORKERS = 4
 # Crash guard only: a run takes seconds
@@ -73,7 +76,6 @@ class Pair:
     """A differential output, or a single one where minus is None."""
     plus: str
     minus: str | None
-    edge: str
 
     @property
     def name(self):
@@ -126,7 +128,7 @@ def divider(name, cell):
     """Two latches of one kind in a loop, the first with its clock ports swapped."""
     first = {"D": "qb2", "DB": "q2", "CK": "ckb", "CKB": "ck", "Q": "q1", "QB": "qb1"}
     second = {"D": "q1", "DB": "qb1", "CK": "ck", "CKB": "ckb", "Q": "q2", "QB": "qb2"}
-    return Unit(name, cell, 2, (("X1", cell, first), ("X2", cell, second)), (Pair("q2", "qb2", "rise"),),
+    return Unit(name, cell, 2, (("X1", cell, first), ("X2", cell, second)), (Pair("q2", "qb2"),),
                 ("q1", "qb1", "q2", "qb2"), {"q2": True, "qb2": False, "q1": False, "qb1": True})
 
 
@@ -137,12 +139,12 @@ KIT_TOGGLE = (("X1", KIT_FLOP, {"Q": "q", "CLK": "ck", "D": "d", "RESET_B": "vdd
               ("X2", KIT_INVERTER, {"Y": "d", "A": "q"}))
 UNITS = {
     "msff": Unit("msff", "mcml_msff", 2, (("X1", "mcml_msff", TOGGLE),),
-                 (Pair("q", "qb", "rise"), Pair("m", "mb", "fall")),
+                 (Pair("q", "qb"), Pair("m", "mb")),
                  ("q", "qb"), {"q": True, "qb": False, "m": False, "mb": True}),
     "latch": divider("latch", "mcml_latch"),
     "split": divider("split", "mcml_latch_split"),
     "fbclk": divider("fbclk", "mcml_latch_fbclk"),
-    "kit": Unit("kit", KIT_FLOP, 0, KIT_TOGGLE, (Pair("q", None, "rise"),), ("q", "d"), {"q": False},
+    "kit": Unit("kit", KIT_FLOP, 0, KIT_TOGGLE, (Pair("q", None),), ("q", "d"), {"q": False},
                 cmos=True, levels=CMOS_LEVELS, driver=CMOS_DRIVER),
 }
 SUPPLIES = {"VBN": "vbn", "VDD": "vdd", "VSS": "vss"}
@@ -196,41 +198,65 @@ def period(ghz):
     return 1e-9 / ghz
 
 
-def windows(edge, ghz):
-    """The (start, end) of the judged windows of one edge kind, in seconds: the second half period after each edge,
-    for every window within the judged periods."""
-    half = period(ghz) / 2
-    # Edges are taken at the start of the clock's ramp, so a window closes as the next ramp starts
-    parity = 1 if edge == "rise" else 0
-    return [(index * half, (index + 1) * half) for index in range(2 * (CYCLES - JUDGED), 2 * CYCLES)
-            if index % 2 == parity]
+def judged_span(ghz):
+    """The (start, end) of the judged periods, in seconds."""
+    return (CYCLES - JUDGED) * period(ghz), CYCLES * period(ghz)
 
 
-def judge(times, plus, minus, spans, vdd, levels=CML_LEVELS):
-    """Why an output fails to toggle over the windows, or "" when it is high or low in each window and alternates.
-    Of a pair (minus not None), one output must be high and the other low."""
+def crossings(times, values, start, end):
+    """[(time, rising)] of each sign change of a sampled waveform from start to end, interpolated."""
+    found = []
+    for index in range(1, len(times)):
+        before, after = values[index - 1], values[index]
+        if (before > 0) == (after > 0):
+            continue
+        moment = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
+        if start <= moment < end:
+            found.append((moment, after > 0))
+    return found
+
+
+def judge(times, plus, minus, ghz, vdd, levels=CML_LEVELS):
+    """Why an output fails to divide the clock by two over the judged periods, or "" when it does.
+
+    The output changes sense exactly once a clock period: plus less minus for a pair, plus less the middle of its
+    levels for a single output. Each half period between two changes is judged on its own, so plus must reach the
+    level of its sense and minus, of a pair, the other level."""
     high, low = levels.at(vdd)
-    previous = None
-    for start, end in spans:
-        first, last = bisect.bisect_left(times, start), bisect.bisect_left(times, end)
+    length = period(ghz)
+    start, end = judged_span(ghz)
+    if minus is None:
+        difference = [value - (high + low) / 2 for value in plus]
+    else:
+        if len(minus) != len(plus):
+            return f"plus has {len(plus)} samples and minus {len(minus)}"
+        difference = [one - other for one, other in zip(plus, minus)]
+    if len(times) != len(plus):
+        return f"{len(times)} times for {len(plus)} samples"
+
+    # One change a clock period
+    changes = crossings(times, difference, start, end)
+    if len(changes) != JUDGED:
+        return f"changes sense {len(changes)} times in the last {JUDGED} clock periods, not once in each"
+    for (before, _), (after, _) in zip(changes, changes[1:]):
+        if not 0.5 * length < after - before < 1.5 * length:
+            return (f"changes sense at {before * 1e9:.3f} ns and again {(after - before) / length:.2f} periods "
+                    f"later, not one period")
+
+    # Full levels in each half period between changes
+    for (begin, rising), (finish, _) in zip(changes, changes[1:]):
+        first, last = bisect.bisect_left(times, begin), bisect.bisect_left(times, finish)
         if first == last:
-            return f"no sample from {start * 1e9:.3f} ns"
+            return f"no sample from {begin * 1e9:.3f} ns"
         top, bottom = max(plus[first:last]), min(plus[first:last])
-        plus_up, minus_up = top >= high, bottom <= low
-        if minus is None:
-            where = f"from {start * 1e9:.3f} ns: {bottom:.3f} to {top:.3f} V"
-        else:
+        good = top >= high if rising else bottom <= low
+        where = f"from {begin * 1e9:.3f} to {finish * 1e9:.3f} ns: plus {bottom:.3f} to {top:.3f} V"
+        if minus is not None:
             other_top, other_bottom = max(minus[first:last]), min(minus[first:last])
-            plus_up, minus_up = plus_up and other_bottom <= low, minus_up and other_top >= high
-            where = (f"from {start * 1e9:.3f} ns: plus {bottom:.3f} to {top:.3f} V, "
-                     f"minus {other_bottom:.3f} to {other_top:.3f} V")
-        if plus_up and minus_up:
-            return f"switches within the window {where}"
-        if not (plus_up or minus_up):
-            return f"no valid level {where}"
-        if plus_up == previous:
-            return f"keeps its sense {where}"
-        previous = plus_up
+            good = good and (other_bottom <= low if rising else other_top >= high)
+            where += f", minus {other_bottom:.3f} to {other_top:.3f} V"
+        if not good:
+            return f"no valid {'high' if rising else 'low'} level {where}"
     return ""
 
 
@@ -315,15 +341,27 @@ def subcircuit_ports(paths, cell):
     raise RateError(f"no .subckt {cell} in {' '.join(str(path) for path in paths)}")
 
 
-def kit_netlist():
-    """The kit's schematic netlist of its standard cells."""
+@functools.cache
+def kit_netlists():
+    """The netlists of the kit's flip-flop and inverter, as `signoff extract` writes them."""
+    if shutil.which("signoff") is None:
+        raise RateError("signoff is not on the PATH, and the kit unit needs `signoff extract`")
+    cells = (KIT_FLOP, KIT_INVERTER)
+    paths = [EXTRACTED / f"{cell}.spice" for cell in cells]
+    for path in paths:
+        path.unlink(missing_ok=True)
+    command = ["signoff", "extract", CONFIG, *cells]
+    margins.say(f"axmel: {' '.join(command)}")
     try:
-        path = kit.kit_root() / KIT_NETLIST
-    except kit.KitError as error:
-        raise RateError(str(error)) from None
-    if not path.is_file():
-        raise RateError(f"kit netlist {path} is missing")
-    return path.resolve()
+        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT, check=False)
+    except subprocess.TimeoutExpired:
+        raise RateError(f"{' '.join(command)} ran past the {TIMEOUT} s crash guard") from None
+    if completed.returncode:
+        last = (completed.stdout + completed.stderr).strip().splitlines()[-1:] or ["no output"]
+        raise RateError(f"{' '.join(command)} exited with {completed.returncode}: {last[0]}")
+    if missing := [str(path) for path in paths if not path.is_file()]:
+        raise RateError(f"{' '.join(command)} wrote no {' '.join(missing)}")
+    return tuple(path.resolve() for path in paths)
 
 
 def mirror(latches, schematic):
@@ -404,8 +442,7 @@ def simulate(unit, setting, ghz, folder):
     run = Run(ghz)
     for pair in unit.pairs:
         minus = None if pair.minus is None else waves[f"v({pair.minus})"]
-        failure = judge(waves["time"], waves[f"v({pair.plus})"], minus, windows(pair.edge, ghz), setting.vdd,
-                        unit.levels)
+        failure = judge(waves["time"], waves[f"v({pair.plus})"], minus, ghz, setting.vdd, unit.levels)
         if failure:
             run.failure = f"{pair.name} {failure}"
             return run
@@ -497,7 +534,7 @@ def schematic_setting(corner, tools, folder=CELLS):
     netlists = {}
     for unit in UNITS.values():
         if unit.cmos:
-            netlists[unit.name] = [kit_netlist()]
+            netlists[unit.name] = list(kit_netlists())
             continue
         cell = cdl.read(Path(folder) / f"{unit.cell}.cdl", unit.cell)
         inner = [Path(folder) / f"{device.model}.cdl" for device in cell.devices.values()]
@@ -517,19 +554,19 @@ def signoff_setting(environment, tools):
         raise RateError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}") from None
     extracted = [Path(path).resolve() for path in environment["SIGNOFF_NETLIST"].split()]
     header = [f'.include "{Path(environment["SIGNOFF_HEADER"]).resolve()}"']
-    netlists = {name: [kit_netlist()] if unit.cmos else extracted for name, unit in UNITS.items()}
+    netlists = {name: extracted for name in UNITS}
     return Setting(environment["SIGNOFF_CORNER"], vdd, header, netlists, Path(environment["SIGNOFF_DIR"]).resolve(),
                    ngspice, osdi)
 
 
 def sources(setting):
-    """A note for each unit that is not built from the project's own cells."""
+    """A note for each unit that is made of the kit's cells."""
     notes = []
     for unit in UNITS.values():
         if unit.cmos:
             cells = " and ".join(dict.fromkeys(cell for _, cell, _ in unit.instances))
-            notes.append(f"{unit.name} is {cells} from the kit's schematic netlist "
-                         f"{' '.join(str(path) for path in setting.netlists[unit.name])}, not an extraction. "
+            notes.append(f"{unit.name} is the kit's {cells}, extracted by signoff "
+                         f"({' '.join(str(path) for path in setting.netlists[unit.name])}). "
                          f"Its clock swings from 0 to VDD, and its driver current is C x VDD x f.")
     return notes
 

@@ -16,44 +16,64 @@ PERIOD = 1e-9
 STEP = (rate.HIGH - rate.LOW) / 2 ** rate.STEPS
 
 
-def pair(edge="rise", high=VDD, low=VDD - 0.4, every=1.0, delay=25):
-    """Times and a pair of outputs that toggle delay samples (of 100 a period) after every edge of one kind, or
-    after every other edge or half period."""
-    offset = 0 if edge == "rise" else 50
-    span = round(100 * every)
+def square(changes, high=VDD, low=VDD - 0.4, other_high=None, other_low=None, steps=100):
+    """Times and a pair of outputs that change sense at the given times, plus starting low. Minus takes its own
+    levels where given."""
+    other_high = high if other_high is None else other_high
+    other_low = low if other_low is None else other_low
     times, plus, minus = [], [], []
-    for index in range(rate.CYCLES * 100 + 1):
-        up = (index - offset - delay) // span % 2 == 0
-        times.append(index * PERIOD / 100)
+    for index in range(rate.CYCLES * steps + 1):
+        moment = index * PERIOD / steps
+        up = sum(1 for change in changes if change <= moment) % 2 == 1
+        times.append(moment)
         plus.append(high if up else low)
-        minus.append(low if up else high)
+        minus.append(other_low if up else other_high)
     return times, plus, minus
 
 
-def judged(times, plus, minus, edge="rise", levels=rate.CML_LEVELS):
-    failure = rate.judge(times, plus, minus, rate.windows(edge, GHZ), VDD, levels)
+def every(delay=0.25, spacing=1.0):
+    """Change times delay periods after each clock edge, one every spacing periods."""
+    count = round(rate.CYCLES / spacing)
+    return [(delay + index * spacing) * PERIOD for index in range(count)]
+
+
+def judged(times, plus, minus, levels=rate.CML_LEVELS):
+    failure = rate.judge(times, plus, minus, GHZ, VDD, levels)
     print(repr(failure))
     return failure
 
 
 # Judge
 
-@pytest.mark.parametrize("edge", ["rise", "fall"])
-def test_clean_toggle_passes(edge):
-    assert judged(*pair(edge), edge) == ""
+@pytest.mark.parametrize("delay", [0.1, 0.25, 0.45])
+def test_clean_toggle_passes(delay):
+    assert judged(*square(every(delay))) == ""
 
 
-def test_eight_windows_in_the_last_periods():
-    for edge in ("rise", "fall"):
-        spans = rate.windows(edge, GHZ)
-        print(edge, spans[0], spans[-1])
-        assert len(spans) == rate.JUDGED
-        assert spans[0][0] >= (rate.CYCLES - rate.JUDGED) * PERIOD
-        assert spans[-1][1] <= rate.CYCLES * PERIOD * (1 + 1e-12)
+def test_late_full_swing_passes():
+    # Each change comes 0.7 periods after its clock edge, past the half period that follows the edge
+    assert judged(*square(every(0.7))) == ""
 
 
-def test_pair_judged_on_the_other_edge_fails():
-    assert "switches within the window" in judged(*pair("rise"), "fall")
+def test_runt_after_each_change_fails():
+    # After each change the outputs fall back for a tenth of a period, then change again
+    changes = []
+    for moment in every(0.25):
+        changes += [moment, moment + 0.02 * PERIOD, moment + 0.12 * PERIOD]
+    assert "changes sense 24 times" in judged(*square(changes))
+
+
+def test_uneven_changes_fail():
+    # One change a period on the whole, but in pairs 0.2 periods apart
+    changes = [(index + (0.1 if index % 2 else 0.9)) * PERIOD for index in range(rate.CYCLES)]
+    assert "0.20 periods later" in judged(*square(changes))
+
+
+def test_judged_span_is_the_last_periods():
+    start, end = rate.judged_span(GHZ)
+    print(start, end)
+    assert start == pytest.approx((rate.CYCLES - rate.JUDGED) * PERIOD)
+    assert end == pytest.approx(rate.CYCLES * PERIOD)
 
 
 @pytest.mark.parametrize("high, low, passes", [
@@ -63,10 +83,29 @@ def test_pair_judged_on_the_other_edge_fails():
     (VDD, VDD - 0.279, False),
 ])
 def test_levels(high, low, passes):
-    failure = judged(*pair(high=high, low=low))
+    failure = judged(*square(every(), high=high, low=low))
     assert (failure == "") == passes
     if not passes:
-        assert "no valid level" in failure
+        assert "no valid" in failure
+
+
+@pytest.mark.parametrize("other_high, other_low, message", [
+    (VDD - 0.2, VDD - 0.2, "no valid"),
+    (VDD, VDD - 0.2, "no valid high level"),
+    (VDD - 0.2, VDD - 0.4, "no valid low level"),
+])
+def test_minus_that_misses_a_level_fails(other_high, other_low, message):
+    # Plus toggles in full; minus is stuck between the levels, or misses its low or its high level
+    failure = judged(*square(every(), other_high=other_high, other_low=other_low))
+    assert message in failure
+
+
+def test_plus_that_misses_a_level_fails():
+    # The same cases with plus and minus exchanged
+    times, plus, minus = square(every(), other_high=VDD, other_low=VDD - 0.2)
+    assert "no valid low level" in judged(times, minus, plus)
+    times, plus, minus = square(every(), other_high=VDD - 0.2, other_low=VDD - 0.4)
+    assert "no valid high level" in judged(times, minus, plus)
 
 
 @pytest.mark.parametrize("high, low, passes", [
@@ -76,23 +115,28 @@ def test_levels(high, low, passes):
     (VDD, 0.1 * VDD + 0.001, False),
 ])
 def test_cmos_levels(high, low, passes):
-    times, q, _ = pair(high=high, low=low)
+    times, q, _ = square(every(), high=high, low=low)
     failure = judged(times, q, None, levels=rate.UNITS["kit"].levels)
     assert (failure == "") == passes
     if not passes:
-        assert "no valid level" in failure
+        assert "no valid" in failure
 
 
 def test_stuck_outputs_fail():
-    times = pair()[0]
-    assert "no valid level" in judged(times, [VDD - 0.2] * len(times), [VDD - 0.2] * len(times))
-    assert "keeps its sense" in judged(times, [VDD] * len(times), [VDD - 0.4] * len(times))
+    times = square([])[0]
+    assert "changes sense 0 times" in judged(times, [VDD - 0.2] * len(times), [VDD - 0.2] * len(times))
+    assert "changes sense 0 times" in judged(times, [VDD] * len(times), [VDD - 0.4] * len(times))
 
 
-def test_pair_that_keeps_one_sense_fails():
-    # Following the clock and dividing by four
-    assert "keeps its sense from 9.500 ns" in judged(*pair(every=0.5, delay=0))
-    assert "keeps its sense from 9.500 ns" in judged(*pair(every=2.0))
+def test_wrong_division_fails():
+    # Following the clock, and dividing by four
+    assert "changes sense 16 times" in judged(*square(every(spacing=0.5)))
+    assert "changes sense 4 times" in judged(*square(every(spacing=2.0)))
+
+
+def test_unequal_sample_counts_fail():
+    times, plus, minus = square(every())
+    assert "samples" in judged(times, plus, minus[:-1])
 
 
 # Figures
@@ -293,19 +337,33 @@ def test_missing_port_fails(tmp_path):
         rate.deck(rate.UNITS["latch"], setting, GHZ)
 
 
-@pytest.mark.parametrize("where, message", [
-    ("netlist", r"kit netlist .*sg13g2_missing\.spice is missing"),
-    ("kit", "kit ihp-sg13g2 is not under PDK_ROOT"),
-])
-def test_missing_kit_netlist_fails(monkeypatch, tmp_path, where, message):
-    if where == "netlist":
-        monkeypatch.setattr(rate, "KIT_NETLIST", rate.KIT_NETLIST.with_name("sg13g2_missing.spice"))
-    else:
-        monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+def test_kit_cells_missing_from_the_extraction_fail(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mcml_latch D DB CK CKB Q QB VBN VDD VSS\n.ends\n")
     environment = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2",
-                   "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice")}
-    with pytest.raises(rate.RateError, match=message) as caught:
-        rate.signoff_setting(environment, ("ngspice", None, []))
+                   "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
+    setting = rate.signoff_setting(environment, ("ngspice", None, []))
+    assert setting.netlists["kit"] == [netlist.resolve()]
+    with pytest.raises(rate.RateError, match="no .subckt sg13g2_dfrbpq_1") as caught:
+        rate.deck(rate.UNITS["kit"], setting, GHZ)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("where, message", [
+    ("path", "signoff is not on the PATH"),
+    ("config", r"signoff extract signoff/nokit\.toml .* exited with"),
+])
+def test_kit_extraction_that_fails_stops_the_bench(monkeypatch, where, message):
+    if where == "path":
+        monkeypatch.setenv("PATH", "")
+    else:
+        monkeypatch.setattr(rate, "CONFIG", "signoff/nokit.toml")
+    rate.kit_netlists.cache_clear()
+    try:
+        with pytest.raises(rate.RateError, match=message) as caught:
+            rate.kit_netlists()
+    finally:
+        rate.kit_netlists.cache_clear()
     print(caught.value)
 
 
@@ -413,7 +471,10 @@ def test_kit_divides_at_one_gigahertz(tmp_path):
     tools = margins.tools()
     setting = rate.schematic_setting(margins.read_corners()["typ"], tools)
     text = rate.deck(rate.UNITS["kit"], setting, GHZ)
-    assert text.count(str(rate.kit_netlist())) == 1
+    for path in rate.kit_netlists():
+        print("kit netlist", path)
+        assert path.parent == rate.EXTRACTED.resolve()
+        assert text.count(str(path)) == 1
     run = rate.simulate(rate.UNITS["kit"], setting, GHZ, tmp_path)
     print(f"{run.failure or 'pass'}: {run.supply_ma:.4f} mA, {run.clock_ff:.3f} fF, driver {run.driver_ma:.4f} mA")
     assert run.passed
