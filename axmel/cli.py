@@ -30,7 +30,7 @@ def check(args):
 def margins(args):
     from axmel import margins as bench
 
-    return bench.main(args.cells, args.corner, args.jobs)
+    return bench.main(args.cells, args.corner, args.jobs, args.swing)
 
 
 def rate(args):
@@ -52,9 +52,16 @@ def parser():
     one.set_defaults(run=check)
     one = commands.add_parser("margins", help="DC operating margins of the cells with clock switches, "
                               "on their schematics")
-    one.add_argument("cells", nargs="*", metavar="cell", help="cells to bench; every cell with a clock switch if none")
+    one.add_argument("cells", nargs="*", metavar="cell", help="cells to bench; every cell with a CK port if none")
     one.add_argument("--corner", action="append", help="typ, slow or fast; repeat for more (default: all three)")
     one.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default: the CPU count)")
+    one.add_argument("--swing", type=float, metavar="SHARE",
+                     help="run at the swing cml_bias will set: at each corner the swing is SHARE x VDD "
+                     "(0.3333 for VDD / 3), every input's low level is VDD - swing and the mirror's reference is "
+                     "swing / R_load, with R_load the load resistor of mcml_latch as the kit models it there. "
+                     "This is a study run. Verdicts and exit status keep the 50 mV saturation and 100 mV off "
+                     "limits, and a fail is a finding for the bias design (default: a 200 uA mirror and 400 mV "
+                     "levels)")
     one.set_defaults(run=margins)
     one = commands.add_parser("rate", help="top clock of a divide-by-two for mcml_msff, each latch kind and the "
                               "kit's flip-flop, on the schematics or under signoff")

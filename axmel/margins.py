@@ -24,6 +24,7 @@ LIMITS = ROOT / "signoff" / "mcml.limits.toml"
 SATURATION = 0.050
 OFF = 0.100
 SWING = 0.40
+REFERENCE = 200e-6
 # Each copy starts in its state and settles in a transient, because an operating point of a holding latch
 # can land in its other stable state or at the balanced point. The readings are those of the last time point,
 # and an output that still moves by more than SETTLED over the last fifth fails.
@@ -41,6 +42,8 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 # ngspice exits 0 after most of these, and may print them in the middle of a progress line
 FAILED = re.compile(r".*\b(error|fatal|aborted|singular matrix|no convergence)\b.*", re.IGNORECASE)
 DECK, LOG, OUTPUT = "margins.sp", "ngspice.log", "readings.txt"
+RESISTORS = ("rppd", "rsil")
+CURRENT = "i(vswing)"
 PRINTING = threading.Lock()
 
 
@@ -97,6 +100,17 @@ class State:
 STATES = [State(clock, data) for clock in (True, False) for data in (True, False)]
 
 
+@dataclasses.dataclass(frozen=True)
+class Bias:
+    """The CML levels VDD and VDD - swing, and the reference current of the mirror that sets VBN."""
+    swing: float
+    current: float
+    resistance: float = None
+
+
+FIXTURE = Bias(SWING, REFERENCE)
+
+
 @dataclasses.dataclass
 class Latch:
     """One latch in one copy of a cell: its instance path in the deck and the deck nets on its ports."""
@@ -140,6 +154,7 @@ class Bench:
     copies: list
     start: dict
     reference: Path = CELLS / "mcml_latch.cdl"
+    bias: Bias = FIXTURE
     checks: list = dataclasses.field(default_factory=list)
     outputs: list = dataclasses.field(default_factory=list)
 
@@ -229,11 +244,37 @@ def load(cell, folder=CELLS):
     return None
 
 
+def unbenchable(schematic):
+    """Why a cell can't be benched, in one line."""
+    if "CK" not in schematic.ports:
+        return f"{schematic.path}: {schematic.name} has no CK port, so it is neither a latch nor a flip-flop"
+    return (f"{schematic.path}: {schematic.name} has a CK port but is neither a latch with clock switches XMCLK* "
+            f"nor a flip-flop of latches with ports {' '.join(FLOP_PORTS)}")
+
+
+def left_out(schematic):
+    """Why a cell without a CK port is not benched, for the printed line."""
+    clocks = [port for port in schematic.ports if port.startswith("CK")]
+    if not clocks:
+        return "has no CK port"
+    placed = sorted({device.model for device in schematic.devices.values() if device.model not in cdl.TERMINALS})
+    return (f"has no CK port but clock ports {' '.join(clocks)}; it places {', '.join(placed) or 'no cell'} "
+            "and is not benched as a whole")
+
+
 def benched_cells(folder=CELLS):
-    """The cells of the folder that are latches or flip-flops of latches, and the others."""
-    found, skipped = [], []
+    """The cells of the folder with a CK port, and the others with the reason each is left out. A cell with a
+    CK port that is neither a latch nor a flip-flop of latches fails, to avoid a run that passes without it."""
+    found, skipped = [], {}
     for path in sorted(Path(folder).glob("*.cdl")):
-        (found if load(path.stem, folder) else skipped).append(path.stem)
+        schematic = cdl.read(path, path.stem)
+        loaded = load(path.stem, folder)
+        if "CK" in schematic.ports:
+            if loaded is None:
+                raise MarginError(unbenchable(schematic))
+            found.append(path.stem)
+        else:
+            skipped[path.stem] = left_out(schematic)
     return found, skipped
 
 
@@ -247,14 +288,15 @@ def deck_net(state, port):
     return f"{state.name}_{port}".lower()
 
 
-def plan(cell, corner, folder=CELLS, reference=CELLS / "mcml_latch.cdl"):
+def plan(cell, corner, folder=CELLS, reference=CELLS / "mcml_latch.cdl", bias=FIXTURE):
     """The bench of one cell at one corner: one copy of the cell for each state, with what to read and judge."""
     loaded = load(cell, folder)
     if loaded is None:
-        raise MarginError(f"{cell} is neither a latch with clock switches nor a flip-flop of latches")
+        raise MarginError(unbenchable(cdl.read(Path(folder) / f"{cell}.cdl", cell)))
     schematic, latches = loaded
     includes = list(dict.fromkeys([schematic.path] + [latch.path for _, latch in latches]))
-    bench = Bench(cell, corner, [Path(path).resolve() for path in includes], [], {"vbn": 0.45}, Path(reference))
+    bench = Bench(cell, corner, [Path(path).resolve() for path in includes], [], {"vbn": 0.45}, Path(reference),
+                  bias)
 
     for state in STATES:
         copy = f"x{state.name}"
@@ -307,7 +349,7 @@ def place(bench, state, latch, devices, known):
 
     # Start each copy in its stored state, with the inner nodes near their levels
     bench.start[latch.net(high)] = vdd
-    bench.start[latch.net(low)] = vdd - SWING
+    bench.start[latch.net(low)] = vdd - bench.bias.swing
     for device in devices["data"][:1] + devices["hold"][:1]:
         bench.start.setdefault(latch.net(device.nodes[2]), vdd - 0.6)
     for device in devices["clock"]:
@@ -337,6 +379,47 @@ def mirror(tail, latches=1):
             f"m={tail.count('m') * latches}")
 
 
+def load_resistor(schematic=CELLS / "mcml_latch.cdl"):
+    """The conventional latch's load resistor, from VDD to an output over VSS."""
+    resistor = cdl.read(schematic, "mcml_latch").device("XRLOAD0")
+    if resistor.model not in RESISTORS or resistor.nodes[0] != "VDD" or resistor.nodes[2] != "VSS":
+        raise MarginError(f"{schematic}: XRLOAD0 of mcml_latch is {' '.join(resistor.nodes)} {resistor.model}, "
+                          f"not a kit resistor ({', '.join(RESISTORS)}) from VDD to an output over VSS")
+    return resistor
+
+
+def load_deck(corner, models, resistor, swing):
+    """One operating point of the load resistor with the swing across it, its ends at VDD and VDD - swing."""
+    values = " ".join(f"{key}={value:g}" for key, value in resistor.values.items())
+    lines = [f"load resistance at {corner.name}"] + corner_lines(corner, models)
+    lines += ["", "* the resistor between the CML levels, over VSS",
+              f"VVDD vdd 0 {corner.vdd:g}", "VVSS vss 0 0", f"VSWING vdd out {swing:g}",
+              f"{resistor.name} vdd out vss {resistor.model} {values}", "",
+              ".control", "set num_threads=1", "op", f"print {CURRENT} > {OUTPUT}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def read_resistance(text, swing, where=OUTPUT):
+    """The load resistance in ohms from the current that VSWING drives through it."""
+    current = -parse(text, [CURRENT], where)[CURRENT]
+    if current <= 0:
+        raise MarginError(f"{where}: {CURRENT} is {-current:.4g} A, so no current runs from VDD through the load")
+    return swing / current
+
+
+def study_bias(corner, share, resistance):
+    """The levels and mirror current for a swing that is a share of the corner's VDD."""
+    swing = share * corner.vdd
+    return Bias(swing, swing / resistance, resistance)
+
+
+def measure_load(corner, share, folder, ngspice, models, osdi):
+    """The bias of a study run at one corner, with the load resistance the kit gives there."""
+    swing = share * corner.vdd
+    output, text = run(folder, load_deck(corner, models, load_resistor(), swing), ngspice, osdi)
+    return study_bias(corner, share, read_resistance(text, swing, output))
+
+
 def corner_lines(corner, models):
     """The model sections, temperature and supply of a corner, as deck lines."""
     return [f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
@@ -347,13 +430,13 @@ def corner_lines(corner, models):
 
 
 def deck(bench, models):
-    corner, vdd = bench.corner, bench.corner.vdd
+    corner, vdd, bias = bench.corner, bench.corner.vdd, bench.bias
     lines = [f"{bench.cell} operating margins at {corner.name}"] + corner_lines(corner, models)
     lines += [f'.include "{path}"' for path in bench.includes]
     lines += ["", "* supplies and CML levels",
-              f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0", f"VHI hi 0 {vdd:g}", f"VLO lo 0 {vdd - SWING:g}", "",
-              "* tail bias, a 200 uA mirror of the conventional tail",
-              "IREF vdd vbn 200u",
+              f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0", f"VHI hi 0 {vdd:g}", f"VLO lo 0 {vdd - bias.swing:g}", "",
+              f"* tail bias, a {bias.current * 1e6:g} uA mirror of the conventional tail",
+              f"IREF vdd vbn {bias.current * 1e6:g}u",
               mirror(reference_tail(bench.reference)), "",
               "* one copy per state"]
     lines += bench.copies
@@ -426,7 +509,7 @@ def judge(bench, readings):
         swing = readings[voltage(output.high)] - readings[voltage(output.low)]
         current = sum(readings[output.latch.parameter(tail, "ids")] for tail in output.tails)
         name = f"{output.state} {output.latch.label}".strip()
-        if swing < SWING / 2:
+        if swing < bench.bias.swing / 2:
             raise MarginError(f"{bench.cell} {bench.corner.name} {name}: {output.high} is {swing * 1e3:.0f} mV "
                               f"above {output.low}, not the state the copy was set to")
         result.notes.append(f"{name:16} tail {current * 1e6:6.1f} uA  swing {swing * 1e3:4.0f} mV")
@@ -439,28 +522,33 @@ def worst(figures):
     return min(figures, key=lambda figure: figure[0])
 
 
+def run(folder, text, ngspice, osdi):
+    """Run one deck in its own folder, and give the path and text of its readings."""
+    folder.mkdir(parents=True, exist_ok=True)
+    for name in (LOG, OUTPUT):
+        (folder / name).unlink(missing_ok=True)
+    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
+    (folder / DECK).write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(folder / LOG, "w") as log:
+        try:
+            completed = subprocess.run([ngspice, "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       env=environment, timeout=TIMEOUT, check=False)
+        except subprocess.TimeoutExpired:
+            raise MarginError(f"ngspice ran past the {TIMEOUT} s crash guard") from None
+    check_log((folder / LOG).read_text(), folder / LOG)
+    if completed.returncode:
+        raise MarginError(f"ngspice exited with {completed.returncode}, see {folder / LOG}")
+    output = folder / OUTPUT
+    return output, output.read_text() if output.is_file() else ""
+
+
 def simulate(bench, folder, ngspice, models, osdi):
     """Run one bench in its own folder and judge it; a run that fails gives a result with its error."""
     start = time.monotonic()
     say(f"start {bench.cell} {bench.corner.name}")
     try:
-        folder.mkdir(parents=True, exist_ok=True)
-        for name in (LOG, OUTPUT):
-            (folder / name).unlink(missing_ok=True)
-        (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
-        (folder / DECK).write_text(deck(bench, models))
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-        with open(folder / LOG, "w") as log:
-            try:
-                completed = subprocess.run([ngspice, "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                           env=environment, timeout=TIMEOUT, check=False)
-            except subprocess.TimeoutExpired:
-                raise MarginError(f"ngspice ran past the {TIMEOUT} s crash guard") from None
-        check_log((folder / LOG).read_text(), folder / LOG)
-        if completed.returncode:
-            raise MarginError(f"ngspice exited with {completed.returncode}, see {folder / LOG}")
-        output = folder / OUTPUT
-        text = output.read_text() if output.is_file() else ""
+        output, text = run(folder, deck(bench, models), ngspice, osdi)
         result = judge(bench, parse(text, bench.names(), output))
     except (MarginError, OSError) as error:
         result = Result(bench.cell, bench.corner.name, error=str(error))
@@ -522,29 +610,58 @@ def tools():
     return ngspice, models, osdi
 
 
-def main(cells=None, corners=None, jobs=None):
+def chosen(cells, folder=CELLS):
+    """The cells to bench: those named, or every cell of the folder with a CK port."""
+    if cells:
+        return list(dict.fromkeys(cells))
+    found, skipped = benched_cells(folder)
+    for cell, reason in skipped.items():
+        print(f"not benched: {cell} {reason}")
+    return found
+
+
+def plan_runs(cells, corners, folder=CELLS, biases=None):
+    """Every bench of a run in print order, at the fixture's bias or at each corner's own."""
+    benches = [plan(cell, corner, folder, bias=FIXTURE if biases is None else biases[corner.name])
+               for cell in cells for corner in corners]
+    if not benches:
+        raise MarginError(f"{folder}: no cell to bench, and a run without a bench proves nothing")
+    return benches
+
+
+def main(cells=None, corners=None, jobs=None, swing=None, folder=CELLS):
+    if swing is not None and not 0 < swing < 1:
+        raise MarginError(f"the swing is a share of VDD between 0 and 1, not {swing:g}")
     ngspice, models, osdi = tools()
     known = read_corners()
     if unknown := [name for name in corners or [] if name not in known]:
         raise MarginError(f"unknown corner {unknown[0]}; the corners are {', '.join(known)}")
-    corners = list(dict.fromkeys(corners or known))
+    corners = [known[name] for name in dict.fromkeys(corners or known)]
     if jobs is None:
         jobs = os.cpu_count() or 1
     if jobs < 1:
         raise MarginError(f"at least one worker is needed, not {jobs}")
 
     # Collect the cells and plan every run before starting any
-    if not cells:
-        cells, skipped = benched_cells()
-        if skipped:
-            print(f"not benched, neither a latch nor a flip-flop of latches: {', '.join(skipped)}")
-    benches = [plan(cell, known[corner]) for cell in dict.fromkeys(cells) for corner in corners]
+    cells = chosen(cells, folder)
+    benches = plan_runs(cells, corners, folder)
     pending = pending_keys()
-    print(f"axmel: {len(benches)} ngspice runs on {jobs} workers", flush=True)
 
-    # Run in parallel and report in plan order
     start = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
+        # Measure the load at each corner for a study run, and plan again at its swing
+        if swing is not None:
+            futures = {corner.name: pool.submit(measure_load, corner, swing, BUILD / "load" / corner.name, ngspice,
+                                                models, osdi)
+                       for corner in corners}
+            biases = {name: future.result() for name, future in futures.items()}
+            for name, bias in biases.items():
+                print(f"bias {name:5} R_load {bias.resistance:7.1f} ohm  tail {bias.current * 1e6:6.1f} uA  "
+                      f"swing {bias.swing * 1e3:5.1f} mV")
+            benches = plan_runs(cells, corners, folder, biases)
+
+        # Run in parallel and report in plan order
+        print(f"axmel: {len(benches)} ngspice runs on {jobs} workers", flush=True)
         futures = [pool.submit(simulate, bench, BUILD / bench.cell / bench.corner.name, ngspice, models, osdi)
                    for bench in benches]
         results = [future.result() for future in futures]
@@ -553,5 +670,7 @@ def main(cells=None, corners=None, jobs=None):
             print(f"{result.cell} {result.corner}")
             print("".join(f"  {note}\n" for note in result.notes), end="")
     status = report(results, pending)
+    if swing is not None:
+        print(f"Study run at a swing of {swing:g} x VDD, judged on the same limits.")
     print(f"axmel: margins {'failed' if status else 'passed'} in {time.monotonic() - start:.1f} s wall time")
     return status

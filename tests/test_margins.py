@@ -4,9 +4,10 @@ import re
 
 import pytest
 
-from axmel import cdl, margins
+from axmel import cdl, cli, margins
 
 TYP = margins.read_corners()["typ"]
+FAST = margins.read_corners()["fast"]
 
 
 @pytest.fixture
@@ -292,3 +293,123 @@ def test_mirror_copies_the_conventional_tail(tmp_path):
                                                          "XMTAIL nt VBN VSS VSS sg13_lv_pmos"))
     with pytest.raises(margins.MarginError, match="XMTAIL of mcml_latch is sg13_lv_pmos"):
         margins.reference_tail(tmp_path / "mcml_latch.cdl")
+
+
+def scratch(folder, cell, *renames):
+    """A copy of a library cell's CDL in a scratch folder, with some words renamed."""
+    text = (margins.CELLS / f"{cell}.cdl").read_text()
+    for old, new in renames:
+        assert old in text, old
+        text = text.replace(old, new)
+    (folder / f"{cell}.cdl").write_text(text)
+
+
+def test_latch_with_renamed_switches_fails(tmp_path):
+    scratch(tmp_path, "mcml_latch")
+    scratch(tmp_path, "mcml_latch_split", ("XMCLK0 ", "XMSW0 "), ("XMCLK1 ", "XMSW1 "))
+    print("mcml_latch_split with XMSW0/1 for XMCLK0/1 beside a plain mcml_latch")
+    says = r"mcml_latch_split has a CK port but is neither a latch with clock switches XMCLK\*"
+    with pytest.raises(margins.MarginError, match=says):
+        margins.chosen(None, tmp_path)
+    with pytest.raises(margins.MarginError, match=says):
+        margins.plan("mcml_latch_split", TYP, tmp_path)
+
+
+@pytest.mark.parametrize("cells", [(), ("cml_tap",), ("cml_tap", "mcml_array")])
+def test_folder_without_a_benchable_cell_fails(tmp_path, capsys, cells):
+    for cell in cells:
+        scratch(tmp_path, cell)
+    with pytest.raises(margins.MarginError, match="no cell to bench"):
+        margins.main(folder=tmp_path)
+    printed = capsys.readouterr().out
+    print("folder holding", ", ".join(cells) or "no cell", "fails to plan after:", printed, sep="\n")
+    for cell in cells:
+        assert f"not benched: {cell} has no CK port" in printed
+
+
+def test_library_plans_every_latch_kind_and_the_flip_flop(capsys):
+    corners = list(margins.read_corners().values())
+    benches = margins.plan_runs(margins.chosen(None), corners)
+    printed = capsys.readouterr().out
+    planned = {(bench.cell, bench.corner.name) for bench in benches}
+    print(printed, sorted(planned))
+    assert planned == {(cell, corner.name) for corner in corners
+                       for cell in ("mcml_latch", "mcml_latch_fbclk", "mcml_latch_split", "mcml_msff")}
+    assert len(benches) == len(planned)
+    assert "not benched: cml_tap has no CK port\n" in printed
+    assert "not benched: mcml_array has no CK port but clock ports CK0 CKB0 CK1 CKB1" in printed
+
+
+@pytest.mark.parametrize("corner, share, resistance, swing, current", [
+    (FAST, 1 / 3, 1778.5, 0.440, 247.40e-6),
+    (TYP, 0.3333, 2000.0, 0.39996, 199.98e-6),
+    (margins.read_corners()["slow"], 0.32, 2179.0, 0.3456, 158.61e-6),
+])
+def test_reference_current_by_hand(corner, share, resistance, swing, current):
+    bias = margins.study_bias(corner, share, resistance)
+    print(corner.name, bias)
+    assert bias.swing == pytest.approx(swing, rel=1e-6)
+    assert bias.current == pytest.approx(current, rel=1e-4)
+    assert bias.resistance == resistance
+
+
+def test_deck_lines_at_a_share_of_vdd(cases):
+    bias = margins.study_bias(FAST, 1 / 3, 1778.5)
+    lines = margins.deck(margins.plan("margins_latch", FAST, cases, bias=bias), "/models").splitlines()
+    print("\n".join(line for line in lines if line.startswith(("V", "IREF", ".ic v(ck1d1"))))
+    assert {"VVDD vdd 0 1.32", "VHI hi 0 1.32", "VLO lo 0 0.88", "IREF vdd vbn 247.399u"} <= set(lines)
+    assert {".ic v(ck1d1_q)=1.3200", ".ic v(ck1d1_qb)=0.8800"} <= set(lines)
+
+    # Keep the fixture's levels without the option
+    lines = margins.deck(margins.plan("margins_latch", FAST, cases), "/models").splitlines()
+    assert {"VHI hi 0 1.32", "VLO lo 0 0.92", "IREF vdd vbn 200u", ".ic v(ck1d1_qb)=0.9200"} <= set(lines)
+
+
+def test_load_deck_places_the_resistor_as_drawn():
+    lines = margins.load_deck(FAST, "/models", margins.load_resistor(), 0.44).splitlines()
+    print("\n".join(lines))
+    assert '.lib "/models/cornerRES.lib" res_bcs' in lines and ".temp -40" in lines
+    assert {"VVDD vdd 0 1.32", "VSWING vdd out 0.44", "XRLOAD0 vdd out vss rppd w=5e-07 l=3.6e-06 b=0",
+            f"print {margins.CURRENT} > {margins.OUTPUT}"} <= set(lines)
+
+
+def test_canned_load_reading(cases):
+    resistance = margins.read_resistance((cases / "margins_load_fast.txt").read_text(), 0.44)
+    print(f"{resistance:.1f} ohm")
+    assert resistance == pytest.approx(0.44 / 2.47379e-4)
+
+
+@pytest.mark.parametrize("text, says", [
+    ("i(vswing) = -2.47379e-0A\n", "unparsed line"),
+    ("i(vswing) -2.47379e-04\n", "unparsed line"),
+    ("i(vswing) = nan\n", "is nan"),
+    ("", "no readings"),
+    ("v(out) = 8.8e-01\n", r"no reading of i\(vswing\)"),
+    ("i(vswing) = 2.47379e-04\n", "no current runs from VDD"),
+    ("i(vswing) = 0.0\n", "no current runs from VDD"),
+])
+def test_bad_load_reading_fails(text, says):
+    print(repr(text))
+    with pytest.raises(margins.MarginError, match=says):
+        margins.read_resistance(text, 0.44)
+
+
+def test_load_resistance_in_ngspice(tmp_path):
+    # By hand from the kit's rppd: its sheet resistance over l / (w + 6 nm), and 35 ohm um over w at each end
+    sheet = {"typ": 260.0, "slow": 286.0, "fast": 234.0}
+    tools = margins.tools()
+    for name, corner in margins.read_corners().items():
+        bias = margins.measure_load(corner, 0.3333, tmp_path / name, *tools)
+        hand = sheet[name] * 3.6 / 0.506 + 2 * 35 / 0.5
+        print(f"{name}: {bias.resistance:.1f} ohm, by hand {hand:.1f} ohm, tail {bias.current * 1e6:.1f} uA")
+        assert bias.resistance == pytest.approx(hand, rel=0.05)
+        assert bias.current * bias.resistance == pytest.approx(0.3333 * corner.vdd)
+
+
+@pytest.mark.parametrize("share", [0.0, 1.0, -0.2, 1.5, float("nan"), float("inf")])
+def test_share_outside_zero_to_one_fails(share):
+    with pytest.raises(margins.MarginError, match="between 0 and 1"):
+        margins.main(swing=share)
+    status = cli.main(["margins", "--swing", str(share)])
+    print(share, "exit status", status)
+    assert status == 2
