@@ -84,7 +84,7 @@ def test_array_generator_refuses_a_bad_row(tmp_path, monkeypatch):
 
 
 def test_clock_drivers_between_taps_fail():
-    # Second review, case 2: four two-slice clock drivers of 0.8 mA obey a rule by slice count, yet put
+    # Review of the architecture's text, case 2: four two-slice clock drivers of 0.8 mA obey a rule by slice count, yet put
     # 1.6 mA on each end of the rail
     row = ["cml_tap", "cml_buf_4", "cml_buf_4", "cml_buf_4", "cml_buf_4", "cml_tap"]
     currents = {"cml_tap": 0.0, "cml_buf_4": 0.8}
@@ -159,6 +159,18 @@ def test_worst_strap_either_order():
     one = rails.check_rows([["cml_tap", "big", "small", "cml_tap"]] * 3, currents, SIZES)
     other = rails.check_rows([["cml_tap", "small", "big", "cml_tap"]] * 3, currents, SIZES)
     assert one == pytest.approx(other) == pytest.approx(3 * 0.35)
+
+
+@pytest.mark.parametrize("row, heavy", [
+    (["cml_tap", "big", "small", "cml_tap"], 0),
+    (["cml_tap", "small", "big", "cml_tap"], 21.6),
+])
+def test_heavier_strap_either_side_fails(row, heavy):
+    # Four rows put 1.4 mA into one tap column and 1.0 mA into the other; a 0.6 um strap carries 1.2 mA
+    currents = {"cml_tap": 0, "big": 0.4, "small": 0.2}
+    with pytest.raises(rails.RailError, match=f"straps over x = {heavy:g} um carry 1.400 mA") as caught:
+        rails.check_rows([row] * 4, currents, SIZES, strap_width=0.6)
+    print(caught.value)
 
 
 def test_no_rows_fail():

@@ -146,6 +146,8 @@ def test_report(tmp_path, capsys):
     passing = write_gds(tmp_path, two_lines("Metal2", 1.0, 0.24), "passing.gds")
     assert widemetal.report([passing]) == 0
     assert widemetal.report([passing, failing]) == 1
+    # A failing file ahead of a passing one still fails the run
+    assert widemetal.report([failing, passing]) == 1
     output = capsys.readouterr().out
     print(output)
     assert f"wide-metal spacing of {failing}: 1 violations of M1.e M1.f M2.e" in output
