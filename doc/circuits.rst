@@ -216,8 +216,12 @@ more than 1 mV over the last fifth of the run fails. In the flip-flop both latch
 copy are judged. VBN comes from the 200 uA mirror described above. The command
 fails when a figure misses its margin, unless signoff/pending lists the cell
 as ``axmel:margins:CELL``, and it fails on any ngspice error or unread value.
-``make test`` runs it after the build. mcml_array is not benched separately,
-because it holds the same schematics.
+``make test`` runs it after the build. Every cell of cells/ whose schematic
+has a CK port must be benched, so a latch whose clock switches are not named
+XMCLK fails the run instead of being left out, and so does a run that plans
+no bench at all. Cells without a CK port (cml_tap, and mcml_array with its
+ports CK0 and CK1) are printed as not benched. mcml_array holds the same
+schematics as the cells it places.
 
 The figures below are from ``axmel margins`` on 2026-12-20, on the committed
 schematics after the sizing for toggle rate. Swing and tail current are the
@@ -327,6 +331,70 @@ As a hand calculation of the swing, the kit's rppd model gives 260 ohm/sq x
 3.6 um / 0.506 um plus 35 ohm um / 0.5 um at each head, about 1.99 kohm, and
 190.2 uA across it is 0.379 V, within 1.6% of the bench's 373 mV at typ.
 
+Margins at the swing of the bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+cml_bias will hold the swing at a share of VDD instead of the fixture's
+200 uA, so the tail current follows each corner's load and VDD. The margin
+of a conducting data device is roughly its VTH less the swing, and both move
+the wrong way at the fast corner. ``axmel margins --swing SHARE`` is a study
+run of that case. At each corner it measures the load resistor of
+mcml_latch (rppd, 0.5 um by 3.6 um) with one ngspice operating point, sets
+the mirror's current to SHARE x VDD over that resistance, and drives every
+input between VDD and VDD - SHARE x VDD. It gates nothing, and the gate in
+``make test`` keeps the 200 uA mirror until cml_bias exists.
+
+The two study runs on 2026-12-20 gave these least figures over
+mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff. The load
+measured 1968 ohm at typ, 2179 ohm at slow and 1779 ohm at fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Swing
+     - Corner
+     - Tail (uA)
+     - Least saturation margin (mV)
+     - Least off margin (mV)
+   * - VDD / 3
+     - typ
+     - 203
+     - 102.6
+     - 127.4
+   * -
+     - slow
+     - 165
+     - 111.8
+     - 111.6
+   * -
+     - fast
+     - 247
+     - 43.8, misses
+     - 128.3
+   * - 0.32 VDD
+     - typ
+     - 195
+     - 114.8
+     - 116.8
+   * -
+     - slow
+     - 159
+     - 118.9
+     - 102.3
+   * -
+     - fast
+     - 238
+     - 58.4
+     - 116.6
+
+At VDD / 3 every cell misses the 50 mV saturation margin at the fast
+corner (43.8 mV in mcml_latch_split, 48.6 mV in the others), on the
+conducting data device. At 0.32 VDD every figure is met, with the least
+saturation margin at fast (58.4 mV, mcml_latch_split) and the least off
+margin at slow (102.3 mV, the slave of mcml_msff). cml_bias must therefore
+set VRB near 0.68 VDD, not two thirds, and the slow corner's off margin
+leaves little room for a smaller swing.
+
 Toggle rate
 -----------
 
@@ -334,15 +402,19 @@ An MCML cell draws its tail current at every clock, so it earns its power
 only by speed. ``axmel rate`` finds the highest clock at which a
 divide-by-two works, for mcml_msff in toggle (D taken from QB) and for a
 divider of two latches of each kind. For comparison it runs the kit's
-sg13g2_dfrbpq_1 with an sg13g2_inv_1 from Q back to D, from the kit's own
-schematic netlist.
+sg13g2_dfrbpq_1 with an sg13g2_inv_1 from Q back to D, on the netlists that
+``signoff extract`` writes for them, as for the project's own cells.
 
 Each run starts in a fixed state and lasts 16 clock periods, with clock
-ramps of an eighth of the period. In the second half of each of the last 8
-periods, one output must reach VDD - 0.12 V and the other VDD - 0.28 V, the
-specification's levels, and the sense must alternate. mcml_msff is judged
-on Q after each rising edge and on M after each falling edge. The kit's
-flip-flop is judged on Q against 0.9 VDD and 0.1 VDD. A bisection of 8
+ramps of an eighth of the period. Over the last 8 periods Q - QB must change
+sign exactly once a clock period, so 8 times, each change between half a
+period and one and a half periods after the one before. Each half period
+between two changes is then judged on its own: the output that went high
+must reach VDD - 0.12 V and the other VDD - 0.28 V, the specification's
+levels. A runt that flips the outputs back after a change therefore fails,
+and a full swing that comes late in the period passes. mcml_msff is judged
+on Q and on M. The kit's flip-flop is judged on Q alone, with its changes
+taken at VDD / 2 and its levels at 0.9 VDD and 0.1 VDD. A bisection of 8
 steps between 0.5 and 16 GHz finds the top clock to about 0.06 GHz, and
 then every clock of a 0.5 GHz grid up to it must pass too, because a
 divider can fail at a low clock while it passes near its top. VBN comes
@@ -358,9 +430,13 @@ clock driver's share. For the kit's CMOS clock the driver's share is the
 charge of each period, C x VDD x f.
 
 ``signoff run`` runs the bench as its bench rate on the extracted cells at
-every corner, and the specification's row msff_toggle (a stretch row, at
-least 12 GHz) reads its figure rate.msff_toggle_ghz. The kit's cells are
-not extracted, which favours them somewhat. tests/test_rate.py checks the
+every corner. The specification's row msff_toggle (at least 4.0 GHz at
+every corner) and its stretch row msff_toggle_goal (6.0 GHz) read the figure
+rate.msff_toggle_ghz. The bench's cell list in signoff/mcml.toml names the
+kit's two cells, so signoff extracts them too. When you run
+``axmel rate --schematic``, the kit unit still reads the netlists of
+``signoff extract signoff/mcml.toml sg13g2_dfrbpq_1 sg13g2_inv_1``, which the
+command runs first. tests/test_rate.py checks the
 bench against a second simulation: it finds the latch divider's top clock
 on the schematic at typ, and a plain transient judged by its own samples
 must divide at 0.9 times that clock and fail at 1.1 times it. At 2 GHz the
@@ -371,10 +447,13 @@ extracted divider, 24.8 fF for each 16 um switch, also agrees with the
 design review's separate charge measurement of 24.6 fF (S5).
 
 The table gives the figures of ``signoff sim signoff/mcml.toml rate`` on
-2026-12-20 at typ and slow, on the extracted cells. Power and GHz/mW are
-those of the whole divider, two latches or one flip-flop, at typ. The VBN
-load is that of an ngspice AC run of each schematic at typ, the method of
-the design review's S4.
+2026-12-20 at typ and slow, with the judge of half periods between output
+changes, on the extracted cells. Power and GHz/mW are those of the whole
+divider, two latches or one flip-flop, at typ. The VBN load is that of an
+ngspice AC run of each schematic at typ, the method of the design review's
+S4, and is not an extracted figure. The third design review's AC run on
+the extracted mcml_latch gave 28.8 to 31.4 fF over the corners, which was
+not repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -385,46 +464,46 @@ the design review's S4.
      - GHz/mW
      - GHz/mW with clock driver
      - CK load per cell (fF)
-     - VBN load per cell (fF)
+     - VBN load per cell, schematic (fF)
      - Area per cell (um2)
    * - two mcml_latch
-     - 5.40 / 4.74
-     - 446
-     - 12.1
-     - 5.55
+     - 5.65 / 4.92
+     - 445
+     - 12.7
+     - 5.66
      - 12.7
      - 27.2
      - 145
    * - two mcml_latch_split
-     - 4.68 / 4.13
-     - 452
-     - 10.4
-     - 5.19
-     - 12.5
+     - 4.74 / 4.19
+     - 451
+     - 10.5
+     - 5.22
+     - 12.6
      - 27.3
      - 145
    * - two mcml_latch_fbclk
-     - 5.34 / 4.74
+     - 5.59 / 4.86
      - 446
-     - 12.0
-     - 5.52
+     - 12.5
+     - 5.64
      - 12.7
      - 27.2
      - 145
    * - mcml_msff
-     - 5.46 / 4.80
+     - 5.71 / 4.98
      - 446
-     - 12.2
-     - 5.54
-     - 25.7
+     - 12.8
+     - 5.64
+     - 25.9
      - 54.1
      - 290
    * - sg13g2_dfrbpq_1 and sg13g2_inv_1
-     - 2.86 / 1.77
-     - 152
-     - 18.8
-     - 17.1
-     - 3.8 (0 to VDD)
+     - 2.74 / 1.65
+     - 162
+     - 17.0
+     - 15.7
+     - 3.3 (0 to VDD)
      - none
      - 54.4
 
@@ -432,7 +511,16 @@ The MCML dividers reach about twice the kit flip-flop's top clock, at
 about a third of its GHz/mW when the clock driver is counted. The kit
 flip-flop's power is mostly switching, so it falls with the clock, while an
 MCML divider draws the same current at any clock. At the fast corner the
-dividers reach 5.1 to 5.8 GHz and the kit flip-flop 4.4 GHz.
+dividers reach 5.16 to 6.19 GHz and the kit flip-flop 4.31 GHz. mcml_msff
+meets msff_toggle at every corner, with 4.98 GHz at slow against 4.0 GHz,
+and misses the stretch row msff_toggle_goal at typ and slow (6.19 GHz at
+fast), which signoff/pending lists.
+
+Against the earlier judge, which looked only at the second half of each
+half period after a clock edge, the MCML top clocks rose by 0.06 to
+0.25 GHz, because a full swing that ends after that window now passes. The
+kit's divider fell from 2.86 to 2.74 GHz at typ and from 1.77 to 1.65 GHz
+at slow, with the new judge and the extracted netlists together.
 
 As a hand check of the VBN load, the square-law gate charge of the tail,
 2/3 Cox W L with the model's 2.24 nm oxide (15.4 fF/um2), is 25.7 fF, and
@@ -446,8 +534,10 @@ The latches are sized for the highest toggle rate per milliwatt at 200 uA
 with the clock driver's share counted. The first sizes (16 um clock
 switches) put about 50 fF on each clock net of a divider, which needs
 0.87 mA of driver current at 5.5 GHz, more than twice the two tails'
-0.39 mA. The same bench, on the extracted cells with the first sizes, gives
-these figures.
+0.39 mA. The same bench, on the extracted cells with the first sizes, gave
+these figures. The first sizes' columns are from the earlier judge, with
+windows fixed to the clock, and were not rerun. The columns for the sizes
+of today are from the run of the section above.
 
 .. list-table::
    :header-rows: 1
@@ -463,30 +553,30 @@ these figures.
      - 5.46 / 4.80
      - 11.6
      - 3.62
-     - 5.40 / 4.74
-     - 12.1
-     - 5.55
+     - 5.65 / 4.92
+     - 12.7
+     - 5.66
    * - two mcml_latch_split
      - 4.68 / 4.13
      - 9.9
      - 3.44
-     - 4.68 / 4.13
-     - 10.4
-     - 5.19
+     - 4.74 / 4.19
+     - 10.5
+     - 5.22
    * - two mcml_latch_fbclk
      - 5.46 / 4.80
      - 11.6
      - 3.63
-     - 5.34 / 4.74
-     - 12.0
-     - 5.52
+     - 5.59 / 4.86
+     - 12.5
+     - 5.64
    * - mcml_msff
      - 5.53 / 4.86
      - 11.7
      - 3.61
-     - 5.46 / 4.80
-     - 12.2
-     - 5.54
+     - 5.71 / 4.98
+     - 12.8
+     - 5.64
 
 ``scripts/latch_sweep.py`` searched the sizes. It writes a copy of
 cells/mcml_latch.cdl for each of 90 candidates (clock switches of 6, 8, 10,
@@ -494,8 +584,9 @@ cells/mcml_latch.cdl for each of 90 candidates (clock switches of 6, 8, 10,
 8.1 um, and tails of 20 um by 0.5 um or 10 um by 0.25 um), runs the margin
 bench at every corner and the rate bench's latch divider on the schematic
 at typ and slow, and sorts them by GHz/mW with the clock driver. Its run on
-2026-12-20 (6 minutes on 8 cores) gave these leading candidates, with the
-margins least over the three corners.
+2026-12-20 with the judge of half periods between output changes (9 minutes
+on 8 cores) gave these leading candidates, with the margins least over the
+three corners.
 
 .. list-table::
    :header-rows: 1
@@ -505,41 +596,41 @@ margins least over the three corners.
      - Top clock typ (GHz)
      - GHz/mW
      - with clock driver
-   * - 6, 4.5, 4.5, 20 x 0.5
-     - 18 / 61, misses both
+   * - 6, 4.5, 4.5, 10 x 0.25
+     - 28 / 67, misses both
      - 8.31
-     - 18.3
-     - 7.51
+     - 19.1
+     - 7.68
    * - 6, 5.4, 6, 10 x 0.25
      - 46 / 84, misses both
-     - 7.16
-     - 16.3
-     - 7.24
+     - 7.52
+     - 17.2
+     - 7.38
    * - 8, 5.4, 6, 10 x 0.25
      - 62 / 101
-     - 7.16
-     - 16.2
-     - 6.21
+     - 7.71
+     - 17.4
+     - 6.38
    * - 8, 7.2, 6, 10 x 0.25
      - 62 / 103
-     - 6.80
-     - 15.3
-     - 6.14
+     - 7.40
+     - 16.7
+     - 6.34
    * - 8, 7.2, 8.1, 10 x 0.25 (chosen)
      - 78 / 117
-     - 6.13
-     - 13.8
-     - 5.87
+     - 6.49
+     - 14.6
+     - 6.00
    * - 10, 5.4, 6, 10 x 0.25
      - 73 / 112
-     - 7.10
-     - 15.9
-     - 5.44
+     - 7.77
+     - 17.5
+     - 5.60
    * - 16, 7.2, 8.1, 20 x 0.5 (first sizes)
      - 59 / 146
-     - 6.13
-     - 13.0
-     - 3.82
+     - 6.68
+     - 14.2
+     - 3.91
 
 The clock driver's share settles the clock switches. A switch loads its
 clock pin with about 1.6 fF per um, and the top clock hardly depends on the
@@ -575,7 +666,7 @@ swept.
 
 The output nets set the speed. In the extraction of mcml_latch, Q carries
 4.5 fF and QB 4.8 fF of wiring, and the extracted divider tops out at
-5.40 GHz against 6.13 GHz on the schematic with its 3 fF of wiring on each
+5.65 GHz against 6.49 GHz on the schematic with its 3 fF of wiring on each
 net.
 
 cml_tap

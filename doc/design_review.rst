@@ -3,9 +3,9 @@ Design review
 
 AXMEL is a library of MOS current-mode logic cells for IHP SG13G2 at 1.2 V,
 drawn as differential slices of one height, and the PRBS7 loopback test chip
-that proves them in silicon. This document lists the faults found in the two
-reviews of the architecture, with the fix each one received and the test or
-run that shows it holds today.
+that proves them in silicon. This document lists the faults found in the
+three reviews of the architecture, with the fix each one received and the
+test or run that shows it holds today.
 
 The project so far holds the slice template, kit access, the three latch
 kinds mcml_latch, mcml_latch_split and mcml_latch_fbclk, the flip-flop
@@ -75,8 +75,9 @@ R10, with the severity given there.
      - The replica's tail ran at 0.72 to 0.80 V while a cell's tail sits near
        0.35 to 0.5 V. At the slow corner a transparent latch then drew 138 uA
        against the replica's 162 uA and swung 0.30 V.
-     - The replica is a whole conducting half-circuit, VRB is set to two
-       thirds of VDD by an rppd divider, and cml2cmos compares A with AB.
+     - The replica is a whole conducting half-circuit, VRB is set by an
+       rppd divider (near 0.68 VDD after T7), and cml2cmos compares A
+       with AB.
      - not yet: comes with cml_bias and its dc, startup and loop benches, and
        with cml2cmos for its threshold sweep. Until then the logic check feeds
        VBN from a 200 uA mirror in a fixture.
@@ -185,7 +186,7 @@ The swing limit is the specification's range, as quoted in the AXMEL
 architecture, section Circuits at 1.2 V.
 
 Findings of the second review, after the first cells
------------------------------------------------------
+----------------------------------------------------
 
 The second review judged the drawn mcml_latch, cml_tap and mcml_array, and a
 sign-off run found S6. The severities are those of the review.
@@ -247,7 +248,7 @@ sign-off run found S6. The severities are those of the review.
      - The loop keeps 60 degrees by its own compensation, a smaller tail
        gate, or both, judged at one cell and at mcml_array. The sizing for
        toggle rate took the tail to 10 um by 0.25 um, 27 fF on VBN in the
-       same AC run (89 fF for the old tail), so mcml_array's eight latches
+       same AC run on the schematic (89 fF for the old tail), so mcml_array's eight latches
        now load VBN with about 0.22 pF before wiring.
      - not yet: comes with cml_bias and its loop bench, whose row
        bias_phase_margin is on the pending list.
@@ -272,8 +273,150 @@ sign-off run found S6. The severities are those of the review.
        [routed] entry of signoff/mcml.toml.
      - not yet: comes with mcml_block.
 
+Findings of the third review, after the sizing
+----------------------------------------------
+
+The third review read the three landings after the first cells, tried
+breaks of the benches, simulated the toggle rate with decks of its own and
+swept tail current and swing on the schematic. It gave no severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 8 25 25 25
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - The conventional latch cannot reach 10 GHz with the margins kept.
+     - not graded
+     - A schematic divider with every margin kept tops out at 6.65 GHz
+       (typ) at 200 uA, 7.66 GHz at 400 uA and 8.30 GHz at 800 uA, and no
+       0.3 V sizing keeps the off margin.
+     - None in the cells. The locked row msff_toggle binds at 4.0 GHz at
+       every corner, and msff_toggle_goal is a stretch row at 6.0 GHz.
+       More speed comes from drive variants.
+     - The rate bench in ``signoff run`` at every corner: 4.98 GHz at slow
+       in ``signoff sim signoff/mcml.toml rate`` on 2026-12-20. The unmet
+       stretch row is on the pending list. For the drive variants, not
+       yet: comes with the drive variants.
+   * - T2
+     - The rate bench judges its outputs in windows fixed to the clock.
+     - not graded
+     - mcml_msff divided cleanly at 5.50 to 5.75 GHz at typ, but the bench
+       stopped at 5.46 GHz. A runt of a tenth of a period after each output
+       change passed, because the first half after an edge was never
+       judged.
+     - Q - QB must change sign once a clock period, 8 times in the last 8
+       periods, and each half period between two changes is judged on its
+       own levels.
+     - tests/test_rate.py: the runt fails, a change 0.7 periods after the
+       edge passes, and a minus that is stuck or misses either level fails,
+       as does the same with plus and minus exchanged. The bench now gives
+       5.71 GHz at typ for mcml_msff.
+   * - T3
+     - The kit's divider is simulated from its schematic netlist.
+     - not graded
+     - On signoff's extracted netlists the kit's divider reaches 2.70 GHz
+       (typ) and 1.60 GHz (slow), against 2.86 and 1.77 GHz from the
+       schematic netlist.
+     - The bench's cell list names sg13g2_dfrbpq_1 and sg13g2_inv_1, so
+       signoff extracts them. ``axmel rate --schematic`` runs
+       ``signoff extract`` for them first.
+     - tests/test_rate.py: an extraction without the kit's cells fails, and
+       so does a failed ``signoff extract``. The bench gives 2.74 and
+       1.65 GHz in the run above.
+   * - T4
+     - The margin bench passes when it benches nothing.
+     - not graded
+     - A latch whose switches were renamed was dropped as not benched, and
+       a run with no cell benched ended with status 0.
+     - Every cell with a CK port is benched or the run fails, and a run
+       that plans no bench fails.
+     - tests/test_margins.py: the renamed latch and folders with no
+       benchable cell fail, and the library plans all four clocked cells.
+   * - T5
+     - The routed block is missing from the pending list.
+     - not graded
+     - ``signoff run --only routed`` prints N/A, so a run could reach
+       SIGNOFF PASS with no block routed.
+     - The project row axmel:routed:mcml_block until mcml_block replaces it.
+     - The pending list. For the routed check itself, not yet: comes with
+       mcml_block.
+   * - T6
+     - The bias loop is judged below the load range the plan states.
+     - not graded
+     - A loop with 60 degrees at 0.3 pF keeps about 28 degrees at the 2 pF
+       of prbs7_core's VBN net.
+     - The locked rows bias_startup and bias_phase_margin are judged with
+       one latch's VBN load and with 2 pF.
+     - not yet: comes with cml_bias and its startup and loop benches, whose
+       rows are on the pending list, and with prbs7_core's loop row.
+   * - T7
+     - The margins were measured with the fixture's mirror, not with the
+       swing cml_bias will set.
+     - not graded
+     - At fast, a swing of VDD / 3 (about 248 uA on 1.78 kohm) leaves about
+       44 mV of saturation margin on the conducting data device.
+     - ``axmel margins --swing SHARE`` sets each corner's tail for a swing
+       of SHARE x VDD. VRB sits near 0.68 VDD, and msff_toggle binds at
+       4.0 GHz.
+     - The study runs of 2026-12-20 in doc/circuits.rst, section Margins at
+       the swing of the bias: at VDD / 3 every cell misses at fast (43.8 to
+       48.6 mV), at 0.32 VDD all figures hold (58.4 mV and 102.3 mV least).
+       For the benches with cml_bias in the fixture, not yet: comes with
+       cml_bias.
+   * - T8
+     - Drive variants had no CI budget.
+     - not graded
+     - Eight more sequential cells with Liberty at three corners add 8 to
+       23 minutes to a budget that already adds up to 58.
+     - The drive variants bring their own budget line, and wait if the
+       60 minutes cannot hold them.
+     - not yet: comes with the drive variants.
+   * - T9
+     - The chip's 2 GHz clock net was not covered by the fan-out rule.
+     - not graded
+     - cmos2cml at 2.19 kohm driving the divider's two switches takes
+       55.6 ps against the 62.5 ps of T/8 at 2 GHz, before any wire.
+     - A cml_buf_4 sits between cmos2cml and the divider.
+     - not yet: comes with cml_buf_4 and the slow-corner clock bench of
+       prbs7_core.
+
+The same review found these faults in the project's benches and checks,
+outside the findings above. Each new test was seen to fail under the
+review's break, applied to the code and then undone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Fix
+     - Covered by
+   * - The rate judge's check of the minus output was never tested.
+     - Tests with a minus that is stuck or misses a level.
+     - tests/test_rate.py fails with the minus level test made a no-op
+       and with the minus output ignored.
+   * - The strap limit was tested only with equal columns.
+     - A test with the heavier column on either side.
+     - tests/test_rails.py fails when only the first column is checked.
+   * - ``axmel check wide`` was tested only with the failing file last.
+     - A test with the failing file first.
+     - tests/test_widemetal.py fails when the last file decides the
+       status.
+   * - The VBN load of doc/circuits.rst is a schematic figure.
+     - The table says so.
+     - doc/circuits.rst, section Toggle rate.
+   * - The README said that gdsfactory is installed with --no-deps.
+     - Only ihp-gdsfactory is, which the README now says.
+     - The Makefile's venv target.
+
 Cases from a review of the architecture's text
---------------------------------------
+----------------------------------------------
 
 A review of the architecture's text raised three cases.
 Case 2 held for the architecture and is fixed for the template and the array.
@@ -377,8 +520,9 @@ Fix
    8 um clock switches in 4 fingers, a 7.2 um data pair and an 8.1 um hold
    pair in 3 fingers each, and a 10 um by 0.25 um tail in 10 fingers,
    chosen by scripts/latch_sweep.py as the best candidate that keeps a
-   tenth over both margins. The divider then gives 5.40 GHz, 12.1 GHz/mW
-   and 5.55 GHz/mW with the driver. A clock pin carries 12.7 fF instead of
+   tenth over both margins. The divider then gave 5.40 GHz, 12.1 GHz/mW
+   and 5.55 GHz/mW with the driver, and gives 5.65 GHz, 12.7 GHz/mW and
+   5.66 GHz/mW with the judge of T2. A clock pin carries 12.7 fF instead of
    about 25 fF, and VBN 27 fF per latch instead of 89 fF. The slice stays
    9.60 um wide and the pins keep their places.
 

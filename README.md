@@ -19,7 +19,7 @@ Everything the specification asks for that is not built yet is listed in signoff
 
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - KLayout, Magic, Netgen, ngspice, Icarus Verilog and OpenROAD on the PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
-- Python 3.12. The Makefile builds the venv in .venv with uv, which it installs first into build/tools. It installs gdsfactory 9.51 and ihp-gdsfactory 2.0.1 with --no-deps, because axmel reads only its layer table and never imports it.
+- Python 3.12. The Makefile builds the venv in .venv with uv, which it installs first into build/tools. It installs gdsfactory 9.51 with its dependencies, then ihp-gdsfactory 2.0.1 alone with --no-deps, because axmel reads only ihp-gdsfactory's layer table and never imports it.
 
 ## Set-up and use
 
@@ -39,10 +39,11 @@ The command line, once the venv exists:
 | `.venv/bin/axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items |
 | `.venv/bin/axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items |
 | `.venv/bin/axmel check wide FILE ...` | the project's own check of the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f, which the kit's deck misses |
-| `.venv/bin/axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a clock switch, on its schematic at typ, slow and fast; fails below 50 mV and 100 mV |
-| `.venv/bin/axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast |
+| `.venv/bin/axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a CK port, on its schematic at typ, slow and fast; fails below 50 mV and 100 mV, on a CK cell it cannot bench, and when it benches nothing |
+| `.venv/bin/axmel margins --swing SHARE` | a study run of the same margins with each corner's tail set for a swing of SHARE x VDD over that corner's load, and the inputs at that swing |
+| `.venv/bin/axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast; the kit's cells come from `signoff extract`, which it runs first |
 
-`.venv/bin/python scripts/latch_sweep.py` reruns the search that sized the latches: the margin bench and the rate bench's latch divider on 90 candidate schematics, about 6 minutes on 8 cores (doc/circuits.rst, section Toggle rate).
+`.venv/bin/python scripts/latch_sweep.py` reruns the search that sized the latches: the margin bench and the rate bench's latch divider on 90 candidate schematics, about 9 minutes on 8 cores (doc/circuits.rst, section Toggle rate).
 
 `signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner (`signoff sim signoff/mcml.toml rate --corner typ` runs one corner while you work).
 
