@@ -69,6 +69,22 @@ def test_uneven_changes_fail():
     assert "0.20 periods later" in judged(*square(changes))
 
 
+@pytest.mark.parametrize("gap, passes", [(0.51, True), (0.49, False)])
+def test_change_spacing_just_inside_and_past_its_limits(gap, passes):
+    # Gaps alternate between gap and 2 - gap periods, so one lies near half a period and the next near one and a half
+    changes = [(index + 0.25 + (index % 2) * (gap - 1)) * PERIOD for index in range(rate.CYCLES)]
+    failure = judged(*square(changes))
+    assert (failure == "") == passes
+    if not passes:
+        assert f"{gap:.2f} periods later" in failure
+
+
+def test_one_change_missing_or_one_runt_fails():
+    changes = every()
+    assert "changes sense 7 times" in judged(*square(changes[:12] + changes[13:]))
+    assert "changes sense 10 times" in judged(*square(sorted(changes + [12.5 * PERIOD, 12.55 * PERIOD])))
+
+
 def test_judged_span_is_the_last_periods():
     start, end = rate.judged_span(GHZ)
     print(start, end)
