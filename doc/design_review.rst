@@ -554,9 +554,9 @@ CI time
 -------
 
 The table gives the wall time of each step of ``.ci/run``, from its runs on
-clean clones of main at the commit that tests the margin bench's mirror
-(47cd484), on 2026-12-20, once on all 8 cores and once under
-``taskset -c 0,1``.
+clean clones of main at the commit that records the rate bench's new
+figures (00a9c4f), on 2026-12-20, once on all 8 cores and once under
+``taskset -c 0,1``. The commit after it adds three fast unit tests.
 
 .. list-table::
    :header-rows: 1
@@ -565,26 +565,26 @@ clean clones of main at the commit that tests the margin bench's mirror
      - 8 cores
      - 2 cores
    * - Set-up (uv and the venv)
-     - 10 s
-     - 11 s
+     - 14 s
+     - 15 s
    * - Unit tests
-     - 27 s
-     - 28 s
+     - 41 s
+     - 46 s
    * - ``axmel build core``
-     - 8 s
-     - 8 s
+     - 10 s
+     - 10 s
    * - ``axmel margins``
-     - 1 s
      - 2 s
+     - 4 s
    * - ``axmel check wide``
      - 0 s
      - 1 s
    * - ``signoff run signoff/mcml.toml``
-     - 112 s
-     - 356 s
+     - 198 s
+     - 695 s
    * - Whole run
-     - 158 s
-     - 406 s
+     - 265 s
+     - 771 s
 
 Almost all of the sign-off time is its logic check and the rate bench,
 which run side by side. The logic check runs one ngspice transient for
@@ -592,13 +592,18 @@ each cell and corner: counted in schematic devices with the fixture's
 mirror, mcml_latch is 8 devices over 384 ns (about 3,100 MOSFET-ns),
 mcml_latch_split 9 (3,500), mcml_latch_fbclk 10 (3,800), mcml_msff 19
 (7,300) and mcml_array 67 over 1,536 ns (about 103,000 MOSFET-ns), about
-362,000 MOSFET-ns for the fifteen runs. It took 101 s on 8 cores and 346 s
-on 2. The rate bench made 253 ngspice runs of 16 clock periods each, about
-84 for each corner, and took 72 to 81 s a corner with four workers, the
-three corners at once. Its share is the spec step, 81 s on 8 cores and
-254 s on 2. The planted fault adds one rebuild and one lvs (about 10 s).
-``axmel margins`` makes twelve transient runs of about 0.4 s each. The
-unit tests include one narrowed ``signoff run --only drc`` through
-``axmel check drc``, the margin tests' ngspice runs and the rate tests' three
-(about 15 s together). ``axmel build core`` spends most of its time
-importing gdsfactory, and draws the six cells in about 1 s.
+362,000 MOSFET-ns for the fifteen runs. It took 181 s on 8 cores and 674 s
+on 2. The rate bench made about 260 ngspice runs of 16 clock periods each,
+78 to 94 for each corner, and took 128 to 148 s a corner on 8 cores with four
+workers, the three corners at once. Its share is the spec step, 152 s on
+8 cores and 458 s on 2. The kit unit, on the extracted flip-flop and
+inverter, took 25 to 31 s of each corner. The planted fault adds one
+rebuild and one lvs (16 s). The logic check's ngspice work is the same as
+at the previous landing, whose runs gave it 101 s on 8 cores, so this
+machine ran slower today. ``axmel margins`` makes twelve transient
+runs of about 0.4 s each. The unit tests include one narrowed
+``signoff run --only drc`` through ``axmel check drc``, one
+``signoff extract`` of the kit's two cells, the margin tests' ngspice runs
+and the rate tests' three (about 20 s together). ``axmel build core``
+spends most of its time importing gdsfactory, and draws the six cells in
+about 1 s.
