@@ -522,24 +522,31 @@ def worst(figures):
     return min(figures, key=lambda figure: figure[0])
 
 
-def run(folder, text, ngspice, osdi):
-    """Run one deck in its own folder, and give the path and text of its readings."""
+def ngspice_run(folder, text, ngspice, osdi, deck=DECK, output=OUTPUT, timeout=None):
+    """Run one deck in batch mode in its own folder, with one thread, and give the path of its output. A time-out,
+    an error in the log or a non-zero exit fails."""
+    timeout = TIMEOUT if timeout is None else timeout
     folder.mkdir(parents=True, exist_ok=True)
-    for name in (LOG, OUTPUT):
+    for name in (LOG, output):
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
-    (folder / DECK).write_text(text)
+    (folder / deck).write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     with open(folder / LOG, "w") as log:
         try:
-            completed = subprocess.run([ngspice, "-b", DECK], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                       env=environment, timeout=TIMEOUT, check=False)
+            completed = subprocess.run([ngspice, "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                       env=environment, timeout=timeout, check=False)
         except subprocess.TimeoutExpired:
-            raise MarginError(f"ngspice ran past the {TIMEOUT} s crash guard") from None
+            raise MarginError(f"{folder}: ngspice ran past the {timeout} s crash guard") from None
     check_log((folder / LOG).read_text(), folder / LOG)
     if completed.returncode:
         raise MarginError(f"ngspice exited with {completed.returncode}, see {folder / LOG}")
-    output = folder / OUTPUT
+    return folder / output
+
+
+def run(folder, text, ngspice, osdi):
+    """Run one deck in its own folder, and give the path and text of its readings."""
+    output = ngspice_run(folder, text, ngspice, osdi)
     return output, output.read_text() if output.is_file() else ""
 
 

@@ -423,22 +423,12 @@ def vectors(unit):
 
 def simulate(unit, setting, ghz, folder):
     """One run at one clock in its own folder, judged and with its figures."""
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in (LOG, OUTPUT):
-        (folder / name).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in setting.osdi))
-    (folder / DECK).write_text(deck(unit, setting, ghz, setting.bias))
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / LOG, "w") as log:
-        try:
-            completed = subprocess.run([setting.ngspice, "-b", DECK], cwd=folder, stdout=log,
-                                       stderr=subprocess.STDOUT, env=environment, timeout=TIMEOUT, check=False)
-        except subprocess.TimeoutExpired:
-            raise RateError(f"{folder}: ngspice ran past the {TIMEOUT} s crash guard") from None
-    check_log((folder / LOG).read_text(), folder / LOG)
-    if completed.returncode:
-        raise RateError(f"ngspice exited with {completed.returncode}, see {folder / LOG}")
-    waves = read_waves(folder / OUTPUT, vectors(unit))
+    text = deck(unit, setting, ghz, setting.bias)
+    try:
+        output = margins.ngspice_run(folder, text, setting.ngspice, setting.osdi, DECK, OUTPUT, TIMEOUT)
+    except margins.MarginError as error:
+        raise RateError(str(error)) from None
+    waves = read_waves(output, vectors(unit))
     run = Run(ghz)
     for pair in unit.pairs:
         minus = None if pair.minus is None else waves[f"v({pair.minus})"]

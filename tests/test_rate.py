@@ -326,6 +326,26 @@ def test_output_cut_within_a_number_fails(cases, tmp_path):
     print(caught.value)
 
 
+@pytest.mark.parametrize("script, message", [
+    ("sleep 5", "ran past the 0.5 s crash guard"),
+    ("echo Circuit: stopped; exit 1", "ngspice exited with 1"),
+    ("echo Error: unknown subckt", "Error: unknown subckt"),
+    ("true", "empty log"),
+    ("echo Circuit: done", r"waves\.txt: No such file"),
+])
+def test_stopped_ngspice_fails(tmp_path, monkeypatch, script, message):
+    ngspice = tmp_path / "ngspice"
+    ngspice.write_text(f"#!/bin/sh\n{script}\n")
+    ngspice.chmod(0o755)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt mcml_latch D DB CK CKB Q QB VBN VDD VSS\n.ends\n")
+    setting = rate.Setting("typ", VDD, [], {"latch": [netlist]}, tmp_path, str(ngspice), [])
+    monkeypatch.setattr(rate, "TIMEOUT", 0.5)
+    with pytest.raises(rate.RateError, match=message) as caught:
+        rate.simulate(rate.UNITS["latch"], setting, GHZ, tmp_path / "run")
+    print(caught.value)
+
+
 def test_error_line_in_the_log_fails(cases):
     with pytest.raises(rate.RateError, match="Error: unknown subckt") as caught:
         rate.check_log((cases / "rate_error_log.txt").read_text())
