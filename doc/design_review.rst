@@ -556,7 +556,9 @@ CI time
 The table gives the wall time of each step of ``.ci/run``, from its runs on
 clean clones of main at the commit that records the rate bench's new
 figures (00a9c4f), on 2026-12-20, once on all 8 cores and once under
-``taskset -c 0,1``. The commit after it adds three fast unit tests.
+``taskset -c 0,1``. The later commits add seven fast unit tests and run
+the rate bench's ngspice through the margin bench's runner, and CI on
+8 cores took 277 s at 324e19d with the same rate figures.
 
 .. list-table::
    :header-rows: 1
