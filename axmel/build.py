@@ -3,7 +3,7 @@
 import time
 from pathlib import Path
 
-from axmel import cdl, cells
+from axmel import InputError, cdl, cells, kit, template
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ROOT / "cells"
@@ -16,6 +16,50 @@ def log(message):
 
 def schematic(name):
     return cdl.read(CELLS / f"{name}.cdl", name)
+
+
+class RailError(InputError):
+    """A bias rail that a cell does not use joins other metal of the cell."""
+
+
+def check_bias_rails(gds, ports):
+    """A one-row cell draws the bias rails it has no port for as plain metal: the Metal2 rail alone, with no
+    other Metal2 touching it and no Via1 or Via2 cut on it. A rail that joins a net of the cell would join that
+    net to every cell of the row."""
+    import klayout.db as db
+
+    layout = kit.read_gds(gds, RailError)
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise RailError(f"{gds}: {len(tops)} top cells")
+    cell = tops[0]
+
+    def region(name):
+        found = layout.find_layer(*kit.layer(name if "." in name else f"{name}.drawing"))
+        return db.Region(cell.begin_shapes_rec(found)) if found is not None else db.Region()
+
+    frame = region("prBoundary.boundary").bbox()
+    if frame.empty():
+        raise RailError(f"{cell.name}: no outline on prBoundary")
+    if frame.height() != round(template.SLICE_HEIGHT / layout.dbu):
+        return []
+    metal = region("Metal2").merged()
+    checked = []
+    for name, (low, high) in (("VBN", template.VBN_RAIL), ("VRB", template.VRB_RAIL)):
+        if name in ports:
+            continue
+        rail = db.Box(frame.left, round(low / layout.dbu), frame.right, round(high / layout.dbu))
+        touching = list(metal.interacting(db.Region(rail)).each())
+        if not touching or not any(polygon.bbox().contains(rail.p1) and polygon.bbox().contains(rail.p2) for polygon in touching):
+            raise RailError(f"{cell.name}: no plain {name} rail across the cell on Metal2")
+        if len(touching) != 1 or touching[0].num_points() != 4 or touching[0].bbox() != rail:
+            joined = [str(polygon.bbox()) for polygon in touching]
+            raise RailError(f"{cell.name}: the {name} rail, which is no port, joins other Metal2: {', '.join(joined)}")
+        for via in ("Via1", "Via2"):
+            if cuts := list(region(via).interacting(db.Region(rail)).each()):
+                raise RailError(f"{cell.name}: {via} cut on the {name} rail, which is no port, at {cuts[0].bbox()}")
+        checked.append(name)
+    return checked
 
 
 def build_cells(names, out=ROOT / "build"):
@@ -40,6 +84,7 @@ def build_cells(names, out=ROOT / "build"):
             draw.write_gds(cell, path)
             written.append(path)
             subcircuit = schematic(name)
+            check_bias_rails(path, subcircuit.ports)
             directions = {port: subcircuit.directions.get(port, "B") for port in subcircuit.ports}
             written.append(lef.write(path, out / "lef" / f"{name}.lef", directions, HEADER.format(cell=name)))
             log(f"wrote {path.relative_to(out.parent)} and its LEF")

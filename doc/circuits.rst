@@ -451,7 +451,12 @@ The table gives the figures of ``signoff sim signoff/mcml.toml rate`` on
 changes, on the extracted cells. Power and GHz/mW are those of the whole
 divider, two latches or one flip-flop, at typ. The VBN load is that of an
 ngspice AC run of each schematic at typ, the method of the design review's
-S4, and is not an extracted figure. The third design review's AC run on
+S4, and is not an extracted figure. The split latch's row comes from a
+second run of the same command on that day, after its hold tail's drains
+were moved off the VRB rail (see the routed block in doc/block.rst). The
+rail had been part of its nh net, and without it the divider gained
+0.06 GHz at typ and fast and nothing at slow. The other rows did not move
+between the two runs. The third design review's AC run on
 the extracted mcml_latch gave 28.8 to 31.4 fF over the corners, which was
 not repeated here.
 
@@ -475,11 +480,11 @@ not repeated here.
      - 27.2
      - 145
    * - two mcml_latch_split
-     - 4.74 / 4.19
+     - 4.80 / 4.19
      - 451
-     - 10.5
-     - 5.22
-     - 12.6
+     - 10.6
+     - 5.25
+     - 12.5
      - 27.3
      - 145
    * - two mcml_latch_fbclk
@@ -511,7 +516,7 @@ The MCML dividers reach about twice the kit flip-flop's top clock, at
 about a third of its GHz/mW when the clock driver is counted. The kit
 flip-flop's power is mostly switching, so it falls with the clock, while an
 MCML divider draws the same current at any clock. At the fast corner the
-dividers reach 5.16 to 6.19 GHz and the kit flip-flop 4.31 GHz. mcml_msff
+dividers reach 5.22 to 6.19 GHz and the kit flip-flop 4.31 GHz. mcml_msff
 meets msff_toggle at every corner, with 4.98 GHz at slow against 4.0 GHz,
 and misses the stretch row msff_toggle_goal at typ and slow (6.19 GHz at
 fast), which signoff/pending lists.
@@ -560,9 +565,9 @@ of today are from the run of the section above.
      - 4.68 / 4.13
      - 9.9
      - 3.44
-     - 4.74 / 4.19
-     - 10.5
-     - 5.22
+     - 4.80 / 4.19
+     - 10.6
+     - 5.25
    * - two mcml_latch_fbclk
      - 5.46 / 4.80
      - 11.6

@@ -257,3 +257,71 @@ def test_split_latch_refuses_tails_it_cannot_draw_as_one_row(tmp_path, monkeypat
         print("split latch with", new, "must fail:", says)
         with pytest.raises(ValueError, match=says):
             build.build_cells(["mcml_latch_split"], case / "out")
+
+
+def rail_cell(path, extra=(), ported=()):
+    """A one-slice cell with both bias rails on Metal2, plus extra (layer, datatype, box in nm) shapes."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("rail_cell")
+    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 9600, 15120))
+    for low, high in (template.VBN_RAIL, template.VRB_RAIL):
+        cell.shapes(layout.layer(10, 0)).insert(db.Box(0, round(low * 1000), 9600, round(high * 1000)))
+    for layer, datatype, box in extra:
+        cell.shapes(layout.layer(layer, datatype)).insert(box)
+    layout.write(str(path))
+    return path
+
+
+def test_plain_bias_rails_pass(tmp_path):
+    checked = build.check_bias_rails(rail_cell(tmp_path / "plain.gds"), ["VDD", "VSS"])
+    print("checked", checked)
+    assert checked == ["VBN", "VRB"]
+
+
+def test_metal_touching_an_unported_rail_fails(tmp_path):
+    # A drain line that ends on the VRB rail's top edge, as the split latch's hold tail once did
+    touching = (10, 0, db.Box(4000, 2800, 4200, 7000))
+    gds = rail_cell(tmp_path / "touch.gds", [touching])
+    with pytest.raises(build.RailError, match="the VRB rail, which is no port, joins other Metal2") as error:
+        build.check_bias_rails(gds, ["VBN", "VDD", "VSS"])
+    print(error.value)
+
+
+def test_metal_just_clear_of_a_rail_passes(tmp_path):
+    clear = (10, 0, db.Box(4000, 2805, 4200, 7000))
+    gds = rail_cell(tmp_path / "clear.gds", [clear])
+    assert build.check_bias_rails(gds, ["VBN", "VDD", "VSS"]) == ["VRB"]
+
+
+def test_via_on_an_unported_rail_fails(tmp_path):
+    for layer, name in ((19, "Via1"), (29, "Via2")):
+        cut = (layer, 0, db.Box(1500, 1550, 1690, 1740))
+        gds = rail_cell(tmp_path / f"{name}.gds", [cut])
+        with pytest.raises(build.RailError, match=f"{name} cut on the VBN rail") as error:
+            build.check_bias_rails(gds, ["VDD", "VSS"])
+        print(error.value)
+        assert build.check_bias_rails(gds, ["VBN", "VDD", "VSS"]) == ["VRB"]
+
+
+def test_missing_or_short_rail_fails(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("short_rail")
+    cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, 9600, 15120))
+    cell.shapes(layout.layer(10, 0)).insert(db.Box(0, 1400, 9600, 1900))
+    cell.shapes(layout.layer(10, 0)).insert(db.Box(0, 2300, 9500, 2800))
+    layout.write(str(tmp_path / "short.gds"))
+    with pytest.raises(build.RailError, match="no plain VRB rail across the cell") as error:
+        build.check_bias_rails(tmp_path / "short.gds", ["VBN"])
+    print(error.value)
+    with pytest.raises(build.RailError, match="unreadable|not found|can't|cannot|no such"):
+        build.check_bias_rails(tmp_path / "absent.gds", ["VBN"])
+
+
+def test_every_built_cell_keeps_its_unused_rails_plain(built):
+    for name in (*LATCHES, "mcml_msff", "cml_tap"):
+        ports = build.schematic(name).ports
+        checked = build.check_bias_rails(built / "gds" / f"{name}.gds", ports)
+        print(name, "plain rails:", checked)
+        assert checked == (["VRB"] if "VBN" in ports else ["VBN", "VRB"])

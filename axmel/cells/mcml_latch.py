@@ -17,6 +17,8 @@ PAIR_Y = 8.52
 # Metal1 bars that join the strips between rows (y0, y1)
 TAIL_BAR = (4.16, 4.46)
 SPLIT_BAR = (7.34, 7.64)
+# The split latch's hold tail drains climb to Metal2 here, their pads 0.21 um and a little over the VRB rail
+HOLD_VIA_Y = 3.25
 OUTPUT_BAR = (11.40, 11.70)
 # Load resistors, lying along x: centre y of each body
 LOAD_QB_Y = 12.15
@@ -114,13 +116,15 @@ def draw_latch(name, feedback=None):
     clock_pin = mos.gate_pad(cell, clock, clock.odd()[1], top="Metal3")
     clock_bar_pin = mos.gate_pad(cell, clock_bar, clock_bar.odd()[0], top="Metal3")
 
-    # Hold tail: its drains up to the hold split bar on Metal2, over the tail bar and the clock row
+    # Hold tail: its drains up on Metal1 past the VRB rail, then to the hold split bar on Metal2, over the tail
+    # bar and the clock row. A via on the rail would join nh to VRB, and so to every cell of the row.
     split_middle = sum(SPLIT_BAR) / 2
+    mos.run_up(cell, tail, hold_drains, HOLD_VIA_Y + draw.PAD / 2)
     for x in hold_drains:
         if abs(x - clock_bar_pin[0]) < draw.PAD + 0.21:
             raise ValueError(f"{name}: a hold tail drain lies under the CKB pad")
-        draw.via(cell, x, tail.top - 0.3, "Metal1", "Metal2")
-        draw.box(cell, "Metal2", x - 0.1, tail.top - 0.3, x + 0.1, split_middle)
+        draw.via(cell, x, HOLD_VIA_Y, "Metal1", "Metal2")
+        draw.box(cell, "Metal2", x - 0.1, HOLD_VIA_Y, x + 0.1, split_middle)
         draw.via(cell, x, split_middle, "Metal1", "Metal2", land=False)
 
     # Sample and hold pairs: sources to their split bar, drains to the output bars
