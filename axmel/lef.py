@@ -11,6 +11,8 @@ METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 FULL_OBSTRUCTION = ("Metal1", "Metal2")
 USES = {"VDD": "POWER", "VSS": "GROUND", "VBN": "ANALOG", "VRB": "ANALOG", "CK": "CLOCK", "CKB": "CLOCK"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
+# Rails that join by abutment along a row; a router leaves them to the special nets
+ABUTMENT = ("VDD", "VSS", "VBN", "VRB")
 
 
 class LefError(InputError):
@@ -81,7 +83,7 @@ def write(gds, out, directions, header):
     for name in directions:
         lines += [f"  PIN {name}", f"    DIRECTION {DIRECTIONS[directions[name]]} ;",
                   f"    USE {USES.get(name, 'SIGNAL')} ;"]
-        if name in ("VDD", "VSS"):
+        if name in ABUTMENT:
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for metal in METALS:

@@ -41,3 +41,12 @@ def test_pin_with_one_label_is_named(tmp_path):
     assert "DIRECTION INPUT ;" in pin
     assert "LAYER Metal1 ;" in pin
     assert "RECT 0.000 0.000 2.400 1.000 ;" in pin
+
+
+def test_bias_rail_pins_abut_and_signal_pins_do_not(tmp_path):
+    for name, shape in (("VBN", True), ("VRB", True), ("VDD", True), ("A", False)):
+        gds = write_pin_cell(tmp_path / f"{name}.gds", [name])
+        text = lef.write(gds, tmp_path / f"{name}.lef", {name: "I"}, "# test").read_text()
+        pin = text.split(f"  PIN {name}\n", 1)[1].split(f"  END {name}\n", 1)[0]
+        print(name, "abuts" if "SHAPE ABUTMENT" in pin else "does not abut")
+        assert ("SHAPE ABUTMENT ;" in pin) == shape
