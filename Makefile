@@ -7,8 +7,9 @@ VENV := .venv
 PY := $(VENV)/bin/python
 AXMEL := $(VENV)/bin/axmel
 export PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: venv core lef test signoff pending clean
+.PHONY: venv core block lef test signoff pending clean
 
 venv: $(VENV)/.done
 
@@ -27,11 +28,15 @@ $(VENV)/.done: pyproject.toml | $(UV)
 core: venv
 	$(AXMEL) build core
 
+# The cells, then mcml_block placed by axmel and routed by OpenROAD (flow/), in build/block
+block: venv
+	$(AXMEL) build block
+
 # Copy the LEF just built into the committed lef/
 lef: core
 	cp build/lef/*.lef lef/
 
-signoff: core
+signoff: block
 	signoff run signoff/mcml.toml
 
 pending:

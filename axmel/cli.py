@@ -9,6 +9,10 @@ from axmel import InputError, cells
 def build(args):
     from axmel import build as builder
 
+    if args.target == "block":
+        from axmel import block
+
+        return block.build()
     names = list(cells.GENERATORS) if args.target == "core" else [cells.known(args.target)]
     builder.build_cells(names)
 
@@ -42,8 +46,9 @@ def rate(args):
 def parser():
     top = argparse.ArgumentParser(prog="axmel", description="MCML cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("build", help="draw cells: 'core' for every cell, build/core.gds and LEF")
-    one.add_argument("target", help="core, or one cell's name")
+    one = commands.add_parser("build", help="draw cells: 'core' for every cell, build/core.gds and LEF; "
+                              "'block' for those and the routed mcml_block")
+    one.add_argument("target", help="core, block, or one cell's name")
     one.set_defaults(run=build)
     one = commands.add_parser("check", help="signoff's drc or lvs on some cells, or the wide-metal spacing check")
     one.add_argument("kind", choices=["drc", "lvs", "wide"])

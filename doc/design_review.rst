@@ -9,9 +9,10 @@ test or run that shows it holds today.
 
 The project so far holds the slice template, kit access, the three latch
 kinds mcml_latch, mcml_latch_split and mcml_latch_fbclk, the flip-flop
-mcml_msff, cml_tap, the four-row abutment array mcml_array, the LEF writer,
-the supply current check of placed rows, the wide-metal spacing check, the
-operating-margin bench and the rate bench, and runs
+mcml_msff, cml_tap, the four-row abutment array mcml_array, the routed
+block mcml_block, the LEF writer, the supply current check of placed rows,
+the wide-metal spacing check, the operating-margin bench and the rate
+bench, and runs
 ``signoff run signoff/mcml.toml`` in CI. A finding whose fix lies in a part
 that is not built yet is marked as such, and the part is named so that you
 know where its cover will come from. These items are on the pending list,
@@ -211,8 +212,8 @@ sign-off run found S6. The severities are those of the review.
      - The pins are now VSS at 0 to 1.08 um and VDD at 1.32 to 2.40 um. The
        project's own check of M1.e, M1.f, Mn.e and Mn.f stands in for the
        deck's lines, and a 'tool:' row on the pending list names the gap.
-     - ``axmel check wide`` on every built cell in ``make test`` (0
-       violations), and tests/test_widemetal.py with pairs at 0.23 and
+     - ``axmel check wide`` on every built cell and on mcml_block in
+       ``make test`` (0 violations), and tests/test_widemetal.py with pairs at 0.23 and
        0.24 um, widths of 0.39 and 0.40 um and runs of 1.00 and 1.01 um.
        On the old straps the check found the review's two pairs in
        mcml_array (run of 2026-12-20).
@@ -224,7 +225,11 @@ sign-off run found S6. The severities are those of the review.
        the rail's via window on a mirrored row.
      - VBN and VRB are special nets, LEF pins with SHAPE ABUTMENT, joined by
        abutment and by Metal4 straps in the tap columns.
-     - not yet: comes with mcml_block and signoff's routed check.
+     - mcml_block (doc/block.rst): the router left 0 violations with VBN
+       and VRB as special nets in both row flips, and
+       ``signoff run --only routed`` passed DRC and LVS of the block
+       (runs of 2026-12-20). tests/test_lef.py checks SHAPE ABUTMENT on
+       the bias pins.
    * - S3
      - A shared tap's via stack collects more current than its cuts carry.
      - major
@@ -269,9 +274,11 @@ sign-off run found S6. The severities are those of the review.
      - major
      - ``signoff run signoff/mcml.toml`` reports routed as N/A, because no
        cell is a row cell.
-     - mcml_block, placed by axmel and routed by OpenROAD, becomes the
+     - mcml_block, placed by axmel and routed by OpenROAD, is the
        [routed] entry of signoff/mcml.toml.
-     - not yet: comes with mcml_block.
+     - signoff's routed check, run by ``make test``: 7 of 7 items passed on
+       2026-12-20, with uses/CELL for the five cells the block holds. Each
+       cell not in it yet has a row axmel:routed:CELL on the pending list.
 
 Findings of the third review, after the sizing
 ----------------------------------------------
@@ -343,9 +350,10 @@ swept tail current and swing on the schematic. It gave no severity.
      - not graded
      - ``signoff run --only routed`` prints N/A, so a run could reach
        SIGNOFF PASS with no block routed.
-     - The project row axmel:routed:mcml_block until mcml_block replaces it.
-     - The pending list. For the routed check itself, not yet: comes with
-       mcml_block.
+     - The project row axmel:routed:mcml_block until mcml_block replaced
+       it. Now the rows axmel:routed:CELL name each library cell that the
+       block does not hold yet.
+     - The pending list, and signoff's routed check on mcml_block.
    * - T6
      - The bias loop is judged below the load range the plan states.
      - not graded
@@ -414,6 +422,33 @@ review's break, applied to the code and then undone.
    * - The README said that gdsfactory is installed with --no-deps.
      - Only ihp-gdsfactory is, which the README now says.
      - The Makefile's venv target.
+
+Found by the routed block
+-------------------------
+
+The first routed run of mcml_block failed LVS on a fault that no earlier
+check could see. The project grades it major, because every row with two
+split latches would have shorted their hold tails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Fix
+     - Covered by
+   * - mcml_latch_split's hold tail drains climbed to Metal2 through vias
+       on the VRB rail, so the rail was part of its nh net. The cell's own
+       LVS passed, because the rail is no port, and mcml_array has one
+       split latch a row. In mcml_block the rail joined SPLIT1/nh and
+       SPLIT2/nh, and the VRB strap joined them across rows.
+     - The drains climb on Metal1 past the rail and change to Metal2 above
+       it. ``axmel build`` refuses a one-row cell whose unused bias rail
+       touches other Metal2 or carries a Via1 or Via2 cut.
+     - signoff's routed check on mcml_block, and tests/test_build.py: a
+       line touching the rail and a cut on it fail, a line 5 nm clear
+       passes, and every built cell keeps its unused rails plain. With the
+       old drains put back, the build refused mcml_latch_split.
 
 Cases from a review of the architecture's text
 ----------------------------------------------

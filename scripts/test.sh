@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Test the project: unit tests, a rebuild from source, then sign-off
+# Test the project: unit tests, a rebuild from source with the routed block, then sign-off
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -22,9 +22,9 @@ step() {
 }
 
 step "unit tests" "$PY" -m pytest
-step "build core" "$AXMEL" build core
+step "build cells and block" "$AXMEL" build block
 step "margins" "$AXMEL" margins
-step "wide-metal spacing" "$AXMEL" check wide build/gds/*.gds
+step "wide-metal spacing" "$AXMEL" check wide build/gds/*.gds build/block/mcml_block.gds
 step "signoff mcml" signoff run signoff/mcml.toml
 
 echo "== signoff/pending"

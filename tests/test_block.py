@@ -1,0 +1,228 @@
+"""Routed block: netlist, placement, router report and merge"""
+
+import re
+
+import klayout.db as db
+import pytest
+
+from axmel import block, build, rails, template
+
+LATCH = template.SLICE_WIDTH
+TAP = template.TAP_WIDTH
+
+
+def netlist_of(**instances):
+    return block.Netlist({"CK": "input", "Q": "output"}, instances)
+
+
+# The block's netlist
+
+def test_block_netlist_is_read():
+    netlist = block.read_netlist()
+    print(netlist)
+    assert netlist.instances == {"LATCH1": "mcml_latch", "LATCH2": "mcml_latch", "SPLIT1": "mcml_latch_split",
+                                 "SPLIT2": "mcml_latch_split", "FBCLK1": "mcml_latch_fbclk",
+                                 "FBCLK2": "mcml_latch_fbclk", "MSFF": "mcml_msff"}
+    assert [port for port, direction in netlist.ports.items() if direction == "input"] == ["CK", "CKB"]
+    assert len(netlist.ports) == 12
+
+
+@pytest.mark.parametrize("text, message", [
+    ("module top (A);\n  input A;\n  mcml_latch L1 (.D(A)) garbage;\nendmodule\n", "unparsed statement"),
+    ("module top (A);\n  input A;\n  mcml_latch L1 (.D(A));\n  mcml_latch L1 (.D(A));\nendmodule\n", "L1 twice"),
+    ("module top (A, B);\n  input A;\n  mcml_latch L1 (.D(A));\nendmodule\n", "without a direction.*B"),
+    ("module top (A);\n  input A;\nendmodule\n", "no instance"),
+    ("mcml_latch L1 (.D(A));\n", "no module"),
+])
+def test_garbled_netlist_fails(tmp_path, text, message):
+    path = tmp_path / "block.v"
+    path.write_text(text)
+    with pytest.raises(block.BlockError, match=message) as error:
+        block.read_netlist(path)
+    print(error.value)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(block.BlockError, match="No such file"):
+        block.read_netlist(tmp_path / "absent.v")
+
+
+# Placement
+
+def test_block_rows_alternate_and_end_in_taps():
+    plan = block.plan(block.read_netlist())
+    print(plan.die, plan.tap_columns, plan.strap_ma)
+    assert plan.die == (52.8, 40.32)
+    assert [row[0] for row in plan.rows] == [block.TAP] * 2 and [row[-1] for row in plan.rows] == [block.TAP] * 2
+    for one in plan.placed:
+        row = round((one.y - block.MARGIN_Y) / template.SLICE_HEIGHT)
+        assert one.mirrored == (row % 2 == 1), one
+    taps = sorted((one.x, one.y) for one in plan.placed if one.master == block.TAP)
+    assert taps == [(4.8, 5.04), (4.8, 20.16), (45.6, 5.04), (45.6, 20.16)]
+
+
+def test_placement_keeps_the_router_grid():
+    # Cells start on Metal4's 0.48 um pitch across and Metal3's 0.42 um pitch up, so that their pins stay on
+    # the tracks of flow/mcml_block.tcl
+    plan = block.plan(block.read_netlist())
+    for one in plan.placed:
+        assert abs(one.x / 0.48 - round(one.x / 0.48)) < 1e-6, one
+        assert abs(one.y / 0.42 - round(one.y / 0.42)) < 1e-6, one
+
+
+def test_eight_slices_between_taps_pass_and_nine_fail():
+    sizes = {"mcml_latch": LATCH, block.TAP: TAP}
+    eight = netlist_of(**{f"L{k}": "mcml_latch" for k in range(8)})
+    plan = block.plan(eight, rows=[[f"L{k}" for k in range(8)]], sizes=sizes)
+    assert len(plan.placed) == 10
+    nine = netlist_of(**{f"L{k}": "mcml_latch" for k in range(9)})
+    with pytest.raises(rails.RailError, match="9 slices between two taps") as error:
+        block.plan(nine, rows=[[f"L{k}" for k in range(9)]], sizes=sizes)
+    print(error.value)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([["L1"]], "not placed: L2"),
+    ([["L1", "L2", "L3"]], "not in the netlist: L3"),
+    ([["L1", "L2"], ["L2"]], "placed twice: L2"),
+    ([["L1", "L2"], []], "rows of unequal width"),
+    ([["L1"], ["L2", "L1"]], "placed twice: L1"),
+])
+def test_bad_rows_fail(rows, message):
+    netlist = netlist_of(L1="mcml_latch", L2="mcml_latch")
+    with pytest.raises(block.BlockError, match=message) as error:
+        block.plan(netlist, rows=rows, sizes={"mcml_latch": LATCH, block.TAP: TAP})
+    print(error.value)
+
+
+def test_unequal_rows_fail_in_both_orders():
+    netlist = netlist_of(L1="mcml_latch", L2="mcml_latch", L3="mcml_latch")
+    sizes = {"mcml_latch": LATCH, block.TAP: TAP}
+    for rows in ([["L1", "L2"], ["L3"]], [["L3"], ["L1", "L2"]]):
+        with pytest.raises(block.BlockError, match="rows of unequal width"):
+            block.plan(netlist, rows=rows, sizes=sizes)
+
+
+def test_bias_stacks_land_on_each_rows_rail():
+    plan = block.plan(block.read_netlist())
+    ys = {net: [block.rail_y(plan, number, rail) for number in range(2)] for net, rail in block.BIAS_RAILS.items()}
+    print(ys)
+    # Row 0 upright, row 1 mirrored about x
+    assert ys["VBN"] == [6.69, 33.63]
+    assert ys["VRB"] == [7.59, 32.73]
+    text = block.placement_tcl(block.read_netlist(), plan)
+    stacks = re.findall(r"odb::dbSBox_create \$wire \$via\((Via\d)\) \[dbu ([\d.]+)\] \[dbu ([\d.]+)\]", text)
+    print(stacks)
+    assert sorted(stacks) == sorted((cut, f"{x:.3f}", str(y)) for cut in ("Via2", "Via3")
+                                    for x, net in ((6.0, "VBN"), (46.8, "VRB")) for y in ys[net])
+
+
+def test_every_instance_and_pin_is_placed_in_the_script():
+    netlist = block.read_netlist()
+    plan = block.plan(netlist)
+    text = block.placement_tcl(netlist, plan)
+    names = re.findall(r"^place_inst -name (\S+)", text, re.M)
+    assert sorted(names) == sorted(one.instance for one in plan.placed)
+    assert len(re.findall(r"-orientation MX", text)) == 5
+    pins = block.pin_boxes(netlist, plan)
+    assert set(pins) == set(netlist.ports) | set(block.SPECIAL)
+    for port, (metal, x0, y0, x1, y1) in pins.items():
+        if port in netlist.ports:
+            assert metal == "Metal3" and (x0 == 0 or x1 == plan.die[0]), port
+            assert template.on_track(round((y0 + y1) / 2 - block.MARGIN_Y, 3)), port
+        else:
+            assert y1 == plan.die[1], port
+    assert text.count("odb::dbBPin_create") == len(pins)
+
+
+def test_too_many_pins_for_a_side_fail():
+    many = block.Netlist({f"Q{k}": "output" for k in range(60)}, {"L1": "mcml_latch"})
+    plan = block.plan(many, rows=[["L1"]], sizes={"mcml_latch": LATCH, block.TAP: TAP})
+    with pytest.raises(block.BlockError, match="no room for 60 output pins") as error:
+        block.pin_boxes(many, plan)
+    print(error.value)
+
+
+# The router's report
+
+def test_clean_route_takes_the_last_counts(cases):
+    route = block.read_route((cases / "block_route_clean_log.txt").read_text(), "")
+    print(route)
+    assert route == block.Route(0, 692.0, 71, 2)
+
+
+def test_violation_left_by_the_last_iteration_is_counted(cases):
+    route = block.read_route((cases / "block_route_left_log.txt").read_text(),
+                             (cases / "block_route_one_rpt.txt").read_text())
+    print(route)
+    assert route == block.Route(1, 695.0, 72, 2)
+
+
+def test_log_and_report_that_disagree_fail(cases):
+    for log, report in (("block_route_clean_log.txt", "block_route_one_rpt.txt"), ("block_route_left_log.txt", None)):
+        text = (cases / report).read_text() if report else ""
+        with pytest.raises(block.BlockError, match="counts . violations and its report lists .") as error:
+            block.read_route((cases / log).read_text(), text)
+        print(error.value)
+
+
+def test_unfinished_or_empty_route_log_fails(cases):
+    with pytest.raises(block.BlockError, match="does not end its detailed routing"):
+        block.read_route((cases / "block_route_unfinished_log.txt").read_text(), "")
+    with pytest.raises(block.BlockError, match="no count of violations"):
+        block.read_route("", "")
+
+
+# The merge
+
+@pytest.fixture(scope="module")
+def tap_gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("cells")
+    build.build_cells(["cml_tap"], out)
+    return out
+
+
+def merge(tmp_path, cases, tap_gds, name):
+    platform = block.platform()
+    lefs = [platform / "lef" / "sg13g2_tech.lef", tap_gds / "lef" / "cml_tap.lef"]
+    return block.merge(cases / name, tap_gds / "gds" / "cml_tap.gds", lefs, tmp_path / "block.gds",
+                       platform / "sg13g2.map")
+
+
+def test_merge_places_the_built_cell_and_the_wires(tmp_path, cases, tap_gds):
+    assert merge(tmp_path, cases, tap_gds, "block_one_tap.def") == ["cml_tap"]
+    layout = db.Layout()
+    layout.read(str(tmp_path / "block.gds"))
+    top = layout.cell("mcml_block")
+    instances = [(instance.cell.name, instance.trans.disp.x, instance.trans.disp.y) for instance in top.each_inst()]
+    print(instances)
+    assert instances == [("cml_tap", 4800, 5040)]
+    built = db.Layout()
+    built.read(str(tap_gds / "gds" / "cml_tap.gds"))
+    assert layout.cell("cml_tap").bbox() == built.top_cell().bbox()
+    metal3 = db.Region(top.shapes(layout.find_layer(30, 0)))
+    print("Metal3", metal3)
+    assert metal3.bbox().left == 0 and metal3.bbox().right >= 4000
+
+
+def test_merge_with_no_cell_of_the_library_fails(tmp_path, cases, tap_gds):
+    with pytest.raises(block.BlockError, match="no cell of .* is placed") as error:
+        merge(tmp_path, cases, tap_gds, "block_unknown_cell.def")
+    print(error.value)
+    assert not (tmp_path / "block.gds").exists()
+
+
+def test_merge_of_a_cut_or_missing_def_fails(tmp_path, cases, tap_gds):
+    for name in ("block_cut.def", "absent.def"):
+        with pytest.raises(block.BlockError) as error:
+            merge(tmp_path, cases, tap_gds, name)
+        print(name, error.value)
+
+
+def test_missing_flow_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("FLOW_HOME", raising=False)
+    with pytest.raises(block.BlockError, match="FLOW_HOME is not set"):
+        block.platform()
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    with pytest.raises(block.BlockError, match="no ihp-sg13g2 platform"):
+        block.platform()

@@ -13,12 +13,15 @@ The library holds these cells so far.
 | cml_tap | substrate and NWell ties, VDD and VSS via stacks up to Metal5 | VDD VSS | 2.40 x 15.12 um, a quarter slice |
 | mcml_array | abutment array: every latch kind and mcml_msff in four rows between taps, odd rows mirrored | D0 DB0 CK0 CKB0 D1 DB1 CK1 CKB1, Q0 QB0 to Q6 QB6, M4 MB4, VBN, VDD VSS | 24.00 x 60.48 um |
 
+mcml_block is the test-structure row of the chip: a divide-by-two of each latch kind and mcml_msff in toggle, placed by axmel in two rows between taps and routed by OpenROAD. It is signoff's routed block, so every cell it holds is judged in DRC and LVS as routed (doc/block.rst).
+
 Everything the specification asks for that is not built yet is listed in signoff/pending.
 
 ## Tools you need
 
 - `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 - KLayout, Magic, Netgen, ngspice, Icarus Verilog and OpenROAD on the PATH, and the IHP SG13G2 kit under `$PDK_ROOT` (ihp-sg13g2).
+- OpenROAD-flow-scripts' flow folder in `$FLOW_HOME`, for the ihp-sg13g2 platform's technology LEF and stream layer map, which the block's flow reads where they lie.
 - Python 3.12. The Makefile builds the venv in .venv with uv, which it installs first into build/tools. It installs gdsfactory 9.51 with its dependencies, then ihp-gdsfactory 2.0.1 alone with --no-deps, because axmel reads only ihp-gdsfactory's layer table and never imports it.
 
 ## Set-up and use
@@ -26,7 +29,8 @@ Everything the specification asks for that is not built yet is listed in signoff
 You need two commands on a fresh machine.
 
     make core     # the venv, then `axmel build core`
-    make test     # the unit tests, a rebuild of every cell, the operating margins, the wide-metal spacing check, and `signoff run signoff/mcml.toml`
+    make block    # the venv, then `axmel build block`: every cell and the routed mcml_block
+    make test     # the unit tests, a rebuild of every cell and the block, the operating margins, the wide-metal spacing check, and `signoff run signoff/mcml.toml`
 
 `make test` is the project's test command, and CI runs it through .ci/run. It prints signoff/pending and the wall time of each step at the end. A FAIL from signoff fails it.
 
@@ -36,6 +40,7 @@ The command line, once the venv exists:
 | --- | --- |
 | `.venv/bin/axmel build core` | every cell's GDS in build/gds, build/core.gds with all cells, and LEF in build/lef |
 | `.venv/bin/axmel build CELL` | one cell, with the cells it places |
+| `.venv/bin/axmel build block` | every cell, then mcml_block in build/block: placement, OpenROAD's global and detailed route, the routed DEF and ODB, and the GDS merged by KLayout; fails on any router violation |
 | `.venv/bin/axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items |
 | `.venv/bin/axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items |
 | `.venv/bin/axmel check wide FILE ...` | the project's own check of the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f, which the kit's deck misses |
@@ -55,12 +60,13 @@ The committed LEF in lef/ must equal the LEF that the build writes, which signof
 
 | Path | Holds |
 | --- | --- |
-| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, wide-metal spacing, operating margins, rate bench, command line |
+| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, routed block, wide-metal spacing, operating margins, rate bench, command line |
 | cells/ | CDL schematics and Verilog models |
 | lef/ | committed LEF, each with a line naming the command that wrote it |
+| flow/ | mcml_block's Verilog netlist, SDC and OpenROAD Tcl |
 | signoff/ | the signoff configuration, the locked limits of the specification, and the pending list |
 | tests/ | pytest tests, with inputs written for them in tests/cases and planted faults in tests/faults |
-| scripts/ | the test command's steps (test.sh) and the latch sizing sweep (latch_sweep.py) |
-| doc/ | the slice template, the circuits and the design review table |
+| scripts/ | the test command's steps (test.sh), the latch sizing sweep (latch_sweep.py) and the block's picture (render_block.py) |
+| doc/ | the slice template, the circuits, the routed block and the design review table |
 
 The specification's limits in signoff/mcml.limits.toml are locked and kept equal to the copy the project was given. `signoff run` compares them itself.
