@@ -48,6 +48,8 @@ STACK = (("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"))
 SEED = 7
 # The router's limit, by count of its repair iterations
 ROUTE_ITERATIONS = 64
+# The router gives its wire length in whole um; the DEF's sum must agree within this share or 1 um
+WIRE_TOLERANCE = 0.01
 
 
 class BlockError(InputError):
@@ -355,6 +357,39 @@ def read_route(log_text, report_text):
     return Route(int(counts[-1]), float(wires[-1]), int(vias[-1]), len(counts))
 
 
+def def_wiring(text):
+    """Wire length in um and via count of a DEF's regular nets, summed from their routed paths, as a second
+    measure of the router's own totals. Patches (RECT) add neither."""
+    units = re.search(r"UNITS DISTANCE MICRONS (\d+)", text)
+    body = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.M | re.S)
+    if not units or not body:
+        raise BlockError("the DEF has no units or no NETS section")
+    length, vias = 0, 0
+    for statement in body[1].split(";"):
+        for path in re.split(r"\+ (?:ROUTED|FIXED|COVER|NOSHIELD)|\bNEW\b", statement)[1:]:
+            if "RECT" in path or "VIRTUAL" in path:
+                continue
+            points, x, y = [], None, None
+            for first, second in re.findall(r"\( (\S+) (\S+)(?: \S+)? \)", path):
+                x = x if first == "*" else int(first)
+                y = y if second == "*" else int(second)
+                if x is None or y is None:
+                    raise BlockError(f"a DEF path starts with '*': {' '.join(path.split())}")
+                points.append((x, y))
+            if not points:
+                raise BlockError(f"unparsed DEF path: {' '.join(path.split())}")
+            length += sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:]))
+            vias += bool(re.search(r"\)\s*\w+\s*$", path.strip()))
+    return length / int(units[1]), vias
+
+
+def agree(route, wire_um, vias):
+    """Refuse router totals that the DEF's own paths do not give."""
+    if abs(wire_um - route.wire_um) > max(1.0, WIRE_TOLERANCE * wire_um) or vias != route.vias:
+        raise BlockError(f"the DEF holds {wire_um:.1f} um of wire and {vias} vias, the router's log "
+                         f"{route.wire_um:g} um and {route.vias}")
+
+
 def build(out=OUT):
     """Plan, route and merge the block; fails on any router violation."""
     from axmel import build as builder
@@ -403,6 +438,9 @@ def build(out=OUT):
          f"iterations, {route.wire_um:g} um of wire, {route.vias} vias")
     if route.violations:
         raise BlockError(f"the router left {route.violations} violations; see {folder / 'route_drc.rpt'}")
+    wire_um, vias = def_wiring((folder / f"{NAME}.def").read_text(errors="replace"))
+    agree(route, wire_um, vias)
+    done(f"the DEF's paths agree: {wire_um:.1f} um of wire, {vias} vias")
 
     # Merge and check
     placed = merge(folder / f"{NAME}.def", ROOT / "build" / "core.gds",

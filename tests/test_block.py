@@ -226,3 +226,29 @@ def test_missing_flow_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("FLOW_HOME", str(tmp_path))
     with pytest.raises(block.BlockError, match="no ihp-sg13g2 platform"):
         block.platform()
+
+
+# A second measure of the router's totals
+
+def test_def_paths_give_wire_and_vias(cases):
+    # 3.76 um and 2.69 um on Metal3, 4.00 um on Metal4, a via at the end of each net, and a patch that adds none
+    wire, vias = block.def_wiring((cases / "block_wires.def").read_text())
+    print(wire, vias)
+    assert (round(wire, 3), vias) == (10.45, 2)
+
+
+def test_router_totals_off_the_def_fail_in_both_directions():
+    route = block.Route(0, 200.0, 71, 4)
+    block.agree(route, 201.9, 71)
+    block.agree(route, 198.1, 71)
+    for wire, vias in ((202.1, 71), (197.9, 71), (200.0, 70), (200.0, 72)):
+        with pytest.raises(block.BlockError, match="the DEF holds") as error:
+            block.agree(route, wire, vias)
+        print(error.value)
+
+
+def test_garbled_def_paths_fail(cases):
+    with pytest.raises(block.BlockError, match="starts with"):
+        block.def_wiring((cases / "block_wires_star.def").read_text())
+    with pytest.raises(block.BlockError, match="no units or no NETS"):
+        block.def_wiring((cases / "block_cut.def").read_text())

@@ -1,0 +1,15 @@
+VERSION 5.8 ;
+DIVIDERCHAR "/" ;
+BUSBITCHARS "[]" ;
+DESIGN mcml_block ;
+UNITS DISTANCE MICRONS 1000 ;
+DIEAREA ( 0 0 ) ( 12000 25200 ) ;
+NETS 2 ;
+    - A ( PIN A ) + USE SIGNAL
+      + ROUTED Metal3 ( 240 2310 ) ( 4000 * ) ( * 5000 ) Via3_XY
+      NEW Metal4 ( 4000 5000 ) ( 4000 9000 )
+      NEW Metal3 ( 4000 5000 ) RECT ( -100 -100 100 100 ) ;
+    - B ( PIN B ) + USE SIGNAL
+      + ROUTED Metal3 ( 1000 1000 ) Via3_XY ;
+END NETS
+END DESIGN
