@@ -98,7 +98,9 @@ tracks on 0.48 um. The router runs with the fixed seed 7 and at most 64
 repair iterations. flow/mcml_block.sdc sets the clocks at 6 GHz, but the
 cells have no Liberty yet, so the router sees no clock net and nothing is
 timed. The build fails if the router's log and its violation report do not
-both show zero violations.
+both show zero violations. It then sums the wire length and counts the
+vias of the DEF's routed paths, and fails if they differ from the router's
+totals by more than 1% (or 1 um) and by one via.
 
 The run of ``axmel build block`` on 2026-12-20 gave these figures. Two more
 runs, one of them on a single core, wrote the same DEF.
@@ -111,9 +113,9 @@ runs, one of them on a single core, wrote the same DEF.
    * - Violations after detailed_route
      - 0, after 4 iterations
    * - Wire length
-     - 692 um (Metal3 426, Metal4 184, Metal5 80)
+     - 692 um (Metal3 426, Metal4 184, Metal5 80), 692.1 um from the DEF
    * - Vias
-     - 71
+     - 71, the same from the DEF
    * - OpenROAD's wall time
      - 2.7 s
    * - Whole build, cells included
