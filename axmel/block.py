@@ -35,14 +35,10 @@ PIN_PITCH = 0.84
 SPECIAL = {"VDD": "POWER", "VSS": "GROUND", "VBN": "ANALOG", "VRB": "ANALOG"}
 SUPPLY_STRAP_METAL = "Metal5"
 BIAS_STRAP_METAL = "Metal4"
-# The bias straps take the taps' free column: VBN over the left taps, VRB over the right ones (x0, x1 within the tap)
-BIAS_STRAP = (1.07, 1.33)
+# The bias straps take the taps' free column, which holds one strap: VBN over the left taps, VRB over the right
 BIAS_OF_COLUMN = ("VBN", "VRB")
 BIAS_RAILS = {"VBN": template.VBN_RAIL, "VRB": template.VRB_RAIL}
-# The stack from a bias rail up to its strap: 0.38 um pads on Metal2 to Metal4 around 0.19 um cuts, as
-# draw.via gives inside the cells
-STACK_PAD = 0.38
-STACK_CUT = 0.19
+# The stack from a bias rail up to its strap, with the pads and cuts of draw.via
 STACK = (("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"))
 # The router's seed, fixed so that a build repeats
 SEED = 7
@@ -182,14 +178,16 @@ def pin_boxes(netlist, plan_):
     top = (height - MARGIN_Y / 2, height)
     boxes["VSS"] = (SUPPLY_STRAP_METAL, left + cml_tap.VSS_STRAP[0], *top[:1], left + cml_tap.VSS_STRAP[1], top[1])
     boxes["VDD"] = (SUPPLY_STRAP_METAL, left + cml_tap.VDD_STRAP[0], *top[:1], left + cml_tap.VDD_STRAP[1], top[1])
+    x0, x1 = cml_tap.BIAS_STRAP
     for net, column in zip(BIAS_OF_COLUMN, plan_.tap_columns):
-        boxes[net] = (BIAS_STRAP_METAL, column + BIAS_STRAP[0], top[0], column + BIAS_STRAP[1], top[1])
+        boxes[net] = (BIAS_STRAP_METAL, column + x0, top[0], column + x1, top[1])
     return {port: tuple(round(value, 3) if isinstance(value, float) else value for value in box)
             for port, box in boxes.items()}
 
 
 def placement_tcl(netlist, plan_):
     """OpenROAD Tcl that sets the die, places every instance and the block's pins, and draws the special nets."""
+    from axmel import draw
     from axmel.cells import cml_tap
 
     width, height = plan_.die
@@ -224,14 +222,14 @@ def placement_tcl(netlist, plan_):
 
     lines += ["", "# Bias straps on Metal4 in the taps' free column, with a stack down to each row's rail; the router",
               "# takes a via of one cut layer only, so the stack is two"]
-    half_pad, half_cut = STACK_PAD / 2, STACK_CUT / 2
+    half_pad, half_cut = draw.PAD / 2, draw.VIA / 2
     for bottom, cut, top in STACK:
         lines.append(f"set via({cut}) [odb::dbVia_create $block bias_{cut.lower()}]")
         for layer, half in ((bottom, half_pad), (cut, half_cut), (top, half_pad)):
             lines.append(f"odb::dbBox_create $via({cut}) [layer {layer}] [dbu -{half}] [dbu -{half}] [dbu {half}] "
                          f"[dbu {half}]")
     for net, column in zip(BIAS_OF_COLUMN, plan_.tap_columns):
-        x0, x1 = column + BIAS_STRAP[0], column + BIAS_STRAP[1]
+        x0, x1 = column + cml_tap.BIAS_STRAP[0], column + cml_tap.BIAS_STRAP[1]
         lines += [f"set wire [odb::dbSWire_create [$block findNet {net}] ROUTED]",
                   f"odb::dbSBox_create $wire [layer {BIAS_STRAP_METAL}] [dbu {x0:.3f}] 0 [dbu {x1:.3f}] "
                   f"[dbu {height}] STRIPE"]

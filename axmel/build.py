@@ -50,7 +50,7 @@ def check_bias_rails(gds, ports):
             continue
         rail = db.Box(frame.left, round(low / layout.dbu), frame.right, round(high / layout.dbu))
         touching = list(metal.interacting(db.Region(rail)).each())
-        if not touching or not any(polygon.bbox().contains(rail.p1) and polygon.bbox().contains(rail.p2) for polygon in touching):
+        if not any(polygon.bbox().contains(rail.p1) and polygon.bbox().contains(rail.p2) for polygon in touching):
             raise RailError(f"{cell.name}: no plain {name} rail across the cell on Metal2")
         if len(touching) != 1 or touching[0].num_points() != 4 or touching[0].bbox() != rail:
             joined = [str(polygon.bbox()) for polygon in touching]

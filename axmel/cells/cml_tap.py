@@ -10,6 +10,8 @@ PORTS = ("VDD", "VSS")
 # Via stacks: VSS on the left, VDD on the right, with a free column between them for a bias strap (x0, x1)
 VSS_STACK = (template.EDGE_KEEP, 0.82)
 VDD_STACK = (WIDTH - 0.82, WIDTH - template.EDGE_KEEP)
+# A block's Metal4 bias strap runs in the free column (x0, x1)
+BIAS_STRAP = (1.07, 1.33)
 # Metal5 pins, which the Metal5 straps of a block continue; 0.24 um apart for Mn.e
 VSS_STRAP = (0.0, 1.08)
 VDD_STRAP = (WIDTH - 1.08, WIDTH)

@@ -11,8 +11,8 @@ ROWS = [["cml_tap", "mcml_latch", "mcml_latch_split", "cml_tap"],
         ["cml_tap", "mcml_latch_fbclk", "mcml_latch", "cml_tap"],
         ["cml_tap", "mcml_msff", "cml_tap"],
         ["cml_tap", "mcml_latch_split", "mcml_latch_fbclk", "cml_tap"]]
-# Bias strap on Metal4 in the free column of each row's first tap (x0, x1 within the tap)
-VBN_STRAP = (1.07, 1.33)
+# Bias strap on Metal4 in the free column of each row's first tap
+VBN_STRAP = cml_tap.BIAS_STRAP
 PIN_METAL = "Metal3"
 # Inputs shared by every cell whose pin lies in one column, on Metal4 lines over the column. The flip-flop
 # spans both columns: its D DB lie in the left one, its CK CKB in the right one.

@@ -1,3 +1,4 @@
+# Written by hand for tests/test_block.py, not built by the flow
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
@@ -8,6 +9,4 @@ COMPONENTS 1 ;
     - TAP0_0 cml_tap + FIXED ( 4800 5040 ) N ;
 END COMPONENTS
 PINS 1 ;
-    - A + NET A + DIRECTION INPUT + USE SIGNAL
-      + PORT
-        + LAYER Met
+    - A + NET 

@@ -1,3 +1,4 @@
+# Written by hand for tests/test_block.py, not built by the flow
 VERSION 5.8 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
