@@ -17,7 +17,7 @@ PAIR_Y = 8.52
 # Metal1 bars that join the strips between rows (y0, y1)
 TAIL_BAR = (4.16, 4.46)
 SPLIT_BAR = (7.34, 7.64)
-# The split latch's hold tail drains climb to Metal2 here, their pads 0.21 um and a little over the VRB rail
+# The split latch's hold tail drains change to Metal2 here, their pads 0.26 um above the VRB rail
 HOLD_VIA_Y = 3.25
 OUTPUT_BAR = (11.40, 11.70)
 # Load resistors, lying along x: centre y of each body
