@@ -137,6 +137,12 @@ antennas and density are not checked. signoff judges only the cells the
 block holds, so each library cell that is not in it yet has a row
 axmel:routed:CELL in signoff/pending.
 
+The planted fault block_bias_stack_missing (tests/faults) draws the bias
+stacks on the first row only, so the second row's tail gates reach no VBN
+strap. ``signoff run`` plants it in a copy, rebuilds the block there, and
+the routed check's lvs must fail (it reported VBN short of 4 tail gates on
+2026-12-20).
+
 The first routed run failed LVS. mcml_latch_split took its hold tail's
 drains up to Metal2 through vias on the VRB rail, so its nh net was the
 rail. In the cell alone that rail is no port and LVS passed. In a row, the
