@@ -589,11 +589,10 @@ CI time
 -------
 
 The table gives the wall time of each step of ``.ci/run``, from its runs on
-clean clones of main at the commit that records the rate bench's new
-figures (00a9c4f), on 2026-12-20, once on all 8 cores and once under
-``taskset -c 0,1``. The later commits add seven fast unit tests and run
-the rate bench's ngspice through the margin bench's runner, and CI on
-8 cores took 277 s at 324e19d with the same rate figures.
+clean clones of main at the commit that plants the block's fault
+(0c3990f), on 2026-12-20, once on all 8 cores and once under
+``taskset -c 0,1``. The build step now draws the cells and builds the
+routed mcml_block.
 
 .. list-table::
    :header-rows: 1
@@ -602,26 +601,33 @@ the rate bench's ngspice through the margin bench's runner, and CI on
      - 8 cores
      - 2 cores
    * - Set-up (uv and the venv)
-     - 14 s
+     - 15 s
      - 15 s
    * - Unit tests
-     - 41 s
-     - 46 s
-   * - ``axmel build core``
-     - 10 s
-     - 10 s
+     - 50 s
+     - 42 s
+   * - ``axmel build block``
+     - 15 s
+     - 11 s
    * - ``axmel margins``
-     - 2 s
+     - 1 s
      - 4 s
    * - ``axmel check wide``
-     - 0 s
      - 1 s
+     - 0 s
    * - ``signoff run signoff/mcml.toml``
-     - 198 s
-     - 695 s
+     - 210 s
+     - 627 s
    * - Whole run
-     - 265 s
-     - 771 s
+     - 293 s
+     - 699 s
+
+The block adds little. Its build spends about 3 s in OpenROAD and most of
+the rest importing gdsfactory. signoff's routed check took 9 s on 8 cores,
+and its second planted fault rebuilds the block and runs that check again
+in a copy, so the faults step grew from 16 s to 26 s. On 2 cores the
+routed check reported 267 s, because it waited for cores behind the logic
+check and the rate bench, which still set the sign-off time.
 
 Almost all of the sign-off time is its logic check and the rate bench,
 which run side by side. The logic check runs one ngspice transient for
@@ -629,18 +635,15 @@ each cell and corner: counted in schematic devices with the fixture's
 mirror, mcml_latch is 8 devices over 384 ns (about 3,100 MOSFET-ns),
 mcml_latch_split 9 (3,500), mcml_latch_fbclk 10 (3,800), mcml_msff 19
 (7,300) and mcml_array 67 over 1,536 ns (about 103,000 MOSFET-ns), about
-362,000 MOSFET-ns for the fifteen runs. It took 181 s on 8 cores and 674 s
-on 2. The rate bench made about 260 ngspice runs of 16 clock periods each,
-78 to 94 for each corner, and took 128 to 148 s a corner on 8 cores with four
-workers, the three corners at once. Its share is the spec step, 152 s on
-8 cores and 458 s on 2. The kit unit, on the extracted flip-flop and
-inverter, took 25 to 31 s of each corner. The planted fault adds one
-rebuild and one lvs (16 s). The logic check's ngspice work is the same as
-at the previous landing, whose runs gave it 101 s on 8 cores, so this
-machine ran slower today. ``axmel margins`` makes twelve transient
-runs of about 0.4 s each. The unit tests include one narrowed
-``signoff run --only drc`` through ``axmel check drc``, one
-``signoff extract`` of the kit's two cells, the margin tests' ngspice runs
-and the rate tests' three (about 20 s together). ``axmel build core``
-spends most of its time importing gdsfactory, and draws the six cells in
-about 1 s.
+362,000 MOSFET-ns for the fifteen runs. It took 184 s on 8 cores and 594 s
+on 2 in the runs of the table. The rate bench made about 260 ngspice runs
+of 16 clock periods each, 78 to 94 for each corner. Its share is the spec
+step, 151 s on 8 cores and 425 s on 2. In the CI run at 00a9c4f, the last
+one whose per-corner times were read, each corner took 128 to 148 s on
+8 cores with four workers, the three corners at once, and the kit unit
+took 25 to 31 s of each corner. The first planted fault adds one rebuild
+and one lvs. ``axmel margins`` makes twelve transient runs of about 0.4 s
+each. The unit tests include one narrowed ``signoff run --only drc``
+through ``axmel check drc``, one ``signoff extract`` of the kit's two
+cells, the margin tests' ngspice runs and the rate tests' three (about
+20 s together).
