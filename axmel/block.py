@@ -176,8 +176,8 @@ def pin_boxes(netlist, plan_):
             boxes[port] = (PIN_METAL, x0, round(y - PIN_WIDTH / 2, 3), x0 + PIN_LENGTH, round(y + PIN_WIDTH / 2, 3))
     left = plan_.tap_columns[0]
     top = (height - MARGIN_Y / 2, height)
-    boxes["VSS"] = (SUPPLY_STRAP_METAL, left + cml_tap.VSS_STRAP[0], *top[:1], left + cml_tap.VSS_STRAP[1], top[1])
-    boxes["VDD"] = (SUPPLY_STRAP_METAL, left + cml_tap.VDD_STRAP[0], *top[:1], left + cml_tap.VDD_STRAP[1], top[1])
+    for net, (x0, x1) in (("VSS", cml_tap.VSS_STRAP), ("VDD", cml_tap.VDD_STRAP)):
+        boxes[net] = (SUPPLY_STRAP_METAL, left + x0, top[0], left + x1, top[1])
     x0, x1 = cml_tap.BIAS_STRAP
     for net, column in zip(BIAS_OF_COLUMN, plan_.tap_columns):
         boxes[net] = (BIAS_STRAP_METAL, column + x0, top[0], column + x1, top[1])

@@ -135,6 +135,20 @@ def test_every_instance_and_pin_is_placed_in_the_script():
     assert text.count("odb::dbBPin_create") == len(pins)
 
 
+def test_sixteen_outputs_fit_one_row_and_seventeen_do_not():
+    # One row leaves 20.16 um under the top margin; the first pin sits at 6.93 um, then one every 0.84 um
+    for count, fits in ((16, True), (17, False)):
+        netlist = block.Netlist({f"Q{k}": "output" for k in range(count)}, {"L1": "mcml_latch"})
+        plan = block.plan(netlist, rows=[["L1"]], sizes={"mcml_latch": LATCH, block.TAP: TAP})
+        if fits:
+            top = max(box[4] for box in block.pin_boxes(netlist, plan).values() if box[0] == "Metal3")
+            print(count, "outputs, the last ends at", top)
+            assert top <= plan.die[1] - block.MARGIN_Y
+        else:
+            with pytest.raises(block.BlockError, match="no room for 17 output pins"):
+                block.pin_boxes(netlist, plan)
+
+
 def test_too_many_pins_for_a_side_fail():
     many = block.Netlist({f"Q{k}": "output" for k in range(60)}, {"L1": "mcml_latch"})
     plan = block.plan(many, rows=[["L1"]], sizes={"mcml_latch": LATCH, block.TAP: TAP})
