@@ -9,7 +9,7 @@ AXMEL := $(VENV)/bin/axmel
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: venv core block lef test signoff pending clean
+.PHONY: venv core block lef lib test signoff pending clean
 
 venv: $(VENV)/.done
 
@@ -35,6 +35,13 @@ block: venv
 # Copy the LEF just built into the committed lef/
 lef: core
 	cp build/lef/*.lef lef/
+
+# Characterise the latches and the flip-flop into build/lib, copy the Liberty into lib/, then regenerate the
+# Verilog timing from the typical Liberty
+lib: core
+	$(AXMEL) lib
+	cp build/lib/mcml_typ.lib build/lib/mcml_slow.lib build/lib/mcml_fast.lib lib/
+	$(AXMEL) specify
 
 signoff: block
 	signoff run signoff/mcml.toml

@@ -43,6 +43,18 @@ def rate(args):
     return bench.main(args.schematic, args.corner, args.jobs)
 
 
+def lib(args):
+    from axmel import characterise
+
+    return characterise.main(args.cells, args.corner, args.jobs, args.out)
+
+
+def specify(args):
+    from axmel import specify as writer
+
+    return writer.main(cells=args.cells or writer.CELLS)
+
+
 def parser():
     top = argparse.ArgumentParser(prog="axmel", description="MCML cells for IHP SG13G2")
     commands = top.add_subparsers(dest="command", required=True)
@@ -75,6 +87,17 @@ def parser():
                      "(default: all three)")
     one.add_argument("-j", "--jobs", type=int, help="searches at a time, one ngspice run each (default: 4)")
     one.set_defaults(run=rate)
+    one = commands.add_parser("lib", help="characterise the latches and the flip-flop on the netlists of "
+                              "`signoff extract`, and write Liberty for each corner")
+    one.add_argument("cells", nargs="*", metavar="cell", help="cells to characterise (default: all four)")
+    one.add_argument("--corner", action="append", help="typ, slow or fast; repeat for more (default: all three)")
+    one.add_argument("-j", "--jobs", type=int, help="ngspice sessions at a time (default: the CPU count)")
+    one.add_argument("--out", default="build/lib", help="folder of the Liberty files (default: build/lib)")
+    one.set_defaults(run=lib)
+    one = commands.add_parser("specify", help="write the specify blocks of the cells' Verilog from "
+                              "lib/mcml_typ.lib")
+    one.add_argument("cells", nargs="*", metavar="cell", help="cells to update (default: all four)")
+    one.set_defaults(run=specify)
     return top
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Test the project: unit tests, a rebuild from source with the routed block, then sign-off
+# Test the project: unit tests, a rebuild from source with the routed block, characterisation, then sign-off
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -23,6 +23,7 @@ step() {
 
 step "unit tests" "$PY" -m pytest
 step "build cells and block" "$AXMEL" build block
+step "characterise" "$AXMEL" lib
 step "margins" "$AXMEL" margins
 step "wide-metal spacing" "$AXMEL" check wide build/gds/*.gds build/block/mcml_block.gds
 step "signoff mcml" signoff run signoff/mcml.toml
