@@ -55,9 +55,9 @@ LOWEST_ONE = rate.HIGH_LEVEL
 HIGHEST_ZERO = rate.LOW_LEVEL
 RELAXED = 1.0
 FIRST_BRACKET = {"setup": (-0.15, 0.30), "hold": (-0.15, 0.30), "pulse": (0.005, 0.45)}
-FIRST_STEPS = 9
-NEIGHBOUR_MARGIN = 0.02
-NEIGHBOUR_STEPS = 6
+FIRST_STEPS = 8
+NEIGHBOUR_MARGIN = 0.03
+NEIGHBOUR_STEPS = 5
 WIDENINGS = 4
 
 # Transient step limit and tolerances
@@ -604,29 +604,35 @@ def pin_delay(waves, pin, middle, rising, outcome):
     return crossing - outcome.references[pin]
 
 
-def search(test, bracket, steps):
-    """The least value that passes, by bisection inside a bracket whose low end fails and high end passes. An end
-    that does not is moved out by the bracket's width, at most WIDENINGS times. test takes a list of values and
-    gives their verdicts, True for a pass."""
+def search(test, bracket, steps, ends=True):
+    """The least value that passes, by bisection inside a bracket whose low end fails and high end passes. test
+    takes a list of values and gives their verdicts, True for a pass.
+
+    With ends, both ends are tried first, and an end that does not hold is moved out by the bracket's width, at
+    most WIDENINGS times. Without, the bisection runs first and an end is tried only if it never moved; if it then
+    does not hold, the search starts again beyond it with ends."""
     low, high = bracket
-    verdicts = test([low, high])
-    for _ in range(WIDENINGS):
-        if verdicts == [False, True]:
-            break
-        if verdicts == [True, False]:
-            break
-        width = high - low
-        low, high = (low - width, low) if verdicts[0] else (high, high + width)
+    width = high - low
+    if ends:
         verdicts = test([low, high])
-    if verdicts != [False, True]:
-        raise MeasureError(f"no bracket: {'passes' if verdicts[0] else 'fails'} at {low * 1e3:.1f} ps and "
-                           f"{'passes' if verdicts[1] else 'fails'} at {high * 1e3:.1f} ps")
+        for _ in range(WIDENINGS):
+            if verdicts in ([False, True], [True, False]):
+                break
+            low, high = (low - width, low) if verdicts[0] else (high, high + width)
+            verdicts = test([low, high])
+        if verdicts != [False, True]:
+            raise MeasureError(f"no bracket: {'passes' if verdicts[0] else 'fails'} at {low * 1e3:.1f} ps and "
+                               f"{'passes' if verdicts[1] else 'fails'} at {high * 1e3:.1f} ps")
     for _ in range(steps):
         middle = (low + high) / 2
         if test([middle])[0]:
             high = middle
         else:
             low = middle
+    if not ends and high == bracket[1] and not test([high])[0]:
+        return search(test, (high, high + width), steps)
+    if not ends and low == bracket[0] and test([low])[0]:
+        return search(test, (low - width, low), steps)
     return high
 
 
@@ -676,7 +682,7 @@ def search_point(kind, setting, constraint, slews, folder, tally, before):
 
     if before is None:
         return search(test, FIRST_BRACKET[constraint.kind], FIRST_STEPS)
-    return search(test, (before - NEIGHBOUR_MARGIN, before + NEIGHBOUR_MARGIN), NEIGHBOUR_STEPS)
+    return search(test, (before - NEIGHBOUR_MARGIN, before + NEIGHBOUR_MARGIN), NEIGHBOUR_STEPS, ends=False)
 
 
 # Tasks

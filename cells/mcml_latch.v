@@ -19,7 +19,7 @@ module mcml_latch (D, DB, CK, CKB, Q, QB);
     (D => QB) = (0.0579, 0.0444);
     (posedge CK => (QB +: D)) = (0.0713, 0.0884);
     $setuphold(negedge CK, D, 0.0416, 0.0082);
-    $width(posedge CK, 0.0876);
+    $width(posedge CK, 0.0884);
   endspecify
   // end of generated specify
 endmodule

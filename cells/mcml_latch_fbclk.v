@@ -19,7 +19,7 @@ module mcml_latch_fbclk (D, DB, CK, CKB, Q, QB);
     (posedge CK => (Q +: D)) = (0.0722, 0.0911);
     (D => QB) = (0.0577, 0.0446);
     (posedge CK => (QB +: D)) = (0.0731, 0.0914);
-    $setuphold(negedge CK, D, 0.0407, 0.0108);
+    $setuphold(negedge CK, D, 0.0416, 0.0117);
     $width(posedge CK, 0.0902);
   endspecify
   // end of generated specify

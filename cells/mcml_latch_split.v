@@ -20,7 +20,7 @@ module mcml_latch_split (D, DB, CK, CKB, Q, QB);
     (D => QB) = (0.0639, 0.0562);
     (posedge CK => (QB +: D)) = (0.0856, 0.1080);
     $setuphold(negedge CK, D, 0.0398, -0.0041);
-    $width(posedge CK, 0.0980);
+    $width(posedge CK, 0.0989);
   endspecify
   // end of generated specify
 endmodule

@@ -27,9 +27,9 @@ module mcml_msff (D, DB, CK, CKB, Q, QB, M, MB);
     (negedge CK => (M +: D)) = (0.0814, 0.1062);
     (D => MB) = (0.0677, 0.0535);
     (negedge CK => (MB +: D)) = (0.0830, 0.1070);
-    $setuphold(posedge CK, D, 0.1093, 0.0214);
+    $setuphold(posedge CK, D, 0.1102, 0.0223);
     $width(posedge CK, 0.0832);
-    $width(negedge CK, 0.1328);
+    $width(negedge CK, 0.1336);
   endspecify
   // end of generated specify
 endmodule

@@ -194,6 +194,20 @@ def test_search_widens_each_way():
         characterise.search(lambda values: [True, False][:len(values)], (-0.02, 0.02), 6)
 
 
+def test_neighbour_search_tries_an_end_only_if_needed():
+    print("from a neighbour's bracket, an edge inside costs no end run; one outside costs a new search")
+    calls = []
+    found = characterise.search(fake(0.0523, calls), (0.03, 0.07), 5, ends=False)
+    assert 0.0523 <= found < 0.0523 + 0.04 / 2 ** 5 + 1e-12
+    assert len(calls) == 5
+    for threshold in (0.0811, 0.0187):
+        calls = []
+        found = characterise.search(fake(threshold, calls), (0.03, 0.07), 5, ends=False)
+        assert threshold <= found < threshold + 0.04 / 2 ** 5 + 1e-12
+        assert len(calls) == 5 + 1 + 1 + 5
+    assert characterise.search(fake(0.07, []), (0.03, 0.07), 5, ends=False) == pytest.approx(0.07)
+
+
 def outcome(levels, ends, extremes=None, references=None):
     return characterise.Outcome(levels, ends, references or {}, extremes or {}, 0.0)
 

@@ -1,0 +1,279 @@
+Characterisation
+================
+
+``make lib`` characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and
+mcml_msff at the typ, slow and fast corners and writes one Liberty file per
+corner to lib/ (mcml_typ.lib, mcml_slow.lib and mcml_fast.lib). It draws the
+cells, runs ``axmel lib``, copies build/lib into lib/, and then runs
+``axmel specify``, which writes the specify block of each cell's Verilog model
+from lib/mcml_typ.lib. Every generated file says so in its first line or in
+the markers around its block.
+
+``axmel lib`` first runs ``signoff extract signoff/mcml.toml`` on the four
+cells and simulates the netlists that it writes, because signoff's arcs check
+simulates those same netlists again. The deck header loads the kit's
+cornerMOSlv, cornerRES and cornerCAP sections of the corner, as signoff's own
+header does. Each cell sits in the fixture of its [[cell]] entry in
+signoff/mcml.toml: VDD at the corner's supply, and VBN from a mirror of the
+tail that carries 200 uA for each latch. The mirror's reference current has a
+source of its own, so the cell's VDD carries the cell's current alone.
+
+CI runs ``axmel lib`` after the build, and signoff's rebuilt check compares
+the Liberty in build/lib with the committed lib/. A cell change that moves a
+figure by more than 1% (or 0.5 ps) fails until you run ``make lib`` and
+commit lib/ and cells/.
+
+Levels and thresholds
+---------------------
+
+Inputs swing from VDD - 0.4 V to VDD, and a differential pair (D and DB, CK
+and CKB) always switches together, with DB and CKB mirror images of D and CK.
+Outputs swing from VDD down by their tail current times their load.
+
+No CML pin ever reaches a rail, so the Liberty thresholds (50% for delays,
+20% and 80% for slews) are shares of each pin's own swing. For an input that
+is the 0.4 V swing of the fixture. For an output it is the output's own
+levels, read from the waveform before the input edge and at the end of the
+edge's window. A slew is the time from 20% to 80% of that swing, and the
+input edges are straight ramps. This is how signoff's arcs check reads a pin
+that has levels in its [[cell]] entry.
+
+What the tables hold
+--------------------
+
+Every table of delay, slew and internal energy is 5 x 5, over input slews of
+10, 20, 40, 80 and 160 ps and loads of 1, 3, 6, 12 and 24 fF on every output.
+The outputs' max_capacitance is the last load, 24 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Storage
+     - Arcs
+     - Constraints on D and CK
+   * - mcml_latch, _split, _fbclk
+     - latch, enable CK
+     - D to Q and QB, CK rising to Q and QB
+     - setup_falling, hold_falling, high pulse
+   * - mcml_msff
+     - ff on CK, and a latch for M
+     - CK rising to Q and QB, D to M and MB, CK falling to M and MB
+     - setup_rising, hold_rising, high and low pulse
+
+DB and CKB carry a capacitance and no arcs, because every arc of D or CK
+moves them too.
+
+Setup, hold and pulse width
+---------------------------
+
+Each constraint is a race of two toggles, run from the state in which the
+race decides something, with the inputs before it reached by the fewest
+toggles from the start. A value passes when all of these hold.
+
+* Every output ends within 10% of the swing from the level that the two
+  toggles give in their order.
+* No output that switches is pushed out by more than 10% of its delay in a
+  relaxed run of the same race, in which the second toggle comes 1 ns after
+  the first.
+* No output that should stand still crosses its logic bound: it stays above
+  VDD - 0.12 V while high and under VDD - 0.28 V while low. These are the
+  levels of the cells' [[cell]] entries.
+
+The value is then the least that passes, found by bisection. The first grid
+point tries both ends of -150 to 300 ps (5 to 450 ps for a pulse) and then
+bisects in 8 steps, to 1.8 ps. A bracket whose ends do not hold is moved out
+by its own width, at most four times. Each later point bisects 30 ps either
+side of its neighbour's value in 5 steps, to 1.9 ps, and tries an end only if
+the bisection never moved it. If that end does not hold, the search starts
+again beyond it. signoff's arcs check disturbs a setup or hold at least
+2 ps short of its value, and for these cells 4 to 9 ps short (a tenth of the
+longest delay at the lightest load), so the bisection's resolution leaves
+the failing end inside that. The constraint tables are 2 x 2 over CK and D slews of 20
+and 80 ps, and a pulse width is given at a CK slew of 50 ps. A pulse width is
+the worse of the two values that the pulse can store.
+
+mcml_msff's setup (110 ps at typ) is 2.6 times a latch's, because the slave
+samples M, which follows D only after the master's own delay (53 to 67 ps at
+typ). When D arrives later than that before CK rises, M is still moving as
+the slave samples it, and Q's edge is pushed out past 10%. A run of the
+setup race at 20 ps slews showed it: with D 100 ps ahead of CK, Q fell in
+104 ps against 94 ps when relaxed.
+
+Capacitance, leakage and energy
+-------------------------------
+
+An input's capacitance is the charge that its source delivers for an edge,
+beyond its standing current, over the 0.4 V swing. It is the greatest of all
+edges of that pin at 40 ps and 1 fF, in every state the sweeps pass through.
+
+An MCML cell draws its tail current in every state, so leakage is large:
+about 229 uW for a latch at typ. Each leakage_power group is the static power
+from VDD at the end of a settled vector of one state, and cell_leakage_power
+is the mean of the states. A latch has six states and mcml_msff eight.
+
+Internal energy is what VDD delivers around an output edge beyond its
+current after the edge, less half C V^2 of the load on each output that
+switches, shared among those outputs. Tools add half C V^2 for each output
+edge, so the sum is what the cell draws. A CML edge draws hardly anything
+beyond the tail current, so the tables are close to minus half C V^2 and
+fall with load. A measured edge comes 2 ns after the edge before it, and its
+window runs until 2 ns after its own ramp. The supply current of mcml_msff
+settles with a time constant of about 1.5 ns after a clock edge, so the
+figure depends on that window: at typ one CK edge draws 0.83 fJ within
+1.4 ns, 1.21 fJ within 2 ns and 1.84 fJ within 8 ns. These are a few fJ
+beside a static draw of 457 uW, that is 457 fJ each nanosecond. A flip-flop's
+measured clock edge follows the clock's other edge, as it does while a clock
+runs.
+
+Verilog timing
+--------------
+
+``axmel specify`` writes one path delay for each arc from the cell_rise and
+cell_fall tables of lib/mcml_typ.lib at their middle entry (40 ps and 6 fF),
+a ``$setuphold`` whose setup and hold are the greater of the rise and fall
+constraints at 20 ps on both pins, and a ``$width`` for each pulse. The
+models need Icarus Verilog's ``-gspecify`` to use them. mcml_latch_split's
+hold is negative (-4.1 ps at typ), and a simulator without negative timing
+checks reads it as zero.
+
+Figures at typ
+--------------
+
+The table gives some figures of the committed lib/mcml_typ.lib, from the
+``axmel lib`` run of 2026-12-20 that the count budget below describes. Delays are at 40 ps and 6 fF, rising and falling Q. Constraints
+are at 20 ps on both pins, the greater of D rising and falling.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - D to Q
+     - CK to Q
+     - Setup
+     - Hold
+     - High pulse
+     - C of D, CK
+     - Leakage
+   * - mcml_latch
+     - 57, 44 ps
+     - 70, 89 ps
+     - 42 ps
+     - 8 ps
+     - 88 ps
+     - 12.1, 13.7 fF
+     - 229 uW
+   * - mcml_latch_split
+     - 63, 56 ps
+     - 84, 108 ps
+     - 40 ps
+     - -4 ps
+     - 99 ps
+     - 9.9, 13.8 fF
+     - 232 uW
+   * - mcml_latch_fbclk
+     - 57, 44 ps
+     - 72, 91 ps
+     - 42 ps
+     - 12 ps
+     - 90 ps
+     - 12.1, 13.7 fF
+     - 229 uW
+   * - mcml_msff
+     - none
+     - 71, 100 ps
+     - 110 ps
+     - 22 ps
+     - 83 ps
+     - 12.1, 27.1 fF
+     - 458 uW
+
+mcml_msff's low pulse is 134 ps, and D to M takes 67 and 53 ps. Its CK pin drives both latches' clock
+switches, so it carries twice a latch's.
+
+How it is checked
+-----------------
+
+signoff's liberty check reads the three files with OpenSTA and Yosys and
+compares their pins, area, conditions, senses and arcs with the other views,
+and the specify blocks with the typical tables. Its arcs check simulates
+each table again at one grid point and at any sharp bend, each setup, hold
+and pulse width at its stated value and 30% short of it, and capacitance,
+three leakage states and each output pin's rise plus fall energy within a
+factor of 1.35. For mcml_latch_split and mcml_latch_fbclk the arcs check
+notes that its operating point loses some hold states, so it compares their
+leakage in fewer states.
+
+tests/test_characterise.py holds the project's own checks of the figures:
+
+* Each cell's leakage at each corner lies between 0.8 and 1.05 times VDD x
+  200 uA for each latch. At slow it is 0.88 times, because the mirror's tail
+  current is low there.
+* Each internal energy table falls from the lightest to the heaviest load by
+  half the added load times VDD squared, within 5%. The committed tables
+  agree within 0.5%.
+* The measurements themselves: a crossing just inside and just outside a
+  waveform's range, the greatest of unequal values in both orders, a
+  garbled, cut, short or missing ngspice output, a pulse shorter than its
+  ramps, the bisection and its moved brackets, and the pass rules at their
+  bounds.
+
+Count budget
+------------
+
+Each task (one sweep, or one constraint at all its grid points) runs in a
+folder of its own under build/lib/work, one ngspice process at a time with one
+thread. The counts are fixed: a search has a fixed number of steps, and each
+run has a fixed length. Only a neighbour's bracket that misses adds runs.
+build/lib/characterisation.txt gives the counts and times of each run of
+``axmel lib``. The table is from the run of 2026-12-20 that wrote the
+committed files, on 8 workers with the machine otherwise idle.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell, at each corner
+     - Runs
+     - Simulated
+     - Sessions
+     - Core seconds
+   * - mcml_latch
+     - 188 to 213
+     - 780 to 828 ns
+     - 124 to 146
+     - 74 to 84
+   * - mcml_latch_split
+     - 188
+     - 780 ns
+     - 124
+     - 73 to 83
+   * - mcml_latch_fbclk
+     - 188 to 220
+     - 780 to 846 ns
+     - 124 to 152
+     - 67 to 88
+   * - mcml_msff
+     - 235
+     - 1,497 ns
+     - 147
+     - 166 to 213
+   * - All, three corners
+     - 2,454
+     - 11,628 ns
+     - 1,607
+     - 1,252
+
+With no moved bracket a latch makes 50 sweep runs (two sweeps of 25 grid
+points) and 138 search runs at each corner, and mcml_msff 75 and 160. At
+fast, one constraint each of mcml_latch and mcml_latch_fbclk moved a bracket.
+Counted with the extracted netlists' fingers (30 to 32 MOSFETs for a latch,
+64 for mcml_msff), the step simulates about 510,000 MOSFET-ns, about
+0.0025 core seconds each with the 20 ps step limit.
+
+A session costs about 0.31 s to start, most of it loading the kit's models.
+Measured with ``farm-bench`` on one core, a latch's race run adds 0.10 s, a
+latch sweep run 0.16 s, a race run of mcml_msff 0.72 s and a sweep run of
+mcml_msff 1.2 s. The step took 172 s of wall time on 8 workers. That is
+inside the architecture's budget of 2,500 short runs and 8 minutes on 8 cores
+for the build, extraction and characterisation. doc/design_review.rst,
+section CI time, gives the whole run on 8 cores and on 2.

@@ -1,6 +1,6 @@
 # AXMEL
 
-AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The slice template is described in doc/template.rst, and the circuits with their operating margins in doc/circuits.rst.
+AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The latches and the flip-flop also have Liberty at the typ, slow and fast corners in lib/, and specify delays in their Verilog models. The slice template is described in doc/template.rst, the circuits with their operating margins in doc/circuits.rst, and the characterisation in doc/characterisation.rst.
 
 The library holds these cells so far.
 
@@ -30,7 +30,8 @@ You need two commands on a fresh machine.
 
     make core     # the venv, then `axmel build core`
     make block    # the venv, then `axmel build block`: every cell and the routed mcml_block
-    make test     # the unit tests, a rebuild of every cell and the block, the operating margins, the wide-metal spacing check, and `signoff run signoff/mcml.toml`
+    make lib      # the cells, `axmel lib`, a copy of build/lib into lib/, then `axmel specify`
+    make test     # the unit tests, a rebuild of every cell and the block, characterisation, the operating margins, the wide-metal spacing check, and `signoff run signoff/mcml.toml`
 
 `make test` is the project's test command, and CI runs it through .ci/run. It prints signoff/pending and the wall time of each step at the end. A FAIL from signoff fails it.
 
@@ -41,6 +42,8 @@ The command line, once the venv exists:
 | `.venv/bin/axmel build core` | every cell's GDS in build/gds, build/core.gds with all cells, and LEF in build/lef |
 | `.venv/bin/axmel build CELL` | one cell, with the cells it places |
 | `.venv/bin/axmel build block` | every cell, then mcml_block in build/block: placement, OpenROAD's global and detailed route, the routed DEF and ODB, and the GDS merged by KLayout; fails on any router violation |
+| `.venv/bin/axmel lib [CELL ...] [--corner C] [-j N]` | characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff on the netlists of `signoff extract` (which it runs first) and writes build/lib/mcml_typ.lib, mcml_slow.lib and mcml_fast.lib, with the run count and time of each cell in build/lib/characterisation.txt |
+| `.venv/bin/axmel specify [CELL ...]` | writes the specify block of each characterised cell's Verilog model from lib/mcml_typ.lib |
 | `.venv/bin/axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items |
 | `.venv/bin/axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items |
 | `.venv/bin/axmel check wide FILE ...` | the project's own check of the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f, which the kit's deck misses |
@@ -52,21 +55,22 @@ The command line, once the venv exists:
 
 `signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner (`signoff sim signoff/mcml.toml rate --corner typ` runs one corner while you work).
 
-`axmel --help`, `axmel check lvs`, `axmel margins` and `axmel rate` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
+`axmel --help`, `axmel check lvs`, `axmel margins`, `axmel rate`, `axmel lib` and `axmel specify` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
 
-The committed LEF in lef/ must equal the LEF that the build writes, which signoff's rebuilt check compares. After a layout change, run `make lef` to copy build/lef into lef/.
+The committed LEF in lef/ must equal the LEF that the build writes, which signoff's rebuilt check compares. After a layout change, run `make lef` to copy build/lef into lef/. In the same way the committed Liberty in lib/ must agree within 1% with the Liberty that `axmel lib` writes in CI: after a change to a cell or to the characteriser, run `make lib` and commit lib/ and the Verilog models in cells/.
 
 ## Files
 
 | Path | Holds |
 | --- | --- |
-| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, routed block, wide-metal spacing, operating margins, rate bench, command line |
-| cells/ | CDL schematics and Verilog models |
+| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, routed block, wide-metal spacing, operating margins, rate bench, characteriser, Liberty writer, Verilog timing, command line |
+| cells/ | CDL schematics and Verilog models, whose specify blocks `axmel specify` writes |
 | lef/ | committed LEF, each with a line naming the command that wrote it |
+| lib/ | committed Liberty of the typ, slow and fast corners, written by `make lib` |
 | flow/ | mcml_block's Verilog netlist, SDC and OpenROAD Tcl |
 | signoff/ | the signoff configuration, the locked limits of the specification, and the pending list |
 | tests/ | pytest tests, with inputs written for them in tests/cases and planted faults in tests/faults |
 | scripts/ | the test command's steps (test.sh), the latch sizing sweep (latch_sweep.py) and the block's picture (render_block.py) |
-| doc/ | the slice template, the circuits, the routed block and the design review table |
+| doc/ | the slice template, the circuits, the characterisation, the routed block and the design review table |
 
 The specification's limits in signoff/mcml.limits.toml are locked and kept equal to the copy the project was given. `signoff run` compares them itself.
