@@ -6,7 +6,6 @@ import dataclasses
 import math
 import os
 import shutil
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -15,8 +14,6 @@ from axmel import InputError, liberty, margins, rate
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "lib"
-EXTRACTED = ROOT / "build" / "extracted"
-CONFIG = "signoff/mcml.toml"
 COMMAND = "make lib"
 
 # Grid, in ns and pF. A slew is the 20 to 80% time of the pin's own swing.
@@ -850,23 +847,10 @@ def build_cell(kind, area, sweeps, searches):
 
 def netlists(cells):
     """The netlists `signoff extract` writes for the cells, fresh from the built GDS."""
-    if shutil.which("signoff") is None:
-        raise CharacteriseError("signoff is not on the PATH, and characterisation needs `signoff extract`")
-    paths = [EXTRACTED / f"{cell}.spice" for cell in cells]
-    for path in paths:
-        path.unlink(missing_ok=True)
-    command = ["signoff", "extract", CONFIG, *cells]
-    margins.say(f"axmel: {' '.join(command)}")
     try:
-        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT, check=False)
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{' '.join(command)} ran past the {TIMEOUT} s crash guard") from None
-    if completed.returncode:
-        last = (completed.stdout + completed.stderr).strip().splitlines()[-1:] or ["no output"]
-        raise CharacteriseError(f"{' '.join(command)} exited with {completed.returncode}: {last[0]}")
-    if missing := [str(path) for path in paths if not path.is_file()]:
-        raise CharacteriseError(f"{' '.join(command)} wrote no {' '.join(missing)}")
-    return {cell: path.resolve() for cell, path in zip(cells, paths)}
+        return dict(zip(cells, rate.signoff_extract(cells)))
+    except rate.RateError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def areas(cells, folder=ROOT / "lef"):

@@ -341,12 +341,10 @@ def subcircuit_ports(paths, cell):
     raise RateError(f"no .subckt {cell} in {' '.join(str(path) for path in paths)}")
 
 
-@functools.cache
-def kit_netlists():
-    """The netlists of the kit's flip-flop and inverter, as `signoff extract` writes them."""
+def signoff_extract(cells):
+    """The netlists that `signoff extract` writes for some cells, fresh."""
     if shutil.which("signoff") is None:
-        raise RateError("signoff is not on the PATH, and the kit unit needs `signoff extract`")
-    cells = (KIT_FLOP, KIT_INVERTER)
+        raise RateError("signoff is not on the PATH, and the netlists come from `signoff extract`")
     paths = [EXTRACTED / f"{cell}.spice" for cell in cells]
     for path in paths:
         path.unlink(missing_ok=True)
@@ -362,6 +360,12 @@ def kit_netlists():
     if missing := [str(path) for path in paths if not path.is_file()]:
         raise RateError(f"{' '.join(command)} wrote no {' '.join(missing)}")
     return tuple(path.resolve() for path in paths)
+
+
+@functools.cache
+def kit_netlists():
+    """The netlists of the kit's flip-flop and inverter, as `signoff extract` writes them."""
+    return signoff_extract((KIT_FLOP, KIT_INVERTER))
 
 
 def mirror(latches, schematic):

@@ -44,12 +44,14 @@ R10, with the severity given there.
        an .ic state with C-only extraction and an edge-driven step, and its
        sample count is set from a timed run. Bisections are bracketed from
        the neighbouring grid point, and CI prints the wall time of each step.
-     - In part. CI runs pytest, ``axmel build core`` and one full
-       ``signoff run signoff/mcml.toml`` and prints the wall time of each
-       step. The section CI time below gives the measured run. For the
-       budgets of characterisation and the loopback, not yet: comes with
-       characterisation and with prbs7_core with the loopback and clock
-       benches.
+     - In part. CI runs pytest, ``axmel build block``, ``axmel lib`` and
+       one full ``signoff run signoff/mcml.toml`` and prints the wall time
+       of each step. The section CI time below gives the measured runs.
+       Characterisation counts its runs and sessions for each cell and
+       corner, and brackets each later grid point's bisection from its
+       neighbour. doc/characterisation.rst, section Count budget, gives
+       2,454 runs against the budget's 2,500. For the loopback's budget,
+       not yet: comes with prbs7_core with the loopback and clock benches.
    * - R2
      - One buffer cannot drive the 1 GHz clock.
      - blocker
@@ -384,7 +386,10 @@ swept tail current and swing on the schematic. It gave no severity.
        23 minutes to a budget that already adds up to 58.
      - The drive variants bring their own budget line, and wait if the
        60 minutes cannot hold them.
-     - not yet: comes with the drive variants.
+     - not yet: comes with the drive variants. The first four sequential
+       cells give the yardstick: 188 to 235 runs and 67 to 213 core seconds
+       for each cell and corner (doc/characterisation.rst, section Count
+       budget).
    * - T9
      - The chip's 2 GHz clock net was not covered by the fan-out rule.
      - not graded
@@ -449,6 +454,42 @@ split latches would have shorted their hold tails.
        line touching the rail and a cut on it fail, a line 5 nm clear
        passes, and every built cell keeps its unused rails plain. With the
        old drains put back, the build refused mcml_latch_split.
+
+Found by characterisation
+-------------------------
+
+The first characterisation runs failed signoff's arcs check in two places.
+The project grades both minor, because each is a definition that the
+characteriser and the check must share, and neither moved a delay.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Fault
+     - Fix
+     - Covered by
+   * - Hold was the least time after CK at which Q moved no more than a
+       tenth of its swing beyond a relaxed run. That gave 17.9 ps for
+       mcml_latch at typ, and the arcs check found the cell undisturbed at
+       9.2 ps, because it counts a steady output as disturbed only once it
+       crosses its logic bound (VDD - 0.12 V high, VDD - 0.28 V low).
+     - A steady output must not cross its logic bound, the levels of the
+       cell's [[cell]] entry. mcml_latch's hold became 8.2 ps.
+     - signoff's arcs check, hold and setup items of all four cells at
+       every corner, and tests/test_characterise.py at a bound's two sides.
+   * - mcml_msff's supply current settles with a time constant of about
+       1.5 ns after a clock edge. With 1.4 ns windows the internal energy
+       of Q from CK was -0.41 fJ at typ, where the arcs check's 2 ns runs
+       gave +0.06 fJ, and it failed at typ and slow. Windows of 2 ns after
+       the edge moved the failure to fast (-0.16 fJ against 0.00 fJ).
+     - A measured edge comes 2 ns after the edge before it and its window
+       ends 2 ns after its own ramp, and a measured clock edge of the
+       flip-flop follows the clock's other edge. doc/characterisation.rst,
+       section Capacitance, leakage and energy, gives the window's effect.
+     - signoff's arcs check, energy items of all four cells at every
+       corner, and tests/test_characterise.py: each energy table against
+       half the added load times VDD squared.
 
 Cases from a review of the architecture's text
 ----------------------------------------------

@@ -85,7 +85,7 @@ def test_delivered_charge_beyond_standing():
     print("a source's charge beyond its standing current, in ngspice's sign")
     times = [0.0, 1e-9, 2e-9, 3e-9]
     amperes = [-1e-4, -2e-4, -1e-4, -1e-4]
-    assert characterise.delivered(times, amperes, 0, 3e-9) == pytest.approx(1e-13)
+    assert characterise.delivered(times, amperes, 0, 3e-9) == pytest.approx(1e-13, rel=1e-6, abs=0)
 
 
 def test_read_run_fails_on_bad_output(tmp_path):
@@ -116,6 +116,21 @@ def test_read_run_reads_the_case():
     assert len(waves["time"]) > 100 and set(waves) == {"time", *characterise.vectors(LATCH)}
 
 
+def test_netlists_fail_without_signoff(monkeypatch):
+    print("with no signoff on the PATH there is no netlist, and characterisation stops")
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(characterise.CharacteriseError, match="signoff is not on the PATH"):
+        characterise.netlists(["mcml_latch"])
+
+
+def test_unknown_cell_and_corner_fail():
+    print("a cell or corner the characteriser does not know stops it before any run")
+    with pytest.raises(characterise.CharacteriseError, match="no characterisation for nokit_latch"):
+        characterise.main(["nokit_latch"])
+    with pytest.raises(characterise.CharacteriseError, match="unknown corner nokit"):
+        characterise.main(["mcml_latch"], ["nokit"])
+
+
 # Stimulus
 
 def test_short_pulse_is_clipped():
@@ -127,6 +142,9 @@ def test_short_pulse_is_clipped():
     assert points[-1][1] == pytest.approx(0.8)
     wide = characterise.pwl([edges[0], characterise.Edge("CK", 1.5, 0.05)], 0, 0.8, 1.2)
     assert max(volts for _, volts in wide) == pytest.approx(1.2)
+    print("a slow rise overtaken by a fast fall stays within the levels")
+    overtaken = characterise.pwl([characterise.Edge("CK", 1.0, 0.16), characterise.Edge("CK", 1.05, 0.01)], 0, 0.8, 1.2)
+    assert min(volts for _, volts in overtaken) == pytest.approx(0.8)
 
 
 def test_pair_crosses_its_middle_at_the_edge_time():
@@ -187,7 +205,8 @@ def test_search_widens_each_way():
     for threshold in (0.15, -0.13):
         calls = []
         found = characterise.search(fake(threshold, calls), (-0.02, 0.02), 6)
-        assert threshold <= found < threshold + 0.04
+        assert threshold <= found < threshold + 0.04 / 2 ** 6 + 1e-12
+        assert all(len(values) == 1 or values[1] - values[0] == pytest.approx(0.04) for values in calls)
     with pytest.raises(characterise.MeasureError, match="no bracket"):
         characterise.search(fake(0.19, []), (-0.02, 0.02), 6)
     with pytest.raises(characterise.MeasureError, match="no bracket"):
@@ -264,10 +283,12 @@ def test_table_shape_is_checked():
 
 def test_garbled_liberty_fails(tmp_path):
     print("a Liberty text cut inside a group, or with a stray token, fails to read")
-    for text in ("library (x) { cell (a) { area : 1; }", "library (x) { area : 1 ; } }", "library (x) { area 1; }"):
+    cases = {"library (x) { cell (a) { area : 1; }": "ends inside", "library (x) { area : 1 ; } }": "after the library",
+             "library (x) { area 1; }": "cannot read"}
+    for text, reason in cases.items():
         path = tmp_path / "bad.lib"
         path.write_text(text)
-        with pytest.raises(liberty.LibertyError):
+        with pytest.raises(liberty.LibertyError, match=reason):
             liberty.read(path)
 
 
