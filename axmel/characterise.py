@@ -38,9 +38,8 @@ TAIL = 1.0
 
 # A measured edge comes WINDOW and its own ramp after the edge before, and the next edge WINDOW and both ramps
 # after it. Its energy is what the supplies deliver from WINDOW after the edge before until WINDOW after its own
-# ramp, beyond the current they carry then. The supply current of mcml_msff settles with a time constant of about
-# 1.5 ns after a clock edge, so a longer window gives more: at typ one CK edge draws 0.83 fJ within 1.4 ns,
-# 1.21 fJ within 2 ns and 1.84 fJ within 8 ns.
+# ramp, beyond the current they carry then. The supply current of mcml_msff settles slowly after a clock edge, so
+# the energy hangs on this window (doc/characterisation.rst).
 WINDOW = 2.0
 
 # A constraint value passes when every output ends within SETTLED of the swing from its level, no switching

@@ -4,7 +4,9 @@ import functools
 import importlib.util
 import os
 import re
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -129,10 +131,17 @@ def pcell_library(kit=KIT):
             sys.path.append(str(folder))
     import pya
 
+    # The library writes each preprocessed module to the temp folder under a fixed name and deletes it after
+    # loading, so builds that load it at once remove each other's files. Each load gets a temp folder of its own.
+    private = tempfile.mkdtemp(prefix="axmel-pcell-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
     try:
         import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
     except Exception as error:
         raise KitError(f"kit {kit}: its PCell library does not load ({error})") from None
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     library = pya.Library.library_by_name(PCELL_LIBRARY)
     if library is None:
         raise KitError(f"kit {kit} registers no {PCELL_LIBRARY} library")

@@ -120,8 +120,9 @@ beyond the tail current, so the tables are close to minus half C V^2 and
 fall with load. A measured edge comes 2 ns after the edge before it, and its
 window runs until 2 ns after its own ramp. The supply current of mcml_msff
 settles with a time constant of about 1.5 ns after a clock edge, so the
-figure depends on that window: at typ one CK edge draws 0.83 fJ within
-1.4 ns, 1.21 fJ within 2 ns and 1.84 fJ within 8 ns. These are a few fJ
+figure depends on that window. A run of 2026-12-20 that followed one CK
+edge of mcml_msff at typ for 10 ns gave 0.83 fJ within 1.4 ns of the edge,
+1.21 fJ within 2 ns and 1.84 fJ within 8 ns. These are a few fJ
 beside a static draw of 457 uW, that is 457 fJ each nanosecond. A flip-flop's
 measured clock edge follows the clock's other edge, as it does while a clock
 runs.

@@ -460,7 +460,9 @@ Found by characterisation
 
 The first characterisation runs failed signoff's arcs check in two places.
 The project grades both minor, because each is a definition that the
-characteriser and the check must share, and neither moved a delay.
+characteriser and the check must share, and neither moved a delay. The third
+planted fault then showed a race between builds, which the project grades
+major, because it fails CI at random.
 
 .. list-table::
    :header-rows: 1
@@ -490,6 +492,15 @@ characteriser and the check must share, and neither moved a delay.
      - signoff's arcs check, energy items of all four cells at every
        corner, and tests/test_characterise.py: each energy table against
        half the added load times VDD squared.
+   * - signoff's faults check builds its three patched copies at once. The
+       kit's PCell library writes each preprocessed module to the temp
+       folder under a fixed name and deletes it after loading, so one build
+       deleted another's file. CI at 1d3e933 failed the build of
+       fbclk_uncrossed with "No such file or directory:
+       '/tmp/rfpmos_code_pre.py'".
+     - axmel loads the PCell library with a temp folder of its own.
+     - tests/test_kit.py, which fails with the old loader, and the faults
+       check in CI.
 
 Cases from a review of the architecture's text
 ----------------------------------------------

@@ -1,5 +1,9 @@
 """Kit access: layer maps and PCells"""
 
+import os
+import subprocess
+import sys
+
 import pytest
 
 from axmel import kit
@@ -119,3 +123,28 @@ def test_each_pcell_converts(name, params):
     print(name, layers)
     assert cell.child_cells() == 0
     assert "8/0" in " ".join(layers)
+
+
+def test_pcell_library_loads_in_a_temp_folder_of_its_own(tmp_path):
+    print("the kit's preprocessed modules go to a private temp folder, never the shared one")
+    script = tmp_path / "load.py"
+    script.write_text(
+        "import sys, tempfile\n"
+        "seen = []\n"
+        "plain = tempfile.gettempdir\n"
+        "def traced():\n"
+        "    folder = plain()\n"
+        "    if 'sg13g2_pycell_lib' in sys._getframe(1).f_code.co_filename:\n"
+        "        seen.append(folder)\n"
+        "    return folder\n"
+        "tempfile.gettempdir = traced\n"
+        "from axmel import kit\n"
+        "kit.pcell_library()\n"
+        "print('TEMP', len(seen), all('axmel-pcell-' in folder for folder in seen))\n")
+    done = subprocess.run([sys.executable, str(script)], capture_output=True, text=True, timeout=300,
+                          env=dict(os.environ, TMPDIR=str(tmp_path)))
+    print(done.stdout[-300:], done.stderr[-300:])
+    assert "TEMP" in done.stdout
+    count, private = done.stdout.split("TEMP")[1].split()
+    assert int(count) > 0 and private == "True"
+    assert not list(tmp_path.glob("*_pre.py")) and not list(tmp_path.glob("axmel-pcell-*"))
