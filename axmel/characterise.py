@@ -874,7 +874,7 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
     cells = list(dict.fromkeys(cells or KINDS))
     if unknown := [cell for cell in cells if cell not in KINDS]:
         raise CharacteriseError(f"no characterisation for {unknown[0]}; the cells are {', '.join(KINDS)}")
-    jobs = jobs or os.cpu_count() or 1
+    jobs = jobs or len(os.sched_getaffinity(0)) or 1
     if jobs < 1:
         raise CharacteriseError(f"at least one worker is needed, not {jobs}")
     known = margins.read_corners()
@@ -913,7 +913,8 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
         print(f"axmel: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}", flush=True)
 
     # Budget
-    lines = [f"{'corner':6} {'cell':17} {'runs':>5} {'ns':>7} {'sessions':>8} {'core s':>7}"]
+    # Task seconds are each task's wall time, summed: core seconds while no task waits for a core
+    lines = [f"{'corner':6} {'cell':17} {'runs':>5} {'ns':>7} {'sessions':>8} {'task s':>7}"]
     for setting in settings:
         for cell in cells:
             mine = [task.tally for task in done if task.cell == cell and task.corner == setting.corner]
@@ -922,7 +923,7 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
                          f"{sum(t.seconds for t in mine):7.1f}")
     tallies = [task.tally for task in done]
     lines.append(f"total: {sum(t.runs for t in tallies)} runs of {sum(t.nanoseconds for t in tallies):.0f} ns in "
-                 f"{sum(t.sessions for t in tallies)} sessions, {sum(t.seconds for t in tallies):.1f} core s, "
+                 f"{sum(t.sessions for t in tallies)} sessions, {sum(t.seconds for t in tallies):.1f} task s, "
                  f"{time.monotonic() - start:.1f} s wall time on {jobs} workers")
     (out / RESULTS).write_text("\n".join(lines) + "\n")
     print("\n".join(lines), flush=True)

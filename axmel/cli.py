@@ -91,7 +91,8 @@ def parser():
                               "`signoff extract`, and write Liberty for each corner")
     one.add_argument("cells", nargs="*", metavar="cell", help="cells to characterise (default: all four)")
     one.add_argument("--corner", action="append", help="typ, slow or fast; repeat for more (default: all three)")
-    one.add_argument("-j", "--jobs", type=int, help="ngspice sessions at a time (default: the CPU count)")
+    one.add_argument("-j", "--jobs", type=int, help="ngspice sessions at a time (default: the CPUs this process "
+                     "may run on)")
     one.add_argument("--out", default="build/lib", help="folder of the Liberty files (default: build/lib)")
     one.set_defaults(run=lib)
     one = commands.add_parser("specify", help="write the specify blocks of the cells' Verilog from "

@@ -228,7 +228,10 @@ thread. The counts are fixed: a search has a fixed number of steps, and each
 run has a fixed length. Only a neighbour's bracket that misses adds runs.
 build/lib/characterisation.txt gives the counts and times of each run of
 ``axmel lib``. The table is from the run of 2026-12-20 that wrote the
-committed files, on 8 workers with the machine otherwise idle.
+committed files, on 8 workers with the machine otherwise idle. Task seconds
+are the wall times of the cell's tasks, summed, which is their core time
+while no task waits for a core. ``axmel lib`` runs as many tasks at a time as
+the CPUs it may run on.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +240,7 @@ committed files, on 8 workers with the machine otherwise idle.
      - Runs
      - Simulated
      - Sessions
-     - Core seconds
+     - Task seconds
    * - mcml_latch
      - 188 to 213
      - 780 to 828 ns

@@ -387,7 +387,7 @@ swept tail current and swing on the schematic. It gave no severity.
      - The drive variants bring their own budget line, and wait if the
        60 minutes cannot hold them.
      - not yet: comes with the drive variants. The first four sequential
-       cells give the yardstick: 188 to 235 runs and 67 to 213 core seconds
+       cells give the yardstick: 188 to 235 runs and 67 to 213 task seconds
        for each cell and corner (doc/characterisation.rst, section Count
        budget).
    * - T9
