@@ -125,7 +125,12 @@ edge of mcml_msff at typ for 10 ns gave 0.83 fJ within 1.4 ns of the edge,
 1.21 fJ within 2 ns and 1.84 fJ within 8 ns. These are a few fJ
 beside a static draw of 457 uW, that is 457 fJ each nanosecond. A flip-flop's
 measured clock edge follows the clock's other edge, as it does while a clock
-runs.
+runs. The input pins carry no internal_power group, so a power report counts
+no energy for an input edge that moves no output.
+
+VBN is a bias port, not a Liberty pin, as signoff/mcml.toml's bias setting
+treats it. A router sees it only in the LEF, and mcml_block routes it as a
+special net.
 
 Verilog timing
 --------------

@@ -641,10 +641,8 @@ CI time
 -------
 
 The table gives the wall time of each step of ``.ci/run``, from its runs on
-clean clones of main at the commit that plants the block's fault
-(0c3990f), on 2026-12-20, once on all 8 cores and once under
-``taskset -c 0,1``. The build step now draws the cells and builds the
-routed mcml_block.
+clean clones of main at 7e8ed02, on 2026-12-20, once on all 8 cores and
+once under ``taskset -c 0,1``. The characterisation step is new.
 
 .. list-table::
    :header-rows: 1
@@ -653,49 +651,52 @@ routed mcml_block.
      - 8 cores
      - 2 cores
    * - Set-up (uv and the venv)
-     - 15 s
-     - 15 s
+     - 14 s
+     - 14 s
    * - Unit tests
-     - 50 s
-     - 42 s
+     - 51 s
+     - 53 s
    * - ``axmel build block``
-     - 15 s
-     - 11 s
+     - 12 s
+     - 13 s
+   * - ``axmel lib``
+     - 193 s
+     - 671 s
    * - ``axmel margins``
      - 1 s
      - 4 s
    * - ``axmel check wide``
      - 1 s
-     - 0 s
+     - 1 s
    * - ``signoff run signoff/mcml.toml``
-     - 210 s
-     - 627 s
+     - 230 s
+     - 724 s
    * - Whole run
-     - 293 s
-     - 699 s
+     - 502 s
+     - 1,480 s
 
-The block adds little. Its build spends about 3 s in OpenROAD and most of
-the rest importing gdsfactory. signoff's routed check took 9 s on 8 cores,
-and its second planted fault rebuilds the block and runs that check again
-in a copy, so the faults step grew from 16 s to 26 s. On 2 cores the
-routed check reported 267 s, because it waited for cores behind the logic
-check and the rate bench, which still set the sign-off time.
+Characterisation is 38% of the run on 8 cores and 45% on 2. It makes
+2,454 ngspice runs in 1,607 sessions each time (doc/characterisation.rst,
+section Count budget), with as many tasks at a time as the CPUs it may use:
+8 on all cores and 2 under taskset. A 2-core run at dd3dcd5, when the
+characteriser still ran 8 tasks whatever its CPUs, took 1,276 s in all and
+578 s to characterise, so 8 tasks on 2 cores were faster than 2. Why was
+not measured. The sign-off step grew by the liberty and arcs checks and a third
+planted fault. On 8 cores arcs took 166 s beside the logic check (193 s)
+and the rate bench (the spec step, 155 s), and the faults step, which
+builds its three patched copies at once, 36 s. On 2 cores arcs reported
+682 s, logic 627 s and spec 455 s, all sharing the two cores.
 
-Almost all of the sign-off time is its logic check and the rate bench,
-which run side by side. The logic check runs one ngspice transient for
-each cell and corner: counted in schematic devices with the fixture's
-mirror, mcml_latch is 8 devices over 384 ns (about 3,100 MOSFET-ns),
-mcml_latch_split 9 (3,500), mcml_latch_fbclk 10 (3,800), mcml_msff 19
-(7,300) and mcml_array 67 over 1,536 ns (about 103,000 MOSFET-ns), about
-362,000 MOSFET-ns for the fifteen runs. It took 184 s on 8 cores and 594 s
-on 2 in the runs of the table. The rate bench made about 260 ngspice runs
-of 16 clock periods each, 78 to 94 for each corner. Its share is the spec
-step, 151 s on 8 cores and 425 s on 2. In the CI run at 00a9c4f, the last
-one whose per-corner times were read, each corner took 128 to 148 s on
-8 cores with four workers, the three corners at once, and the kit unit
-took 25 to 31 s of each corner. The first planted fault adds one rebuild
-and one lvs. ``axmel margins`` makes twelve transient runs of about 0.4 s
-each. The unit tests include one narrowed ``signoff run --only drc``
-through ``axmel check drc``, one ``signoff extract`` of the kit's two
-cells, the margin tests' ngspice runs and the rate tests' three (about
-20 s together).
+The logic check runs one ngspice transient for each cell and corner:
+counted in schematic devices with the fixture's mirror, mcml_latch is 8
+devices over 384 ns (about 3,100 MOSFET-ns), mcml_latch_split 9 (3,500),
+mcml_latch_fbclk 10 (3,800), mcml_msff 19 (7,300) and mcml_array 67 over
+1,536 ns (about 103,000 MOSFET-ns), about 362,000 MOSFET-ns for the fifteen
+runs. The rate bench made about 260 ngspice runs of 16 clock periods each,
+78 to 94 for each corner. The first planted fault adds one rebuild and one
+lvs, the second a rebuild of the block and signoff's routed check, and the
+third one rebuild and one lvs. ``axmel margins`` makes twelve transient
+runs of about 0.4 s each. The unit tests include one narrowed ``signoff
+run --only drc`` through ``axmel check drc``, one ``signoff extract`` of
+the kit's two cells, the margin tests' ngspice runs and the rate tests'
+three (about 20 s together).
