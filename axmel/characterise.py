@@ -352,20 +352,18 @@ def greatest(values):
 # Delay sweeps
 
 def sweep_plans(kind):
-    """{sweep: (its toggles as (pair, measured), the timing type of the measured edges)}. A flip-flop's measured
-    clock edge follows the clock's other edge, as it does while a clock runs."""
+    """{sweep: its toggles as (pair, measured)}. A flip-flop's measured clock edge follows the clock's other edge,
+    as it does while a clock runs."""
     if kind.flop:
         return {
-            "clock": ([("CK", False), ("D", False), ("CK", False), ("CK", True), ("D", False), ("CK", False),
-                       ("CK", True)], "rising_edge"),
-            "data": ([("D", True), ("CK", False), ("CK", False), ("D", True)], "combinational"),
-            "open": ([("CK", False), ("D", False), ("CK", True), ("CK", False), ("D", False), ("CK", True)],
-                     "falling_edge"),
+            "clock": [("CK", False), ("D", False), ("CK", False), ("CK", True), ("D", False), ("CK", False),
+                      ("CK", True)],
+            "data": [("D", True), ("CK", False), ("CK", False), ("D", True)],
+            "open": [("CK", False), ("D", False), ("CK", True), ("CK", False), ("D", False), ("CK", True)],
         }
     return {
-        "data": ([("D", True), ("D", True)], "combinational"),
-        "clock": ([("CK", False), ("D", False), ("CK", True), ("CK", False), ("D", False), ("CK", True)],
-                  "rising_edge"),
+        "data": [("D", True), ("D", True)],
+        "clock": [("CK", False), ("D", False), ("CK", True), ("CK", False), ("D", False), ("CK", True)],
     }
 
 
@@ -721,7 +719,7 @@ def tasks(settings, cells, folder):
                 name = f"{constraint.timing}_{constraint.edge}{constraint.stake}"
                 found.append(Task(cell, setting.corner, name, (constraint_task, kind, setting, constraint,
                                                                  folder / setting.corner / cell / name)))
-            for sweep, (plan, _) in sweep_plans(kind).items():
+            for sweep, plan in sweep_plans(kind).items():
                 found.append(Task(cell, setting.corner, sweep, (sweep_task, kind, setting, plan,
                                                                  folder / setting.corner / cell / sweep)))
     return found
@@ -812,24 +810,20 @@ def build_cell(kind, area, sweeps, searches):
         clock.timings.append(timing)
 
     # Outputs
-    arcs = {"Q": [], "M": []}
     if kind.flop:
-        arcs["Q"] = [("CK", "rising_edge", None)]
-        arcs["M"] = [("D", "combinational", "positive"), ("CK", "falling_edge", None)]
+        arcs = {"Q": [("CK", "rising_edge", False)],
+                "M": [("D", "combinational", True), ("CK", "falling_edge", False)]}
     else:
-        arcs["Q"] = [("D", "combinational", "positive"), ("CK", "rising_edge", None)]
+        arcs = {"Q": [("D", "combinational", True), ("CK", "rising_edge", False)]}
     storage = {"Q": ("IQ", "IQN"), "M": ("IM", "IMN")}
     for pin in kind.outputs:
         plain = pin[:-1] if pin.endswith("B") else pin
         inverted = plain != pin
         function = storage[plain][1 if inverted else 0]
         output = liberty.Pin(pin, "output", function=function, max_capacitance=LOADS[-1])
-        for related, kind_name, sense in arcs[plain]:
+        for related, kind_name, unate in arcs[plain]:
             tables, power = arc_tables(points, related, pin)
-            if sense:
-                sense = "negative_unate" if inverted else "positive_unate"
-            else:
-                sense = "non_unate"
+            sense = ("negative_unate" if inverted else "positive_unate") if unate else "non_unate"
             output.timings.append(liberty.Timing(related, kind_name, sense, tables))
             output.powers.append(power)
         pins.append(output)
