@@ -40,7 +40,7 @@ lef: core
 # Verilog timing from the typical Liberty
 lib: core
 	$(AXMEL) lib
-	cp build/lib/mcml_typ.lib build/lib/mcml_slow.lib build/lib/mcml_fast.lib lib/
+	cp build/lib/mcml_typ_1p20V_25C.lib build/lib/mcml_slow_1p08V_125C.lib build/lib/mcml_fast_1p32V_m40C.lib lib/
 	$(AXMEL) specify
 
 signoff: block

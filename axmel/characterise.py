@@ -901,9 +901,10 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
             searches = {constraint: task.result for constraint in constraints(kind) for task in mine
                         if task.name == f"{constraint.timing}_{constraint.edge}{constraint.stake}"}
             built.append(build_cell(kind, area[cell], sweeps, searches))
-        library = liberty.Library(f"mcml_{setting.corner}", COMMAND, setting.vdd, setting.temp, setting.corner,
+        name = liberty.library_name(setting.corner, setting.vdd, setting.temp)
+        library = liberty.Library(name, COMMAND, setting.vdd, setting.temp, setting.corner,
                                   list(SLEWS), list(LOADS), list(CONSTRAINT_SLEWS), PULSE_SLEW, built)
-        path = liberty.write(library, out / f"mcml_{setting.corner}.lib")
+        path = liberty.write(library, out / f"{name}.lib")
         print(f"axmel: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}", flush=True)
 
     # Budget

@@ -96,7 +96,7 @@ def parser():
     one.add_argument("--out", default="build/lib", help="folder of the Liberty files (default: build/lib)")
     one.set_defaults(run=lib)
     one = commands.add_parser("specify", help="write the specify blocks of the cells' Verilog from "
-                              "lib/mcml_typ.lib")
+                              "the typical Liberty in lib/")
     one.add_argument("cells", nargs="*", metavar="cell", help="cells to update (default: all four)")
     one.set_defaults(run=specify)
     return top

@@ -16,6 +16,13 @@ CONSTRAINT_TEMPLATE = "constraint_2x2"
 PULSE_TEMPLATE = "pulse_1"
 
 
+def library_name(corner, vdd, temp, prefix="mcml"):
+    """The library's name, as the kit names its own: mcml_typ_1p20V_25C, mcml_fast_1p32V_m40C."""
+    volts = f"{vdd:.2f}".replace(".", "p")
+    degrees = f"{'m' if temp < 0 else ''}{abs(temp):g}"
+    return f"{prefix}_{corner}_{volts}V_{degrees}C"
+
+
 class LibertyError(InputError):
     """A Liberty file that can't be written or read."""
 

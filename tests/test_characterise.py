@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 LIB = ROOT / "lib"
 VDD = {"typ": 1.2, "slow": 1.08, "fast": 1.32}
+TEMP = {"typ": 25, "slow": 125, "fast": -40}
 LATCH = characterise.KINDS["mcml_latch"]
 FLOP = characterise.KINDS["mcml_msff"]
 
@@ -295,7 +296,7 @@ def test_garbled_liberty_fails(tmp_path):
 # The committed Liberty against hand calculations
 
 def committed(corner):
-    path = LIB / f"mcml_{corner}.lib"
+    path = LIB / f"{liberty.library_name(corner, VDD[corner], TEMP[corner])}.lib"
     assert path.is_file(), f"{path} is missing: run make lib"
     return liberty.read(path)
 
@@ -325,3 +326,12 @@ def test_energy_falls_by_the_load_share(corner):
                     light, heavy = values[0], values[len(loads) - 1]
                     hand = -0.5 * (loads[-1] - loads[0]) * VDD[corner] ** 2
                     assert heavy - light == pytest.approx(hand, rel=0.05), (cell.name, pin.name, kind)
+
+
+def test_library_names_follow_the_kit():
+    print("each corner's Liberty is named as the kit names its own, with voltage and temperature")
+    assert liberty.library_name("typ", 1.2, 25) == "mcml_typ_1p20V_25C"
+    assert liberty.library_name("slow", 1.08, 125) == "mcml_slow_1p08V_125C"
+    assert liberty.library_name("fast", 1.32, -40) == "mcml_fast_1p32V_m40C"
+    for corner in VDD:
+        assert committed(corner).name == liberty.library_name(corner, VDD[corner], TEMP[corner])

@@ -88,7 +88,7 @@ def test_update_is_idempotent(library, tmp_path, cell):
     print(between_markers(verilog))
 
 
-# Fails rather than skips while lib/mcml_typ.lib is missing
+# Fails rather than skips while the typical Liberty is missing
 def test_cells_match_the_typical_library():
     library = liberty.read(specify.ROOT / specify.LIBRARY)
     for cell in specify.CELLS:
