@@ -46,6 +46,8 @@ SEED = 7
 ROUTE_ITERATIONS = 64
 # The router gives its wire length in whole um; the DEF's sum must agree within this share or 1 um
 WIRE_TOLERANCE = 0.01
+# Orientations that DEF allows after a via of a routed path
+ORIENTATIONS = {"N", "S", "E", "W", "FN", "FS", "FE", "FW"}
 
 
 class BlockError(InputError):
@@ -62,10 +64,62 @@ def log(message):
 class Netlist:
     ports: dict  # port: "input" or "output"
     instances: dict  # instance: master
+    connections: dict = dataclasses.field(default_factory=dict)  # instance: {pin: net, or "" for .pin()}
 
 
-def read_netlist(path=VERILOG):
-    """Ports and instances of a flat structural Verilog module."""
+def signal_pins(master):
+    """{pin: "I", "O" or "B"} of a master's schematic, leaving out the special nets."""
+    from axmel import build as builder
+
+    subcircuit = builder.schematic(master)
+    return {port: subcircuit.directions.get(port, "B") for port in subcircuit.ports if port not in SPECIAL}
+
+
+def check_connections(netlist, pins=None):
+    """Refuse a signal pin of an instance left open or unknown to its master, and a net that is read but has no
+    driver or has two."""
+    if pins is None:
+        pins = {}
+        for master in sorted(set(netlist.instances.values())):
+            try:
+                pins[master] = signal_pins(master)
+            except InputError as error:
+                raise BlockError(f"no pins of master {master}: {error}") from None
+    if unknown := sorted(set(netlist.instances.values()) - set(pins)):
+        raise BlockError(f"no pins of master {', '.join(unknown)}")
+
+    # Pins of each instance
+    problems = []
+    drivers, readers = {}, {}
+    for port, direction in netlist.ports.items():
+        (drivers if direction == "input" else readers).setdefault(port, []).append(f"port {port}")
+    for instance, master in netlist.instances.items():
+        given = netlist.connections.get(instance, {})
+        directions = pins[master]
+        if unknown := [pin for pin in given if pin not in directions]:
+            problems.append(f"{instance} ({master}) has no signal pin {', '.join(unknown)}")
+        if unconnected := [pin for pin in directions if not given.get(pin)]:
+            problems.append(f"{instance} ({master}) leaves {', '.join(unconnected)} unconnected")
+        for pin, net in given.items():
+            if net and directions.get(pin) in ("I", "O"):
+                (readers if directions[pin] == "I" else drivers).setdefault(net, []).append(f"{instance}.{pin}")
+    if problems:
+        raise BlockError("; ".join(problems))
+
+    # Drivers of each net
+    for net, names in readers.items():
+        if net not in drivers:
+            problems.append(f"net {net}, read by {', '.join(names)}, has no driver")
+    for net, names in drivers.items():
+        if len(names) > 1:
+            problems.append(f"net {net} has {len(names)} drivers: {', '.join(names)}")
+    if problems:
+        raise BlockError("; ".join(problems))
+
+
+def read_netlist(path=VERILOG, pins=None):
+    """Ports, instances and their pins' nets of a flat structural Verilog module, with every signal pin
+    connected and every net that is read driven; pins gives each master's signal pins, else its schematic."""
     try:
         text = Path(path).read_text()
     except OSError as error:
@@ -80,7 +134,7 @@ def read_netlist(path=VERILOG):
             ports[port.strip()] = direction
     if listed := sorted(set(name.strip() for name in body[2].split(",")) ^ set(ports)):
         raise BlockError(f"{path}: ports without a direction or not in the header: {', '.join(listed)}")
-    instances = {}
+    instances, connections = {}, {}
     for statement in body[3].split(";"):
         statement = " ".join(statement.split())
         if not statement or re.match(r"(input|output|wire)\b", statement):
@@ -90,10 +144,20 @@ def read_netlist(path=VERILOG):
             raise BlockError(f"{path}: unparsed statement: {statement}")
         if found[2] in instances:
             raise BlockError(f"{path}: instance {found[2]} twice")
+        given = re.findall(r"\.(\w+)\s*\(\s*(\w*)\s*\)", found[3])
+        names = [pin for pin, _ in given]
+        if twice := sorted({pin for pin in names if names.count(pin) > 1}):
+            raise BlockError(f"{path}: {found[2]} ({found[1]}) gives pin {', '.join(twice)} twice")
         instances[found[2]] = found[1]
+        connections[found[2]] = dict(given)
     if not instances:
         raise BlockError(f"{path}: no instance")
-    return Netlist(ports, instances)
+    netlist = Netlist(ports, instances, connections)
+    try:
+        check_connections(netlist, pins)
+    except BlockError as error:
+        raise BlockError(f"{path}: {error}") from None
+    return netlist
 
 
 # Placement
@@ -357,28 +421,54 @@ def read_route(log_text, report_text):
 
 def def_wiring(text):
     """Wire length in um and via count of a DEF's regular nets, summed from their routed paths, as a second
-    measure of the router's own totals. Patches (RECT) add neither."""
+    measure of the router's own totals. Patches (RECT) add neither, and every via name after a point counts."""
     units = re.search(r"UNITS DISTANCE MICRONS (\d+)", text)
     body = re.search(r"^NETS \d+ ;(.*?)^END NETS", text, re.M | re.S)
-    if not units or not body:
+    if not units or not body or int(units[1]) == 0:
         raise BlockError("the DEF has no units or no NETS section")
     length, vias = 0, 0
     for statement in body[1].split(";"):
         for path in re.split(r"\+ (?:ROUTED|FIXED|COVER|NOSHIELD)|\bNEW\b", statement)[1:]:
-            if "RECT" in path or "VIRTUAL" in path:
-                continue
-            points, x, y = [], None, None
-            for first, second in re.findall(r"\( (\S+) (\S+)(?: \S+)? \)", path):
-                x = x if first == "*" else int(first)
-                y = y if second == "*" else int(second)
-                if x is None or y is None:
-                    raise BlockError(f"a DEF path starts with '*': {' '.join(path.split())}")
-                points.append((x, y))
-            if not points:
-                raise BlockError(f"unparsed DEF path: {' '.join(path.split())}")
-            length += sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:]))
-            vias += bool(re.search(r"\)\s*\w+\s*$", path.strip()))
+            # The net's next attribute (+ USE and the like) ends its last path
+            path = " ".join(re.split(r"\s\+\s", path)[0].split())
+            wire, cuts = path_wiring(path)
+            length += wire
+            vias += cuts
     return length / int(units[1]), vias
+
+
+def path_wiring(path):
+    """Length in DEF units and via count of one routed path: a layer, then points, each of which a via may follow
+    (with an orientation), and the keywords TAPER, TAPERRULE, STYLE, MASK, VIRTUAL and RECT."""
+    words = iter(re.findall(r"\([^()]*\)|[^\s()]+|[()]", path)[1:])
+    length, vias, last, joined, after_via = 0, 0, None, True, False
+    for word in words:
+        point = re.fullmatch(r"\(\s*(-?\d+|\*)\s+(-?\d+|\*)(?:\s+-?\d+)?\s*\)", word)
+        if point:
+            if last is None and "*" in (point[1], point[2]):
+                raise BlockError(f"a DEF path starts with '*': {path}")
+            here = (last[0] if point[1] == "*" else int(point[1]), last[1] if point[2] == "*" else int(point[2]))
+            if last is not None and joined:
+                length += abs(here[0] - last[0]) + abs(here[1] - last[1])
+            last, joined, after_via = here, True, False
+        elif word == "RECT":
+            if not re.fullmatch(r"\((?:\s+-?\d+){4}\s*\)", next(words, "")):
+                raise BlockError(f"unparsed DEF path: {path}")
+        elif word == "VIRTUAL":
+            joined = False
+        elif word in ("MASK", "STYLE", "TAPERRULE"):
+            if next(words, None) is None:
+                raise BlockError(f"unparsed DEF path: {path}")
+        elif word == "TAPER" or (after_via and word in ORIENTATIONS):
+            after_via = False
+        elif last is not None and re.fullmatch(r"[A-Za-z_][^\s()*;]*", word):
+            vias += 1
+            after_via = True
+        else:
+            raise BlockError(f"unparsed DEF path: {path}")
+    if last is None:
+        raise BlockError(f"unparsed DEF path: {path}")
+    return length, vias
 
 
 def agree(route, wire_um, vias):
@@ -389,7 +479,24 @@ def agree(route, wire_um, vias):
 
 
 def build(out=OUT):
-    """Plan, route and merge the block; fails on any router violation."""
+    """Plan, route and merge the block; fails on any router violation. The last build's folder is cleared first,
+    and a failed build leaves no DEF or GDS."""
+    folder = Path(out)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    try:
+        return run(folder)
+    except BaseException:
+        # Drop this run's DEF and GDS, which signoff would take for a good block; the logs and the ODB stay to
+        # show the failure
+        for name in (f"{NAME}.def", f"{NAME}.gds"):
+            (folder / name).unlink(missing_ok=True)
+        raise
+
+
+def run(folder):
+    """The build's steps, writing into folder."""
     from axmel import build as builder
 
     started = time.monotonic()
@@ -397,14 +504,12 @@ def build(out=OUT):
     def done(step):
         log(f"{step} ({time.monotonic() - started:.1f} s)")
 
+    # Netlist first, so that an open pin fails before the cells are built
+    netlist = read_netlist()
+    done(f"read {VERILOG.name}: {len(netlist.instances)} instances, every signal pin connected")
     builder.build_cells(list(builder.cells.GENERATORS))
     done("cells built")
-    netlist = read_netlist()
     layout = plan(netlist)
-    folder = Path(out)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     (folder / "place.tcl").write_text(placement_tcl(netlist, layout))
     done(f"placed {len(layout.placed)} instances in {len(layout.rows)} rows, die {layout.die[0]:g} x "
          f"{layout.die[1]:g} um; rails check passed, {layout.strap_ma:.2f} mA on the busiest strap")
@@ -444,5 +549,5 @@ def build(out=OUT):
     placed = merge(folder / f"{NAME}.def", ROOT / "build" / "core.gds",
                    [kit_platform / "lef" / "sg13g2_tech.lef", *lefs], folder / f"{NAME}.gds",
                    kit_platform / "sg13g2.map")
-    done(f"merged {(folder / f'{NAME}.gds').relative_to(ROOT)} with {', '.join(placed)}")
+    done(f"merged {os.path.relpath(folder / f'{NAME}.gds', ROOT)} with {', '.join(placed)}")
     return 0

@@ -868,7 +868,8 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
     cells = list(dict.fromkeys(cells or KINDS))
     if unknown := [cell for cell in cells if cell not in KINDS]:
         raise CharacteriseError(f"no characterisation for {unknown[0]}; the cells are {', '.join(KINDS)}")
-    jobs = jobs or len(os.sched_getaffinity(0)) or 1
+    if jobs is None:
+        jobs = len(os.sched_getaffinity(0)) or 1
     if jobs < 1:
         raise CharacteriseError(f"at least one worker is needed, not {jobs}")
     known = margins.read_corners()
@@ -882,6 +883,10 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
     out = Path(out)
     work = out / "work"
     shutil.rmtree(work, ignore_errors=True)
+
+    # Clear what an earlier run wrote, so that a failed run leaves no Liberty behind
+    for old in [*out.glob("mcml_*.lib"), *out.glob("mcml_*.lib.part"), out / RESULTS]:
+        old.unlink(missing_ok=True)
     every = tasks(settings, cells, work)
     print(f"axmel: {len(every)} characterisation tasks on {jobs} workers", flush=True)
     with concurrent.futures.ThreadPoolExecutor(jobs) as pool:
@@ -891,7 +896,8 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
             print(f"axmel: {task.corner} {task.cell} {task.name} failed: {task.error}", file=sys.stderr)
         raise CharacteriseError(f"{len(failed)} of {len(done)} characterisation tasks failed")
 
-    # Liberty per corner
+    # Liberty per corner, all made before any is written, each written under a temporary name
+    texts = {}
     for setting in settings:
         built = []
         for cell in cells:
@@ -904,7 +910,11 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
         name = liberty.library_name(setting.corner, setting.vdd, setting.temp)
         library = liberty.Library(name, COMMAND, setting.vdd, setting.temp, setting.corner,
                                   list(SLEWS), list(LOADS), list(CONSTRAINT_SLEWS), PULSE_SLEW, built)
-        path = liberty.write(library, out / f"{name}.lib")
+        texts[out / f"{name}.lib"] = liberty.text(library)
+    for path, text in texts.items():
+        part = path.with_name(path.name + ".part")
+        part.write_text(text)
+        part.replace(path)
         print(f"axmel: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}", flush=True)
 
     # Budget

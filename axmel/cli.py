@@ -49,6 +49,18 @@ def lib(args):
     return characterise.main(args.cells, args.corner, args.jobs, args.out)
 
 
+def sim(args):
+    from axmel import sim as runner
+
+    return runner.main(args.cell, args.corner, args.schematic)
+
+
+def not_built(args):
+    from axmel import sim as runner
+
+    runner.not_built(args.command)
+
+
 def specify(args):
     from axmel import specify as writer
 
@@ -99,6 +111,19 @@ def parser():
                               "the typical Liberty in lib/")
     one.add_argument("cells", nargs="*", metavar="cell", help="cells to update (default: all four)")
     one.set_defaults(run=specify)
+    one = commands.add_parser("sim", help="the cell's benches of signoff/mcml.toml on its extracted netlist, "
+                              "through `signoff sim`, into build/sim/CELL")
+    one.add_argument("cell", help="a cell that a [[bench]] of signoff/mcml.toml holds")
+    one.add_argument("--corner", action="append", help="typ, slow or fast; repeat for more (default: the "
+                     "bench's own)")
+    one.add_argument("--schematic", action="store_true", help="run on the schematics instead")
+    one.set_defaults(run=sim)
+    for name, text in (("mc", "Monte Carlo of a cell on the kit's mismatch sections (not built yet)"),
+                       ("chip", "the prbs7_loop chip (not built yet)"),
+                       ("sheet", "a cell's datasheet (not built yet)")):
+        one = commands.add_parser(name, help=text)
+        one.add_argument("words", nargs=argparse.REMAINDER, help=argparse.SUPPRESS)
+        one.set_defaults(run=not_built)
     return top
 
 

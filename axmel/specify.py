@@ -1,6 +1,10 @@
 """Verilog timing from Liberty"""
 
+import math
+import os
 import re
+import shutil
+import tempfile
 from pathlib import Path
 
 from axmel import InputError, liberty
@@ -15,10 +19,11 @@ END = "  // end of generated specify"
 # Read delays at the middle of the 5x5 grid, not at a corner
 SLEW_AT, LOAD_AT = 2, 2
 EDGES = {"rising": "posedge", "falling": "negedge"}
+SENSES = {"positive_unate": "+", "negative_unate": "-"}
 
 
-def entry(timing, kind, row, column, where):
-    """One value of a timing group's table, by its 0-based index_1 and index_2 entries."""
+def shape(timing, kind, where):
+    """The values of a timing group's one table of the kind, with its row and column counts."""
     tables = timing.all(kind)
     if len(tables) != 1:
         raise LibertyError(f"{where}: {len(tables)} {kind} tables")
@@ -26,11 +31,25 @@ def entry(timing, kind, row, column, where):
     values = table.numbers("values")
     rows = len(table.numbers("index_1"))
     columns = len(table.numbers("index_2")) if "index_2" in table.attributes else 1
-    if len(values) != rows * columns:
+    if not values or len(values) != rows * columns:
         raise LibertyError(f"{where}: {kind} holds {len(values)} values for a {rows}x{columns} index")
-    if row >= rows or column >= columns:
+    if not all(math.isfinite(value) for value in values):
+        raise LibertyError(f"{where}: {kind} holds a value that is not a finite number")
+    return values, rows, columns
+
+
+def entry(timing, kind, row, column, where):
+    """One value of a timing group's table, by its 0-based index_1 and index_2 entries."""
+    values, rows, columns = shape(timing, kind, where)
+    if row < 0 or column < 0 or row >= rows or column >= columns:
         raise LibertyError(f"{where}: {kind} has no entry ({row}, {column})")
     return values[row * columns + column]
+
+
+def greatest(timing, kind, where):
+    """The greatest value over every entry of a timing group's table."""
+    _, rows, columns = shape(timing, kind, where)
+    return max(entry(timing, kind, row, column, where) for row in range(rows) for column in range(columns))
 
 
 def figure(value):
@@ -44,6 +63,56 @@ def data_pin(cell):
     if len(found) != 1:
         raise LibertyError(f"cell {cell.name}: stores {sorted(found) or 'no pin'}, not one data pin")
     return found.pop()
+
+
+def function_sign(cell, pin):
+    """'+' when the pin's function is a stored state, '-' when it is the state's complement, None without one."""
+    function = pin.attributes.get("function")
+    if function is None:
+        return None
+    states = {}
+    for group in cell.groups:
+        if group.kind in ("latch", "ff"):
+            names = [name.strip() for name in group.name.split(",")]
+            if len(names) != 2:
+                raise LibertyError(f"cell {cell.name}: {group.kind} ({group.name}) does not name two states")
+            states |= {names[0]: "+", names[1]: "-"}
+
+    # Peel parentheses and negations
+    text, inverted = function.strip(), False
+    while True:
+        if text.startswith("(") and text.endswith(")"):
+            text = text[1:-1].strip()
+        elif text.startswith("!"):
+            text, inverted = text[1:].strip(), not inverted
+        elif text.endswith("'"):
+            text, inverted = text[:-1].strip(), not inverted
+        else:
+            break
+    if text not in states:
+        raise LibertyError(f"cell {cell.name}: the function {function!r} of {pin.name} is no stored state")
+    sign = states[text]
+    return {"+": "-", "-": "+"}[sign] if inverted else sign
+
+
+def polarity(cell, pin, data):
+    """The sign of the output against the stored data, from the pin's function and its data arc's sense.
+    They must agree, and at least one must be given."""
+    signs = {}
+    if (sign := function_sign(cell, pin)) is not None:
+        signs["function"] = sign
+    for timing in pin.all("timing"):
+        if (timing.attributes.get("related_pin") == data
+                and timing.attributes.get("timing_type", "combinational") == "combinational"
+                and timing.attributes.get("timing_sense") in SENSES):
+            signs[f"{timing.attributes['timing_sense']} arc from {data}"] = SENSES[timing.attributes["timing_sense"]]
+    if not signs:
+        raise LibertyError(f"cell {cell.name}: {pin.name} has no function and no unate arc from {data}, "
+                           "so its polarity is unknown")
+    if len(set(signs.values())) != 1:
+        raise LibertyError(f"cell {cell.name}: the polarity of {pin.name} differs between "
+                           f"{' and '.join(sorted(signs))}")
+    return next(iter(signs.values()))
 
 
 def paths(cell):
@@ -65,7 +134,8 @@ def paths(cell):
             if not kind.endswith("_edge") or edge is None:
                 raise LibertyError(f"{where}: no Verilog path for timing_type {kind}")
             data = data or data_pin(cell)
-            lines.append(f"({edge} {related} => ({pin.name} +: {data})) = {delays};")
+            sign = polarity(cell, pin, data)
+            lines.append(f"({edge} {related} => ({pin.name} {sign}: {data})) = {delays};")
     return lines
 
 
@@ -78,21 +148,23 @@ def checks(cell):
             kind = timing.attributes.get("timing_type", "")
             where = f"cell {cell.name}: {kind} of {pin.name}"
 
-            # Take pulse widths
+            # Take the widest pulse of each edge
             if kind == "min_pulse_width":
-                widths = [(edge, timing.all(f"{side}_constraint")) for side, edge in (("rise", "posedge"),
-                                                                                      ("fall", "negedge"))]
-                if not any(tables for _, tables in widths):
+                sides = [(f"{side}_constraint", edge) for side, edge in (("rise", "posedge"), ("fall", "negedge"))
+                         if timing.all(f"{side}_constraint")]
+                if not sides:
                     raise LibertyError(f"{where}: no rise_constraint or fall_constraint")
-                lines += [f"$width({edge} {related}, {figure(entry(timing, tables[0].kind, 0, 0, where))});"
-                          for edge, tables in widths if tables]
+                lines += [f"$width({edge} {related}, {figure(greatest(timing, name, where))});"
+                          for name, edge in sides]
                 continue
 
-            # Take setup and hold at the sharpest transitions
+            # Take the greatest setup and hold over both tables
             match = re.fullmatch(r"(setup|hold)_(rising|falling)", kind)
             if not match:
                 continue
-            worst = max(entry(timing, f"{side}_constraint", 0, 0, where) for side in ("rise", "fall"))
+            worst = max(greatest(timing, f"{side}_constraint", where) for side in ("rise", "fall"))
+            if match[1] in found.get(related, {}):
+                raise LibertyError(f"cell {cell.name}: {pin.name} has two {match[1]} checks on {related}")
             found.setdefault(related, {})[match[1]] = (EDGES[match[2]], worst)
         for related, sides in found.items():
             if set(sides) != {"setup", "hold"}:
@@ -112,11 +184,14 @@ def block(cell):
     return "\n".join(["  specify", *(f"    {line}" for line in body), "  endspecify"]) + "\n"
 
 
-def update(verilog_path, library):
-    """Write the block of the file's module between the markers, or before endmodule the first time.
-    Returns whether the file changed."""
+def render(verilog_path, library):
+    """The file's text before and after its module's block is written between the markers, or before endmodule
+    the first time."""
     path = Path(verilog_path)
-    source = path.read_text()
+    try:
+        source = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"{path}: {error.strerror or error}") from None
     modules = re.findall(r"^\s*module\s+(\w+)", source, re.M)
     if len(modules) != 1:
         raise LibertyError(f"{path}: {len(modules)} modules, not one")
@@ -142,19 +217,45 @@ def update(verilog_path, library):
         updated = lines[:first + 1] + [text] + lines[last:]
     else:
         updated = lines[:ends[0]] + ["\n", BEGIN + "\n", text, END + "\n"] + lines[ends[0]:]
-    updated = "".join(updated)
+    return source, "".join(updated)
+
+
+def replace(path, text):
+    """Write a file under a temporary name in its own folder and rename it into place, keeping its mode."""
+    path = Path(path)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            stream.write(text)
+        shutil.copymode(path, temporary)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+
+
+def update(verilog_path, library):
+    """Write the block of the file's module. Returns whether the file changed."""
+    source, updated = render(verilog_path, library)
     if updated == source:
         return False
-    path.write_text(updated)
+    replace(verilog_path, updated)
     return True
 
 
-def main(library_path=LIBRARY, cells=CELLS):
+def main(library_path=LIBRARY, cells=CELLS, folder=ROOT / "cells"):
     if unknown := [cell for cell in cells if cell not in CELLS]:
         raise InputError(f"no specify block for {', '.join(unknown)}: the cells are {', '.join(CELLS)}")
     library = liberty.read(ROOT / library_path)
-    for cell in cells:
-        path = ROOT / "cells" / f"{cell}.v"
-        changed = update(path, library)
-        print(f"axmel: {'updated' if changed else 'kept'} {path.relative_to(ROOT)}", flush=True)
+
+    # Build every block before writing any, so a bad cell leaves every model as it was
+    folder = Path(folder)
+    planned = [(folder / f"{cell}.v", *render(folder / f"{cell}.v", library)) for cell in cells]
+
+    # Write the changed files
+    for path, source, updated in planned:
+        if updated != source:
+            replace(path, updated)
+        name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        print(f"axmel: {'updated' if updated != source else 'kept'} {name}", flush=True)
     return 0

@@ -17,8 +17,8 @@ module mcml_latch (D, DB, CK, CKB, Q, QB);
     (D => Q) = (0.0572, 0.0441);
     (posedge CK => (Q +: D)) = (0.0697, 0.0886);
     (D => QB) = (0.0579, 0.0444);
-    (posedge CK => (QB +: D)) = (0.0713, 0.0884);
-    $setuphold(negedge CK, D, 0.0416, 0.0082);
+    (posedge CK => (QB -: D)) = (0.0713, 0.0884);
+    $setuphold(negedge CK, D, 0.0697, 0.0345);
     $width(posedge CK, 0.0884);
   endspecify
   // end of generated specify

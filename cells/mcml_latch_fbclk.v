@@ -18,8 +18,8 @@ module mcml_latch_fbclk (D, DB, CK, CKB, Q, QB);
     (D => Q) = (0.0572, 0.0442);
     (posedge CK => (Q +: D)) = (0.0722, 0.0911);
     (D => QB) = (0.0577, 0.0446);
-    (posedge CK => (QB +: D)) = (0.0731, 0.0914);
-    $setuphold(negedge CK, D, 0.0416, 0.0117);
+    (posedge CK => (QB -: D)) = (0.0731, 0.0914);
+    $setuphold(negedge CK, D, 0.0697, 0.0380);
     $width(posedge CK, 0.0902);
   endspecify
   // end of generated specify

@@ -18,8 +18,8 @@ module mcml_latch_split (D, DB, CK, CKB, Q, QB);
     (D => Q) = (0.0632, 0.0556);
     (posedge CK => (Q +: D)) = (0.0842, 0.1079);
     (D => QB) = (0.0639, 0.0562);
-    (posedge CK => (QB +: D)) = (0.0856, 0.1080);
-    $setuphold(negedge CK, D, 0.0398, -0.0041);
+    (posedge CK => (QB -: D)) = (0.0856, 0.1080);
+    $setuphold(negedge CK, D, 0.0792, -0.0022);
     $width(posedge CK, 0.0989);
   endspecify
   // end of generated specify

@@ -4,7 +4,7 @@ Design review
 AXMEL is a library of MOS current-mode logic cells for IHP SG13G2 at 1.2 V,
 drawn as differential slices of one height, and the PRBS7 loopback test chip
 that proves them in silicon. This document lists the faults found in the
-three reviews of the architecture, with the fix each one received and the
+four reviews of the architecture and in the reviews of the landings, with the fix each one received and the
 test or run that shows it holds today.
 
 The project so far holds the slice template, kit access, the three latch
@@ -501,6 +501,104 @@ major, because it fails CI at random.
      - axmel loads the PCell library with a temp folder of its own.
      - tests/test_kit.py, which fails with the old loader, and the faults
        check in CI.
+
+Findings of the fourth review, the datapath cells and the clock trees
+---------------------------------------------------------------------
+
+The fourth review judged the plan's datapath cells, its fan-out table for
+the clock trees and its two-core CI budget, by hand calculation and
+schematic runs at the slow corner. It graded U6 and U7 minor and gave the
+others no severity. None of these cells is drawn yet, so most covers are
+still to come, and their rows are on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 16 8 25 25 25
+
+   * - ID
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - U1
+     - The fix of T9 put a 48 fF input behind a 200 uA driver.
+     - not graded
+     - cmos2cml's output (2.19 kohm at slow, about 8 fF of its own) into
+       cml_buf_4's 48 fF input gives about 123 ps against the 62.5 ps of
+       T/8 at 2 GHz.
+     - The buffers form a drive family (cml_buf, cml_buf_2, cml_buf_4),
+       each stage drives one stage of the next drive, and cmos2cml's CML
+       output stage is a 400 uA cell that drives the divider's clock pins.
+     - The locked cell list now holds cml_buf_2, and its rows are on the
+       pending list. For the buffers' bench, not yet: comes with cml_buf,
+       cml_buf_2, cml_buf_4 and cml_mux2. For the clock bench, not yet:
+       comes with prbs7_core.
+   * - U2
+     - The deserialiser samples near the start of its bit.
+     - not graded
+     - At slow on the schematic the deserialiser's clock crosses 104 ps
+       after the serial data changes, not 250 ps, which leaves 33 to 59 ps
+       on the early side where the window bench asks 100 ps.
+     - The Q tree carries the I tree's stages and loads, with dummy loads,
+       and one more cml_mux2 with its data inputs tied opposite.
+     - not yet: comes with prbs7_core, its clock bench and its window
+       bench.
+   * - U3
+     - The fan-out table gave every driver a buffer's output node.
+     - not graded
+     - The typical Liberty's mcml_latch transition rises 2.76 ps/fF from
+       about 84 ps at no load, so its own node is about 30 fF, and a
+       divider's output with a cml_buf_2 comes to about 152 ps against
+       125 ps at 1 GHz.
+     - Each cell's own output capacitance is read from its Liberty. A latch
+       or flip-flop output feeds one cml_buf beside its own data fan-out,
+       and never a 2 GHz clock net.
+     - The committed Liberty of the four sequential cells gives each
+       output's transition against load today. For the clock bench on
+       prbs7_core's extracted nets, not yet: comes with prbs7_core.
+   * - U4
+     - One cml_buf_2 cannot drive two cml_buf_4.
+     - not graded
+     - Two cml_buf_4 inputs take 96.8 fF of the 98 fF that a cml_buf_2 may
+       carry at 1 GHz, and a slow-corner run gives 177 to 191 ps.
+     - Each stage drives one stage of the next drive. The table counts the
+       heavier pin of each pair, the measured buffer input and a wire
+       allowance, and a cml_buf_4 may feed a second cml_buf_4.
+     - not yet: comes with the buffers' bench and the clock bench of
+       prbs7_core.
+   * - U5
+     - The two-core CI plan did not close.
+     - not graded
+     - The steps summed to 71 minutes on two cores, and at least 64 after
+       running several table points in one session.
+     - The window bench runs on a slice and bisects each edge, the
+       loopback deck uses the step its edges need, and the issue that would
+       push CI past 60 minutes first buys the time back.
+     - Each issue's CI time on 8 cores and under ``taskset -c 0,1``, in the
+       section CI time below. Not closed yet: the plan is still a minute
+       over on two cores, and the ngspice layer issue brings the sessions
+       that run several table points.
+   * - U6
+     - cml_demux2 cannot be benched as a divide-by-two.
+     - minor
+     - Both latches share D. With D = Q1B latch 1 settles at zero
+       difference, and with D = Q1 it only holds.
+     - The rate bench drives D at twice the clock rate with a pattern that
+       toggles both outputs.
+     - not yet: comes with cml_demux2 and the rate bench's cml_demux2 unit.
+   * - U7
+     - The Liberty's range stops short of the plan's loads.
+     - minor
+     - max_capacitance is 24 fF and the transition index stops at 160 ps,
+       while a divider's output carries about 35 fF and clock edges reach
+       about 204 ps at slow.
+     - Each drive's load index and max_capacitance reach the largest load
+       that the fan-out table gives it, and the transition index reaches
+       about 200 ps.
+     - not yet: the four sequential cells still stop at 24 fF and 160 ps,
+       which the pending row axmel:liberty:index_range names. It comes with
+       cml_buf, cml_buf_2, cml_buf_4 and cml_mux2, which extend them.
 
 Cases from a review of the architecture's text
 ----------------------------------------------

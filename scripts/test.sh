@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Test the project: unit tests, a rebuild from source with the routed block, characterisation, then sign-off
+# Test the project: a rebuild from source with the routed block, unit tests, characterisation, then sign-off
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -21,15 +21,27 @@ step() {
   return "$status"
 }
 
+# Print the pending list and the step times
+report() {
+  echo "== signoff/pending"
+  sed 's/^/  /' signoff/pending
+  echo "== wall time of each step"
+  printf '  %s\n' "${times[@]}"
+}
+
+# Stop after a failed step whose output a later step reads, so that nothing judges an old file
+stop() {
+  echo "== stopped: a later step would read what the failed step did not write"
+  report
+  exit 1
+}
+
+step "build cells and block" "$AXMEL" build block || stop
 step "unit tests" "$PY" -m pytest
-step "build cells and block" "$AXMEL" build block
-step "characterise" "$AXMEL" lib
+step "characterise" "$AXMEL" lib || stop
 step "margins" "$AXMEL" margins
 step "wide-metal spacing" "$AXMEL" check wide build/gds/*.gds build/block/mcml_block.gds
 step "signoff mcml" signoff run signoff/mcml.toml
 
-echo "== signoff/pending"
-sed 's/^/  /' signoff/pending
-echo "== wall time of each step"
-printf '  %s\n' "${times[@]}"
+report
 exit "$failed"

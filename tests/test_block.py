@@ -1,6 +1,7 @@
 """Routed block: netlist, placement, router report and merge"""
 
 import re
+import subprocess
 
 import klayout.db as db
 import pytest
@@ -25,6 +26,9 @@ def test_block_netlist_is_read():
                                  "FBCLK2": "mcml_latch_fbclk", "MSFF": "mcml_msff"}
     assert [port for port, direction in netlist.ports.items() if direction == "input"] == ["CK", "CKB"]
     assert len(netlist.ports) == 12
+    assert netlist.connections["LATCH1"] == {"D": "QB_LATCH", "DB": "Q_LATCH", "CK": "CKB", "CKB": "CK",
+                                             "Q": "q_latch1", "QB": "qb_latch1"}
+    assert set(netlist.connections) == set(netlist.instances)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -45,6 +49,95 @@ def test_garbled_netlist_fails(tmp_path, text, message):
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(block.BlockError, match="No such file"):
         block.read_netlist(tmp_path / "absent.v")
+
+
+# Pins and drivers of the netlist
+
+@pytest.mark.parametrize("old, new, message", [
+    ("LATCH1 (.D(QB_LATCH), ", "LATCH1 (", r"LATCH1 \(mcml_latch\) leaves D unconnected"),
+    ("LATCH1 (.D(QB_LATCH), .DB(Q_LATCH), ", "LATCH1 (", r"LATCH1 \(mcml_latch\) leaves D, DB unconnected"),
+    ("LATCH1 (.D(QB_LATCH), ", "LATCH1 (.D(), ", r"LATCH1 \(mcml_latch\) leaves D unconnected"),
+    ("LATCH1 (.D(QB_LATCH), ", "LATCH1 (.D( ), ", r"LATCH1 \(mcml_latch\) leaves D unconnected"),
+    (".Q(Q_LATCH), .QB(QB_LATCH)", ".Q(Q_LATCH)", r"LATCH2 \(mcml_latch\) leaves QB unconnected"),
+    ("LATCH1 (.D(QB_LATCH), ", "LATCH1 (.D(QB_LATCH), .D(Q_LATCH), ", r"LATCH1 \(mcml_latch\) gives pin D twice"),
+    ("LATCH1 (.D(QB_LATCH), ", "LATCH1 (.D(QB_LATCH), .E(CK), ", r"LATCH1 \(mcml_latch\) has no signal pin E"),
+    ("LATCH1 (.D(QB_LATCH), ", "LATCH1 (.D(QB_LATCH), .VBN(CK), ", r"LATCH1 \(mcml_latch\) has no signal pin VBN"),
+    ("LATCH1 (.D(QB_LATCH), ", "LATCH1 (.D(qb_latch), ", r"net qb_latch, read by LATCH1.D, has no driver"),
+    (".M(M_MSFF)", ".M(CK)", r"net CK has 2 drivers: port CK, MSFF.M"),
+    ("LATCH1 (.D(QB_LATCH), .DB(Q_LATCH), .CK(CKB), .CKB(CK), .Q(q_latch1)",
+     "LATCH1 (.D(QB_LATCH), .DB(Q_LATCH), .CK(CKB), .CKB(CK), .Q(Q_SPLIT)",
+     r"net Q_SPLIT has 2 drivers: LATCH1.Q, SPLIT2.Q"),
+])
+def test_open_or_unknown_pins_of_the_block_fail(tmp_path, old, new, message):
+    text = block.VERILOG.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "mcml_block.v"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(block.BlockError, match=message) as error:
+        block.read_netlist(path)
+    print(error.value)
+    assert str(error.value).startswith(f"{path}: ") and "\n" not in str(error.value)
+
+
+BUFFER = {"buf": {"A": "I", "Y": "O", "T": "B"}}
+
+
+def test_one_open_pin_short_of_a_whole_instance_fails():
+    whole = {"A": "IN", "Y": "OUT", "T": "t"}
+    block.check_connections(block.Netlist({"IN": "input", "OUT": "output"}, {"U1": "buf"}, {"U1": whole}), BUFFER)
+    print("all three pins of U1 connected")
+    for pin in whole:
+        given = {name: net for name, net in whole.items() if name != pin}
+        netlist = block.Netlist({"IN": "input", "OUT": "output"}, {"U1": "buf"}, {"U1": given})
+        with pytest.raises(block.BlockError, match=rf"^U1 \(buf\) leaves {pin} unconnected$") as error:
+            block.check_connections(netlist, BUFFER)
+        print(error.value)
+
+
+def test_every_open_instance_is_named_in_one_line():
+    netlist = block.Netlist({"IN": "input", "OUT": "output"}, {"U1": "buf", "U2": "buf"},
+                            {"U1": {"Y": "mid", "T": "t"}, "U2": {"A": "mid", "T": "t", "X": "OUT"}})
+    with pytest.raises(block.BlockError) as error:
+        block.check_connections(netlist, BUFFER)
+    print(error.value)
+    assert str(error.value) == ("U1 (buf) leaves A unconnected; U2 (buf) has no signal pin X; "
+                                "U2 (buf) leaves Y unconnected")
+
+
+def test_undriven_nets_and_ports_fail():
+    # An output port read by nothing inside is still read by the block's user
+    for given, message in (({"A": "IN", "Y": "mid", "T": "t"}, "net OUT, read by port OUT, has no driver"),
+                           ({"A": "in", "Y": "OUT", "T": "t"}, "net in, read by U1.A, has no driver")):
+        netlist = block.Netlist({"IN": "input", "OUT": "output"}, {"U1": "buf"}, {"U1": given})
+        with pytest.raises(block.BlockError, match=f"^{message}$") as error:
+            block.check_connections(netlist, BUFFER)
+        print(error.value)
+
+
+def test_two_drivers_fail_in_both_orders():
+    for first, second in (("U1", "U2"), ("U2", "U1")):
+        netlist = block.Netlist({"IN": "input", "OUT": "output"}, {first: "buf", second: "buf"},
+                                {first: {"A": "IN", "Y": "OUT", "T": "t"}, second: {"A": "IN", "Y": "OUT", "T": "t"}})
+        with pytest.raises(block.BlockError, match=f"net OUT has 2 drivers: {first}.Y, {second}.Y") as error:
+            block.check_connections(netlist, BUFFER)
+        print(error.value)
+
+
+def test_master_without_a_schematic_fails():
+    netlist = block.Netlist({"IN": "input"}, {"U1": "no_such_cell"}, {"U1": {"A": "IN"}})
+    with pytest.raises(block.BlockError, match="no pins of master no_such_cell") as error:
+        block.check_connections(netlist)
+    print(error.value)
+    with pytest.raises(block.BlockError, match="no pins of master no_such_cell") as error:
+        block.check_connections(netlist, BUFFER)
+    print(error.value)
+
+
+def test_signal_pins_leave_out_the_special_nets():
+    pins = block.signal_pins("mcml_msff")
+    print(pins)
+    assert pins == {"D": "I", "DB": "I", "CK": "I", "CKB": "I", "Q": "O", "QB": "O", "M": "O", "MB": "O"}
+    assert block.signal_pins("cml_tap") == {}
 
 
 # Placement
@@ -261,8 +354,93 @@ def test_router_totals_off_the_def_fail_in_both_directions():
         print(error.value)
 
 
+@pytest.mark.parametrize("name, wire, vias", [
+    # block_wires.def with every coordinate doubled
+    ("block_units_2000.def", 10.45, 2),
+    # 3.76 um on Metal3, Via3, 2.69 um on Metal4, Via4, then 5.00 um on Metal5
+    ("block_two_vias.def", 11.45, 2),
+    # A Via1 inside a path and another with an orientation at the end of one, 2.10 um and 1.00 um
+    ("block_via1.def", 3.1, 2),
+])
+def test_every_via_of_a_path_counts_at_any_units(cases, name, wire, vias):
+    measured = block.def_wiring((cases / name).read_text())
+    print(name, measured)
+    assert (round(measured[0], 3), measured[1]) == (wire, vias)
+
+
+def test_virtual_point_adds_no_wire(cases):
+    text = (cases / "block_wires.def").read_text()
+    old = "( 240 2310 ) ( 4000 * ) ( * 5000 ) Via3_XY"
+    assert old in text
+    wire, vias = block.def_wiring(text.replace(old, "( 240 2310 ) ( 4000 * ) VIRTUAL ( 4000 7000 ) Via3_XY"))
+    print(wire, vias)
+    # 3.76 um, the jump to the virtual point adds none, then Metal4 and the patch as in block_wires.def
+    assert (round(wire, 3), vias) == (7.76, 2)
+
+
 def test_garbled_def_paths_fail(cases):
     with pytest.raises(block.BlockError, match="starts with"):
         block.def_wiring((cases / "block_wires_star.def").read_text())
     with pytest.raises(block.BlockError, match="no units or no NETS"):
         block.def_wiring((cases / "block_cut.def").read_text())
+    for name in ("block_path_open.def", "block_path_via_first.def"):
+        with pytest.raises(block.BlockError, match="unparsed DEF path") as error:
+            block.def_wiring((cases / name).read_text())
+        print(name, error.value)
+    text = (cases / "block_wires.def").read_text()
+    for old, new in (("RECT ( -100 -100 100 100 )", "RECT ( -100 -100 100 )"), ("Via3_XY ;", "Via3_XY 300 ;"),
+                     ("MICRONS 1000", "MICRONS 0"), ("MICRONS 1000", "MICRONS um")):
+        assert old in text
+        with pytest.raises(block.BlockError, match="unparsed DEF path|no units") as error:
+            block.def_wiring(text.replace(old, new))
+        print(new, error.value)
+
+
+# A failed build leaves no result
+
+@pytest.mark.parametrize("step", ["netlist", "cells", "plan", "route", "violations", "merge", None])
+def test_failed_build_leaves_no_def_or_gds(monkeypatch, tmp_path, step):
+    out = tmp_path / "block"
+    out.mkdir()
+    for name in ("mcml_block.def", "mcml_block.gds", "route.log"):
+        (out / name).write_text("last build\n")
+
+    def fail(*args, **kwargs):
+        raise block.BlockError(f"{step} failed")
+
+    def openroad(command, cwd, env, stdout, stderr, check):
+        (cwd / "mcml_block.def").write_text("routed\n")
+        (cwd / "route_drc.rpt").write_text("")
+        stdout.write("routed\n")
+        return subprocess.CompletedProcess(command, 1 if step == "route" else 0)
+
+    def merge(def_path, cells_gds, lefs, gds, map_file):
+        gds.write_text("merged\n")
+        if step == "merge":
+            fail()
+        return ["mcml_latch"]
+
+    # Every slow step replaced, and the named one failing
+    monkeypatch.setattr(build, "build_cells", fail if step == "cells" else lambda names: None)
+    if step in ("netlist", "plan"):
+        monkeypatch.setattr(block, "read_netlist" if step == "netlist" else "plan", fail)
+    monkeypatch.setattr(block.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(block, "platform", lambda: tmp_path)
+    monkeypatch.setattr(block.subprocess, "run", openroad)
+    monkeypatch.setattr(block, "read_route", lambda log, report: block.Route(int(step == "violations"), 692.0, 71, 2))
+    monkeypatch.setattr(block, "def_wiring", lambda text: (692.1, 71))
+    monkeypatch.setattr(block, "merge", merge)
+
+    if step is None:
+        assert block.build(out) == 0
+    else:
+        with pytest.raises(block.BlockError, match="failed|exited with 1|left 1 violations") as error:
+            block.build(out)
+        print(step, error.value)
+    left = sorted(path.name for path in out.iterdir())
+    print(step, "left", left)
+    assert all(path.read_text() != "last build\n" for path in out.iterdir())
+    if step is None:
+        assert {"mcml_block.def", "mcml_block.gds"} <= set(left)
+    else:
+        assert "mcml_block.def" not in left and "mcml_block.gds" not in left

@@ -62,11 +62,11 @@ def test_output_edge_of_a_ramp():
     print("delay and 20-80 slew of a known ramp, levels taken before the input moves")
     times, values = ramp_wave(0, 2e-9, 0.825, 1.2, 0.5e-9, 0.1e-9)
     delay, slew = characterise.output_edge(times, values, 0.2e-9, 0.45e-9, 1.9e-9)
-    assert delay == pytest.approx(0.1e-9, rel=1e-3)
-    assert slew == pytest.approx(0.06e-9, rel=1e-3)
+    assert delay == pytest.approx(0.1e-9, rel=1e-3, abs=0)
+    assert slew == pytest.approx(0.06e-9, rel=1e-3, abs=0)
     falling = [2.025 - value for value in values]
     delay, slew = characterise.output_edge(times, falling, 0.2e-9, 0.45e-9, 1.9e-9)
-    assert delay == pytest.approx(0.1e-9, rel=1e-3)
+    assert delay == pytest.approx(0.1e-9, rel=1e-3, abs=0)
     with pytest.raises(characterise.MeasureError, match="does not move"):
         characterise.output_edge(times, [1.2] * len(times), 0.2e-9, 0.45e-9, 1.9e-9)
 
@@ -335,3 +335,436 @@ def test_library_names_follow_the_kit():
     assert liberty.library_name("fast", 1.32, -40) == "mcml_fast_1p32V_m40C"
     for corner in VDD:
         assert committed(corner).name == liberty.library_name(corner, VDD[corner], TEMP[corner])
+
+
+# Sweep measurements on canned runs
+
+SWEEP_RUNS = {characterise.LOADS[0]: "characterise_sweep_light.txt", characterise.LOADS[-1]: "characterise_sweep_heavy.txt"}
+
+
+def first_edge_sequence(load):
+    """The data sweep of mcml_latch at the capacitance slew, cut after its first D edge as the canned runs are."""
+    plan = characterise.sweep_plans(LATCH)["data"]
+    full = characterise.sweep_sequence(LATCH, plan, characterise.CAPACITANCE_SLEW, load)
+    return characterise.Sequence(LATCH, full.edges[:1], 2.44, load)
+
+
+def canned_run(name, sequence, folder):
+    """A canned run read as ngspice's own output, its comment line dropped."""
+    lines = (CASES / name).read_text().splitlines(keepends=True)
+    assert lines[0].startswith("* Written for tests/test_characterise.py")
+    path = folder / name
+    path.write_text("".join(lines[1:]))
+    return characterise.read_run(path, LATCH, sequence)
+
+
+def test_read_sweep_of_the_canned_runs(tmp_path):
+    print("delays, input charge and supply power of a real data edge at 1 and 24 fF")
+    found = {}
+    for load, name in SWEEP_RUNS.items():
+        sequence = first_edge_sequence(load)
+        waves = canned_run(name, sequence, tmp_path)
+        points, charges, power = characterise.read_sweep(LATCH, sequence, waves, VDD["typ"])
+        assert set(points) == {("D", "Q", True), ("D", "QB", False)}
+        for point in points.values():
+            assert 20e-12 < point.delay < 120e-12 and 30e-12 < point.slew < 250e-12
+        assert set(charges) == {("D", True, True), ("DB", False, True)}
+        for values in charges.values():
+            assert len(values) == 1 and 3 < values[0] / characterise.SWING * 1e15 < 30
+        hand = VDD["typ"] * characterise.TAIL_CURRENT
+        assert len(power) == 2 and all(0.8 * hand < value < 1.05 * hand for value in power.values())
+        found[load] = points
+        print(f"  {load * 1e3:.0f} fF: Q rises in {points[('D', 'Q', True)].delay * 1e12:.1f} ps")
+
+    print("a heavier load adds its delay, and takes -C V^2 / 2 off each output's internal energy")
+    light, heavy = (found[load] for load in SWEEP_RUNS)
+    hand = -0.5 * (characterise.LOADS[-1] - characterise.LOADS[0]) * 1e-12 * VDD["typ"] ** 2
+    for key in light:
+        assert heavy[key].delay > light[key].delay
+        assert heavy[key].energy - light[key].energy == pytest.approx(hand, rel=0.05, abs=0)
+
+
+def test_read_sweep_cut_run_fails(tmp_path):
+    print("a canned run that stops inside the edge's window fails to measure")
+    sequence = first_edge_sequence(characterise.LOADS[0])
+    waves = canned_run(SWEEP_RUNS[characterise.LOADS[0]], sequence, tmp_path)
+    cut = {name: values[:len(values) // 2] for name, values in waves.items()}
+    with pytest.raises(characterise.MeasureError, match="outside the waveform"):
+        characterise.read_sweep(LATCH, sequence, cut, VDD["typ"])
+
+
+def steady_supply_waves(sequence, amperes, vdd):
+    """Ideal outputs that follow the latch's logic 50 ps after each edge, on a supply of constant current."""
+    end = sequence.end * 1e-9
+    times = [end * index / 4000 for index in range(4001)]
+    waves = {"time": times, "i(vvdd)": [-amperes] * len(times)}
+    for pin in ("d", "db", "ck", "ckb"):
+        waves[f"i(v{pin})"] = [0.0] * len(times)
+    levels = {pin: [LATCH.levels(LATCH.start()[1])[pin]] * len(times) for pin in LATCH.outputs}
+    for edge, _, _, _, stored in sequence.vectors():
+        for index, moment in enumerate(times):
+            if moment >= (edge.time + 0.05) * 1e-9:
+                for pin, level in LATCH.levels(stored).items():
+                    levels[pin][index] = level
+    for pin, values in levels.items():
+        ramped = [values[0]]
+        for value in values[1:]:
+            ramped.append(ramped[-1] + max(min(value - ramped[-1], 0.05), -0.05))
+        waves[f"v({pin.lower()})"] = [vdd - characterise.SWING * (1 - share) for share in ramped]
+    return waves
+
+
+def test_sweep_energy_takes_the_load_in_pf():
+    print("with no charge beyond the standing current, each edge's energy is -C V^2 / 2 of its load in pF")
+    vdd, amperes = VDD["typ"], 240e-6
+    plan = characterise.sweep_plans(LATCH)["data"]
+    for load in (characterise.LOADS[0], characterise.LOADS[3]):
+        sequence = characterise.sweep_sequence(LATCH, plan, 0.04, load)
+        points, _, power = characterise.read_sweep(LATCH, sequence, steady_supply_waves(sequence, amperes, vdd), vdd)
+        assert len(points) == 4
+        for point in points.values():
+            assert point.energy == pytest.approx(-0.5 * load * 1e-12 * vdd ** 2, rel=1e-6, abs=0)
+        assert all(value == pytest.approx(vdd * amperes) for value in power.values())
+
+
+# The sweep task
+
+def fake_setting(corner="typ"):
+    return characterise.Setting(corner, VDD[corner], TEMP[corner], [], {}, "ngspice", [])
+
+
+def test_sweep_task_reads_capacitance_at_the_lightest_load(monkeypatch, tmp_path):
+    print("the sweep task covers the 5 x 5 grid and keeps input charge of the capacitance slew at the lightest load")
+    sessions = []
+
+    def fake_session(kind, setting, sequences, folder, title):
+        sessions.append(len(sequences))
+        return [None] * len(sequences)
+
+    def fake_read(kind, sequence, waves, vdd):
+        slew = next(edge.slew for edge in sequence.edges if edge.measured)
+        point = characterise.Point(slew, sequence.load, 0.0)
+        return {("D", "Q", True): point}, {("D", True, True): [(slew, sequence.load)]}, {"held": (slew, sequence.load)}
+
+    monkeypatch.setattr(characterise, "session", fake_session)
+    monkeypatch.setattr(characterise, "read_sweep", fake_read)
+    tally = characterise.Tally()
+    plan = characterise.sweep_plans(LATCH)["data"]
+    points, charges, power = characterise.sweep_task(LATCH, fake_setting(), plan, tmp_path, tally)
+    assert sessions == [len(characterise.LOADS)] * len(characterise.SLEWS)
+    assert tally.runs == len(characterise.SLEWS) * len(characterise.LOADS)
+    for i, slew in enumerate(characterise.SLEWS):
+        for j, load in enumerate(characterise.LOADS):
+            assert points[("D", "Q", True, i, j)] == characterise.Point(slew, load, 0.0)
+    assert charges == {("D", True, True): [(characterise.CAPACITANCE_SLEW, characterise.LOADS[0])]}
+    assert power == {"held": (characterise.SLEWS[0], characterise.LOADS[0])}
+
+
+# The constraint task
+
+def test_constraint_task_covers_the_grid(monkeypatch, tmp_path):
+    print("setup and hold are searched at all four slew pairs, each next to the one before; a pulse at one")
+    calls = []
+
+    def fake_point(*arguments, **options):
+        slews = next(argument for argument in arguments if isinstance(argument, dict) and set(argument) == {"CK", "D"})
+        calls.append(dict(slews))
+        return 10 * slews["CK"] + slews["D"]
+
+    monkeypatch.setattr(characterise, "search_point", fake_point)
+    setup = characterise.Constraint("setup", "setup_falling", 1, 1)
+    found = characterise.constraint_task(LATCH, fake_setting(), setup, tmp_path, characterise.Tally())
+    slews = characterise.CONSTRAINT_SLEWS
+    assert found == {(i, j): pytest.approx(10 * slews[i] + slews[j]) for i in range(2) for j in range(2)}
+    assert len(calls) == 4
+    for before, after in zip(calls, calls[1:]):
+        assert sum(before[pin] != after[pin] for pin in ("CK", "D")) == 1
+    calls.clear()
+    pulse = characterise.Constraint("pulse", "min_pulse_width", 1, 1)
+    found = characterise.constraint_task(LATCH, fake_setting(), pulse, tmp_path, characterise.Tally())
+    assert found == {(0, 0): pytest.approx(11 * characterise.PULSE_SLEW)}
+    assert calls == [{"CK": characterise.PULSE_SLEW, "D": characterise.PULSE_SLEW}]
+
+
+# Races
+
+@pytest.mark.parametrize("kind", [LATCH, FLOP], ids=["latch", "msff"])
+def test_race_stores_its_stake_and_switches_q(kind):
+    print(f"each race of {kind.cell} ends with its stake in Q; Q switches in a setup race and in the flop's hold race")
+    for constraint in characterise.constraints(kind):
+        sequence = characterise.race_sequence(kind, constraint, characterise.RELAXED, {"CK": 0.02, "D": 0.02}, 0.001)
+        end = sequence.end * 1e-9
+        waves = {"time": [0.0, end / 2, end]}
+        waves |= {f"v({pin.lower()})": [1.0] * 3 for pin in kind.outputs}
+        outcome = characterise.race_outcome(kind, sequence, waves)
+        before, _, after = outcome.levels["Q"]
+        assert after == constraint.stake, constraint
+        if constraint.kind == "setup" or constraint.kind == "hold" and kind.flop:
+            assert before != after and "Q" in outcome.references, constraint
+        elif constraint.kind == "hold":
+            assert before == after and "Q" in outcome.extremes, constraint
+
+
+def test_judge_settles_on_the_output_swing():
+    print("the settle limit is a tenth of the relaxed run's own output swing, not of the input swing")
+    low = 0.825
+    swing = 1.2 - low
+    relaxed = outcome({"Q": (1, 1, 1), "QB": (0, 0, 0)}, {"Q": 1.2, "QB": low}, {"Q": 1.19, "QB": 0.83})
+    for pin, sign in (("Q", -1), ("QB", 1)):
+        for share, passes in ((0.98, True), (1.02, False)):
+            ends = dict(relaxed.ends)
+            ends[pin] += sign * share * characterise.SETTLED * swing
+            race = outcome(relaxed.levels, ends, relaxed.extremes)
+            reason = characterise.judge(LATCH, race, None, relaxed, None, 1.2)
+            assert (reason == "") == passes, (pin, share, reason)
+
+
+def test_judge_push_out_exactly_at_the_limit(monkeypatch):
+    print("a delay of exactly the allowed push-out passes, one a hair over fails")
+    relaxed = outcome({"Q": (0, 1, 1), "QB": (1, 0, 0)}, {"Q": 1.2, "QB": 0.8}, references={"Q": 0.0, "QB": 0.0})
+
+    # Read each delay from a table, so the boundary is hit exactly rather than through interpolation
+    monkeypatch.setattr(characterise, "pin_delay", lambda waves, pin, middle, rising, outcome: waves[pin])
+    allowed = {"Q": 80e-12, "QB": 95e-12}
+    for stretch, passes in ((1.0, True), (1.0 + 1e-9, False)):
+        delays = {pin: (1 + characterise.PUSH) * value * stretch for pin, value in allowed.items()}
+        reason = characterise.judge(LATCH, relaxed, delays, relaxed, allowed, 1.2)
+        assert (reason == "") == passes, reason
+
+
+# Liberty cells
+
+def arc_points(kind):
+    """Every output arc at every grid point, with rise, fall and both indices told apart."""
+    points = {}
+    for related in ("D", "CK"):
+        for pin in kind.outputs:
+            for rises in (True, False):
+                for i in range(len(characterise.SLEWS)):
+                    for j in range(len(characterise.LOADS)):
+                        points[(related, pin, rises, i, j)] = characterise.Point(
+                            (20 + 30 * rises + 2 * i + j) * 1e-12, (40 + 30 * rises + i + 3 * j) * 1e-12,
+                            (5 + rises - 0.1 * j) * 1e-15)
+    return points
+
+
+def state_power(kind, vdd):
+    """Unequal supply power in each state, near VDD x 200 uA for each latch."""
+    return {state: vdd * characterise.TAIL_CURRENT * kind.latches * (1 + 0.01 * at)
+            for at, state in enumerate(sorted(characterise.states(kind)))}
+
+
+def input_charges(base=4e-15):
+    return {(pin, rises, True): [base * (1 + 0.1 * at + 0.05 * rises)]
+            for at, pin in enumerate(("D", "DB", "CK", "CKB")) for rises in (True, False)}
+
+
+def sweeps_of(kind, vdd=1.2, charges=None):
+    return {"data": (arc_points(kind), input_charges() if charges is None else charges, state_power(kind, vdd))}
+
+
+def searches_of(kind, pulses=(0.05, 0.05)):
+    found = {}
+    for constraint in characterise.constraints(kind):
+        if constraint.kind == "pulse":
+            found[constraint] = {(0, 0): pulses[constraint.stake]}
+        else:
+            offset = 0.1 * (constraint.kind == "hold") + 0.2 * constraint.edge
+            found[constraint] = {(i, j): offset + 0.01 * (2 * i + j + 1) for i in range(2) for j in range(2)}
+    return found
+
+
+def pin_of(cell, name):
+    return next(pin for pin in cell.pins if pin.name == name)
+
+
+def timing_of(pin, kind, related=None):
+    return next(timing for timing in pin.timings if timing.kind == kind and related in (None, timing.related))
+
+
+def test_arc_tables_keep_rise_and_fall_apart():
+    print("cell_rise, cell_fall, the transitions and the energies come from their own edges, slew by load")
+    points = arc_points(LATCH)
+    tables, power = characterise.arc_tables(points, "D", "QB")
+    for i in range(len(characterise.SLEWS)):
+        for j in range(len(characterise.LOADS)):
+            for word, rises in (("rise", True), ("fall", False)):
+                point = points[("D", "QB", rises, i, j)]
+                assert tables[f"cell_{word}"].values[i][j] == pytest.approx(point.delay * 1e9)
+                assert tables[f"{word}_transition"].values[i][j] == pytest.approx(point.slew * 1e9)
+                assert getattr(power, word).values[i][j] == pytest.approx(point.energy * 1e12)
+    assert tables["cell_rise"].index_1 == list(characterise.SLEWS)
+    assert tables["cell_rise"].index_2 == list(characterise.LOADS)
+
+
+def test_build_cell_leakage_in_nw():
+    print("leakage of each state in nW, and the cell's leakage their mean")
+    power = state_power(LATCH, 1.2)
+    cell = characterise.build_cell(LATCH, 145.152, sweeps_of(LATCH), searches_of(LATCH))
+    stated = dict(cell.states)
+    assert stated == {characterise.when(state): pytest.approx(watts * 1e9) for state, watts in power.items()}
+    assert cell.leakage == pytest.approx(sum(power.values()) / len(power) * 1e9)
+    assert 0.2e6 < cell.leakage < 0.3e6
+
+
+def test_build_cell_capacitance_takes_the_greatest():
+    print("each input's capacitance is its greatest charge over the swing, in pF, in either order")
+    small, large = 3e-15, 7e-15
+    for first, second in ((small, large), (large, small)):
+        split = {"data": (arc_points(LATCH), {("D", True, True): [first], ("CK", True, True): [1e-15]},
+                          state_power(LATCH, 1.2)),
+                 "clock": ({}, {("D", False, False): [second], ("DB", True, True): [2e-15, 5e-15],
+                                ("DB", False, True): [first, second], ("CKB", False, True): [1e-15]}, {})}
+        cell = characterise.build_cell(LATCH, 1.0, split, searches_of(LATCH))
+        assert pin_of(cell, "D").capacitance == pytest.approx(large / characterise.SWING * 1e12)
+        assert pin_of(cell, "DB").capacitance == pytest.approx(large / characterise.SWING * 1e12)
+        assert pin_of(cell, "CK").capacitance == pytest.approx(1e-15 / characterise.SWING * 1e12)
+
+
+def test_build_cell_pulse_width_takes_the_greatest():
+    print("the minimum pulse width is the greater of the two stakes' widths, in either order")
+    for kind in (LATCH, FLOP):
+        for pulses in ((0.03, 0.05), (0.05, 0.03)):
+            searches = searches_of(kind, pulses)
+            for order in (searches, dict(reversed(searches.items()))):
+                cell = characterise.build_cell(kind, 1.0, sweeps_of(kind), order)
+                timing = timing_of(pin_of(cell, "CK"), "min_pulse_width")
+                words = ["rise_constraint", "fall_constraint"] if kind.flop else ["rise_constraint"]
+                assert sorted(timing.tables) == sorted(words)
+                for word in words:
+                    assert timing.tables[word].values == [pytest.approx(0.05)]
+
+
+def test_build_cell_constraint_tables_are_ck_by_d():
+    print("setup and hold tables run over the CK slew, then the D slew")
+    searches = searches_of(LATCH)
+    cell = characterise.build_cell(LATCH, 1.0, sweeps_of(LATCH), searches)
+    data = pin_of(cell, "D")
+    for constraint, grid in searches.items():
+        if constraint.kind == "pulse":
+            continue
+        table = timing_of(data, constraint.timing).tables[f"{'rise' if constraint.edge else 'fall'}_constraint"]
+        assert table.index_1 == list(characterise.CONSTRAINT_SLEWS)
+        assert table.values == [[pytest.approx(grid[(i, j)]) for j in range(2)] for i in range(2)]
+        assert table.values[0][1] != pytest.approx(table.values[1][0])
+
+
+def test_build_cell_fails_on_missing_or_garbled_input():
+    print("a state the sweeps never held, or a charge that is no number, fails")
+    sweeps = sweeps_of(LATCH)
+    points, charges, power = sweeps["data"]
+    short = dict(power)
+    short.pop(next(iter(short)))
+    with pytest.raises(characterise.CharacteriseError, match="never hold"):
+        characterise.build_cell(LATCH, 1.0, {"data": (points, charges, short)}, searches_of(LATCH))
+    garbled = dict(charges)
+    garbled[("D", True, True)] = [math.nan]
+    with pytest.raises(characterise.MeasureError, match="not a number"):
+        characterise.build_cell(LATCH, 1.0, {"data": (points, garbled, power)}, searches_of(LATCH))
+
+
+# Areas
+
+def test_areas_from_the_committed_lef():
+    print("each cell's area is the W x H of its committed LEF's SIZE")
+    found = characterise.areas(list(characterise.KINDS))
+    assert found["mcml_latch"] == pytest.approx(9.6 * 15.12)
+    assert all(value > 0 for value in found.values())
+
+
+def test_areas_fail_on_missing_or_garbled_lef(tmp_path):
+    print("a missing LEF, or one whose SIZE is cut or garbled, fails")
+    with pytest.raises(characterise.CharacteriseError, match="mcml_latch.lef"):
+        characterise.areas(["mcml_latch"], tmp_path)
+    for text in ("MACRO mcml_latch\n  SIZE 9.600 BY\n", "MACRO mcml_latch\n  SIZE 9.6 BY x ;\n", "MACRO mcml_latch\n"):
+        (tmp_path / "mcml_latch.lef").write_text(text)
+        with pytest.raises(characterise.CharacteriseError, match="no SIZE"):
+            characterise.areas(["mcml_latch"], tmp_path)
+
+
+# The command
+
+@pytest.fixture
+def no_ngspice(monkeypatch):
+    """main with its netlists, tools and task functions replaced, so no ngspice runs. Gives the tasks done."""
+    done = []
+
+    def fake_sweep(kind, setting, plan, folder, tally):
+        done.append((setting.corner, kind.cell, "sweep"))
+        tally.count([characterise.Sequence(kind, [], 1.0, 0.001)])
+        return arc_points(kind), input_charges(), state_power(kind, setting.vdd)
+
+    def fake_constraint(kind, setting, constraint, folder, tally):
+        done.append((setting.corner, kind.cell, constraint))
+        return searches_of(kind)[constraint]
+
+    def never(*arguments, **options):
+        raise AssertionError("ngspice must not run in this test")
+
+    monkeypatch.setattr(characterise, "netlists", lambda cells: {cell: Path(f"/nowhere/{cell}.spice") for cell in cells})
+    monkeypatch.setattr(characterise.margins, "tools", lambda: ("ngspice", Path("/nowhere/models"), []))
+    monkeypatch.setattr(characterise, "session", never)
+    monkeypatch.setattr(characterise, "sweep_task", fake_sweep)
+    monkeypatch.setattr(characterise, "constraint_task", fake_constraint)
+    return done
+
+
+def test_main_covers_every_corner_by_default(no_ngspice, tmp_path):
+    print("by default main writes one Liberty for each corner, named as the kit names its own")
+    cells = ["mcml_latch", "mcml_msff"]
+    assert characterise.main(cells, None, 2, tmp_path) == 0
+    names = {corner: liberty.library_name(corner, VDD[corner], TEMP[corner]) for corner in VDD}
+    assert sorted(path.name for path in tmp_path.glob("*.lib*")) == sorted(f"{name}.lib" for name in names.values())
+    for corner, name in names.items():
+        library = liberty.read(tmp_path / f"{name}.lib")
+        assert library.name == name
+        assert library.numbers("nom_voltage") == [pytest.approx(VDD[corner])]
+        assert library.numbers("nom_temperature") == [pytest.approx(TEMP[corner])]
+        assert [cell.name for cell in library.all("cell")] == cells
+        latch = library.one("cell", "mcml_latch")
+        assert latch.numbers("area") == [pytest.approx(9.6 * 15.12)]
+        power = state_power(LATCH, VDD[corner])
+        assert latch.numbers("cell_leakage_power") == [pytest.approx(sum(power.values()) / len(power) * 1e9, rel=1e-5)]
+        print(f"  {name}.lib: {len(library.all('cell'))} cells")
+    for cell in cells:
+        kind = characterise.KINDS[cell]
+        tasks = len(characterise.constraints(kind)) + len(characterise.sweep_plans(kind))
+        for corner in VDD:
+            assert sum(1 for done in no_ngspice if done[:2] == (corner, cell)) == tasks
+    budget = (tmp_path / characterise.RESULTS).read_text()
+    assert all(corner in budget for corner in VDD)
+
+
+def test_main_keeps_to_the_corners_named(no_ngspice, tmp_path):
+    print("with corners named, main writes those alone, each once")
+    characterise.main(["mcml_latch"], ["fast", "fast"], 1, tmp_path)
+    assert [path.name for path in tmp_path.glob("*.lib*")] == [f"{liberty.library_name('fast', 1.32, -40)}.lib"]
+    assert {done[0] for done in no_ngspice} == {"fast"}
+    assert len(no_ngspice) == len(characterise.constraints(LATCH)) + len(characterise.sweep_plans(LATCH))
+
+
+def test_main_stops_on_a_failed_task(no_ngspice, monkeypatch, tmp_path, capsys):
+    print("one failed task stops main after the others, with the failure reported and no Liberty left behind")
+
+    def failing(kind, setting, constraint, folder, tally):
+        if setting.corner == "slow" and constraint.kind == "hold":
+            raise characterise.MeasureError("no bracket in this test")
+        return searches_of(kind)[constraint]
+
+    monkeypatch.setattr(characterise, "constraint_task", failing)
+    stale = tmp_path / f"{liberty.library_name('typ', 1.2, 25)}.lib"
+    stale.write_text("library (stale) { }\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.main(["mcml_latch"], None, 2, tmp_path)
+    captured = capsys.readouterr()
+    assert "no bracket in this test" in captured.out + captured.err
+    assert not list(tmp_path.rglob("*.lib*"))
+    assert not (tmp_path / characterise.RESULTS).exists()
+
+
+def test_main_refuses_no_workers(no_ngspice, tmp_path):
+    print("no worker, or a negative count of them, is refused before any task")
+    for jobs in (0, -1):
+        with pytest.raises(characterise.CharacteriseError):
+            characterise.main(["mcml_latch"], ["typ"], jobs, tmp_path)
+    assert no_ngspice == [] and not list(tmp_path.iterdir())

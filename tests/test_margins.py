@@ -1,5 +1,6 @@
 """Operating-point margins"""
 
+import math
 import re
 
 import pytest
@@ -66,6 +67,21 @@ def test_margin_at_each_limit(canned, bench, kind, where, margin, expected):
     assert getattr(result, kind) == (pytest.approx(margin, abs=1e-7), where)
     assert margins.verdict(result, set()) == expected
 
+
+@pytest.mark.parametrize("saturation, off, expected", [
+    (0.050, 0.100, "pass"),
+    (0.050, 0.200, "pass"),
+    (0.200, 0.100, "pass"),
+    (0.0499, 0.200, "FAIL"),
+    (0.200, 0.0999, "FAIL"),
+    (math.nextafter(0.050, 0), 0.100, "FAIL"),
+    (0.050, math.nextafter(0.100, 0), "FAIL"),
+])
+def test_verdict_exactly_at_and_just_under_each_limit(saturation, off, expected):
+    print(f"saturation {saturation!r} V and off {off!r} V: {expected}")
+    result = margins.Result("margins_latch", "typ", (saturation, "ck1d1 XMDATA0"), (off, "ck1d1 XMCLK1"))
+    assert margins.verdict(result, set()) == expected
+    assert margins.report([result], set()) == (expected == "FAIL")
 
 @pytest.mark.parametrize("kind, first, second, values", [
     ("saturation", "ck1d1 XMDATA0", "ck1d0 XMDATA1", (0.060, 0.055)),

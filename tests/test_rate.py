@@ -79,6 +79,30 @@ def test_change_spacing_just_inside_and_past_its_limits(gap, passes):
         assert f"{gap:.2f} periods later" in failure
 
 
+def spaced(gaps):
+    """Change times one period apart up to 8.105 periods, then the given gaps in periods. Each change falls
+    halfway between two samples, so the judge measures each gap exactly."""
+    times = [index + 0.105 for index in range(rate.CYCLES - rate.JUDGED + 1)]
+    for gap in gaps:
+        times.append(times[-1] + gap)
+    assert times[-1] < rate.CYCLES
+    return [moment * PERIOD for moment in times]
+
+
+# One gap near a limit, every other gap well inside both
+@pytest.mark.parametrize("gap, others, passes", [
+    (0.51, 1.2, True),
+    (0.49, 1.2, False),
+    (1.49, 0.9, True),
+    (1.51, 0.9, False),
+])
+def test_one_gap_just_inside_and_past_each_limit(gap, others, passes):
+    print(f"one gap of {gap} periods among gaps of {others}: {'passes' if passes else 'fails'}")
+    failure = judged(*square(spaced([others] * 3 + [gap] + [others] * 3)))
+    assert (failure == "") == passes
+    if not passes:
+        assert f"{gap:.2f} periods later" in failure
+
 def test_one_change_missing_or_one_runt_fails():
     changes = every()
     assert "changes sense 7 times" in judged(*square(changes[:12] + changes[13:]))
