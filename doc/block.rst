@@ -16,8 +16,11 @@ cell as it is now drawn.
    faint outlines, and the layers below them are hidden.
 
 You build it with ``make block`` or ``.venv/bin/axmel build block``, which
-draws every cell first and prints each step with its time. Everything it
-writes goes to build/block, which it empties first.
+reads and checks the netlist, draws every cell and prints each step with
+its time. Everything it writes goes to build/block, which it empties before
+anything else. A build that fails at any step leaves no mcml_block.def or
+mcml_block.gds there, only the logs, so that signoff never judges an older
+block.
 
 Netlist and pins
 ----------------
@@ -27,6 +30,20 @@ its layout. Each divider's first latch is transparent while CK is low and
 takes the second latch's outputs crossed, as in the rate bench. The
 supplies and the bias nets are special nets and are not ports of the
 instances in the Verilog.
+
+The build refuses the netlist, with one line that names each fault, before
+it draws anything:
+
+* an instance that leaves a signal pin of its master unconnected (missing,
+  or written as ``.D()``), names a pin its master does not have, or gives
+  a pin twice. The pins and their directions come from the master's CDL
+  schematic, less VDD, VSS, VBN and VRB.
+* a net that an input pin or an output port reads and nothing drives, and a
+  net with two drivers. Block inputs count as drivers.
+
+With LATCH1's ``.D(QB_LATCH)`` removed it stops with ``axmel: error:
+flow/mcml_block.v: LATCH1 (mcml_latch) leaves D unconnected`` (the path is
+given in full) and exit status 2.
 
 .. list-table::
    :header-rows: 1
@@ -96,11 +113,15 @@ place.tcl, and routes the signal nets on Metal3 to Metal5 with
 on the cells' pin grid (0.21 um plus steps of 0.42 um) and the Metal4
 tracks on 0.48 um. The router runs with the fixed seed 7 and at most 64
 repair iterations. flow/mcml_block.sdc sets the clocks at 6 GHz, but the
-cells have no Liberty yet, so the router sees no clock net and nothing is
-timed. The build fails if the router's log and its violation report do not
-both show zero violations. It then sums the wire length and counts the
-vias of the DEF's routed paths, and fails if they differ from the router's
-totals by more than 1% (or 1 um) and by one via.
+flow reads the cells' LEF and not their Liberty, so the router sees no
+clock net and nothing is timed. The build fails if the router's log and its
+violation report do not both show zero violations. It then sums the wire
+length and counts the vias of the DEF's routed paths, in the DEF's own
+distance units, and fails if the length differs from the router's total by
+more than 1% (or 1 um) or the via count differs at all. Every via name that
+follows a point of a path counts, so a path with two vias counts two.
+OpenROAD writes each via as a path of its own, so on this block the two
+ways of counting give the same 71.
 
 The run of ``axmel build block`` on 2026-12-20 gave these figures. Two more
 runs, one of them on a single core, wrote the same DEF.

@@ -3,11 +3,25 @@ Characterisation
 
 ``make lib`` characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and
 mcml_msff at the typ, slow and fast corners and writes one Liberty file per
-corner to lib/ (mcml_typ.lib, mcml_slow.lib and mcml_fast.lib). It draws the
-cells, runs ``axmel lib``, copies build/lib into lib/, and then runs
-``axmel specify``, which writes the specify block of each cell's Verilog model
-from lib/mcml_typ.lib. Every generated file says so in its first line or in
-the markers around its block.
+corner to lib/. The files are named as the kit names its own, with the
+corner, the supply and the temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+   * - typ (tt, 1.20 V, 25 C)
+     - lib/mcml_typ_1p20V_25C.lib
+   * - slow (ss, 1.08 V, 125 C)
+     - lib/mcml_slow_1p08V_125C.lib
+   * - fast (ff, 1.32 V, -40 C)
+     - lib/mcml_fast_1p32V_m40C.lib
+
+``make lib`` draws the cells, runs ``axmel lib``, copies build/lib into lib/,
+and then runs ``axmel specify``, which writes the specify block of each
+cell's Verilog model from the typical Liberty. Every generated file says so
+in its first line or in the markers around its block.
 
 ``axmel lib`` first runs ``signoff extract signoff/mcml.toml`` on the four
 cells and simulates the netlists that it writes, because signoff's arcs check
@@ -19,7 +33,11 @@ tail that carries 200 uA for each latch. The mirror's reference current has a
 source of its own, so the cell's VDD carries the cell's current alone.
 
 CI runs ``axmel lib`` after the build, and signoff's rebuilt check compares
-the Liberty in build/lib with the committed lib/. A cell change that moves a
+the Liberty in build/lib with the committed lib/. ``axmel lib`` first deletes
+the Liberty files and the counts that an earlier run left in its output
+folder, makes every library before it writes any, and writes each under a
+temporary name that it renames at the end, so a failed run leaves no Liberty
+behind. A cell change that moves a
 figure by more than 1% (or 0.5 ps) fails until you run ``make lib`` and
 commit lib/ and cells/.
 
@@ -100,6 +118,34 @@ the slave samples it, and Q's edge is pushed out past 10%. A run of the
 setup race at 20 ps slews showed it: with D 100 ps ahead of CK, Q fell in
 104 ps against 94 ps when relaxed.
 
+The push-out is measured where the output crosses the middle of the relaxed
+run's swing, a fixed level, as a timing tool reads the pin. Near the edge it
+changes slowly. For D rising at 20 ps and 1 fF at typ, QB's delay falls by
+only 0.25 ps for each ps of setup, from 108.1 ps at 90 ps of setup to
+103.7 ps at 110 ps, against 94.5 ps relaxed. A 1% change of the push-out
+limit therefore moves the setup by about 4 ps. Runs of 2026-12-20 at every
+2 ps from 80 to 120 ps gave the same verdicts with a 1 ps step limit as
+with the characteriser's 20 ps, and verdicts every 0.2 ps from 108 to
+111 ps with 20 ps were in order (the last failing value 108.6 ps, the first
+passing 108.8 ps), so the step control does not move the value.
+
+The disturbance is real. While M moves, it couples into the slave's outputs
+through the off data pair, and at 110 ps of setup QB starts its fall from
+1.211 V instead of the relaxed 1.198 V (Q from 0.805 V instead of 0.826 V).
+Measured from each run's own levels instead of the fixed middle, the
+push-out reaches 10% at about 99 ps, which is near the 95.5 and 97.5 ps that
+a review found with a bisection of its own. The Liberty keeps the fixed
+level, because a timing tool times the edge where it crosses the pin's
+threshold, and a disturbed start makes that crossing later.
+
+tests/test_setup_second.py checks the value with decks written apart from
+the characteriser (tests/cases/msff_setup_second.sp). They preload Q with a
+clock edge instead of an ``.ic``, hold CK at 2.5 ns in every run and move D,
+judge Q, QB, M and MB with ``.meas`` at the relaxed run's middle with a 5 ps
+step limit, and bisect from 60 to 160 ps in 7 steps. It gave 107.7 ps (D
+rising) and 110.0 ps (D falling) on 2026-12-20, against 110.2 and 106.6 ps in
+the typical Liberty, and fails if the two differ by more than 5%.
+
 Capacitance, leakage and energy
 -------------------------------
 
@@ -136,17 +182,23 @@ Verilog timing
 --------------
 
 ``axmel specify`` writes one path delay for each arc from the cell_rise and
-cell_fall tables of lib/mcml_typ.lib at their middle entry (40 ps and 6 fF),
-a ``$setuphold`` whose setup and hold are the greater of the rise and fall
-constraints at 20 ps on both pins, and a ``$width`` for each pulse. The
+cell_fall tables of the typical Liberty at their middle entry (40 ps and
+6 fF), a ``$setuphold`` whose setup and hold are the greatest of every entry
+of the rise and fall constraint tables, and a ``$width`` for each pulse, the
+greatest of its table. A model has one check per pin and edge, so the worst
+value is the one that no slew of the table undercuts. An edge path takes its
+polarity from the Liberty: ``+:`` where the output's function is the stored
+state (Q, M) and ``-:`` where it is the inverted state (QB, MB). It builds
+every block before it writes any model, and writes each model under a
+temporary name that it renames into place. The
 models need Icarus Verilog's ``-gspecify`` to use them. mcml_latch_split's
-hold is negative (-4.1 ps at typ), and a simulator without negative timing
-checks reads it as zero.
+worst hold is negative (-2.2 ps at typ), and a simulator without negative
+timing checks reads it as zero.
 
 Figures at typ
 --------------
 
-The table gives some figures of the committed lib/mcml_typ.lib, from the
+The table gives some figures of the committed typical Liberty, from the
 ``axmel lib`` run of 2026-12-20 that the count budget below describes. Delays are at 40 ps and 6 fF, rising and falling Q. Constraints
 are at 20 ps on both pins, the greater of D rising and falling.
 
@@ -197,6 +249,27 @@ are at 20 ps on both pins, the greater of D rising and falling.
 mcml_msff's low pulse is 134 ps, and D to M takes 67 and 53 ps. Its CK pin drives both latches' clock
 switches, so it carries twice a latch's.
 
+Reading the figures
+-------------------
+
+The internal power is negative. An MCML cell draws its tail current in every
+state and moves it from one side to the other when it switches, so its
+supply current does not rise at an edge. Tools add half C V^2 of the load
+for each output edge and take the internal energy from the tables, so the
+tables hold what the cell draws beyond its standing current less that half
+C V^2, which is close to minus half C V^2. A power report of these cells
+then gives a negative internal power beside a positive switching power of
+about the same size, and their sum is near zero. The cells' power is their
+leakage, VDD times the tail current.
+
+Every figure comes from signoff's capacitance-only extraction, the netlist
+that signoff's own arcs check simulates. A review ran the rate bench with
+``parasitics = "rc"`` instead: the extracted dividers' top clocks fell by 0.7
+to 1.6% at typ and slow (mcml_msff from 5.71 to 5.65 GHz at typ and from
+4.98 to 4.92 GHz at slow), the VBN, D and CK loads stayed within 0.5%, and
+the runs took 30 to 47% longer. Expect the delays of these tables to be a
+percent or two short of the wired cells.
+
 How it is checked
 -----------------
 
@@ -223,6 +296,19 @@ tests/test_characterise.py holds the project's own checks of the figures:
   garbled, cut, short or missing ngspice output, a pulse shorter than its
   ramps, the bisection and its moved brackets, and the pass rules at their
   bounds.
+* The measurement chain, with no ngspice: two trimmed runs of mcml_latch's
+  data sweep (tests/cases/characterise_sweep_light.txt and _heavy.txt) read
+  by read_sweep, the input capacitance taken at the lightest load, the load
+  energy in pF, the grid of each constraint, the race levels of each
+  constraint, leakage in nW, the greatest pin capacitance and pulse width,
+  the setup and hold tables indexed CK by D, rise and fall kept apart, the
+  area from the committed LEF, and ``main`` with every corner by default, a
+  failed task that stops the run and leaves no Liberty, and no workers
+  refused.
+* tests/test_liberty.py: the writer's thresholds, units and template
+  variables, six significant digits, and the top group.
+* tests/test_setup_second.py: mcml_msff's setup against decks written apart
+  from the characteriser, as the section on setup describes.
 
 Count budget
 ------------

@@ -600,6 +600,106 @@ still to come, and their rows are on the pending list.
        which the pending row axmel:liberty:index_range names. It comes with
        cml_buf, cml_buf_2, cml_buf_4 and cml_mux2, which extend them.
 
+Found by the review of the latest landings
+------------------------------------------
+
+A review of the landings of mcml_block, characterisation and the sizing
+planted 44 single breaks in the new code, re-simulated arcs with decks of
+its own and tried the commands as a new user. Its findings are below with
+the project's grade. Each new test was seen to fail under the break it
+names, applied to a copy of the code and then undone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 31 31
+
+   * - Fault
+     - Severity
+     - Fix
+     - Covered by
+   * - The characteriser's measurement chain had no unit test: 14 of 17
+       breaks (input capacitance at the heaviest load, load energy in fF,
+       leakage scaled by 1e6, the first pulse width or pin capacitance
+       instead of the greatest, the settle limit on the input swing, the
+       push-out ``>`` made ``>=``, a constraint grid point dropped, failed
+       tasks not stopping the run, rise and fall swapped, the constraint
+       table transposed, a missing LEF giving area 0, the flop's hold race
+       from the wrong Q, the slow corner dropped) left the tests green.
+     - major
+     - Tests of read_sweep, sweep_task, constraint_task, the races,
+       build_cell, areas and main on two trimmed runs and on made-up
+       waveforms, with no ngspice.
+     - tests/test_characterise.py: each of the 14 breaks fails at least one
+       test.
+   * - The Liberty writer's thresholds, load unit, template variables,
+       digits and top group, and specify's index bounds, were untested.
+       specify gave QB and MB a non-inverting ``+:`` and took $setuphold
+       from the first table entry only.
+     - major
+     - Tests of each. Edge paths take ``+:`` or ``-:`` from the output's
+       function and the data arc's sense, and $setuphold and $width take
+       the greatest entry of their tables.
+     - tests/test_liberty.py and tests/test_specify.py, which fail under
+       each break. The committed models changed with them (mcml_msff's
+       setup 119.5 ps, hold 33.5 ps).
+   * - A block instance with an input left open built, routed and passed.
+       def_wiring counted one via a path, and DEF units other than 1000 and
+       a Via1 were never tested.
+     - major
+     - The block refuses an open, empty, unknown or doubled pin, and a net
+       that is read and not driven or has two drivers, before it draws.
+       Every via name of a path counts.
+     - tests/test_block.py: eleven broken copies of flow/mcml_block.v and
+       five DEF cases (units 2000, two vias, a Via1, two garbled paths).
+       With LATCH1's ``.D`` removed, ``axmel build block`` exits 2 with one
+       line and leaves build/block empty.
+   * - A failed ``axmel build block``, ``axmel specify`` or ``axmel lib``
+       left older or half outputs, and scripts/test.sh went on after a
+       failed step, so signoff could judge an old file.
+     - major
+     - The block's folder is emptied first and a failed build deletes its
+       DEF and GDS. specify and lib make everything before they write and
+       rename temporary files into place, and lib deletes older Liberty
+       first. scripts/test.sh stops after a failed build or
+       characterisation.
+     - tests/test_block.py (a failure at each of six steps), test_specify.py
+       (a garbled second cell writes nothing) and test_characterise.py (a
+       failed task leaves no Liberty).
+   * - The rate judge's upper spacing limit and the margins exactly at 50
+       and 100 mV were untested, and ``axmel lib -j 0`` took every CPU.
+     - minor
+     - Tests at both sides of each limit. ``-j 0`` is refused.
+     - tests/test_rate.py, tests/test_margins.py and
+       tests/test_characterise.py. Turning the judge's ``<`` into ``<=``
+       is still caught by no test, because no sampled waveform lands
+       exactly on 0.5 or 1.5 periods.
+   * - mcml_msff's setup disagreed with a second simulation: 110.2 and
+       106.6 ps in the Liberty against 95.5 and 97.5 ps.
+     - minor
+     - The cause is the push-out definition. The Liberty measures it at the
+       fixed middle of the relaxed swing, where M's movement through the
+       slave delays QB. Measured from each run's own levels it gives about
+       99 ps. The Liberty keeps the fixed level (doc/characterisation.rst,
+       section Setup, hold and pulse width).
+     - tests/test_setup_second.py: decks written apart from the
+       characteriser give 107.7 and 110.0 ps, within 5% of the Liberty.
+   * - ``axmel sim``, ``mc``, ``chip`` and ``sheet`` ended in argparse's
+       "invalid choice", and the pending list named none of them.
+     - minor
+     - ``axmel sim CELL`` runs the cell's benches through ``signoff sim``.
+       The others say that they are not built yet, with their pending row,
+       and exit 2.
+     - tests/test_sim.py, and the rows axmel:command:mc, chip and sheet.
+   * - The README's set-up, the PATH, the registry and run times, and a
+       stale line of doc/block.rst. Nothing told a user why report_power
+       gives a negative internal power, or that every figure comes from
+       capacitance-only extraction.
+     - minor
+     - The README and doc/block.rst are rewritten where they were wrong,
+       and doc/characterisation.rst, section Reading the figures, explains
+       both.
+     - Reading the documents.
+
 Cases from a review of the architecture's text
 ----------------------------------------------
 

@@ -1,6 +1,6 @@
 # AXMEL
 
-AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The latches and the flip-flop also have Liberty at the typ, slow and fast corners in lib/, and specify delays in their Verilog models. The slice template is described in doc/template.rst, the circuits with their operating margins in doc/circuits.rst, and the characterisation in doc/characterisation.rst.
+AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The latches and the flip-flop also have Liberty at the typ, slow and fast corners in lib/ (for example lib/mcml_typ_1p20V_25C.lib), and specify delays in their Verilog models. The slice template is described in doc/template.rst, the circuits with their operating margins in doc/circuits.rst, and the characterisation in doc/characterisation.rst.
 
 The library holds these cells so far.
 
@@ -26,50 +26,60 @@ Everything the specification asks for that is not built yet is listed in signoff
 
 ## Set-up and use
 
-You need two commands on a fresh machine.
+On a fresh machine, one command sets up the venv and another runs the whole test. `make venv` needs the package registry (PyPI), because it installs uv, gdsfactory and their dependencies; nothing else reaches the network.
 
-    make core     # the venv, then `axmel build core`
-    make block    # the venv, then `axmel build block`: every cell and the routed mcml_block
+    make venv     # build/tools with uv, then the venv in .venv
+    make test     # the project's test command, as CI runs it
+
+The other targets each build the venv first if it is missing:
+
+    make core     # `axmel build core`
+    make block    # `axmel build block`: every cell and the routed mcml_block
     make lib      # the cells, `axmel lib`, a copy of build/lib into lib/, then `axmel specify`
-    make test     # the unit tests, a rebuild of every cell and the block, characterisation, the operating margins, the wide-metal spacing check, and `signoff run signoff/mcml.toml`
+    make lef      # the cells, then a copy of build/lef into lef/
 
-`make test` is the project's test command, and CI runs it through .ci/run. It prints signoff/pending and the wall time of each step at the end. A FAIL from signoff fails it.
+`make test` runs scripts/test.sh: a rebuild of every cell and the block, the unit tests, characterisation, the operating margins, the wide-metal spacing check, and `signoff run signoff/mcml.toml`. It stops at once when the build or the characterisation fails, because later steps read what they write, and otherwise runs every step. It prints signoff/pending and the wall time of each step at the end. A FAIL from signoff fails it. CI runs it through .ci/run.
 
-The command line, once the venv exists:
+The venv is not on your PATH. Run the command line as `.venv/bin/axmel`, or put it on the PATH for your shell with `source .venv/bin/activate` and type `axmel`. The table gives the wall time of each command on this project's 8-core machine, from the runs named below it.
 
-| Command | Does |
-| --- | --- |
-| `.venv/bin/axmel build core` | every cell's GDS in build/gds, build/core.gds with all cells, and LEF in build/lef |
-| `.venv/bin/axmel build CELL` | one cell, with the cells it places |
-| `.venv/bin/axmel build block` | every cell, then mcml_block in build/block: placement, OpenROAD's global and detailed route, the routed DEF and ODB, and the GDS merged by KLayout; fails on any router violation |
-| `.venv/bin/axmel lib [CELL ...] [--corner C] [-j N]` | characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff on the netlists of `signoff extract` (which it runs first) and writes build/lib/mcml_typ.lib, mcml_slow.lib and mcml_fast.lib, with the run count and time of each cell in build/lib/characterisation.txt |
-| `.venv/bin/axmel specify [CELL ...]` | writes the specify block of each characterised cell's Verilog model from lib/mcml_typ.lib |
-| `.venv/bin/axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items |
-| `.venv/bin/axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items |
-| `.venv/bin/axmel check wide FILE ...` | the project's own check of the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f, which the kit's deck misses |
-| `.venv/bin/axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a CK port, on its schematic at typ, slow and fast; fails below 50 mV and 100 mV, on a CK cell it cannot bench, and when it benches nothing |
-| `.venv/bin/axmel margins --swing SHARE` | a study run of the same margins with each corner's tail set for a swing of SHARE x VDD over that corner's load, and the inputs at that swing |
-| `.venv/bin/axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast; the kit's cells come from `signoff extract`, which it runs first |
+| Command | Does | Time |
+| --- | --- | --- |
+| `axmel build core` | every cell's GDS in build/gds, build/core.gds with all cells, and LEF in build/lef | 10 s |
+| `axmel build CELL` | one cell, with the cells it places | under 10 s |
+| `axmel build block` | checks flow/mcml_block.v, draws every cell, then mcml_block in build/block: placement, OpenROAD's global and detailed route, the routed DEF and ODB, and the GDS merged by KLayout; fails on an open pin or any router violation | 14 s |
+| `axmel lib [CELL ...] [--corner C] [-j N]` | characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff on the netlists of `signoff extract` (which it runs first) and writes build/lib/mcml_typ_1p20V_25C.lib, mcml_slow_1p08V_125C.lib and mcml_fast_1p32V_m40C.lib, with the run count and time of each cell in build/lib/characterisation.txt | 164 s |
+| `axmel specify [CELL ...]` | writes the specify block of each characterised cell's Verilog model from the typical Liberty in lib/ | under 1 s |
+| `axmel sim CELL [--corner C] [--schematic]` | the benches of signoff/mcml.toml that hold the cell, on its extracted netlist, through `signoff sim`, into build/sim/CELL | 73 s (mcml_msff, typ and slow) |
+| `axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items | 7 s (build/core.gds) |
+| `axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items | 2 s |
+| `axmel check wide FILE ...` | the project's own check of the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f, which the kit's deck misses | 1 s |
+| `axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a CK port, on its schematic at typ, slow and fast; fails below 50 mV and 100 mV, on a CK cell it cannot bench, and when it benches nothing | 2 s |
+| `axmel margins --swing SHARE` | a study run of the same margins with each corner's tail set for a swing of SHARE x VDD over that corner's load, and the inputs at that swing | about the same |
+| `axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast; the kit's cells come from `signoff extract`, which it runs first | 87 s |
+| `axmel mc`, `axmel chip`, `axmel sheet` | not built yet: each says so with its row of signoff/pending and exits 2 | |
+| `make test` | the whole test, as above | 7.4 min |
+
+The times of `axmel build block`, `axmel lib`, `axmel margins`, `axmel check wide` and `make test` are those of .ci/run on a clean clone of 72c34fa on 2026-12-20 (443 s in all, 13 s of it the venv). The others were timed one by one on the same day in a built tree with the machine otherwise idle. `axmel lib` runs as many tasks at a time as the CPUs it may use, so on 2 cores it takes about four times as long (doc/design_review.rst, section CI time). `axmel sim` exits as `signoff sim` does: with 1 while a row it prints is unmet or not measured, as mux2_select is until cml_mux2 exists.
 
 `.venv/bin/python scripts/latch_sweep.py` reruns the search that sized the latches: the margin bench and the rate bench's latch divider on 90 candidate schematics, about 9 minutes on 8 cores (doc/circuits.rst, section Toggle rate).
 
-`signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner (`signoff sim signoff/mcml.toml rate --corner typ` runs one corner while you work).
+`signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner. `axmel sim mcml_msff --corner typ` runs it at one corner while you work.
 
-`axmel --help`, `axmel check lvs`, `axmel margins`, `axmel rate`, `axmel lib` and `axmel specify` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file) gives a one-line error and exit status 2, and no GDS or LEF is left behind.
+`axmel --help`, `axmel check lvs`, `axmel sim`, `axmel margins`, `axmel rate`, `axmel lib` and `axmel specify` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file, an open pin of the block) gives a one-line error and exit status 2. A command that fails leaves no GDS, LEF, Liberty, Verilog model or routed block that a later step could take as good.
 
-The committed LEF in lef/ must equal the LEF that the build writes, which signoff's rebuilt check compares. After a layout change, run `make lef` to copy build/lef into lef/. In the same way the committed Liberty in lib/ must agree within 1% with the Liberty that `axmel lib` writes in CI: after a change to a cell or to the characteriser, run `make lib` and commit lib/ and the Verilog models in cells/.
+The committed LEF in lef/ must equal the LEF that the build writes, which signoff's rebuilt check compares. After a layout change, run `make lef`. In the same way the committed Liberty in lib/ must agree within 1% with the Liberty that `axmel lib` writes in CI: after a change to a cell or to the characteriser, run `make lib` and commit lib/ and the Verilog models in cells/. The Liberty files are named as the kit names its own, with corner, supply and temperature, so lib/mcml_slow_1p08V_125C.lib goes with sg13g2_stdcell_slow_1p08V_125C.lib.
 
 ## Files
 
 | Path | Holds |
 | --- | --- |
-| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, routed block, wide-metal spacing, operating margins, rate bench, characteriser, Liberty writer, Verilog timing, command line |
+| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, routed block, wide-metal spacing, operating margins, rate bench, characteriser, Liberty writer, Verilog timing, bench runs through signoff, command line |
 | cells/ | CDL schematics and Verilog models, whose specify blocks `axmel specify` writes |
 | lef/ | committed LEF, each with a line naming the command that wrote it |
 | lib/ | committed Liberty of the typ, slow and fast corners, written by `make lib` |
 | flow/ | mcml_block's Verilog netlist, SDC and OpenROAD Tcl |
 | signoff/ | the signoff configuration, the locked limits of the specification, and the pending list |
-| tests/ | pytest tests, with inputs written for them in tests/cases and planted faults in tests/faults |
+| tests/ | pytest tests, with inputs written for them in tests/cases (among them the second simulation's deck of mcml_msff's setup) and planted faults in tests/faults |
 | scripts/ | the test command's steps (test.sh), the latch sizing sweep (latch_sweep.py) and the block's picture (render_block.py) |
 | doc/ | the slice template, the circuits, the characterisation, the routed block and the design review table |
 
