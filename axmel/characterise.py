@@ -911,9 +911,15 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
         library = liberty.Library(name, COMMAND, setting.vdd, setting.temp, setting.corner,
                                   list(SLEWS), list(LOADS), list(CONSTRAINT_SLEWS), PULSE_SLEW, built)
         texts[out / f"{name}.lib"] = liberty.text(library)
-    for path, text in texts.items():
-        part = path.with_name(path.name + ".part")
-        part.write_text(text)
+    parts = {path: path.with_name(path.name + ".part") for path in texts}
+    try:
+        for path, text in texts.items():
+            parts[path].write_text(text)
+    except OSError:
+        for part in parts.values():
+            part.unlink(missing_ok=True)
+        raise
+    for path, part in parts.items():
         part.replace(path)
         print(f"axmel: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}", flush=True)
 

@@ -68,6 +68,6 @@ def pending_row(key, path=PENDING):
 
 
 def not_built(name):
-    """A command of the plan that is not built yet: say so with its pending row, and fail."""
+    """A command of the architecture that is not built yet: say so with its pending row, and fail."""
     key = f"axmel:command:{name}"
     raise InputError(f"axmel {name} is not built yet; signoff/pending lists it as {key}: {pending_row(key)}")

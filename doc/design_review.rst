@@ -839,8 +839,10 @@ CI time
 -------
 
 The table gives the wall time of each step of ``.ci/run``, from its runs on
-clean clones of main at 7e8ed02, on 2026-12-20, once on all 8 cores and
-once under ``taskset -c 0,1``. The characterisation step is new.
+clean clones of main on 2026-12-20, at 72c34fa on all 8 cores and at
+b36f356, which changes only documents after it, under
+``taskset -c 0,1``. The build now runs before the unit tests, because
+tests/test_setup_second.py simulates the extracted mcml_msff.
 
 .. list-table::
    :header-rows: 1
@@ -849,31 +851,39 @@ once under ``taskset -c 0,1``. The characterisation step is new.
      - 8 cores
      - 2 cores
    * - Set-up (uv and the venv)
+     - 13 s
+     - 15 s
+   * - ``axmel build block``
      - 14 s
      - 14 s
    * - Unit tests
-     - 51 s
-     - 53 s
-   * - ``axmel build block``
-     - 12 s
-     - 13 s
+     - 54 s
+     - 80 s
    * - ``axmel lib``
-     - 193 s
-     - 671 s
+     - 164 s
+     - 567 s
    * - ``axmel margins``
-     - 1 s
-     - 4 s
+     - 2 s
+     - 3 s
    * - ``axmel check wide``
      - 1 s
      - 1 s
    * - ``signoff run signoff/mcml.toml``
-     - 230 s
-     - 724 s
+     - 195 s
+     - 631 s
    * - Whole run
-     - 502 s
-     - 1,480 s
+     - 443 s
+     - 1,311 s
 
-Characterisation is 38% of the run on 8 cores and 45% on 2. It makes
+The unit tests grew by the second simulation of mcml_msff's setup (22 s on
+8 cores, 22 ngspice runs of 3.2 ns of 64 extracted MOSFETs with a 5 ps step
+limit, about 4,500 MOSFET-ns) and by tests of the measurement chain, which
+run no ngspice. Characterisation made the same 2,454 runs in 1,607 sessions
+as before. The earlier runs at 7e8ed02 took 502 s and 1,480 s, and the
+figures of the next two paragraphs are from those runs.
+
+Characterisation was 38% of the run on 8 cores and 45% on 2 then, and is
+37% and 43% in the runs above. It makes
 2,454 ngspice runs in 1,607 sessions each time (doc/characterisation.rst,
 section Count budget), with as many tasks at a time as the CPUs it may use:
 8 on all cores and 2 under taskset. A 2-core run at dd3dcd5, when the

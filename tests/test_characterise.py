@@ -762,6 +762,21 @@ def test_main_stops_on_a_failed_task(no_ngspice, monkeypatch, tmp_path, capsys):
     assert not (tmp_path / characterise.RESULTS).exists()
 
 
+def test_main_failed_write_leaves_no_liberty(no_ngspice, monkeypatch, tmp_path):
+    print("a write that fails on the second corner leaves no Liberty of either corner, and no temporary file")
+    real = Path.write_text
+
+    def failing(path, text, *args, **kwargs):
+        if path.name.startswith(liberty.library_name("slow", 1.08, 125)):
+            raise OSError(28, "No space left on device")
+        return real(path, text, *args, **kwargs)
+
+    monkeypatch.setattr(Path, "write_text", failing)
+    with pytest.raises(OSError):
+        characterise.main(["mcml_latch"], ["typ", "slow"], 2, tmp_path)
+    assert not list(tmp_path.rglob("*.lib*"))
+
+
 def test_main_refuses_no_workers(no_ngspice, tmp_path):
     print("no worker, or a negative count of them, is refused before any task")
     for jobs in (0, -1):
