@@ -857,6 +857,8 @@ def areas(cells, folder=ROOT / "lef"):
             raise CharacteriseError(f"{path}: {error.strerror or error}") from None
         try:
             at = words.index("SIZE")
+            if words[at + 2] != "BY":
+                raise ValueError
             found[cell] = float(words[at + 1]) * float(words[at + 3])
         except (ValueError, IndexError):
             raise CharacteriseError(f"{path}: no SIZE W BY H") from None

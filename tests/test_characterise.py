@@ -676,7 +676,8 @@ def test_areas_fail_on_missing_or_garbled_lef(tmp_path):
     print("a missing LEF, or one whose SIZE is cut or garbled, fails")
     with pytest.raises(characterise.CharacteriseError, match="mcml_latch.lef"):
         characterise.areas(["mcml_latch"], tmp_path)
-    for text in ("MACRO mcml_latch\n  SIZE 9.600 BY\n", "MACRO mcml_latch\n  SIZE 9.6 BY x ;\n", "MACRO mcml_latch\n"):
+    for text in ("MACRO mcml_latch\n  SIZE 9.600 BY\n", "MACRO mcml_latch\n  SIZE 9.6 BY x ;\n", "MACRO mcml_latch\n",
+                 "MACRO mcml_latch\n  SIZE 9.6 X 15.12 ;\n"):
         (tmp_path / "mcml_latch.lef").write_text(text)
         with pytest.raises(characterise.CharacteriseError, match="no SIZE"):
             characterise.areas(["mcml_latch"], tmp_path)
