@@ -48,8 +48,8 @@ def entry(timing, kind, row, column, where):
 
 def greatest(timing, kind, where):
     """The greatest value over every entry of a timing group's table."""
-    _, rows, columns = shape(timing, kind, where)
-    return max(entry(timing, kind, row, column, where) for row in range(rows) for column in range(columns))
+    values, _, _ = shape(timing, kind, where)
+    return max(values)
 
 
 def figure(value):
