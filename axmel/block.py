@@ -8,7 +8,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from axmel import InputError, rails, template
+from axmel import InputError, cdl, rails, template
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -69,9 +69,7 @@ class Netlist:
 
 def signal_pins(master):
     """{pin: "I", "O" or "B"} of a master's schematic, leaving out the special nets."""
-    from axmel import build as builder
-
-    subcircuit = builder.schematic(master)
+    subcircuit = cdl.schematic(master)
     return {port: subcircuit.directions.get(port, "B") for port in subcircuit.ports if port not in SPECIAL}
 
 

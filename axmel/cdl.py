@@ -6,6 +6,7 @@ from pathlib import Path
 
 from axmel import InputError
 
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 # Terminal counts of the kit devices a cell may hold
 TERMINALS = {"sg13_lv_nmos": 4, "sg13_lv_pmos": 4, "rppd": 3, "rsil": 3}
@@ -118,3 +119,8 @@ def read(path, name=None):
     if name not in found:
         raise CdlError(f"{path}: no .subckt {name}")
     return found[name]
+
+
+def schematic(name, folder=None):
+    """A cell's schematic, from cells/NAME.cdl."""
+    return read(Path(CELLS if folder is None else folder) / f"{name}.cdl", name)

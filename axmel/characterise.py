@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from axmel import InputError, liberty, margins, rate
+from axmel import InputError, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "lib"
@@ -27,8 +27,7 @@ SLEW_SHARE = 0.6
 # Input capacitance is read at this grid slew and the lightest load
 CAPACITANCE_SLEW = 0.040
 
-# Inputs swing from VDD - SWING to VDD, as the fixtures in signoff/mcml.toml drive them
-SWING = margins.SWING
+SWING = spice.SWING
 
 # Sequence timing, in ns: the first edge's lead, the spacing of a race's preparing edges and the settling time
 # after a race
@@ -47,8 +46,8 @@ WINDOW = 2.0
 # bound: the highest 0 and the lowest 1 below VDD that the cells' levels in signoff/mcml.toml state.
 SETTLED = 0.10
 PUSH = 0.10
-LOWEST_ONE = rate.HIGH_LEVEL
-HIGHEST_ZERO = rate.LOW_LEVEL
+LOWEST_ONE = spice.LOWEST_ONE
+HIGHEST_ZERO = spice.HIGHEST_ZERO
 RELAXED = 1.0
 FIRST_BRACKET = {"setup": (-0.15, 0.30), "hold": (-0.15, 0.30), "pulse": (0.005, 0.45)}
 FIRST_STEPS = 8
@@ -61,22 +60,18 @@ MAX_STEP = 20e-12
 OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12 vntol=1e-6"
 # Room after a sweep's last window, so the stop time's rounding never cuts it
 ROOM = 0.01
-# Times within a femtosecond of a waveform's end are its end, since ns in the deck turn into s in the output
-ROUNDING = 1e-15
 # Crash guard only: a session takes seconds
 TIMEOUT = 900
 
-# Tail current of one latch, from the fixture's mirror
-TAIL_CURRENT = 200e-6
 RESULTS = "characterisation.txt"
+SEARCHES = "constraints"
 
 
 class CharacteriseError(InputError):
     """A characterisation run that could not be set up, made or read, or a search with no answer."""
 
 
-class MeasureError(CharacteriseError):
-    """A waveform that lacks what a measurement needs."""
+MeasureError = spice.MeasureError
 
 
 # Cells
@@ -228,34 +223,30 @@ def deck(kind, setting, sequences, title):
     """One session: each sequence a transient of its own, written to run<k>.txt."""
     vdd, low = setting.vdd, setting.vdd - SWING
     netlist = setting.netlists[kind.cell]
-    ports = rate.subcircuit_ports([netlist], kind.cell)
     nets = {pin: pin.lower() for pin in [*INPUTS["D"], *INPUTS["CK"], *kind.outputs]}
     nets |= {"VBN": "vbn", "VDD": "vdd", "VSS": "vss"}
-    if sorted(port.upper() for port in ports) != sorted(nets):
-        raise CharacteriseError(f"{kind.cell} has ports {' '.join(ports)}, expected {' '.join(nets)}")
+    instance = spice.instance("x1", kind.cell, spice.subcircuit_ports([netlist], kind.cell), nets)
     _, stored = kind.start()
-    first = sequences[0]
-    lines = [f"{kind.cell} {title} at {setting.corner}", *setting.header, f'.include "{netlist}"', "",
-             "* supplies", f"vvdd vdd 0 {vdd:g}", "vvss vss 0 0", "",
-             "* tail bias, fed apart from the cell's own supply",
-             f"vref ref 0 {vdd:g}", f"iref ref vbn {TAIL_CURRENT * kind.latches * 1e6:g}u",
-             rate.mirror(kind.latches, rate.BIAS_SCHEMATIC), "", "* inputs"]
-    lines += [f"{name} {name[1:]} 0 pwl({source_text(points)})" for name, points in sources(kind, first, vdd).items()]
-    lines += ["", "* cell and loads", f"x1 {' '.join(nets[port.upper()] for port in ports)} {kind.cell}"]
-    lines += [f"cl{pin.lower()} {pin.lower()} 0 {first.load:g}p" for pin in kind.outputs]
     levels = kind.levels(stored)
-    lines += ["", "* stored state at the operating point"]
-    lines += [f".ic v({pin.lower()})={vdd if levels[pin] else low:.4f}" for pin in kind.outputs]
-    lines += ["", f".option seed=1 {OPTIONS}", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    first = sequences[0]
+
+    # One transient for each sequence, the first on the sources as the netlist gives them
+    runs = []
     for at, sequence in enumerate(sequences):
         if at:
-            lines += [f"alter @{name}[pwl] = [ {source_text(points)} ]"
-                      for name, points in sources(kind, sequence, vdd).items()]
-            lines += [f"alter cl{pin.lower()} {sequence.load:g}p" for pin in kind.outputs]
-        lines += [f"tran 1p {sequence.end:.4f}n 0 {MAX_STEP:.0e}", f"wrdata run{at}.txt {' '.join(vectors(kind))}",
-                  "destroy all"]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+            runs += [f"alter @{name}[pwl] = [ {source_text(points)} ]"
+                     for name, points in sources(kind, sequence, vdd).items()]
+            runs += [f"alter cl{pin.lower()} {sequence.load:g}p" for pin in kind.outputs]
+        runs += [f"tran 1p {sequence.end:.4f}n 0 {MAX_STEP:.0e}", f"wrdata run{at}.txt {' '.join(vectors(kind))}",
+                 "destroy all"]
+    return spice.fill(
+        "characterise", cell=kind.cell, title=title, corner=setting.corner, header=setting.header,
+        netlist=netlist, vdd=f"{vdd:g}", current=f"{spice.TAIL_CURRENT * kind.latches * 1e6:g}",
+        mirror=spice.bias_mirror(kind.latches), instance=instance,
+        inputs=[f"{name} {name[1:]} 0 pwl({source_text(points)})" for name, points in sources(kind, first, vdd).items()],
+        loads=[f"cl{pin.lower()} {pin.lower()} 0 {first.load:g}p" for pin in kind.outputs],
+        initial=[f".ic v({pin.lower()})={vdd if levels[pin] else low:.4f}" for pin in kind.outputs],
+        options=OPTIONS, runs=runs)
 
 
 def session(kind, setting, sequences, folder, title):
@@ -264,18 +255,12 @@ def session(kind, setting, sequences, folder, title):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("run*.txt"):
         old.unlink()
-    try:
-        margins.ngspice_run(folder, text, setting.ngspice, setting.osdi, "session.sp", "run0.txt", TIMEOUT)
-    except margins.MarginError as error:
-        raise CharacteriseError(str(error)) from None
+    spice.run(folder, text, setting.ngspice, setting.osdi, "session.sp", "run0.txt", TIMEOUT)
     return [read_run(folder / f"run{at}.txt", kind, sequence) for at, sequence in enumerate(sequences)]
 
 
 def read_run(path, kind, sequence):
-    try:
-        waves = rate.read_waves(path, vectors(kind))
-    except rate.RateError as error:
-        raise CharacteriseError(str(error)) from None
+    waves = spice.read_waves(path, vectors(kind))
     if waves["time"][-1] < sequence.end * 1e-9 * 0.9999:
         raise CharacteriseError(f"{path}: ends at {waves['time'][-1] * 1e9:.3f} ns, not {sequence.end:.3f} ns")
     return waves
@@ -283,51 +268,17 @@ def read_run(path, kind, sequence):
 
 # Measurements
 
-def at_time(times, values, moment):
-    """The waveform at moment, interpolated. A moment outside the waveform is an error."""
-    if len(times) < 2 or not times[0] - ROUNDING <= moment <= times[-1] + ROUNDING:
-        raise MeasureError(f"{moment * 1e9:.4f} ns lies outside the waveform")
-    moment = min(max(moment, times[0]), times[-1])
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= moment:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    share = (moment - times[low]) / span if span > 0 else 1.0
-    return values[low] + share * (values[high] - values[low])
-
-
-def last_crossing(times, values, level, rising, start, end):
-    """The last time from start to end at which the waveform crosses level in its direction."""
-    found = None
-    for index in range(1, len(times)):
-        if times[index] < start or times[index - 1] > end:
-            continue
-        before, after = values[index - 1] - level, values[index] - level
-        if (before < 0 <= after) if rising else (before > 0 >= after):
-            moment = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
-            if start <= moment <= end:
-                found = moment
-    if found is None:
-        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4f} V "
-                           f"from {start * 1e9:.4f} to {end * 1e9:.4f} ns")
-    return found
-
-
 def output_edge(times, values, start, moment, end):
     """(delay, slew) in seconds of an output edge after an input crossing at moment. The output's own levels are its
     values at start, before the input's ramp begins, and at end, and its thresholds lie at 50%, 20% and 80% of the
     way."""
-    first, last = at_time(times, values, start), at_time(times, values, end)
+    first, last = spice.at_time(times, values, start), spice.at_time(times, values, end)
     if first == last:
         raise MeasureError(f"the output does not move from {start * 1e9:.4f} to {end * 1e9:.4f} ns")
     rising = last > first
 
     def crossing(share):
-        return last_crossing(times, values, first + share * (last - first), rising, start, end)
+        return spice.last_crossing(times, values, first + share * (last - first), rising, start, end)
 
     return crossing(0.5) - moment, crossing(0.8) - crossing(0.2)
 
@@ -335,18 +286,8 @@ def output_edge(times, values, start, moment, end):
 def delivered(times, amperes, start, end):
     """The charge a source delivers from start to end beyond the current it carries at end. ngspice gives a
     source's current into its plus node, so a source that delivers shows negative."""
-    standing = at_time(times, amperes, end)
-    return -(rate.integral(times, amperes, start, end) - standing * (end - start))
-
-
-def greatest(values):
-    """The greatest of some values. None at all, or one that is no number, is an error."""
-    values = list(values)
-    if not values:
-        raise MeasureError("nothing to take the greatest of")
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-        raise MeasureError(f"not a number among {values}")
-    return max(values)
+    standing = spice.at_time(times, amperes, end)
+    return -(spice.integral(times, amperes, start, end) - standing * (end - start))
 
 
 # Delay sweeps
@@ -420,8 +361,8 @@ def read_sweep(kind, sequence, waves, vdd):
             rises = after[edge.group] == 1 if pin == edge.group else after[edge.group] == 0
             charges[(pin, rises, bool(switching))].append(abs(delivered(times, waves[f"i(v{pin.lower()})"], start, end)))
         if at == 0:
-            power[state_of(kind, inputs, state)] = vdd * at_time(times, supply, start)
-        power[state_of(kind, after, stored)] = vdd * at_time(times, supply, end)
+            power[state_of(kind, inputs, state)] = vdd * spice.at_time(times, supply, start)
+        power[state_of(kind, after, stored)] = vdd * spice.at_time(times, supply, end)
     return points, dict(charges), power
 
 
@@ -551,11 +492,11 @@ def race_outcome(kind, sequence, waves):
     for pin in kind.outputs:
         values = waves[f"v({pin.lower()})"]
         outcome.levels[pin] = (before[pin], between[pin], after[pin])
-        outcome.ends[pin] = at_time(times, values, end)
+        outcome.ends[pin] = spice.at_time(times, values, end)
         if before[pin] == between[pin] == after[pin]:
             span = [value for moment, value in zip(times, values) if start <= moment <= end]
             sign = -1 if after[pin] else 1
-            outcome.extremes[pin] = sign * greatest(sign * value for value in span)
+            outcome.extremes[pin] = sign * spice.greatest(sign * value for value in span)
         else:
             outcome.references[pin] = (first if between[pin] == after[pin] else second).time * 1e-9
     return outcome
@@ -594,13 +535,14 @@ def judge(kind, outcome, waves, relaxed, relaxed_waves, vdd):
 def pin_delay(waves, pin, middle, rising, outcome):
     """The output's last crossing of its middle level in the race, less the time of the toggle it counts from."""
     times = waves["time"]
-    crossing = last_crossing(times, waves[f"v({pin.lower()})"], middle, rising, outcome.start, times[-1])
+    crossing = spice.last_crossing(times, waves[f"v({pin.lower()})"], middle, rising, outcome.start, times[-1])
     return crossing - outcome.references[pin]
 
 
-def search(test, bracket, steps, ends=True):
-    """The least value that passes, by bisection inside a bracket whose low end fails and high end passes. test
-    takes a list of values and gives their verdicts, True for a pass.
+def searching(bracket, steps, ends=True):
+    """The least value that passes, by bisection inside a bracket whose low end fails and high end passes. The
+    search yields the values it wants tried and takes their verdicts, True for a pass, so that several searches
+    can share a session.
 
     With ends, both ends are tried first, and an end that does not hold is moved out by the bracket's width, at
     most WIDENINGS times. Without, the bisection runs first and an end is tried only if it never moved; if it then
@@ -608,26 +550,41 @@ def search(test, bracket, steps, ends=True):
     low, high = bracket
     width = high - low
     if ends:
-        verdicts = test([low, high])
+        verdicts = yield [low, high]
         for _ in range(WIDENINGS):
             if verdicts in ([False, True], [True, False]):
                 break
             low, high = (low - width, low) if verdicts[0] else (high, high + width)
-            verdicts = test([low, high])
+            verdicts = yield [low, high]
         if verdicts != [False, True]:
             raise MeasureError(f"no bracket: {'passes' if verdicts[0] else 'fails'} at {low * 1e3:.1f} ps and "
                                f"{'passes' if verdicts[1] else 'fails'} at {high * 1e3:.1f} ps")
     for _ in range(steps):
         middle = (low + high) / 2
-        if test([middle])[0]:
+        if (yield [middle])[0]:
             high = middle
         else:
             low = middle
-    if not ends and high == bracket[1] and not test([high])[0]:
-        return search(test, (high, high + width), steps)
-    if not ends and low == bracket[0] and test([low])[0]:
-        return search(test, (low - width, low), steps)
+    if not ends and high == bracket[1] and not (yield [high])[0]:
+        return (yield from searching((high, high + width), steps))
+    if not ends and low == bracket[0] and (yield [low])[0]:
+        return (yield from searching((low - width, low), steps))
     return high
+
+
+def drive(steps, answer):
+    """What a generator returns when each of its requests is answered by answer(request)."""
+    try:
+        request = next(steps)
+        while True:
+            request = steps.send(answer(request))
+    except StopIteration as stop:
+        return stop.value
+
+
+def search(test, bracket, steps, ends=True):
+    """The search of searching(), with test(values) giving the verdicts."""
+    return drive(searching(bracket, steps, ends), test)
 
 
 @dataclasses.dataclass
@@ -645,8 +602,9 @@ class Tally:
         self.sessions += 1
 
 
-def constraint_task(kind, setting, constraint, folder, tally):
-    """The constraint's table: its grid points in a snake, each search bracketed from the point before."""
+def constraint_runs(kind, constraint, vdd):
+    """The constraint's table {(i, j): ns}: its grid points in a snake, each search bracketed from the point
+    before. It yields the sequences it wants run and takes their waves."""
     if constraint.kind == "pulse":
         grid = [((0, 0), {"CK": PULSE_SLEW, "D": PULSE_SLEW})]
     else:
@@ -654,29 +612,61 @@ def constraint_task(kind, setting, constraint, folder, tally):
                 for i, j in ((0, 0), (0, 1), (1, 1), (1, 0))]
     found, before = {}, None
     for (i, j), slews in grid:
-        found[(i, j)] = before = search_point(kind, setting, constraint, slews, folder / f"point{i}{j}", tally, before)
+        found[(i, j)] = before = yield from point_runs(kind, constraint, slews, vdd, before)
     return found
 
 
-def search_point(kind, setting, constraint, slews, folder, tally, before):
+def point_runs(kind, constraint, slews, vdd, before):
     """One grid point's value. The relaxed run goes in the first session, beside the bracket's two ends."""
     relaxed = race_sequence(kind, constraint, RELAXED, slews, LOADS[0])
     reference = []
-
-    def test(values):
-        sequences = [race_sequence(kind, constraint, value, slews, LOADS[0]) for value in values]
-        ahead = [] if reference else [relaxed]
-        tally.count(ahead + sequences)
-        waves = session(kind, setting, ahead + sequences, folder / f"session{tally.sessions}", f"{constraint.timing} search")
-        if ahead:
-            reference.extend([race_outcome(kind, relaxed, waves[0]), waves[0]])
-            waves = waves[1:]
-        return [not judge(kind, race_outcome(kind, sequence, run), run, *reference, setting.vdd)
-                for sequence, run in zip(sequences, waves)]
-
     if before is None:
-        return search(test, FIRST_BRACKET[constraint.kind], FIRST_STEPS)
-    return search(test, (before - NEIGHBOUR_MARGIN, before + NEIGHBOUR_MARGIN), NEIGHBOUR_STEPS, ends=False)
+        steps = searching(FIRST_BRACKET[constraint.kind], FIRST_STEPS)
+    else:
+        steps = searching((before - NEIGHBOUR_MARGIN, before + NEIGHBOUR_MARGIN), NEIGHBOUR_STEPS, ends=False)
+    try:
+        values = next(steps)
+        while True:
+            sequences = [race_sequence(kind, constraint, value, slews, LOADS[0]) for value in values]
+            ahead = [] if reference else [relaxed]
+            waves = yield ahead + sequences
+            if ahead:
+                reference.extend([race_outcome(kind, relaxed, waves[0]), waves[0]])
+                waves = waves[1:]
+            values = steps.send([not judge(kind, race_outcome(kind, sequence, run), run, *reference, vdd)
+                                 for sequence, run in zip(sequences, waves)])
+    except StopIteration as stop:
+        return stop.value
+
+
+def lockstep(kind, setting, searches, folder, tally):
+    """{name: result} of several searches run side by side. Each session holds the runs that every unfinished
+    search asks for next, so the searches share the session's start."""
+    waiting, found = {}, {}
+    for name, steps in searches.items():
+        try:
+            waiting[name] = (steps, next(steps))
+        except StopIteration as stop:
+            found[name] = stop.value
+    while waiting:
+        batch = [sequence for _, sequences in waiting.values() for sequence in sequences]
+        tally.count(batch)
+        waves = session(kind, setting, batch, folder / f"session{tally.sessions}", "constraint searches")
+        start = 0
+        for name, (steps, sequences) in list(waiting.items()):
+            part, start = waves[start:start + len(sequences)], start + len(sequences)
+            try:
+                waiting[name] = (steps, steps.send(part))
+            except StopIteration as stop:
+                found[name] = stop.value
+                del waiting[name]
+    return found
+
+
+def constraint_task(kind, setting, chosen, folder, tally):
+    """{Constraint: table} of some constraints of a cell, searched side by side."""
+    return lockstep(kind, setting, {constraint: constraint_runs(kind, constraint, setting.vdd)
+                                    for constraint in chosen}, folder, tally)
 
 
 # Tasks
@@ -693,34 +683,36 @@ class Task:
 
 
 def sweep_task(kind, setting, plan, folder, tally):
-    """One session for each grid slew, one run for each load."""
+    """One session with a run for each grid slew and load."""
     points, charges, power = {}, collections.defaultdict(list), {}
-    for i, slew in enumerate(SLEWS):
-        sequences = [sweep_sequence(kind, plan, slew, load) for load in LOADS]
-        tally.count(sequences)
-        waves = session(kind, setting, sequences, folder / f"slew{i}", "delay sweep")
-        for j, (sequence, run) in enumerate(zip(sequences, waves)):
-            found, charge, watts = read_sweep(kind, sequence, run, setting.vdd)
-            points |= {(*key, i, j): point for key, point in found.items()}
-            if slew == CAPACITANCE_SLEW and j == 0:
-                for key, values in charge.items():
-                    charges[key] += values
-            for state, value in watts.items():
-                power.setdefault(state, value)
+    grid = [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+    sequences = [sweep_sequence(kind, plan, SLEWS[i], LOADS[j]) for i, j in grid]
+    tally.count(sequences)
+    waves = session(kind, setting, sequences, folder / "session", "delay sweep")
+    for (i, j), sequence, run in zip(grid, sequences, waves):
+        found, charge, watts = read_sweep(kind, sequence, run, setting.vdd)
+        points |= {(*key, i, j): point for key, point in found.items()}
+        if SLEWS[i] == CAPACITANCE_SLEW and j == 0:
+            for key, values in charge.items():
+                charges[key] += values
+        for state, value in watts.items():
+            power.setdefault(state, value)
     return points, dict(charges), power
 
 
 def tasks(settings, cells, folder):
-    found = []
+    """Every cell's constraint searches as one task and each of its sweeps as another, the searches first, since
+    they take longest."""
+    found, cells = [], sorted(cells, key=lambda cell: -KINDS[cell].latches)
     for setting in settings:
         for cell in cells:
-            kind = KINDS[cell]
-            for constraint in constraints(kind):
-                name = f"{constraint.timing}_{constraint.edge}{constraint.stake}"
-                found.append(Task(cell, setting.corner, name, (constraint_task, kind, setting, constraint,
-                                                                 folder / setting.corner / cell / name)))
-            for sweep, plan in sweep_plans(kind).items():
-                found.append(Task(cell, setting.corner, sweep, (sweep_task, kind, setting, plan,
+            found.append(Task(cell, setting.corner, SEARCHES, (constraint_task, KINDS[cell], setting,
+                                                               constraints(KINDS[cell]),
+                                                               folder / setting.corner / cell / SEARCHES)))
+    for setting in settings:
+        for cell in cells:
+            for sweep, plan in sweep_plans(KINDS[cell]).items():
+                found.append(Task(cell, setting.corner, sweep, (sweep_task, KINDS[cell], setting, plan,
                                                                  folder / setting.corner / cell / sweep)))
     return found
 
@@ -730,10 +722,10 @@ def perform(task):
     function, *arguments = task.work
     try:
         task.result = function(*arguments, task.tally)
-    except (CharacteriseError, OSError) as error:
+    except (CharacteriseError, spice.SpiceError, OSError) as error:
         task.error = str(error)
     task.tally.seconds = time.monotonic() - start
-    margins.say(f"  {task.corner:5} {task.cell:17} {task.name:22} {task.tally.runs:4} runs "
+    spice.say(f"  {task.corner:5} {task.cell:17} {task.name:22} {task.tally.runs:4} runs "
                 f"{task.tally.seconds:6.1f} s{'  ERROR: ' + task.error if task.error else ''}")
     return task
 
@@ -780,7 +772,7 @@ def build_cell(kind, area, sweeps, searches):
     for group, pair in INPUTS.items():
         for pin in pair:
             values = [value for (name, _, _), found in charges.items() if name == pin for value in found]
-            capacitance = greatest(values) / SWING * 1e12
+            capacitance = spice.greatest(values) / SWING * 1e12
             pins.append(liberty.Pin(pin, "input", capacitance, clock=pin == "CK"))
     data = next(pin for pin in pins if pin.name == "D")
     clock = next(pin for pin in pins if pin.name == "CK")
@@ -806,7 +798,7 @@ def build_cell(kind, area, sweeps, searches):
         for edge in (1, 0):
             if edge in pulses:
                 timing.tables[f"{'rise' if edge else 'fall'}_constraint"] = liberty.Table(
-                    liberty.PULSE_TEMPLATE, [PULSE_SLEW], None, [greatest(pulses[edge])])
+                    liberty.PULSE_TEMPLATE, [PULSE_SLEW], None, [spice.greatest(pulses[edge])])
         clock.timings.append(timing)
 
     # Outputs
@@ -840,10 +832,7 @@ def build_cell(kind, area, sweeps, searches):
 
 def netlists(cells):
     """The netlists `signoff extract` writes for the cells, fresh from the built GDS."""
-    try:
-        return dict(zip(cells, rate.signoff_extract(cells)))
-    except rate.RateError as error:
-        raise CharacteriseError(str(error)) from None
+    return dict(zip(cells, spice.signoff_extract(cells)))
 
 
 def areas(cells, folder=ROOT / "lef"):
@@ -874,14 +863,12 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
         jobs = len(os.sched_getaffinity(0)) or 1
     if jobs < 1:
         raise CharacteriseError(f"at least one worker is needed, not {jobs}")
-    known = margins.read_corners()
-    if unknown := [name for name in corners or [] if name not in known]:
-        raise CharacteriseError(f"unknown corner {unknown[0]}; the corners are {', '.join(known)}")
-    ngspice, models, osdi = margins.tools()
+    corners = spice.chosen_corners(corners)
+    ngspice, models, osdi = spice.tools()
     extracted = netlists(cells)
     area = areas(cells)
-    settings = [Setting(name, known[name].vdd, known[name].temp, margins.corner_lines(known[name], models),
-                        extracted, ngspice, osdi) for name in dict.fromkeys(corners or known)]
+    settings = [Setting(corner.name, corner.vdd, corner.temp, spice.corner_lines(corner, models), extracted, ngspice,
+                        osdi) for corner in corners]
     out = Path(out)
     work = out / "work"
     shutil.rmtree(work, ignore_errors=True)
@@ -906,8 +893,8 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
             kind = KINDS[cell]
             mine = [task for task in done if task.cell == cell and task.corner == setting.corner]
             sweeps = {task.name: task.result for task in mine if task.name in sweep_plans(kind)}
-            searches = {constraint: task.result for constraint in constraints(kind) for task in mine
-                        if task.name == f"{constraint.timing}_{constraint.edge}{constraint.stake}"}
+            searches = {constraint: table for task in mine if task.name == SEARCHES
+                        for constraint, table in task.result.items()}
             built.append(build_cell(kind, area[cell], sweeps, searches))
         name = liberty.library_name(setting.corner, setting.vdd, setting.temp)
         library = liberty.Library(name, COMMAND, setting.vdd, setting.temp, setting.corner,

@@ -2,29 +2,20 @@
 
 import concurrent.futures
 import dataclasses
-import math
 import os
-import re
-import shutil
-import subprocess
-import sys
-import threading
 import time
-import tomllib
 from pathlib import Path
 
-from axmel import InputError, cdl, kit
+from axmel import InputError, cdl, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
+CELLS = cdl.CELLS
 BUILD = ROOT / "build" / "margins"
 PENDING = ROOT / "signoff" / "pending"
-LIMITS = ROOT / "signoff" / "mcml.limits.toml"
 
 SATURATION = 0.050
 OFF = 0.100
-SWING = 0.40
-REFERENCE = 200e-6
+SWING = spice.SWING
 # Each copy starts in its state and settles in a transient, because an operating point of a holding latch
 # can land in its other stable state or at the balanced point. The readings are those of the last time point,
 # and an output that still moves by more than SETTLED over the last fifth fails.
@@ -38,53 +29,13 @@ LATCH_PORTS = ["D", "DB", "CK", "CKB", "Q", "QB", "VBN", "VDD", "VSS"]
 FLOP_PORTS = ["D", "DB", "CK", "CKB", "Q", "QB", "M", "MB", "VBN", "VDD", "VSS"]
 # gm is read for the hand check of vth and vdss
 PARAMETERS = ("ids", "gm", "vth", "vdss")
-OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-# ngspice exits 0 after most of these, and may print them in the middle of a progress line
-FAILED = re.compile(r".*\b(error|fatal|aborted|singular matrix|no convergence)\b.*", re.IGNORECASE)
-DECK, LOG, OUTPUT = "margins.sp", "ngspice.log", "readings.txt"
+DECK, LOAD_DECK, OUTPUT = "margins.sp", "load.sp", "readings.txt"
 RESISTORS = ("rppd", "rsil")
 CURRENT = "i(vswing)"
-PRINTING = threading.Lock()
 
 
 class MarginError(InputError):
     """A margin run that could not be set up, made or read."""
-
-
-@dataclasses.dataclass(frozen=True)
-class Corner:
-    name: str
-    mos: str
-    res: str
-    cap: str
-    vdd: float
-    temp: float
-
-
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-SPREADS = ("typ", "bcs", "wcs")
-
-
-def read_corners(path=LIMITS):
-    """The specification's corners, by name, with the kit's model sections for each."""
-    path = Path(path)
-    try:
-        limits = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MarginError(f"{path}: {error}") from None
-    found = {}
-    for entry in limits.get("corner", []):
-        try:
-            name, process, vdd, temp = entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise MarginError(f"{path}: a corner lacks or garbles {error}") from None
-        res, cap = entry.get("res", "typ"), entry.get("cap", "typ")
-        if process not in PROCESSES or res not in SPREADS or cap not in SPREADS:
-            raise MarginError(f"{path}: corner {name} has process {process}, res {res}, cap {cap}")
-        found[name] = Corner(name, f"mos_{process}", f"res_{res}", f"cap_{cap}", vdd, temp)
-    if not found:
-        raise MarginError(f"{path}: no corner")
-    return found
 
 
 @dataclasses.dataclass(frozen=True)
@@ -108,7 +59,7 @@ class Bias:
     resistance: float = None
 
 
-FIXTURE = Bias(SWING, REFERENCE)
+FIXTURE = Bias(SWING, spice.TAIL_CURRENT)
 
 
 @dataclasses.dataclass
@@ -149,11 +100,11 @@ class Output:
 @dataclasses.dataclass
 class Bench:
     cell: str
-    corner: Corner
+    corner: spice.Corner
     includes: list
     copies: list
     start: dict
-    reference: Path = CELLS / "mcml_latch.cdl"
+    reference: Path = spice.BIAS_SCHEMATIC
     bias: Bias = FIXTURE
     checks: list = dataclasses.field(default_factory=list)
     outputs: list = dataclasses.field(default_factory=list)
@@ -200,12 +151,6 @@ def earlier(net):
 def voltage(net):
     """The reading of a net at the end of the run."""
     return f"v({net})[last]"
-
-
-def say(text):
-    with PRINTING:
-        sys.stdout.write(text + "\n")
-        sys.stdout.flush()
 
 
 def is_latch(schematic):
@@ -288,7 +233,7 @@ def deck_net(state, port):
     return f"{state.name}_{port}".lower()
 
 
-def plan(cell, corner, folder=CELLS, reference=CELLS / "mcml_latch.cdl", bias=FIXTURE):
+def plan(cell, corner, folder=CELLS, reference=spice.BIAS_SCHEMATIC, bias=FIXTURE):
     """The bench of one cell at one corner: one copy of the cell for each state, with what to read and judge."""
     loaded = load(cell, folder)
     if loaded is None:
@@ -365,20 +310,6 @@ def place(bench, state, latch, devices, known):
     bench.checks.append(Check("off", state.name, latch, off[0]))
 
 
-def reference_tail(schematic=CELLS / "mcml_latch.cdl"):
-    """The conventional latch's tail, which the mirror that sets VBN copies."""
-    tail = cdl.read(schematic, "mcml_latch").device("XMTAIL")
-    if tail.model != "sg13_lv_nmos":
-        raise MarginError(f"{tail.name} of mcml_latch is {tail.model}, not sg13_lv_nmos")
-    return tail
-
-
-def mirror(tail, latches=1):
-    """The diode-connected copy of a tail, sized for the tails of some latches."""
-    return (f"XMREF vbn vbn vss vss {tail.model} w={tail.size('w'):g}u l={tail.size('l'):g}u ng={tail.count('ng')} "
-            f"m={tail.count('m') * latches}")
-
-
 def load_resistor(schematic=CELLS / "mcml_latch.cdl"):
     """The conventional latch's load resistor, from VDD to an output over VSS."""
     resistor = cdl.read(schematic, "mcml_latch").device("XRLOAD0")
@@ -391,17 +322,15 @@ def load_resistor(schematic=CELLS / "mcml_latch.cdl"):
 def load_deck(corner, models, resistor, swing):
     """One operating point of the load resistor with the swing across it, its ends at VDD and VDD - swing."""
     values = " ".join(f"{key}={value:g}" for key, value in resistor.values.items())
-    lines = [f"load resistance at {corner.name}"] + corner_lines(corner, models)
-    lines += ["", "* the resistor between the CML levels, over VSS",
-              f"VVDD vdd 0 {corner.vdd:g}", "VVSS vss 0 0", f"VSWING vdd out {swing:g}",
-              f"{resistor.name} vdd out vss {resistor.model} {values}", "",
-              ".control", "set num_threads=1", "op", f"print {CURRENT} > {OUTPUT}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    return spice.fill("margins_load", corner=corner.name, header=spice.corner_lines(corner, models),
+                      vdd=f"{corner.vdd:g}", swing=f"{swing:g}",
+                      resistor=f"{resistor.name} vdd out vss {resistor.model} {values}", current=CURRENT,
+                      output=OUTPUT)
 
 
 def read_resistance(text, swing, where=OUTPUT):
     """The load resistance in ohms from the current that VSWING drives through it."""
-    current = -parse(text, [CURRENT], where)[CURRENT]
+    current = -spice.parse(text, [CURRENT], where)[CURRENT]
     if current <= 0:
         raise MarginError(f"{where}: {CURRENT} is {-current:.4g} A, so no current runs from VDD through the load")
     return swing / current
@@ -416,70 +345,22 @@ def study_bias(corner, share, resistance):
 def measure_load(corner, share, folder, ngspice, models, osdi):
     """The bias of a study run at one corner, with the load resistance the kit gives there."""
     swing = share * corner.vdd
-    output, text = run(folder, load_deck(corner, models, load_resistor(), swing), ngspice, osdi)
-    return study_bias(corner, share, read_resistance(text, swing, output))
-
-
-def corner_lines(corner, models):
-    """The model sections, temperature and supply of a corner, as deck lines."""
-    return [f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
-            f'.lib "{models}/cornerRES.lib" {corner.res}',
-            f'.lib "{models}/cornerCAP.lib" {corner.cap}',
-            f".temp {corner.temp:g}",
-            f".param vdd={corner.vdd:g}"]
+    output = spice.run(folder, load_deck(corner, models, load_resistor(), swing), ngspice, osdi, LOAD_DECK, OUTPUT,
+                       TIMEOUT)
+    return study_bias(corner, share, read_resistance(output.read_text(), swing, output))
 
 
 def deck(bench, models):
-    corner, vdd, bias = bench.corner, bench.corner.vdd, bench.bias
-    lines = [f"{bench.cell} operating margins at {corner.name}"] + corner_lines(corner, models)
-    lines += [f'.include "{path}"' for path in bench.includes]
-    lines += ["", "* supplies and CML levels",
-              f"VVDD vdd 0 {vdd:g}", "VVSS vss 0 0", f"VHI hi 0 {vdd:g}", f"VLO lo 0 {vdd - bias.swing:g}", "",
-              f"* tail bias, a {bias.current * 1e6:g} uA mirror of the conventional tail",
-              f"IREF vdd vbn {bias.current * 1e6:g}u",
-              mirror(reference_tail(bench.reference)), "",
-              "* one copy per state"]
-    lines += bench.copies
-    lines += [f".ic v({net})={value:.4f}" for net, value in bench.start.items()]
-    lines += ["", ".control", "set num_threads=1",
-              f"tran {SETTLE_TIME / SETTLE_STEPS:.4e} {SETTLE_TIME:.4e} 0 {SETTLE_TIME / SETTLE_STEPS:.4e}",
-              "let last = length(time) - 1", "let early = floor(last * 4 / 5)"]
-    lines += [f"print {name} {'>' if index == 0 else '>>'} {OUTPUT}" for index, name in enumerate(bench.names())]
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def check_log(text, where=LOG):
-    if not text.strip():
-        raise MarginError(f"{where}: empty log")
-    if match := FAILED.search(text):
-        raise MarginError(f"{where}: {match[0].strip()}")
-
-
-def parse(text, names, where=OUTPUT):
-    """{reading: value} from ngspice's print lines; every name must be there, finite and read once."""
-    readings = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
-            continue
-        name, equals, word = line.strip().partition(" = ")
-        try:
-            value = float(word)
-        except ValueError:
-            value = None
-        if not equals or " " in name or value is None:
-            raise MarginError(f"{where}:{number}: unparsed line: {line!r}")
-        if not math.isfinite(value):
-            raise MarginError(f"{where}:{number}: {name} is {word}")
-        if name in readings:
-            raise MarginError(f"{where}:{number}: {name} read twice")
-        readings[name] = value
-    if not readings:
-        raise MarginError(f"{where}: no readings")
-    if missing := [name for name in names if name not in readings]:
-        more = f" and {len(missing) - 1} more" if len(missing) > 1 else ""
-        raise MarginError(f"{where}: no reading of {missing[0]}{more}")
-    return readings
+    corner, bias = bench.corner, bench.bias
+    step = SETTLE_TIME / SETTLE_STEPS
+    return spice.fill(
+        "margins", cell=bench.cell, corner=corner.name, header=spice.corner_lines(corner, models),
+        includes=[f'.include "{path}"' for path in bench.includes], vdd=f"{corner.vdd:g}",
+        low=f"{corner.vdd - bias.swing:g}", current=f"{bias.current * 1e6:g}",
+        mirror=spice.mirror(spice.reference_tail(bench.reference)), copies=bench.copies,
+        initial=[f".ic v({net})={value:.4f}" for net, value in bench.start.items()],
+        step=f"{step:.4e}", stop=f"{SETTLE_TIME:.4e}",
+        prints=[f"print {name} {'>' if index == 0 else '>>'} {OUTPUT}" for index, name in enumerate(bench.names())])
 
 
 def point(readings, latch, device):
@@ -522,45 +403,17 @@ def worst(figures):
     return min(figures, key=lambda figure: figure[0])
 
 
-def ngspice_run(folder, text, ngspice, osdi, deck=DECK, output=OUTPUT, timeout=None):
-    """Run one deck in batch mode in its own folder, with one thread, and give the path of its output. A time-out,
-    an error in the log or a non-zero exit fails."""
-    timeout = TIMEOUT if timeout is None else timeout
-    folder.mkdir(parents=True, exist_ok=True)
-    for name in (LOG, output):
-        (folder / name).unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
-    (folder / deck).write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(folder / LOG, "w") as log:
-        try:
-            completed = subprocess.run([ngspice, "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                       env=environment, timeout=timeout, check=False)
-        except subprocess.TimeoutExpired:
-            raise MarginError(f"{folder}: ngspice ran past the {timeout} s crash guard") from None
-    check_log((folder / LOG).read_text(), folder / LOG)
-    if completed.returncode:
-        raise MarginError(f"ngspice exited with {completed.returncode}, see {folder / LOG}")
-    return folder / output
-
-
-def run(folder, text, ngspice, osdi):
-    """Run one deck in its own folder, and give the path and text of its readings."""
-    output = ngspice_run(folder, text, ngspice, osdi)
-    return output, output.read_text() if output.is_file() else ""
-
-
 def simulate(bench, folder, ngspice, models, osdi):
     """Run one bench in its own folder and judge it; a run that fails gives a result with its error."""
     start = time.monotonic()
-    say(f"start {bench.cell} {bench.corner.name}")
+    spice.say(f"start {bench.cell} {bench.corner.name}")
     try:
-        output, text = run(folder, deck(bench, models), ngspice, osdi)
-        result = judge(bench, parse(text, bench.names(), output))
-    except (MarginError, OSError) as error:
+        output = spice.run(folder, deck(bench, models), ngspice, osdi, DECK, OUTPUT, TIMEOUT)
+        result = judge(bench, spice.parse(output.read_text(), bench.names(), output))
+    except (MarginError, spice.SpiceError, OSError) as error:
         result = Result(bench.cell, bench.corner.name, error=str(error))
     result.seconds = time.monotonic() - start
-    say(f"done  {bench.cell} {bench.corner.name} in {result.seconds:.1f} s"
+    spice.say(f"done  {bench.cell} {bench.corner.name} in {result.seconds:.1f} s"
         f"{': ERROR ' + result.error if result.error else ''}")
     return result
 
@@ -604,19 +457,6 @@ def report(results, pending):
     return failed
 
 
-def tools():
-    """ngspice, the kit's model folder and its OSDI files."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise MarginError("ngspice is not on the PATH")
-    folder = kit.kit_root() / "libs.tech" / "ngspice"
-    models, osdi = folder / "models", [folder / "osdi" / name for name in OSDI]
-    for path in [models / "cornerMOSlv.lib", models / "cornerRES.lib", models / "cornerCAP.lib"] + osdi:
-        if not path.is_file():
-            raise MarginError(f"kit file {path} is missing")
-    return ngspice, models, osdi
-
-
 def chosen(cells, folder=CELLS):
     """The cells to bench: those named, or every cell of the folder with a CK port."""
     if cells:
@@ -639,11 +479,8 @@ def plan_runs(cells, corners, folder=CELLS, biases=None):
 def main(cells=None, corners=None, jobs=None, swing=None, folder=CELLS):
     if swing is not None and not 0 < swing < 1:
         raise MarginError(f"the swing is a share of VDD between 0 and 1, not {swing:g}")
-    ngspice, models, osdi = tools()
-    known = read_corners()
-    if unknown := [name for name in corners or [] if name not in known]:
-        raise MarginError(f"unknown corner {unknown[0]}; the corners are {', '.join(known)}")
-    corners = [known[name] for name in dict.fromkeys(corners or known)]
+    ngspice, models, osdi = spice.tools()
+    corners = spice.chosen_corners(corners)
     if jobs is None:
         jobs = os.cpu_count() or 1
     if jobs < 1:

@@ -6,16 +6,13 @@ import dataclasses
 import functools
 import math
 import os
-import re
-import shutil
-import subprocess
 import time
 from pathlib import Path
 
-from axmel import InputError, cdl, margins
+from axmel import InputError, cdl, spice
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ROOT / "cells"
+CELLS = cdl.CELLS
 BUILD = ROOT / "build" / "rate"
 
 # Search, in GHz
@@ -29,10 +26,8 @@ CYCLES = 16
 JUDGED = 8
 POINTS = 100
 
-# Clock swing, and output levels below VDD
-SWING = 0.40
-HIGH_LEVEL = 0.12
-LOW_LEVEL = 0.28
+# Clock swing
+SWING = spice.SWING
 
 # CMOS output levels, as shares of VDD
 CMOS_HIGH = 0.9
@@ -50,20 +45,14 @@ CMOS_DRIVER = 1
 # About 20 um of routing on each net between two cells
 WIRE = 3e-15
 
-# Bias, a mirror of the conventional latch's tail
-TAIL_CURRENT = 200e-6
-BIAS_SCHEMATIC = CELLS / "mcml_latch.cdl"
-
 # The kit's own divider, from the netlists that `signoff extract` writes for its cells
 KIT_FLOP = "sg13g2_dfrbpq_1"
 KIT_INVERTER = "sg13g2_inv_1"
-CONFIG = "signoff/mcml.toml"
-EXTRACTED = ROOT / "build" / "extracted"
 
 WORKERS = 4
 # Crash guard only: a run takes seconds
 TIMEOUT = 600
-DECK, LOG, OUTPUT = "rate.sp", "ngspice.log", "waves.txt"
+DECK, OUTPUT = "rate.sp", "waves.txt"
 SUPPLY, CLOCK = "i(vvdd)", "i(vck)"
 
 
@@ -94,7 +83,7 @@ class Levels:
         return self.high_share * vdd - self.high_drop, self.low_share * vdd - self.low_drop
 
 
-CML_LEVELS = Levels(1.0, HIGH_LEVEL, 1.0, LOW_LEVEL)
+CML_LEVELS = Levels(1.0, spice.LOWEST_ONE, 1.0, spice.HIGHEST_ZERO)
 CMOS_LEVELS = Levels(CMOS_HIGH, 0.0, CMOS_LOW, 0.0)
 
 
@@ -161,7 +150,7 @@ class Setting:
     folder: Path
     ngspice: str
     osdi: list
-    bias: Path = BIAS_SCHEMATIC
+    bias: Path = spice.BIAS_SCHEMATIC
 
 
 @dataclasses.dataclass
@@ -203,19 +192,6 @@ def judged_span(ghz):
     return (CYCLES - JUDGED) * period(ghz), CYCLES * period(ghz)
 
 
-def crossings(times, values, start, end):
-    """[(time, rising)] of each sign change of a sampled waveform from start to end, interpolated."""
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        if (before > 0) == (after > 0):
-            continue
-        moment = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
-        if start <= moment < end:
-            found.append((moment, after > 0))
-    return found
-
-
 def judge(times, plus, minus, ghz, vdd, levels=CML_LEVELS):
     """Why an output fails to divide the clock by two over the judged periods, or "" when it does.
 
@@ -235,7 +211,7 @@ def judge(times, plus, minus, ghz, vdd, levels=CML_LEVELS):
         return f"{len(times)} times for {len(plus)} samples"
 
     # One change a clock period
-    changes = crossings(times, difference, start, end)
+    changes = spice.crossings(times, difference, start, end)
     if len(changes) != JUDGED:
         return f"changes sense {len(changes)} times in the last {JUDGED} clock periods, not once in each"
     for (before, _), (after, _) in zip(changes, changes[1:]):
@@ -260,164 +236,49 @@ def judge(times, plus, minus, ghz, vdd, levels=CML_LEVELS):
     return ""
 
 
-def integral(times, values, start, end):
-    """The trapezoid integral of a sampled waveform from start to end, interpolated at both ends."""
-    def at(moment):
-        index = min(max(bisect.bisect_right(times, moment), 1), len(times) - 1)
-        before, after = times[index - 1], times[index]
-        share = (moment - before) / (after - before) if after > before else 0.0
-        return values[index - 1] + share * (values[index] - values[index - 1])
-
-    first, last = bisect.bisect_right(times, start), bisect.bisect_left(times, end)
-    points = [(start, at(start))] + [(times[i], values[i]) for i in range(first, last)] + [(end, at(end))]
-    return sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
-
-
 def figures(run, waves, unit, vdd):
     """The cells' mean supply current, the clock load and its driver's current over the judged periods."""
     times, length = waves["time"], period(run.ghz)
     start, end = (CYCLES - JUDGED) * length, CYCLES * length
-    run.supply_ma = -integral(times, waves[SUPPLY], start, end) / (end - start) * 1e3
-    charges = [abs(integral(times, waves[CLOCK], start + edge * length / 2, start + (edge + 1) * length / 2))
+    run.supply_ma = -spice.integral(times, waves[SUPPLY], start, end) / (end - start) * 1e3
+    charges = [abs(spice.integral(times, waves[CLOCK], start + edge * length / 2, start + (edge + 1) * length / 2))
                for edge in range(2 * JUDGED)]
     run.clock_ff = sum(charges) / len(charges) / unit.swing(vdd) * 1e15
     run.driver_ma = unit.driver_ma(run.clock_ff, vdd, run.ghz)
     return run
 
 
-def read_waves(path, names):
-    """{vector: values} from the table that wrdata writes, with a header line of vector names."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise RateError(f"{path}: {error.strerror or error}") from None
-    lines = text.splitlines()
-    if not lines or not lines[0].strip():
-        raise RateError(f"{path}: empty")
-
-    # Catch a last line cut within a number, which would still read as one
-    if not text.endswith("\n"):
-        raise RateError(f"{path}:{len(lines)}: cut off: {lines[-1]!r}")
-
-    header = lines[0].split()
-    if header != ["time"] + names:
-        raise RateError(f"{path}:1: vectors {' '.join(header)}, expected time {' '.join(names)}")
-    columns = [[] for _ in header]
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != len(header) or not all(math.isfinite(value) for value in values):
-            raise RateError(f"{path}:{number}: unparsed line: {line!r}")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise RateError(f"{path}: no waveform")
-    return dict(zip(header, columns))
-
-
-def check_log(text, where=LOG):
-    try:
-        margins.check_log(text, where)
-    except margins.MarginError as error:
-        raise RateError(str(error)) from None
-
-
-def subcircuit_ports(paths, cell):
-    """The ports of a subcircuit as the netlists define it, in order."""
-    for path in paths:
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise RateError(f"{path}: {error.strerror or error}") from None
-        text = re.sub(r"\n\+", " ", text)
-        for line in text.splitlines():
-            words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-                return [word for word in words[2:] if "=" not in word]
-    raise RateError(f"no .subckt {cell} in {' '.join(str(path) for path in paths)}")
-
-
-def signoff_extract(cells):
-    """The netlists that `signoff extract` writes for some cells, fresh."""
-    if shutil.which("signoff") is None:
-        raise RateError("signoff is not on the PATH, and the netlists come from `signoff extract`")
-    paths = [EXTRACTED / f"{cell}.spice" for cell in cells]
-    for path in paths:
-        path.unlink(missing_ok=True)
-    command = ["signoff", "extract", CONFIG, *cells]
-    margins.say(f"axmel: {' '.join(command)}")
-    try:
-        completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=TIMEOUT, check=False)
-    except subprocess.TimeoutExpired:
-        raise RateError(f"{' '.join(command)} ran past the {TIMEOUT} s crash guard") from None
-    if completed.returncode:
-        last = (completed.stdout + completed.stderr).strip().splitlines()[-1:] or ["no output"]
-        raise RateError(f"{' '.join(command)} exited with {completed.returncode}: {last[0]}")
-    if missing := [str(path) for path in paths if not path.is_file()]:
-        raise RateError(f"{' '.join(command)} wrote no {' '.join(missing)}")
-    return tuple(path.resolve() for path in paths)
-
-
 @functools.cache
 def kit_netlists():
     """The netlists of the kit's flip-flop and inverter, as `signoff extract` writes them."""
-    return signoff_extract((KIT_FLOP, KIT_INVERTER))
+    return spice.signoff_extract((KIT_FLOP, KIT_INVERTER))
 
 
-def mirror(latches, schematic):
-    """The mirror that sets VBN, for the tails of every latch."""
-    try:
-        return margins.mirror(margins.reference_tail(schematic), latches)
-    except margins.MarginError as error:
-        raise RateError(str(error)) from None
-
-
-def deck(unit, setting, ghz, bias=BIAS_SCHEMATIC):
+def deck(unit, setting, ghz, bias=spice.BIAS_SCHEMATIC):
     length, vdd = period(ghz), setting.vdd
     ramp, width = RAMP * length, length / 2 - RAMP * length
     netlists = setting.netlists[unit.name]
-    timing = f"0 {ramp:.6e} {ramp:.6e} {width:.6e} {length:.6e}"
-    lines = [f"{unit.name} divide-by-two at {ghz:g} GHz, {setting.corner}"]
-    lines += setting.header
-    lines += [f'.include "{path}"' for path in netlists]
-    lines += ["", "* supplies", "VVDD vdd 0 {vdd}", "VVSS vss 0 0", ""]
+    fields = {"unit": unit.name, "ghz": f"{ghz:g}", "corner": setting.corner, "header": setting.header,
+              "includes": [f'.include "{path}"' for path in netlists],
+              "timing": f"0 {ramp:.6e} {ramp:.6e} {width:.6e} {length:.6e}"}
 
-    # Clock and bias
-    if unit.cmos:
-        lines += ["* clock, rail to rail", f"VCK ck 0 PULSE(0 {{vdd}} {timing})", ""]
-    else:
-        lines += ["* tail bias, fed apart from the cells' own supply",
-                  "VREF ref 0 {vdd}",
-                  f"IREF ref vbn {TAIL_CURRENT * unit.latches * 1e6:g}u",
-                  mirror(unit.latches, bias), "",
-                  "* clock",
-                  f"VCK ck 0 PULSE({{vdd-{SWING:g}}} {{vdd}} {timing})",
-                  f"VCKB ckb 0 PULSE({{vdd}} {{vdd-{SWING:g}}} {timing})", ""]
+    # Bias and clock swing of a CML unit
+    if not unit.cmos:
+        fields |= {"current": f"{spice.TAIL_CURRENT * unit.latches * 1e6:g}",
+                   "mirror": spice.bias_mirror(unit.latches, bias), "swing": f"{SWING:g}"}
 
     # Cells, with their ports matched by name
-    lines += ["* cells"]
-    for name, cell, nets in unit.instances:
-        ports = subcircuit_ports(netlists, cell)
-        nets = nets | unit.supplies
-        if sorted(port.upper() for port in ports) != sorted(nets):
-            raise RateError(f"{cell} has ports {' '.join(ports)}, expected {' '.join(nets)}")
-        lines.append(f"{name} {' '.join(nets[port.upper()] for port in ports)} {cell}")
-    lines += ["", "* wiring between cells"]
-    lines += [f"CW{net} {net} vss {WIRE * 1e15:g}f" for net in unit.wires]
+    fields["cells"] = [spice.instance(name, cell, spice.subcircuit_ports(netlists, cell), nets | unit.supplies)
+                       for name, cell, nets in unit.instances]
+    fields["wires"] = [f"CW{net} {net} vss {WIRE * 1e15:g}f" for net in unit.wires]
 
     # Hold the start state through the operating point, because a nodeset alone lets the fast corner settle at
     # the balanced point, where a symmetric divider stays in simulation
     low = vdd - unit.swing(vdd)
-    lines += ["", "* start in one state, as a divider has no reset"]
-    lines += [f".ic v({net})={vdd if high else low:.4f}" for net, high in unit.start.items()]
-    lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              f"tran {length / POINTS:.6e} {CYCLES * length:.6e} 0 {length / POINTS:.6e}",
-              f"wrdata {OUTPUT} {' '.join(vectors(unit))}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    fields["initial"] = [f".ic v({net})={vdd if high else low:.4f}" for net, high in unit.start.items()]
+    fields |= {"step": f"{length / POINTS:.6e}", "stop": f"{CYCLES * length:.6e}", "output": OUTPUT,
+               "vectors": " ".join(vectors(unit))}
+    return spice.fill("rate_cmos" if unit.cmos else "rate", **fields)
 
 
 def vectors(unit):
@@ -428,11 +289,8 @@ def vectors(unit):
 def simulate(unit, setting, ghz, folder):
     """One run at one clock in its own folder, judged and with its figures."""
     text = deck(unit, setting, ghz, setting.bias)
-    try:
-        output = margins.ngspice_run(folder, text, setting.ngspice, setting.osdi, DECK, OUTPUT, TIMEOUT)
-    except margins.MarginError as error:
-        raise RateError(str(error)) from None
-    waves = read_waves(output, vectors(unit))
+    output = spice.run(folder, text, setting.ngspice, setting.osdi, DECK, OUTPUT, TIMEOUT)
+    waves = spice.read_waves(output, vectors(unit))
     run = Run(ghz)
     for pair in unit.pairs:
         minus = None if pair.minus is None else waves[f"v({pair.minus})"]
@@ -484,20 +342,20 @@ def measure(unit, setting):
     """Search one unit's top clock at one corner, each run in a folder of its own."""
     start = time.monotonic()
     result = Result(unit.name, setting.corner)
-    margins.say(f"start {unit.name} {setting.corner}")
+    spice.say(f"start {unit.name} {setting.corner}")
 
     def attempt(ghz):
         run = simulate(unit, setting, ghz, setting.folder / unit.name / setting.corner / clock_name(ghz))
-        margins.say(f"  {unit.name} {setting.corner} {ghz:7.3f} GHz "
+        spice.say(f"  {unit.name} {setting.corner} {ghz:7.3f} GHz "
                     f"{'pass' if run.passed else 'fail: ' + run.failure}")
         return run
 
     try:
         result.top = search(attempt)
-    except (RateError, OSError) as error:
+    except (RateError, spice.SpiceError, OSError) as error:
         result.error = str(error)
     result.seconds = time.monotonic() - start
-    margins.say(f"done  {unit.name} {setting.corner} in {result.seconds:.1f} s"
+    spice.say(f"done  {unit.name} {setting.corner} in {result.seconds:.1f} s"
                 f"{': ERROR ' + result.error if result.error else ''}")
     return result
 
@@ -524,7 +382,7 @@ def least(tops):
 
 def schematic_setting(corner, tools, folder=CELLS):
     ngspice, models, osdi = tools
-    header = margins.corner_lines(corner, models)
+    header = spice.corner_lines(corner, models)
     netlists = {}
     for unit in UNITS.values():
         if unit.cmos:
@@ -616,7 +474,7 @@ def main(schematic=False, corners=None, jobs=None):
     jobs = WORKERS if jobs is None else jobs
     if jobs < 1:
         raise RateError(f"at least one worker is needed, not {jobs}")
-    tools = margins.tools()
+    tools = spice.tools()
     start = time.monotonic()
 
     # Run one corner for signoff, on the netlists it extracted
@@ -636,10 +494,7 @@ def main(schematic=False, corners=None, jobs=None):
     if not schematic:
         raise RateError("axmel rate runs on the schematics with --schematic, or on extracted netlists "
                         "under `signoff run` or `signoff sim`")
-    known = margins.read_corners()
-    if unknown := [name for name in corners or [] if name not in known]:
-        raise RateError(f"unknown corner {unknown[0]}; the corners are {', '.join(known)}")
-    settings = [schematic_setting(known[name], tools) for name in dict.fromkeys(corners or known)]
+    settings = [schematic_setting(corner, tools) for corner in spice.chosen_corners(corners)]
     print(f"axmel: {len(settings) * len(UNITS)} searches on {jobs} workers", flush=True)
     results = run_all(jobs, settings)
     status = print_table(results)

@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from axmel import margins, rate
+from axmel import cdl, margins, rate, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "sweep"
@@ -56,7 +56,7 @@ def evaluate(candidate, tools, corners):
     folder = OUT / name
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "mcml_latch.cdl"
-    path.write_text(schematic((margins.CELLS / "mcml_latch.cdl").read_text(), *candidate))
+    path.write_text(schematic((cdl.CELLS / "mcml_latch.cdl").read_text(), *candidate))
     row = {"name": name, "candidate": candidate}
 
     # Margins at every corner, with the mirror copying this tail
@@ -75,7 +75,7 @@ def evaluate(candidate, tools, corners):
     ngspice, models, osdi = tools
     for corner in RATE_CORNERS:
         found = corners[corner]
-        setting = rate.Setting(corner, found.vdd, margins.corner_lines(found, models), {"latch": [path]}, folder,
+        setting = rate.Setting(corner, found.vdd, spice.corner_lines(found, models), {"latch": [path]}, folder,
                                ngspice, osdi, bias=path)
         row[corner] = rate.measure(rate.UNITS["latch"], setting)
     return row
@@ -93,7 +93,7 @@ def line(row):
     typ = row["typ"]
     if typ.error or row["slow"].error:
         return text + "  rate error: " + (typ.error or row["slow"].error)
-    run, vdd = typ.top.run, margins.read_corners()["typ"].vdd
+    run, vdd = typ.top.run, spice.read_corners()["typ"].vdd
     return (text + f" {typ.top.ghz:7.3f} {row['slow'].top.ghz:7.3f} {run.supply_ma * vdd:6.3f} {run.clock_ff / 2:6.1f}"
             f" {typ.top.ghz / (run.supply_ma * vdd):7.2f} {typ.top.ghz / ((run.supply_ma + run.driver_ma) * vdd):7.2f}")
 
@@ -102,7 +102,7 @@ def main():
     parser = argparse.ArgumentParser(description="sweep mcml_latch sizes: margins and divider top clock")
     parser.add_argument("-j", "--jobs", type=int, default=8, help="candidates at a time")
     jobs = parser.parse_args().jobs
-    tools, corners = margins.tools(), margins.read_corners()
+    tools, corners = spice.tools(), spice.read_corners()
     candidates = list(itertools.product(SWITCHES, PAIRS, HOLDS, TAILS))
     print(f"latch_sweep: {len(candidates)} candidates on {jobs} workers", flush=True)
     start = time.monotonic()

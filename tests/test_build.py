@@ -111,7 +111,7 @@ def test_missing_device_fails(tmp_path, cases, monkeypatch):
     cells = tmp_path / "cells"
     cells.mkdir()
     (cells / "mcml_latch.cdl").write_text((cases / "latch_missing_tail.cdl").read_text())
-    monkeypatch.setattr(build, "CELLS", cells)
+    monkeypatch.setattr(cdl, "CELLS", cells)
     with pytest.raises(cdl.CdlError, match="no device XMTAIL"):
         build.build_cells(["mcml_latch"], tmp_path / "out")
 
@@ -120,11 +120,11 @@ def test_error_after_writing_leaves_no_view(tmp_path, cases, monkeypatch):
     # The tap's schematic is read after the latch's GDS and LEF and the tap's GDS are written
     cells = tmp_path / "cells"
     cells.mkdir()
-    for path in build.CELLS.glob("*.cdl"):
+    for path in cdl.CELLS.glob("*.cdl"):
         if path.stem != "cml_tap":
             (cells / path.name).write_text(path.read_text())
     (cells / "cml_tap.cdl").write_text(".subckt cml_tap VDD VSS\nXbad VDD\n.ends cml_tap\n")
-    monkeypatch.setattr(build, "CELLS", cells)
+    monkeypatch.setattr(cdl, "CELLS", cells)
     out = tmp_path / "out"
     with pytest.raises(cdl.CdlError, match="unparsed device line"):
         build.build_cells(["mcml_array"], out)
@@ -232,10 +232,10 @@ def test_fingers_off_the_grid_fail(tmp_path):
 def schematic_cells(tmp_path, monkeypatch, name, text):
     cells = tmp_path / "cells"
     cells.mkdir()
-    for path in build.CELLS.glob("*.cdl"):
+    for path in cdl.CELLS.glob("*.cdl"):
         (cells / path.name).write_text(path.read_text())
     (cells / f"{name}.cdl").write_text(text)
-    monkeypatch.setattr(build, "CELLS", cells)
+    monkeypatch.setattr(cdl, "CELLS", cells)
 
 
 def test_flip_flop_refuses_a_master_on_the_slave_clock(tmp_path, monkeypatch, cases):
@@ -246,7 +246,7 @@ def test_flip_flop_refuses_a_master_on_the_slave_clock(tmp_path, monkeypatch, ca
 
 
 def test_split_latch_refuses_tails_it_cannot_draw_as_one_row(tmp_path, monkeypatch):
-    text = (build.CELLS / "mcml_latch_split.cdl").read_text()
+    text = (cdl.CELLS / "mcml_latch_split.cdl").read_text()
     for old, new, says in (("w=2u l=0.25u ng=2", "w=2u l=0.3u ng=2", "differ in l"),
                            ("w=8u l=0.25u ng=8", "w=8u l=0.25u ng=7", "unequal fingers"),
                            ("w=2u l=0.25u ng=2", "w=1u l=0.25u ng=1", "odd finger count")):
@@ -321,7 +321,7 @@ def test_missing_or_short_rail_fails(tmp_path):
 
 def test_every_built_cell_keeps_its_unused_rails_plain(built):
     for name in (*LATCHES, "mcml_msff", "cml_tap"):
-        ports = build.schematic(name).ports
+        ports = cdl.schematic(name).ports
         checked = build.check_bias_rails(built / "gds" / f"{name}.gds", ports)
         print(name, "plain rails:", checked)
         assert checked == (["VRB"] if "VBN" in ports else ["VBN", "VRB"])

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from axmel import characterise, liberty
+from axmel import characterise, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -29,35 +29,6 @@ def ramp_wave(start, end, low, high, begin, length, points=200):
 
 # Waveform reading
 
-def test_at_time_inside_and_outside():
-    print("interpolation inside the waveform, and a moment just past either end")
-    times, values = [0.0, 1e-9, 2e-9], [0.0, 1.0, 0.0]
-    assert characterise.at_time(times, values, 0.5e-9) == pytest.approx(0.5)
-    assert characterise.at_time(times, values, 2e-9 + 0.5e-15) == pytest.approx(0.0)
-    for moment in (-1e-12, 2e-9 + 1e-12):
-        with pytest.raises(characterise.MeasureError, match="outside"):
-            characterise.at_time(times, values, moment)
-
-
-def test_crossing_just_inside_and_outside_the_range():
-    print("a level just under the waveform's top is crossed; one just over it is not")
-    times, values = ramp_wave(0, 1e-9, 0.8, 1.2, 0.2e-9, 0.2e-9)
-    found = characterise.last_crossing(times, values, 1.2 - 1e-4, True, 0, 1e-9)
-    assert 0.39e-9 < found <= 0.4e-9
-    with pytest.raises(characterise.MeasureError, match="no rising crossing"):
-        characterise.last_crossing(times, values, 1.2 + 1e-4, True, 0, 1e-9)
-    with pytest.raises(characterise.MeasureError, match="no falling crossing"):
-        characterise.last_crossing(times, values, 1.0, False, 0, 1e-9)
-
-
-def test_crossing_takes_the_last():
-    print("a waveform that crosses twice gives its last crossing")
-    times = [0.0, 1.0, 2.0, 3.0, 4.0]
-    values = [0.0, 1.0, 0.0, 1.0, 1.0]
-    assert characterise.last_crossing(times, values, 0.5, True, 0, 4) == pytest.approx(2.5)
-    assert characterise.last_crossing(times, values, 0.5, True, 0, 2) == pytest.approx(0.5)
-
-
 def test_output_edge_of_a_ramp():
     print("delay and 20-80 slew of a known ramp, levels taken before the input moves")
     times, values = ramp_wave(0, 2e-9, 0.825, 1.2, 0.5e-9, 0.1e-9)
@@ -71,17 +42,6 @@ def test_output_edge_of_a_ramp():
         characterise.output_edge(times, [1.2] * len(times), 0.2e-9, 0.45e-9, 1.9e-9)
 
 
-def test_greatest_in_both_orders():
-    print("the greatest of unequal values, in both orders; none, or a nan, fails")
-    assert characterise.greatest([3e-15, 7e-15]) == 7e-15
-    assert characterise.greatest([7e-15, 3e-15]) == 7e-15
-    assert characterise.greatest([-2.0, -1.0]) == -1.0
-    with pytest.raises(characterise.MeasureError, match="nothing"):
-        characterise.greatest([])
-    with pytest.raises(characterise.MeasureError, match="not a number"):
-        characterise.greatest([1.0, math.nan])
-
-
 def test_delivered_charge_beyond_standing():
     print("a source's charge beyond its standing current, in ngspice's sign")
     times = [0.0, 1e-9, 2e-9, 3e-9]
@@ -89,25 +49,19 @@ def test_delivered_charge_beyond_standing():
     assert characterise.delivered(times, amperes, 0, 3e-9) == pytest.approx(1e-13, rel=1e-6, abs=0)
 
 
-def test_read_run_fails_on_bad_output(tmp_path):
-    print("a garbled, cut or short ngspice output, or none, fails")
+def test_read_run_fails_on_a_short_run_or_other_vectors(tmp_path):
+    print("a run that stops short of its sequence, or holds other vectors, fails")
     sequence = characterise.Sequence(LATCH, [], 2.0, 0.001)
     names = " ".join(characterise.vectors(LATCH))
     good = f" time {names}\n" + "".join(f" {t * 1e-9:e}" + " 1.0" * 7 + "\n" for t in (0.0, 1.0, 2.0))
     (tmp_path / "good.txt").write_text(good)
     assert characterise.read_run(tmp_path / "good.txt", LATCH, sequence)["time"][-1] == pytest.approx(2e-9)
-    cases = {
-        "garbled.txt": good.replace(" 1.0", " x.0", 1),
-        "cut.txt": good[:-5],
-        "short.txt": good.replace(f" {2e-9:e}", f" {1.5e-9:e}"),
-        "header.txt": good.replace("v(qb)", "v(q2)"),
-    }
-    for name, text in cases.items():
-        (tmp_path / name).write_text(text)
-        with pytest.raises(characterise.CharacteriseError):
-            characterise.read_run(tmp_path / name, LATCH, sequence)
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.read_run(tmp_path / "missing.txt", LATCH, sequence)
+    (tmp_path / "short.txt").write_text(good.replace(f" {2e-9:e}", f" {1.5e-9:e}"))
+    with pytest.raises(characterise.CharacteriseError, match="ends at 1.500 ns, not 2.000 ns"):
+        characterise.read_run(tmp_path / "short.txt", LATCH, sequence)
+    (tmp_path / "header.txt").write_text(good.replace("v(qb)", "v(q2)"))
+    with pytest.raises(spice.SpiceError, match=r"header\.txt:1: vectors time v\(q\) v\(q2\)"):
+        characterise.read_run(tmp_path / "header.txt", LATCH, sequence)
 
 
 def test_read_run_reads_the_case():
@@ -120,7 +74,7 @@ def test_read_run_reads_the_case():
 def test_netlists_fail_without_signoff(monkeypatch):
     print("with no signoff on the PATH there is no netlist, and characterisation stops")
     monkeypatch.setenv("PATH", "")
-    with pytest.raises(characterise.CharacteriseError, match="signoff is not on the PATH"):
+    with pytest.raises(spice.SpiceError, match="signoff is not on the PATH"):
         characterise.netlists(["mcml_latch"])
 
 
@@ -128,8 +82,8 @@ def test_unknown_cell_and_corner_fail():
     print("a cell or corner the characteriser does not know stops it before any run")
     with pytest.raises(characterise.CharacteriseError, match="no characterisation for nokit_latch"):
         characterise.main(["nokit_latch"])
-    with pytest.raises(characterise.CharacteriseError, match="unknown corner nokit"):
-        characterise.main(["mcml_latch"], ["nokit"])
+    with pytest.raises(spice.SpiceError, match="unknown corner nocorner"):
+        characterise.main(["mcml_latch"], ["nocorner"])
 
 
 # Stimulus
@@ -154,8 +108,8 @@ def test_pair_crosses_its_middle_at_the_edge_time():
     plus = characterise.pwl([edge], 0, 0.8, 1.2)
     minus = characterise.pwl([edge], 1, 0.8, 1.2)
     times = [moment for moment, _ in plus]
-    assert characterise.at_time(times, [v for _, v in plus], 1e-9) == pytest.approx(1.0)
-    assert characterise.at_time(times, [v for _, v in minus], 1e-9) == pytest.approx(1.0)
+    assert spice.at_time(times, [v for _, v in plus], 1e-9) == pytest.approx(1.0)
+    assert spice.at_time(times, [v for _, v in minus], 1e-9) == pytest.approx(1.0)
 
 
 # Logic and searches
@@ -306,7 +260,7 @@ def test_leakage_is_the_tail_current(corner):
     print(f"{corner}: each cell's leakage against VDD x 200 uA for each latch")
     for cell in committed(corner).all("cell"):
         latches = characterise.KINDS[cell.name].latches
-        hand = VDD[corner] * characterise.TAIL_CURRENT * latches * 1e9
+        hand = VDD[corner] * spice.TAIL_CURRENT * latches * 1e9
         stated = cell.numbers("cell_leakage_power")[0]
         print(f"  {cell.name}: {stated / 1e3:.1f} uW, hand {hand / 1e3:.1f} uW")
         assert 0.8 * hand < stated < 1.05 * hand
@@ -371,7 +325,7 @@ def test_read_sweep_of_the_canned_runs(tmp_path):
         assert set(charges) == {("D", True, True), ("DB", False, True)}
         for values in charges.values():
             assert len(values) == 1 and 3 < values[0] / characterise.SWING * 1e15 < 30
-        hand = VDD["typ"] * characterise.TAIL_CURRENT
+        hand = VDD["typ"] * spice.TAIL_CURRENT
         assert len(power) == 2 and all(0.8 * hand < value < 1.05 * hand for value in power.values())
         found[load] = points
         print(f"  {load * 1e3:.0f} fF: Q rises in {points[('D', 'Q', True)].delay * 1e12:.1f} ps")
@@ -434,11 +388,11 @@ def fake_setting(corner="typ"):
 
 
 def test_sweep_task_reads_capacitance_at_the_lightest_load(monkeypatch, tmp_path):
-    print("the sweep task covers the 5 x 5 grid and keeps input charge of the capacitance slew at the lightest load")
+    print("the sweep task runs the 5 x 5 grid in one session and keeps input charge of the capacitance slew at the lightest load")
     sessions = []
 
     def fake_session(kind, setting, sequences, folder, title):
-        sessions.append(len(sequences))
+        sessions.append((folder, len(sequences)))
         return [None] * len(sequences)
 
     def fake_read(kind, sequence, waves, vdd):
@@ -451,8 +405,8 @@ def test_sweep_task_reads_capacitance_at_the_lightest_load(monkeypatch, tmp_path
     tally = characterise.Tally()
     plan = characterise.sweep_plans(LATCH)["data"]
     points, charges, power = characterise.sweep_task(LATCH, fake_setting(), plan, tmp_path, tally)
-    assert sessions == [len(characterise.LOADS)] * len(characterise.SLEWS)
-    assert tally.runs == len(characterise.SLEWS) * len(characterise.LOADS)
+    assert sessions == [(tmp_path / "session", 25)]
+    assert (tally.runs, tally.sessions) == (25, 1)
     for i, slew in enumerate(characterise.SLEWS):
         for j, load in enumerate(characterise.LOADS):
             assert points[("D", "Q", True, i, j)] == characterise.Point(slew, load, 0.0)
@@ -462,28 +416,148 @@ def test_sweep_task_reads_capacitance_at_the_lightest_load(monkeypatch, tmp_path
 
 # The constraint task
 
-def test_constraint_task_covers_the_grid(monkeypatch, tmp_path):
-    print("setup and hold are searched at all four slew pairs, each next to the one before; a pulse at one")
+def scripted(name, rounds):
+    """A fake search that asks for rounds[k] runs in round k, checks that it gets its own waves back, and
+    returns "NAME done"."""
+    for at, count in enumerate(rounds):
+        runs = [characterise.Sequence(LATCH, [], 1.0 + at, 0.001) for _ in range(count)]
+        for k, run in enumerate(runs):
+            run.tag = f"{name}{at}.{k}"
+        waves = yield runs
+        assert waves == [f"waves of {run.tag}" for run in runs], name
+    return f"{name} done"
+
+
+@pytest.fixture
+def sessions(monkeypatch):
+    """The sessions run, as (folder name, run tags), with session() replaced by one that gives each run's tag
+    back as its waves."""
+    found = []
+
+    def fake_session(kind, setting, sequences, folder, title):
+        found.append((folder.name, [run.tag for run in sequences]))
+        return [f"waves of {run.tag}" for run in sequences]
+
+    monkeypatch.setattr(characterise, "session", fake_session)
+    return found
+
+
+def test_constraint_task_covers_the_grid(monkeypatch, tmp_path, sessions):
+    print("setup and hold are searched at all four slew pairs, each from the one before; a pulse at one")
     calls = []
 
-    def fake_point(*arguments, **options):
-        slews = next(argument for argument in arguments if isinstance(argument, dict) and set(argument) == {"CK", "D"})
-        calls.append(dict(slews))
+    def fake_point(kind, constraint, slews, vdd, before):
+        calls.append((constraint.kind, dict(slews), before))
+        yield from scripted(f"{constraint.kind}{len(calls)}", [1])
         return 10 * slews["CK"] + slews["D"]
 
-    monkeypatch.setattr(characterise, "search_point", fake_point)
+    monkeypatch.setattr(characterise, "point_runs", fake_point)
     setup = characterise.Constraint("setup", "setup_falling", 1, 1)
-    found = characterise.constraint_task(LATCH, fake_setting(), setup, tmp_path, characterise.Tally())
-    slews = characterise.CONSTRAINT_SLEWS
-    assert found == {(i, j): pytest.approx(10 * slews[i] + slews[j]) for i in range(2) for j in range(2)}
-    assert len(calls) == 4
-    for before, after in zip(calls, calls[1:]):
-        assert sum(before[pin] != after[pin] for pin in ("CK", "D")) == 1
-    calls.clear()
     pulse = characterise.Constraint("pulse", "min_pulse_width", 1, 1)
-    found = characterise.constraint_task(LATCH, fake_setting(), pulse, tmp_path, characterise.Tally())
-    assert found == {(0, 0): pytest.approx(11 * characterise.PULSE_SLEW)}
-    assert calls == [{"CK": characterise.PULSE_SLEW, "D": characterise.PULSE_SLEW}]
+    tally = characterise.Tally()
+    found = characterise.constraint_task(LATCH, fake_setting(), [setup, pulse], tmp_path, tally)
+    slews = characterise.CONSTRAINT_SLEWS
+    assert found[setup] == {(i, j): pytest.approx(10 * slews[i] + slews[j]) for i in range(2) for j in range(2)}
+    assert found[pulse] == {(0, 0): pytest.approx(11 * characterise.PULSE_SLEW)}
+    setups = [(slews, before) for kind, slews, before in calls if kind == "setup"]
+    assert len(setups) == 4 and setups[0][1] is None
+    for (slews, _), (following, before) in zip(setups, setups[1:]):
+        assert sum(slews[pin] != following[pin] for pin in ("CK", "D")) == 1
+        assert before == pytest.approx(10 * slews["CK"] + slews["D"])
+    assert [slews for kind, slews, _ in calls if kind == "pulse"] == [{"CK": characterise.PULSE_SLEW,
+                                                                       "D": characterise.PULSE_SLEW}]
+    print("the pulse's one run shares the first session with the setup search's")
+    assert [len(tags) for _, tags in sessions] == [2, 1, 1, 1] and tally.sessions == 4
+
+
+# Searches side by side
+
+# The answers and session sizes that the search gave before it became a generator
+BEFORE = [
+    (0.0371, (-0.15, 0.30), 8, True, 0.0380859375, [2] + [1] * 8),
+    (-0.0829, (-0.15, 0.30), 8, True, -0.08144531249999999, [2] + [1] * 8),
+    (0.2961, (-0.15, 0.30), 8, True, 0.296484375, [2] + [1] * 8),
+    (0.15, (-0.02, 0.02), 6, True, 0.15000000000000002, [2] * 5 + [1] * 6),
+    (-0.13, (-0.02, 0.02), 6, True, -0.13, [2] * 4 + [1] * 6),
+    (0.0523, (0.03, 0.07), 5, False, 0.052500000000000005, [1] * 5),
+    (0.0811, (0.03, 0.07), 5, False, 0.08125000000000002, [1] * 6 + [2] + [1] * 5),
+    (0.0187, (0.03, 0.07), 5, False, 0.018749999999999996, [1] * 6 + [2] + [1] * 5),
+    (0.07, (0.03, 0.07), 5, False, 0.07, [1] * 6),
+]
+
+
+@pytest.mark.parametrize("threshold, bracket, steps, ends, answer, sizes", BEFORE)
+def test_search_gives_the_answers_it_gave_before(threshold, bracket, steps, ends, answer, sizes):
+    print(f"edge {threshold} ns from {bracket} in {steps} steps: {answer} ns after {len(sizes)} sessions")
+    calls = []
+    assert characterise.search(fake(threshold, calls), bracket, steps, ends) == answer
+    assert [len(values) for values in calls] == sizes
+
+    # Drive the generator by hand
+    asked, steps_left = [], characterise.searching(bracket, steps, ends)
+    with pytest.raises(StopIteration) as stop:
+        values = next(steps_left)
+        while True:
+            asked.append(values)
+            values = steps_left.send([value >= threshold for value in values])
+    assert stop.value.value == answer and asked == calls
+
+
+@pytest.mark.parametrize("order", ["abc", "cba"])
+def test_lockstep_shares_sessions_and_hands_each_search_its_own_waves(tmp_path, sessions, order):
+    rounds = {"a": [2, 1], "b": [1, 3, 1, 2], "c": []}
+    print(f"searches {', '.join(order)} asking for {rounds} runs; c asks for none, a ends after two rounds")
+    tally = characterise.Tally()
+    searches = {name: scripted(name, rounds[name]) for name in order}
+    found = characterise.lockstep(LATCH, fake_setting(), searches, tmp_path, tally)
+    assert found == {name: f"{name} done" for name in order}
+    expected = [[f"{name}{at}.{k}" for name in order if at < len(rounds[name]) for k in range(rounds[name][at])]
+                for at in range(4)]
+    for folder, tags in sessions:
+        print(f"  {folder}: {' '.join(tags)}")
+    assert sessions == [(f"session{at}", tags) for at, tags in enumerate(expected, 1)]
+    assert (tally.sessions, tally.runs) == (4, 10)
+    assert tally.nanoseconds == pytest.approx(2 * 1 + 1 * 2 + 1 * 1 + 3 * 2 + 1 * 3 + 2 * 4)
+
+
+def test_search_that_raises_stops_its_task(monkeypatch, tmp_path, sessions):
+    print("a search that fails in its second round fails the task with its own error, and no session follows")
+
+    def failing():
+        yield from scripted("hold", [1, 1])
+        raise characterise.MeasureError("no bracket in this test")
+
+    def fake_runs(kind, constraint, vdd):
+        return failing() if constraint.kind == "hold" else scripted("setup", [1] * 5)
+
+    monkeypatch.setattr(characterise, "constraint_runs", fake_runs)
+    chosen = [characterise.Constraint("setup", "setup_falling", 1, 1), characterise.Constraint("hold", "hold_falling", 1, 0)]
+    task = characterise.Task("mcml_latch", "typ", characterise.SEARCHES,
+                             (characterise.constraint_task, LATCH, fake_setting(), chosen, tmp_path))
+    characterise.perform(task)
+    print(f"  {task.error}")
+    assert task.error == "no bracket in this test" and task.result is None
+    assert len(sessions) == 2 and task.tally.sessions == 2
+
+
+def test_tasks_put_the_flip_flop_searches_first(tmp_path):
+    settings = [fake_setting("typ"), fake_setting("slow")]
+    cells = ["mcml_latch", "mcml_latch_split", "mcml_msff"]
+    found = characterise.tasks(settings, cells, tmp_path)
+    for task in found:
+        print(f"  {task.corner:5} {task.cell:17} {task.name}")
+    assert (found[0].cell, found[0].corner, found[0].name) == ("mcml_msff", "typ", characterise.SEARCHES)
+    searches = [task for task in found if task.name == characterise.SEARCHES]
+    assert sorted((task.cell, task.corner) for task in searches) == sorted(
+        (cell, setting.corner) for cell in cells for setting in settings)
+    assert found[:len(searches)] == searches
+    for task in searches:
+        function, kind, setting, chosen, folder = task.work
+        assert function is characterise.constraint_task and kind.cell == task.cell and setting.corner == task.corner
+        assert chosen == characterise.constraints(kind)
+        assert folder == tmp_path / task.corner / task.cell / characterise.SEARCHES
+    sweeps = sum(len(characterise.sweep_plans(characterise.KINDS[cell])) for cell in cells) * len(settings)
+    assert len(found) == len(searches) + sweeps
 
 
 # Races
@@ -550,7 +624,7 @@ def arc_points(kind):
 
 def state_power(kind, vdd):
     """Unequal supply power in each state, near VDD x 200 uA for each latch."""
-    return {state: vdd * characterise.TAIL_CURRENT * kind.latches * (1 + 0.01 * at)
+    return {state: vdd * spice.TAIL_CURRENT * kind.latches * (1 + 0.01 * at)
             for at, state in enumerate(sorted(characterise.states(kind)))}
 
 
@@ -695,18 +769,19 @@ def no_ngspice(monkeypatch):
         tally.count([characterise.Sequence(kind, [], 1.0, 0.001)])
         return arc_points(kind), input_charges(), state_power(kind, setting.vdd)
 
-    def fake_constraint(kind, setting, constraint, folder, tally):
-        done.append((setting.corner, kind.cell, constraint))
-        return searches_of(kind)[constraint]
+    def fake_constraints(kind, setting, chosen, folder, tally):
+        done.append((setting.corner, kind.cell, characterise.SEARCHES))
+        assert chosen == characterise.constraints(kind)
+        return {constraint: searches_of(kind)[constraint] for constraint in chosen}
 
     def never(*arguments, **options):
         raise AssertionError("ngspice must not run in this test")
 
     monkeypatch.setattr(characterise, "netlists", lambda cells: {cell: Path(f"/nowhere/{cell}.spice") for cell in cells})
-    monkeypatch.setattr(characterise.margins, "tools", lambda: ("ngspice", Path("/nowhere/models"), []))
+    monkeypatch.setattr(characterise.spice, "tools", lambda: ("ngspice", Path("/nowhere/models"), []))
     monkeypatch.setattr(characterise, "session", never)
     monkeypatch.setattr(characterise, "sweep_task", fake_sweep)
-    monkeypatch.setattr(characterise, "constraint_task", fake_constraint)
+    monkeypatch.setattr(characterise, "constraint_task", fake_constraints)
     return done
 
 
@@ -729,7 +804,7 @@ def test_main_covers_every_corner_by_default(no_ngspice, tmp_path):
         print(f"  {name}.lib: {len(library.all('cell'))} cells")
     for cell in cells:
         kind = characterise.KINDS[cell]
-        tasks = len(characterise.constraints(kind)) + len(characterise.sweep_plans(kind))
+        tasks = 1 + len(characterise.sweep_plans(kind))
         for corner in VDD:
             assert sum(1 for done in no_ngspice if done[:2] == (corner, cell)) == tasks
     budget = (tmp_path / characterise.RESULTS).read_text()
@@ -741,16 +816,16 @@ def test_main_keeps_to_the_corners_named(no_ngspice, tmp_path):
     characterise.main(["mcml_latch"], ["fast", "fast"], 1, tmp_path)
     assert [path.name for path in tmp_path.glob("*.lib*")] == [f"{liberty.library_name('fast', 1.32, -40)}.lib"]
     assert {done[0] for done in no_ngspice} == {"fast"}
-    assert len(no_ngspice) == len(characterise.constraints(LATCH)) + len(characterise.sweep_plans(LATCH))
+    assert len(no_ngspice) == 1 + len(characterise.sweep_plans(LATCH))
 
 
 def test_main_stops_on_a_failed_task(no_ngspice, monkeypatch, tmp_path, capsys):
     print("one failed task stops main after the others, with the failure reported and no Liberty left behind")
 
-    def failing(kind, setting, constraint, folder, tally):
-        if setting.corner == "slow" and constraint.kind == "hold":
+    def failing(kind, setting, chosen, folder, tally):
+        if setting.corner == "slow":
             raise characterise.MeasureError("no bracket in this test")
-        return searches_of(kind)[constraint]
+        return {constraint: searches_of(kind)[constraint] for constraint in chosen}
 
     monkeypatch.setattr(characterise, "constraint_task", failing)
     stale = tmp_path / f"{liberty.library_name('typ', 1.2, 25)}.lib"

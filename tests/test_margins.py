@@ -5,10 +5,10 @@ import re
 
 import pytest
 
-from axmel import cdl, cli, margins
+from axmel import cdl, cli, margins, spice
 
-TYP = margins.read_corners()["typ"]
-FAST = margins.read_corners()["fast"]
+TYP = spice.read_corners()["typ"]
+FAST = spice.read_corners()["fast"]
 
 
 @pytest.fixture
@@ -33,13 +33,13 @@ def with_margin(text, bench, kind, where, margin):
     """The readings with one figure set to a margin in volts, through vdss or vth."""
     check = next(check for check in bench.checks
                  if check.kind == kind and f"{check.state} {check.latch.where(check.device)}" == where)
-    found = margins.point(margins.parse(text, []), check.latch, check.device)
+    found = margins.point(spice.parse(text, []), check.latch, check.device)
     name, value = ("vdss", found.vds - margin) if kind == "saturation" else ("vth", found.vgs + margin)
     return replaced(text, check.latch.parameter(check.device, name), f"{value:.9e}")
 
 
 def judged(text, bench):
-    result = margins.judge(bench, margins.parse(text, bench.names()))
+    result = margins.judge(bench, spice.parse(text, bench.names()))
     print(result.saturation, result.off)
     return result
 
@@ -101,59 +101,6 @@ def test_schematic_without_clock_switch_fails(cases):
         margins.plan("margins_noclk1", TYP, cases)
 
 
-def test_missing_reading_fails(canned, bench):
-    text = "\n".join(line for line in canned.splitlines() if not line.startswith("@n.xck0d0.xmclk0.nsg13_lv_nmos[vth]"))
-    with pytest.raises(margins.MarginError, match=r"no reading of @n\.xck0d0\.xmclk0\.nsg13_lv_nmos\[vth\]"):
-        margins.parse(text, bench.names())
-
-
-def test_garbled_line_fails(cases, bench):
-    with pytest.raises(margins.MarginError, match=r"margins_garbled\.txt:21: unparsed line"):
-        margins.parse((cases / "margins_garbled.txt").read_text(), bench.names(), cases / "margins_garbled.txt")
-
-
-def test_garbled_value_fails(canned, bench):
-    text = replaced(canned, margins.voltage("xck1d1.nt"), "4.604302e-0l")
-    with pytest.raises(margins.MarginError, match=r":\d+: unparsed line"):
-        margins.parse(text, bench.names())
-
-
-def test_reading_given_twice_fails(canned, bench):
-    first = canned.splitlines()[0]
-    with pytest.raises(margins.MarginError, match=rf":{len(canned.splitlines()) + 1}: {re.escape(first.split()[0])} "
-                       "read twice"):
-        margins.parse(canned + first + "\n", bench.names())
-
-
-def test_empty_output_fails(cases, bench):
-    with pytest.raises(margins.MarginError, match="no readings"):
-        margins.parse((cases / "margins_empty.txt").read_text(), bench.names())
-
-
-def test_nan_fails(canned, bench):
-    text = replaced(canned, "@n.xck1d1.xmtail.nsg13_lv_nmos[vdss]", "nan")
-    with pytest.raises(margins.MarginError, match=r"vdss\] is nan"):
-        margins.parse(text, bench.names())
-
-
-def test_clean_log_passes(cases):
-    margins.check_log((cases / "margins_latch_log.txt").read_text())
-
-
-@pytest.mark.parametrize("lines", [None, 10])
-def test_error_line_fails(cases, lines):
-    # ngspice prints its first error after a carriage return on a progress line, so the log is also cut there
-    text = "\n".join((cases / "margins_error_log.txt").read_bytes().decode().split("\n")[:lines])
-    print(repr(text.split("\n")[-1]))
-    with pytest.raises(margins.MarginError, match="Error: no such device or model name n.xck1d1.xmclk1"):
-        margins.check_log(text)
-
-
-def test_empty_log_fails(cases):
-    with pytest.raises(margins.MarginError, match="empty log"):
-        margins.check_log((cases / "margins_empty.txt").read_text())
-
-
 def test_copy_in_the_wrong_state_fails(canned, bench):
     text = canned
     for net, value in (("ck0d0_q", "8.0e-01"), ("ck0d0_qb", "1.2e+00")):
@@ -170,7 +117,7 @@ def test_copy_in_the_wrong_state_fails(canned, bench):
     ("ck0d0_qb", -0.0011, False),
 ])
 def test_output_still_moving_fails(canned, bench, net, step, settled):
-    final = margins.parse(canned, [])[margins.voltage(net)]
+    final = spice.parse(canned, [])[margins.voltage(net)]
     text = replaced(canned, margins.earlier(net), f"{final - step:.9e}")
     print(net, "moved by", step)
     if settled:
@@ -195,27 +142,14 @@ def test_failed_run_fails_the_report():
     assert margins.report([margins.Result("margins_latch", "typ", error="no readings")], set()) == 1
 
 
-def test_missing_kit_or_ngspice_fails(monkeypatch, tmp_path):
-    monkeypatch.delenv("PDK_ROOT", raising=False)
-    with pytest.raises(margins.InputError, match="PDK_ROOT is not set"):
-        margins.tools()
-    monkeypatch.setenv("PATH", str(tmp_path))
-    with pytest.raises(margins.MarginError, match="ngspice is not on the PATH"):
-        margins.tools()
-
-
-@pytest.mark.parametrize("script, message", [
-    ("sleep 5", "ran past the 0.5 s crash guard"),
-    ("echo Circuit: stopped; exit 1", "ngspice exited with 1"),
-])
-def test_stopped_ngspice_fails(tmp_path, monkeypatch, bench, script, message):
+def test_run_past_the_crash_guard_is_an_error_result(tmp_path, monkeypatch, bench):
     ngspice = tmp_path / "ngspice"
-    ngspice.write_text(f"#!/bin/sh\n{script}\n")
+    ngspice.write_text("#!/bin/sh\nexec sleep 5\n")
     ngspice.chmod(0o755)
     monkeypatch.setattr(margins, "TIMEOUT", 0.5)
     result = margins.simulate(bench, tmp_path / "run", str(ngspice), tmp_path, [])
     print(result.error)
-    assert message in result.error
+    assert "ran past the 0.5 s crash guard" in result.error
     assert margins.verdict(result, set()) == "ERROR"
 
 
@@ -228,7 +162,7 @@ def test_every_latch_and_flip_flop_is_benched():
 
 def test_flip_flop_runs_in_ngspice(tmp_path):
     bench = margins.plan("mcml_msff", TYP)
-    result = margins.simulate(bench, tmp_path, *margins.tools())
+    result = margins.simulate(bench, tmp_path, *spice.tools())
     print(result)
     assert not result.error, result.error
     assert [note.split()[:2] for note in result.notes] == [[state.name, latch] for state in margins.STATES
@@ -238,9 +172,9 @@ def test_flip_flop_runs_in_ngspice(tmp_path):
 
 def test_readings_match_a_hand_calculation(tmp_path):
     bench = margins.plan("mcml_latch", TYP)
-    result = margins.simulate(bench, tmp_path, *margins.tools())
+    result = margins.simulate(bench, tmp_path, *spice.tools())
     assert not result.error, result.error
-    readings = margins.parse((tmp_path / margins.OUTPUT).read_text(), bench.names())
+    readings = spice.parse((tmp_path / margins.OUTPUT).read_text(), bench.names())
 
     # Square law: VGS - VTH = 2 ID / gm, and VDSAT is about the same. Measured at typ on the conducting data
     # device, VTH 499 mV against 477 mV by hand and VDSAT 209 mV against 218 mV, and on the tail VTH 353 mV
@@ -258,57 +192,14 @@ def test_readings_match_a_hand_calculation(tmp_path):
         assert found.vdss == pytest.approx(overdrive, rel=0.15)
 
 
-def test_corners_come_from_the_specification():
-    found = margins.read_corners()
-    print(found)
-    assert found == {"typ": margins.Corner("typ", "mos_tt", "res_typ", "cap_typ", 1.2, 25),
-                     "slow": margins.Corner("slow", "mos_ss", "res_wcs", "cap_wcs", 1.08, 125),
-                     "fast": margins.Corner("fast", "mos_ff", "res_bcs", "cap_bcs", 1.32, -40)}
-
-
-@pytest.mark.parametrize("text, says", [
-    ('[[corner]]\nname = "odd"\nprocess = "xx"\nvdd = 1.2\ntemp = 25\n', "process xx"),
-    ('[[corner]]\nname = "odd"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\nres = "high"\n', "res high"),
-    ('[[corner]]\nname = "odd"\nprocess = "tt"\ntemp = 25\n', "lacks or garbles 'vdd'"),
-    ('[[corner]]\nname = "odd"\nprocess = "tt"\nvdd = "low"\ntemp = 25\n', "lacks or garbles"),
-    ('kind = "cells"\n', "no corner"),
-    ('[[corner]\nname = ', "Expected"),
-])
-def test_bad_corners_fail(tmp_path, text, says):
-    path = tmp_path / "limits.toml"
-    path.write_text(text)
-    with pytest.raises(margins.MarginError, match=says):
-        margins.read_corners(path)
-
-
-def test_missing_limits_fail(tmp_path):
-    with pytest.raises(margins.MarginError, match="No such file"):
-        margins.read_corners(tmp_path / "none.toml")
-
-
 def test_narrow_hold_pair_is_judged(cases, tmp_path):
     # With a 6 um hold pair and 8 um clock switches, a plain operating point put the copy that holds Q low
     # against D high in its other stable state at typ, though a transient from the stored state holds it
     bench = margins.plan("margins_narrow_hold", TYP, cases)
-    result = margins.simulate(bench, tmp_path, *margins.tools())
+    result = margins.simulate(bench, tmp_path, *spice.tools())
     print(result.error or result.notes)
     assert not result.error
     assert margins.verdict(result, set()) == "pass"
-
-
-def test_mirror_copies_the_conventional_tail(tmp_path):
-    tail = cdl.read(margins.CELLS / "mcml_latch.cdl", "mcml_latch").device("XMTAIL")
-    line = margins.mirror(margins.reference_tail(), 2)
-    print(line)
-    assert line == (f"XMREF vbn vbn vss vss sg13_lv_nmos w={tail.size('w'):g}u l={tail.size('l'):g}u "
-                    f"ng={tail.count('ng')} m={2 * tail.count('m')}")
-    with pytest.raises(cdl.CdlError):
-        margins.reference_tail(tmp_path / "mcml_latch.cdl")
-    text = (margins.CELLS / "mcml_latch.cdl").read_text()
-    (tmp_path / "mcml_latch.cdl").write_text(text.replace("XMTAIL nt VBN VSS VSS sg13_lv_nmos",
-                                                         "XMTAIL nt VBN VSS VSS sg13_lv_pmos"))
-    with pytest.raises(margins.MarginError, match="XMTAIL of mcml_latch is sg13_lv_pmos"):
-        margins.reference_tail(tmp_path / "mcml_latch.cdl")
 
 
 def scratch(folder, cell, *renames):
@@ -344,7 +235,7 @@ def test_folder_without_a_benchable_cell_fails(tmp_path, capsys, cells):
 
 
 def test_library_plans_every_latch_kind_and_the_flip_flop(capsys):
-    corners = list(margins.read_corners().values())
+    corners = list(spice.read_corners().values())
     benches = margins.plan_runs(margins.chosen(None), corners)
     printed = capsys.readouterr().out
     planned = {(bench.cell, bench.corner.name) for bench in benches}
@@ -359,7 +250,7 @@ def test_library_plans_every_latch_kind_and_the_flip_flop(capsys):
 @pytest.mark.parametrize("corner, share, resistance, swing, current", [
     (FAST, 1 / 3, 1778.5, 0.440, 247.40e-6),
     (TYP, 0.3333, 2000.0, 0.39996, 199.98e-6),
-    (margins.read_corners()["slow"], 0.32, 2179.0, 0.3456, 158.61e-6),
+    (spice.read_corners()["slow"], 0.32, 2179.0, 0.3456, 158.61e-6),
 ])
 def test_reference_current_by_hand(corner, share, resistance, swing, current):
     bias = margins.study_bias(corner, share, resistance)
@@ -395,26 +286,26 @@ def test_canned_load_reading(cases):
     assert resistance == pytest.approx(0.44 / 2.47379e-4)
 
 
-@pytest.mark.parametrize("text, says", [
-    ("i(vswing) = -2.47379e-0A\n", "unparsed line"),
-    ("i(vswing) -2.47379e-04\n", "unparsed line"),
-    ("i(vswing) = nan\n", "is nan"),
-    ("", "no readings"),
-    ("v(out) = 8.8e-01\n", r"no reading of i\(vswing\)"),
-    ("i(vswing) = 2.47379e-04\n", "no current runs from VDD"),
-    ("i(vswing) = 0.0\n", "no current runs from VDD"),
+@pytest.mark.parametrize("text, error, says", [
+    ("i(vswing) = -2.47379e-0A\n", spice.SpiceError, "unparsed line"),
+    ("i(vswing) -2.47379e-04\n", spice.SpiceError, "unparsed line"),
+    ("i(vswing) = nan\n", spice.SpiceError, "is nan"),
+    ("", spice.SpiceError, "no readings"),
+    ("v(out) = 8.8e-01\n", spice.SpiceError, r"no reading of i\(vswing\)"),
+    ("i(vswing) = 2.47379e-04\n", margins.MarginError, "no current runs from VDD"),
+    ("i(vswing) = 0.0\n", margins.MarginError, "no current runs from VDD"),
 ])
-def test_bad_load_reading_fails(text, says):
+def test_bad_load_reading_fails(text, error, says):
     print(repr(text))
-    with pytest.raises(margins.MarginError, match=says):
+    with pytest.raises(error, match=says):
         margins.read_resistance(text, 0.44)
 
 
 def test_load_resistance_in_ngspice(tmp_path):
     # By hand from the kit's rppd: its sheet resistance over l / (w + 6 nm), and 35 ohm um over w at each end
     sheet = {"typ": 260.0, "slow": 286.0, "fast": 234.0}
-    tools = margins.tools()
-    for name, corner in margins.read_corners().items():
+    tools = spice.tools()
+    for name, corner in spice.read_corners().items():
         bias = margins.measure_load(corner, 0.3333, tmp_path / name, *tools)
         hand = sheet[name] * 3.6 / 0.506 + 2 * 35 / 0.5
         print(f"{name}: {bias.resistance:.1f} ohm, by hand {hand:.1f} ohm, tail {bias.current * 1e6:.1f} uA")

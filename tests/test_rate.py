@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from axmel import cdl, cli, margins, rate
+from axmel import cdl, cli, rate, spice
 
 VDD = 1.2
 GHZ = 1.0
@@ -321,61 +321,6 @@ def test_benches_import_no_layout_package():
         assert completed.returncode == 0
 
 
-# Input
-
-def test_output_reads(cases):
-    waves = rate.read_waves(cases / "rate_waves.txt", ["v(q2)", "v(qb2)", rate.SUPPLY, rate.CLOCK])
-    print({name: values[0] for name, values in waves.items()})
-    assert len(waves["time"]) == 4
-    assert waves["v(qb2)"][1] == pytest.approx(1.16603073)
-
-
-@pytest.mark.parametrize("name, message", [
-    ("rate_missing.txt", "No such file"),
-    ("rate_waves_garbled.txt", r"rate_waves_garbled\.txt:3: unparsed line"),
-    ("rate_waves_truncated.txt", r"rate_waves_truncated\.txt:5: unparsed line"),
-    ("rate_empty.txt", "empty"),
-])
-def test_bad_output_fails(cases, name, message):
-    with pytest.raises(rate.RateError, match=message) as caught:
-        rate.read_waves(cases / name, ["v(q2)", "v(qb2)", rate.SUPPLY, rate.CLOCK])
-    print(caught.value)
-
-
-def test_output_cut_within_a_number_fails(cases, tmp_path):
-    path = tmp_path / "waves.txt"
-    path.write_text((cases / "rate_waves.txt").read_text().rstrip()[:-6])
-    with pytest.raises(rate.RateError, match=r"waves\.txt:5: cut off") as caught:
-        rate.read_waves(path, ["v(q2)", "v(qb2)", rate.SUPPLY, rate.CLOCK])
-    print(caught.value)
-
-
-@pytest.mark.parametrize("script, message", [
-    ("sleep 5", "ran past the 0.5 s crash guard"),
-    ("echo Circuit: stopped; exit 1", "ngspice exited with 1"),
-    ("echo Error: unknown subckt", "Error: unknown subckt"),
-    ("true", "empty log"),
-    ("echo Circuit: done", r"waves\.txt: No such file"),
-])
-def test_stopped_ngspice_fails(tmp_path, monkeypatch, script, message):
-    ngspice = tmp_path / "ngspice"
-    ngspice.write_text(f"#!/bin/sh\n{script}\n")
-    ngspice.chmod(0o755)
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt mcml_latch D DB CK CKB Q QB VBN VDD VSS\n.ends\n")
-    setting = rate.Setting("typ", VDD, [], {"latch": [netlist]}, tmp_path, str(ngspice), [])
-    monkeypatch.setattr(rate, "TIMEOUT", 0.5)
-    with pytest.raises(rate.RateError, match=message) as caught:
-        rate.simulate(rate.UNITS["latch"], setting, GHZ, tmp_path / "run")
-    print(caught.value)
-
-
-def test_error_line_in_the_log_fails(cases):
-    with pytest.raises(rate.RateError, match="Error: unknown subckt") as caught:
-        rate.check_log((cases / "rate_error_log.txt").read_text())
-    print(caught.value)
-
-
 # Deck
 
 def test_bias_follows_the_tail_and_ports_go_by_name(cases, tmp_path):
@@ -393,7 +338,7 @@ def test_missing_port_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt mcml_latch D DB CK CKB Q QB VDD VSS\n.ends\n")
     setting = rate.Setting("typ", VDD, [], {"latch": [netlist]}, tmp_path, "ngspice", [])
-    with pytest.raises(rate.RateError, match="mcml_latch has ports D DB CK CKB Q QB VDD VSS"):
+    with pytest.raises(spice.SpiceError, match="mcml_latch has ports D DB CK CKB Q QB VDD VSS"):
         rate.deck(rate.UNITS["latch"], setting, GHZ)
 
 
@@ -404,23 +349,16 @@ def test_kit_cells_missing_from_the_extraction_fail(tmp_path):
                    "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
     setting = rate.signoff_setting(environment, ("ngspice", None, []))
     assert setting.netlists["kit"] == [netlist.resolve()]
-    with pytest.raises(rate.RateError, match="no .subckt sg13g2_dfrbpq_1") as caught:
+    with pytest.raises(spice.SpiceError, match="no .subckt sg13g2_dfrbpq_1") as caught:
         rate.deck(rate.UNITS["kit"], setting, GHZ)
     print(caught.value)
 
 
-@pytest.mark.parametrize("where, message", [
-    ("path", "signoff is not on the PATH"),
-    ("config", r"signoff extract signoff/nokit\.toml .* exited with"),
-])
-def test_kit_extraction_that_fails_stops_the_bench(monkeypatch, where, message):
-    if where == "path":
-        monkeypatch.setenv("PATH", "")
-    else:
-        monkeypatch.setattr(rate, "CONFIG", "signoff/nokit.toml")
+def test_kit_extraction_that_fails_stops_the_bench(monkeypatch):
+    monkeypatch.setenv("PATH", "")
     rate.kit_netlists.cache_clear()
     try:
-        with pytest.raises(rate.RateError, match=message) as caught:
+        with pytest.raises(spice.SpiceError, match="signoff is not on the PATH") as caught:
             rate.kit_netlists()
     finally:
         rate.kit_netlists.cache_clear()
@@ -494,8 +432,8 @@ def divides(folder, corner, models, osdi, ghz):
 
 
 def test_latch_divider_top_agrees_with_a_plain_transient(tmp_path):
-    ngspice, models, osdi = margins.tools()
-    corner = margins.read_corners()["typ"]
+    ngspice, models, osdi = spice.tools()
+    corner = spice.read_corners()["typ"]
     setting = rate.schematic_setting(corner, (ngspice, models, osdi))
     unit = rate.UNITS["latch"]
 
@@ -512,8 +450,8 @@ def test_latch_divider_top_agrees_with_a_plain_transient(tmp_path):
 
 
 def test_latch_divider_figures_agree_with_a_plain_transient(tmp_path):
-    ngspice, models, osdi = margins.tools()
-    corner = margins.read_corners()["typ"]
+    ngspice, models, osdi = spice.tools()
+    corner = spice.read_corners()["typ"]
     setting = rate.schematic_setting(corner, (ngspice, models, osdi))
     run = rate.simulate(rate.UNITS["latch"], setting, 2.0, tmp_path / "bench")
     found = plain_run(tmp_path / "plain", corner, models, osdi, 2.0)
@@ -528,12 +466,12 @@ def test_latch_divider_figures_agree_with_a_plain_transient(tmp_path):
 
 
 def test_kit_divides_at_one_gigahertz(tmp_path):
-    tools = margins.tools()
-    setting = rate.schematic_setting(margins.read_corners()["typ"], tools)
+    tools = spice.tools()
+    setting = rate.schematic_setting(spice.read_corners()["typ"], tools)
     text = rate.deck(rate.UNITS["kit"], setting, GHZ)
     for path in rate.kit_netlists():
         print("kit netlist", path)
-        assert path.parent == rate.EXTRACTED.resolve()
+        assert path.parent == spice.EXTRACTED.resolve()
         assert text.count(str(path)) == 1
     run = rate.simulate(rate.UNITS["kit"], setting, GHZ, tmp_path)
     print(f"{run.failure or 'pass'}: {run.supply_ma:.4f} mA, {run.clock_ff:.3f} fF, driver {run.driver_ma:.4f} mA")

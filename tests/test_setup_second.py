@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from axmel import liberty, margins, rate
+from axmel import liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = Path(__file__).parent / "cases" / "msff_setup_second.sp"
@@ -34,7 +34,7 @@ def liberty_setup(rising):
 
 def simulate(folder, netlist, rising, setup_ns, middle):
     """One race in its own folder; its measurements by name, in seconds and volts."""
-    ngspice, models, osdi = margins.tools()
+    ngspice, models, osdi = spice.tools()
     low, high = (LOW, HIGH) if rising else (HIGH, LOW)
     edges = {"q_edge": "rise", "qb_edge": "fall", "m_edge": "rise", "mb_edge": "fall"}
     if not rising:
@@ -84,7 +84,7 @@ def setup_edge(folder, netlist, rising):
 
 def test_setup_agrees_with_a_second_simulation(tmp_path):
     print("mcml_msff's setup at 20 ps and 1 fF: the committed typical Liberty against decks written apart")
-    netlist = rate.signoff_extract(["mcml_msff"])[0]
+    netlist = spice.signoff_extract(["mcml_msff"])[0]
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         found = dict(zip((True, False), pool.map(lambda rising: setup_edge(tmp_path / str(rising), netlist, rising),
                                                  (True, False))))

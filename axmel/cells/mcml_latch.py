@@ -3,7 +3,6 @@
 import klayout.db as db
 
 from axmel import cdl, draw, template
-from axmel.build import schematic
 from axmel.cells import mos
 
 NAME = "mcml_latch"
@@ -71,7 +70,7 @@ def tail_device(netlist):
 def draw_latch(name, feedback=None):
     """Draw a latch of the conventional plan. The split latch's hold tail takes the last fingers of the tail
     row, and feedback, when given, draws the fbclk latch's cross-coupled pair."""
-    netlist = schematic(name)
+    netlist = cdl.schematic(name)
     cell = draw.new_cell(name)
     draw.outline(cell, WIDTH)
     draw.rails(cell, WIDTH, bias_pins=("VBN",))

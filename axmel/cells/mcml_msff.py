@@ -2,8 +2,7 @@
 
 import klayout.db as db
 
-from axmel import draw, lef, template
-from axmel.build import schematic
+from axmel import cdl, draw, lef, template
 
 NAME = "mcml_msff"
 LATCH = "mcml_latch_fbclk"
@@ -32,7 +31,7 @@ def centre(box):
 
 
 def build(drawn):
-    check_schematic(schematic(NAME))
+    check_schematic(cdl.schematic(NAME))
     latch = drawn[LATCH].kdb_cell
     pins = {name: metals["Metal3"].bbox().to_dtype(template.DBU)
             for name, metals in lef.read_pins(latch.layout(), latch).items() if "Metal3" in metals}

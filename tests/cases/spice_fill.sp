@@ -1,0 +1,4 @@
+${title} for the template tests
+* ${count} lines below, one for each value
+${lines}
+.end

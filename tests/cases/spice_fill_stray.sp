@@ -1,0 +1,3 @@
+${title} for the template tests
+* costs $ 5 a line
+.end

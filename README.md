@@ -63,6 +63,8 @@ The times of `axmel build block`, `axmel lib`, `axmel margins`, `axmel check wid
 
 `.venv/bin/python scripts/latch_sweep.py` reruns the search that sized the latches: the margin bench and the rate bench's latch divider on 90 candidate schematics, about 9 minutes on 8 cores (doc/circuits.rst, section Toggle rate).
 
+Every bench reaches ngspice through axmel/spice.py, which fills the deck templates in benches/ and runs each deck in a folder of its own with one thread. The folder keeps the deck and a .spiceinit that loads the kit's OSDI models, so you can run a deck again by hand there with `ngspice -b`, for example `cd build/lib/work/typ/mcml_latch/constraints/session3 && ngspice -b session.sp`. The margins write build/margins/CELL/CORNER/margins.sp, the rate bench build/rate/UNIT/CORNER/CLOCK/rate.sp, and the characteriser build/lib/work/CORNER/CELL/TASK/sessionN/session.sp.
+
 `signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner. `axmel sim mcml_msff --corner typ` runs it at one corner while you work.
 
 `axmel --help`, `axmel check lvs`, `axmel sim`, `axmel margins`, `axmel rate`, `axmel lib` and `axmel specify` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file, an open pin of the block) gives a one-line error and exit status 2. A command that fails leaves no GDS, LEF, Liberty, Verilog model or routed block that a later step could take as good.
@@ -73,7 +75,8 @@ The committed LEF in lef/ must equal the LEF that the build writes, which signof
 
 | Path | Holds |
 | --- | --- |
-| axmel/ | the package: template, kit access, CDL reader, cell generators, LEF writer, supply current, routed block, wide-metal spacing, operating margins, rate bench, characteriser, Liberty writer, Verilog timing, bench runs through signoff, command line |
+| axmel/ | the package: template, kit access, CDL reader with the schematic lookup, cell generators, LEF writer, supply current, routed block, wide-metal spacing, the ngspice layer (spice.py), operating margins, rate bench, characteriser, Liberty writer, Verilog timing, bench runs through signoff, command line |
+| benches/ | the SPICE deck templates of the operating margins, the rate bench and the characteriser, each with its title line, filled by its bench module |
 | cells/ | CDL schematics and Verilog models, whose specify blocks `axmel specify` writes |
 | lef/ | committed LEF, each with a line naming the command that wrote it |
 | lib/ | committed Liberty of the typ, slow and fast corners, written by `make lib` |
