@@ -291,11 +291,13 @@ tests/test_characterise.py holds the project's own checks of the figures:
 * Each internal energy table falls from the lightest to the heaviest load by
   half the added load times VDD squared, within 5%. The committed tables
   agree within 0.5%.
-* The measurements themselves: a crossing just inside and just outside a
-  waveform's range, the greatest of unequal values in both orders, a
-  garbled, cut, short or missing ngspice output, a pulse shorter than its
-  ramps, the bisection and its moved brackets, and the pass rules at their
-  bounds.
+* The measurements themselves, in tests/test_spice.py: a crossing just
+  inside and just outside a waveform's range, the greatest of unequal values
+  in both orders, and a garbled, cut, short or missing ngspice output. In
+  tests/test_characterise.py: a pulse shorter than its ramps, the bisection
+  and its moved brackets with the answers it gave before it shared sessions,
+  the searches side by side (each gets its own waves back, in both orders of
+  the searches), and the pass rules at their bounds.
 * The measurement chain, with no ngspice: two trimmed runs of mcml_latch's
   data sweep (tests/cases/characterise_sweep_light.txt and _heavy.txt) read
   by read_sweep, the input capacitance taken at the lightest load, the load
@@ -313,16 +315,27 @@ tests/test_characterise.py holds the project's own checks of the figures:
 Count budget
 ------------
 
-Each task (one sweep, or one constraint at all its grid points) runs in a
-folder of its own under build/lib/work, one ngspice process at a time with one
-thread. The counts are fixed: a search has a fixed number of steps, and each
-run has a fixed length. Only a neighbour's bracket that misses adds runs.
+Each task runs in a folder of its own under build/lib/work, one ngspice
+process at a time with one thread. A sweep is one task and one session: its
+25 grid points are 25 transients of one deck, each with its sources and
+loads set by ``alter``. The constraint searches of a cell at a corner (six
+for a latch, eight for mcml_msff) are one task and run side by side. Each
+session holds the next runs of every search that has not finished, so the
+searches share the start of each session, and each search still sees its
+own verdicts in its own order. A run's deck does not depend on the runs that
+share its session, so this gives the same runs and the same figures as a
+session for each step of each search. The Liberty files written both ways
+at all three corners were equal byte for byte.
+
+The counts are fixed: a search has a fixed number of steps, and each run has
+a fixed length. Only a neighbour's bracket that misses adds runs.
 build/lib/characterisation.txt gives the counts and times of each run of
-``axmel lib``. The table is from the run of 2026-12-20 that wrote the
-committed files, on 8 workers with the machine otherwise idle. Task seconds
-are the wall times of the cell's tasks, summed, which is their core time
-while no task waits for a core. ``axmel lib`` runs as many tasks at a time as
-the CPUs it may run on.
+``axmel lib``. The table is from the run at 477e0ac on 2026-12-20, on 8
+workers with the machine otherwise idle, which wrote Liberty equal to the
+committed files. Task seconds are the wall times of the cell's tasks,
+summed, which is their core time while no task waits for a core. ``axmel
+lib`` runs as many tasks at a time as the CPUs it may run on, the searches
+first, because they take longest.
 
 .. list-table::
    :header-rows: 1
@@ -335,40 +348,68 @@ the CPUs it may run on.
    * - mcml_latch
      - 188 to 213
      - 780 to 828 ns
-     - 124 to 146
-     - 74 to 84
+     - 26 to 40
+     - 43 to 52
    * - mcml_latch_split
      - 188
      - 780 ns
-     - 124
-     - 73 to 83
+     - 26
+     - 42 to 45
    * - mcml_latch_fbclk
      - 188 to 220
      - 780 to 846 ns
-     - 124 to 152
-     - 67 to 88
+     - 26 to 40
+     - 44 to 52
    * - mcml_msff
      - 235
      - 1,497 ns
-     - 147
-     - 166 to 213
+     - 27
+     - 136 to 146
    * - All, three corners
      - 2,454
      - 11,628 ns
-     - 1,607
-     - 1,252
+     - 343
+     - 832
 
 With no moved bracket a latch makes 50 sweep runs (two sweeps of 25 grid
 points) and 138 search runs at each corner, and mcml_msff 75 and 160. At
-fast, one constraint each of mcml_latch and mcml_latch_fbclk moved a bracket.
-Counted with the extracted netlists' fingers (30 to 32 MOSFETs for a latch,
-64 for mcml_msff), the step simulates about 510,000 MOSFET-ns, about
-0.0025 core seconds each with the 20 ps step limit.
+fast, one constraint each of mcml_latch and mcml_latch_fbclk moved a bracket,
+which adds sessions to that cell's searches. Counted with the extracted
+netlists' fingers (30 to 32 MOSFETs for a latch, 64 for mcml_msff), the step
+simulates about 510,000 MOSFET-ns.
 
-A session costs about 0.31 s to start, most of it loading the kit's models.
-Measured with ``farm-bench`` on one core, a latch's race run adds 0.10 s, a
-latch sweep run 0.16 s, a race run of mcml_msff 0.72 s and a sweep run of
-mcml_msff 1.2 s. The step took 172 s of wall time on 8 workers. That is
-inside the architecture's budget of 2,500 short runs and 8 minutes on 8 cores
-for the build, extraction and characterisation. doc/design_review.rst,
-section CI time, gives the whole run on 8 cores and on 2.
+A session costs about 0.18 s to start for a latch and 0.29 s for mcml_msff,
+most of it reading the kit's model sections. A latch's race run adds about
+0.11 s, and one of mcml_msff about 0.42 s, measured on one idle core with
+``taskset``. The table below compares the step before the searches shared
+their sessions (b137895) and after (477e0ac), each run alone in a built tree
+with the machine otherwise idle, on 8 workers and on 2 under ``taskset -c
+0,1``. All four runs wrote the same Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Sessions
+     - Task seconds
+     - Wall time
+   * - Before, 8 workers
+     - 1,607
+     - 1,123
+     - 155 s
+   * - After, 8 workers
+     - 343
+     - 832
+     - 109 s
+   * - Before, 2 workers
+     - 1,607
+     - 1,274
+     - 653 s
+   * - After, 2 workers
+     - 343
+     - 788
+     - 403 s
+
+mcml_msff now takes more than half of the task seconds, and its race runs,
+not the session starts, take most of that. doc/design_review.rst, section
+CI time, gives the whole run on 8 cores and on 2.

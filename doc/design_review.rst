@@ -150,9 +150,9 @@ R10, with the severity given there.
      - ``axmel margins``, run by ``make test`` as a gate, on the schematic of
        every cell with a clock switch at typ, slow and fast. Its tests in
        tests/test_margins.py cover a margin just past each limit, the worst
-       picked in both orders, a missing device and unparsed ngspice output,
-       and compare its VDSAT and VTH readings with a hand calculation from
-       the drain current. The least margins of its run on 2026-12-20 are in
+       picked in both orders and a missing device, and compare its VDSAT and
+       VTH readings with a hand calculation from the drain current.
+       Unparsed ngspice output fails in tests/test_spice.py. The least margins of its run on 2026-12-20 are in
        the table below. The figures of every cell and corner are in
        doc/circuits.rst, section Operating margins.
 
@@ -577,8 +577,9 @@ still to come, and their rows are on the pending list.
        push CI past 60 minutes first buys the time back.
      - Each issue's CI time on 8 cores and under ``taskset -c 0,1``, in the
        section CI time below. Not closed yet: the plan is still a minute
-       over on two cores, and the ngspice layer issue brings the sessions
-       that run several table points.
+       over on two cores. A cell's constraint searches now share their
+       sessions, and characterisation on 2 cores took 403 s instead of
+       653 s, 38% less (doc/characterisation.rst, section Count budget).
    * - U6
      - cml_demux2 cannot be benched as a divide-by-two.
      - minor
@@ -699,6 +700,40 @@ names, applied to a copy of the code and then undone.
        and doc/characterisation.rst, section Reading the figures, explains
        both.
      - Reading the documents.
+
+Found while moving the benches onto one ngspice layer
+-----------------------------------------------------
+
+The benches' shared parts moved into axmel/spice.py, and its new tests
+were each seen to fail under a break of the code they test, applied to a
+copy and then undone. Three faults of the old code turned up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 31 31
+
+   * - Fault
+     - Severity
+     - Fix
+     - Covered by
+   * - The margin bench read a run that wrote no output as empty
+       readings, and the rate bench and the characteriser failed on it
+       only when they came to read the file.
+     - minor
+     - The runner fails a run that writes no output, and says so.
+     - tests/test_spice.py: a fake ngspice that exits 0 and writes
+       nothing, and one that leaves an earlier run's output.
+   * - A corner given twice in the limits file was taken, the last one
+       winning.
+     - minor
+     - read_corners refuses it.
+     - tests/test_spice.py: the case of typ given twice.
+   * - A difference that touches zero at one sample and turns back counts
+       as two changes of sense at the same moment in the rate judge.
+     - not graded
+     - None. The judge then fails the run on its spacing, which is the safe
+       side, and a sampled difference of exactly zero has not been seen.
+     - Listed here. No test holds the case.
 
 Cases from a review of the architecture's text
 ----------------------------------------------

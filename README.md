@@ -46,8 +46,8 @@ The venv is not on your PATH. Run the command line as `.venv/bin/axmel`, or put 
 | --- | --- | --- |
 | `axmel build core` | every cell's GDS in build/gds, build/core.gds with all cells, and LEF in build/lef | 10 s |
 | `axmel build CELL` | one cell, with the cells it places | under 10 s |
-| `axmel build block` | checks flow/mcml_block.v, draws every cell, then mcml_block in build/block: placement, OpenROAD's global and detailed route, the routed DEF and ODB, and the GDS merged by KLayout; fails on an open pin or any router violation | 14 s |
-| `axmel lib [CELL ...] [--corner C] [-j N]` | characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff on the netlists of `signoff extract` (which it runs first) and writes build/lib/mcml_typ_1p20V_25C.lib, mcml_slow_1p08V_125C.lib and mcml_fast_1p32V_m40C.lib, with the run count and time of each cell in build/lib/characterisation.txt | 164 s |
+| `axmel build block` | checks flow/mcml_block.v, draws every cell, then mcml_block in build/block: placement, OpenROAD's global and detailed route, the routed DEF and ODB, and the GDS merged by KLayout; fails on an open pin or any router violation | 12 s |
+| `axmel lib [CELL ...] [--corner C] [-j N]` | characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff on the netlists of `signoff extract` (which it runs first) and writes build/lib/mcml_typ_1p20V_25C.lib, mcml_slow_1p08V_125C.lib and mcml_fast_1p32V_m40C.lib, with the run and session counts and the time of each cell in build/lib/characterisation.txt | 112 s |
 | `axmel specify [CELL ...]` | writes the specify block of each characterised cell's Verilog model from the typical Liberty in lib/ | under 1 s |
 | `axmel sim CELL [--corner C] [--schematic]` | the benches of signoff/mcml.toml that hold the cell, on its extracted netlist, through `signoff sim`, into build/sim/CELL | 73 s (mcml_msff, typ and slow) |
 | `axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items | 7 s (build/core.gds) |
@@ -57,9 +57,9 @@ The venv is not on your PATH. Run the command line as `.venv/bin/axmel`, or put 
 | `axmel margins --swing SHARE` | a study run of the same margins with each corner's tail set for a swing of SHARE x VDD over that corner's load, and the inputs at that swing | about the same |
 | `axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast; the kit's cells come from `signoff extract`, which it runs first | 87 s |
 | `axmel mc`, `axmel chip`, `axmel sheet` | not built yet: each says so with its row of signoff/pending and exits 2 | |
-| `make test` | the whole test, as above | 7.4 min |
+| `make test` | the whole test, as above | 7.6 min |
 
-The times of `axmel build block`, `axmel lib`, `axmel margins`, `axmel check wide` and `make test` are those of .ci/run on a clean clone of 72c34fa on 2026-12-20 (443 s in all, 13 s of it the venv). The others were timed one by one on the same day in a built tree with the machine otherwise idle. `axmel lib` runs as many tasks at a time as the CPUs it may use, so on 2 cores it takes about four times as long (doc/design_review.rst, section CI time). `axmel sim` exits as `signoff sim` does: with 1 while a row it prints is unmet or not measured, as mux2_select is until cml_mux2 exists.
+The times of `axmel build block`, `axmel lib`, `axmel margins`, `axmel check wide` and `make test` are those of .ci/run on a clean clone of 477e0ac on 2026-12-20 (466 s in all, 13 s of it the venv). The others were timed one by one on the same day in a built tree with the machine otherwise idle. `axmel lib` runs as many tasks at a time as the CPUs it may use, so on 2 cores it takes about 3.6 times as long (doc/characterisation.rst, section Count budget). `axmel sim` exits as `signoff sim` does: with 1 while a row it prints is unmet or not measured, as mux2_select is until cml_mux2 exists.
 
 `.venv/bin/python scripts/latch_sweep.py` reruns the search that sized the latches: the margin bench and the rate bench's latch divider on 90 candidate schematics, about 9 minutes on 8 cores (doc/circuits.rst, section Toggle rate).
 
