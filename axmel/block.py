@@ -8,7 +8,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from axmel import InputError, cdl, rails, template
+from axmel import InputError, cdl, files, rails, template
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW = ROOT / "flow"
@@ -382,12 +382,7 @@ def merge(def_path, cells_gds, lefs, out, map_file):
     options.add_cell(top.cell_index())
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    partial = out.with_name(out.name + ".part")
-    try:
-        layout.write(str(partial), options)
-        partial.replace(out)
-    finally:
-        partial.unlink(missing_ok=True)
+    files.replace_all({out: lambda part: layout.write(str(part), options)})
     return sorted(placed)
 
 

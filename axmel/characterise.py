@@ -10,7 +10,7 @@ import sys
 import time
 from pathlib import Path
 
-from axmel import InputError, liberty, spice
+from axmel import InputError, files, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "lib"
@@ -874,7 +874,7 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
     shutil.rmtree(work, ignore_errors=True)
 
     # Clear what an earlier run wrote, so that a failed run leaves no Liberty behind
-    for old in [*out.glob("mcml_*.lib"), *out.glob("mcml_*.lib.part"), out / RESULTS]:
+    for old in [*out.glob("mcml_*.lib"), *out.glob(files.temporary("mcml_*.lib").name), out / RESULTS]:
         old.unlink(missing_ok=True)
     every = tasks(settings, cells, work)
     print(f"axmel: {len(every)} characterisation tasks on {jobs} workers", flush=True)
@@ -885,7 +885,7 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
             print(f"axmel: {task.corner} {task.cell} {task.name} failed: {task.error}", file=sys.stderr)
         raise CharacteriseError(f"{len(failed)} of {len(done)} characterisation tasks failed")
 
-    # Liberty per corner, all made before any is written, each written under a temporary name
+    # Liberty per corner, all made before any is written
     texts = {}
     for setting in settings:
         built = []
@@ -900,16 +900,8 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
         library = liberty.Library(name, COMMAND, setting.vdd, setting.temp, setting.corner,
                                   list(SLEWS), list(LOADS), list(CONSTRAINT_SLEWS), PULSE_SLEW, built)
         texts[out / f"{name}.lib"] = liberty.text(library)
-    parts = {path: path.with_name(path.name + ".part") for path in texts}
-    try:
-        for path, text in texts.items():
-            parts[path].write_text(text)
-    except OSError:
-        for part in parts.values():
-            part.unlink(missing_ok=True)
-        raise
-    for path, part in parts.items():
-        part.replace(path)
+    files.write_texts(texts)
+    for path in texts:
         print(f"axmel: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}", flush=True)
 
     # Budget

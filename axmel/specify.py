@@ -1,13 +1,10 @@
 """Verilog timing from Liberty"""
 
 import math
-import os
 import re
-import shutil
-import tempfile
 from pathlib import Path
 
-from axmel import InputError, liberty
+from axmel import InputError, files, liberty
 from axmel.liberty import LibertyError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -220,26 +217,12 @@ def render(verilog_path, library):
     return source, "".join(updated)
 
 
-def replace(path, text):
-    """Write a file under a temporary name in its own folder and rename it into place, keeping its mode."""
-    path = Path(path)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    try:
-        with os.fdopen(handle, "w") as stream:
-            stream.write(text)
-        shutil.copymode(path, temporary)
-        os.replace(temporary, path)
-    except BaseException:
-        Path(temporary).unlink(missing_ok=True)
-        raise
-
-
 def update(verilog_path, library):
     """Write the block of the file's module. Returns whether the file changed."""
     source, updated = render(verilog_path, library)
     if updated == source:
         return False
-    replace(verilog_path, updated)
+    files.write_texts({verilog_path: updated})
     return True
 
 
@@ -253,9 +236,8 @@ def main(library_path=LIBRARY, cells=CELLS, folder=ROOT / "cells"):
     planned = [(folder / f"{cell}.v", *render(folder / f"{cell}.v", library)) for cell in cells]
 
     # Write the changed files
+    files.write_texts({path: updated for path, source, updated in planned if updated != source})
     for path, source, updated in planned:
-        if updated != source:
-            replace(path, updated)
         name = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
         print(f"axmel: {'updated' if updated != source else 'kept'} {name}", flush=True)
     return 0

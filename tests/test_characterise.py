@@ -843,7 +843,7 @@ def test_main_failed_write_leaves_no_liberty(no_ngspice, monkeypatch, tmp_path):
     real = Path.write_text
 
     def failing(path, text, *args, **kwargs):
-        if path.name.startswith(liberty.library_name("slow", 1.08, 125)):
+        if liberty.library_name("slow", 1.08, 125) in path.name:
             raise OSError(28, "No space left on device")
         return real(path, text, *args, **kwargs)
 

@@ -8,7 +8,7 @@ import subprocess
 
 import pytest
 
-from axmel import InputError, liberty, specify
+from axmel import InputError, files, liberty, specify
 from axmel.liberty import LibertyError
 
 CELLS = specify.ROOT / "cells"
@@ -322,7 +322,7 @@ def test_failed_rename_leaves_the_model_and_no_other_file(library, tmp_path, mon
     def refuse(source, target):
         raise OSError(f"cannot rename {source} to {target}")
 
-    monkeypatch.setattr(specify.os, "replace", refuse)
+    monkeypatch.setattr(files.os, "replace", refuse)
     with pytest.raises(OSError, match="cannot rename") as error:
         specify.update(tmp_path / "mcml_latch.v", library)
     print(error.value)
