@@ -874,10 +874,8 @@ CI time
 -------
 
 The table gives the wall time of each step of ``.ci/run``, from its runs on
-clean clones of main on 2026-12-20, at 72c34fa on all 8 cores and at
-b36f356, which changes only documents after it, under
-``taskset -c 0,1``. The build now runs before the unit tests, because
-tests/test_setup_second.py simulates the extracted mcml_msff.
+clean clones of main on 2026-12-20, at 477e0ac on all 8 cores and at
+f114866, which changes only documents after it, under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -887,48 +885,47 @@ tests/test_setup_second.py simulates the extracted mcml_msff.
      - 2 cores
    * - Set-up (uv and the venv)
      - 13 s
-     - 15 s
+     - 12 s
    * - ``axmel build block``
-     - 14 s
+     - 12 s
      - 14 s
    * - Unit tests
-     - 54 s
-     - 80 s
+     - 64 s
+     - 85 s
    * - ``axmel lib``
-     - 164 s
-     - 567 s
+     - 112 s
+     - 472 s
    * - ``axmel margins``
      - 2 s
      - 3 s
    * - ``axmel check wide``
      - 1 s
-     - 1 s
+     - 0 s
    * - ``signoff run signoff/mcml.toml``
-     - 195 s
-     - 631 s
+     - 262 s
+     - 574 s
    * - Whole run
-     - 443 s
-     - 1,311 s
+     - 466 s
+     - 1,160 s
 
-The unit tests grew by the second simulation of mcml_msff's setup (22 s on
-8 cores, 22 ngspice runs of 3.2 ns of 64 extracted MOSFETs with a 5 ps step
-limit, about 4,500 MOSFET-ns) and by tests of the measurement chain, which
-run no ngspice. Characterisation made the same 2,454 runs in 1,607 sessions
-as before. The earlier runs at 7e8ed02 took 502 s and 1,480 s, and the
-figures of the next two paragraphs are from those runs.
+Characterisation now runs a cell's constraint searches side by side in
+shared sessions and a sweep in one session, and made the same 2,454 runs in
+343 sessions instead of 1,607. It took 112 s on 8 cores and 472 s on 2,
+where the runs at 72c34fa and b36f356 took 164 s and 567 s, and the run at
+7e8ed02 that the ngspice layer issue quotes took 671 s on 2 cores. Run
+alone in a built tree, the same step took 155 s and 653 s before and 109 s
+and 403 s after (doc/characterisation.rst, section Count budget). The CI
+run's tasks took 934 task seconds on 2 cores against 788 alone. Why was not
+measured. Characterisation is 24% of the run on 8 cores and 41% on 2.
 
-Characterisation was 38% of the run on 8 cores and 45% on 2 then, and is
-37% and 43% in the runs above. It makes
-2,454 ngspice runs in 1,607 sessions each time (doc/characterisation.rst,
-section Count budget), with as many tasks at a time as the CPUs it may use:
-8 on all cores and 2 under taskset. A 2-core run at dd3dcd5, when the
-characteriser still ran 8 tasks whatever its CPUs, took 1,276 s in all and
-578 s to characterise, so 8 tasks on 2 cores were faster than 2. Why was
-not measured. The sign-off step grew by the liberty and arcs checks and a third
-planted fault. On 8 cores arcs took 166 s beside the logic check (193 s)
-and the rate bench (the spec step, 155 s), and the faults step, which
-builds its three patched copies at once, 36 s. On 2 cores arcs reported
-682 s, logic 627 s and spec 455 s, all sharing the two cores.
+The sign-off step runs no code that this change touched beyond the rate
+bench's deck, whose runs and figures are the same. It took 195 s and 262 s
+on 8 cores at 72c34fa and 477e0ac, and 631 s and 574 s on 2 cores at
+b36f356 and f114866, so it moves by about a quarter from run to run. In the
+8-core run, arcs took 190 s, logic 220 s and spec (the rate bench) 186 s,
+all at once, and faults 41 s. The unit tests grew by tests/test_spice.py,
+whose one real ngspice run is the load deck run twice, by
+tests/test_imports.py and by tests/test_files.py.
 
 The logic check runs one ngspice transient for each cell and corner:
 counted in schematic devices with the fixture's mirror, mcml_latch is 8
