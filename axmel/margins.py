@@ -357,7 +357,7 @@ def deck(bench, models):
         "margins", cell=bench.cell, corner=corner.name, header=spice.corner_lines(corner, models),
         includes=[f'.include "{path}"' for path in bench.includes], vdd=f"{corner.vdd:g}",
         low=f"{corner.vdd - bias.swing:g}", current=f"{bias.current * 1e6:g}",
-        mirror=spice.mirror(spice.reference_tail(bench.reference)), copies=bench.copies,
+        mirror=spice.bias_mirror(1, bench.reference), copies=bench.copies,
         initial=[f".ic v({net})={value:.4f}" for net, value in bench.start.items()],
         step=f"{step:.4e}", stop=f"{SETTLE_TIME:.4e}",
         prints=[f"print {name} {'>' if index == 0 else '>>'} {OUTPUT}" for index, name in enumerate(bench.names())])
