@@ -27,8 +27,6 @@ SLEW_SHARE = 0.6
 # Input capacitance is read at this grid slew and the lightest load
 CAPACITANCE_SLEW = 0.040
 
-SWING = spice.SWING
-
 # Sequence timing, in ns: the first edge's lead, the spacing of a race's preparing edges and the settling time
 # after a race
 LEAD = 0.3
@@ -55,9 +53,11 @@ NEIGHBOUR_MARGIN = 0.03
 NEIGHBOUR_STEPS = 5
 WIDENINGS = 4
 
-# Transient step limit and tolerances
+# Transient step limit and tolerances. Each operating point starts with gmin stepping (noopiter), because with
+# cml_bias in the deck a plain first iteration from all nodes at 0 V can report a singular matrix, which fails the
+# log check, before gmin stepping solves it anyway.
 MAX_STEP = 20e-12
-OPTIONS = "klu method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12 vntol=1e-6"
+OPTIONS = "klu noopiter method=gear reltol=1e-4 chgtol=1e-16 abstol=1e-12 vntol=1e-6"
 # Room after a sweep's last window, so the stop time's rounding never cuts it
 ROOM = 0.01
 # Crash guard only: a session takes seconds
@@ -193,7 +193,7 @@ def source_text(points):
 
 @dataclasses.dataclass
 class Setting:
-    """One corner: its deck lines, the extracted netlist of each cell and the tools."""
+    """One corner: its deck lines, the extracted netlist of each cell and of cml_bias, and the tools."""
     corner: str
     vdd: float
     temp: float
@@ -211,18 +211,23 @@ def vectors(kind):
 def sources(kind, sequence, vdd):
     """{source name: PWL points} of every input pin."""
     start, _ = kind.start()
+    low = vdd - spice.swing(vdd)
     found = {}
     for group, (plus, minus) in INPUTS.items():
         edges = [edge for edge in sequence.edges if edge.group == group]
-        found[f"v{plus.lower()}"] = pwl(edges, start[group], vdd - SWING, vdd)
-        found[f"v{minus.lower()}"] = pwl(edges, 1 - start[group], vdd - SWING, vdd)
+        found[f"v{plus.lower()}"] = pwl(edges, start[group], low, vdd)
+        found[f"v{minus.lower()}"] = pwl(edges, 1 - start[group], low, vdd)
     return found
 
 
 def deck(kind, setting, sequences, title):
     """One session: each sequence a transient of its own, written to run<k>.txt."""
-    vdd, low = setting.vdd, setting.vdd - SWING
+    vdd, low = setting.vdd, setting.vdd - spice.swing(setting.vdd)
     netlist = setting.netlists[kind.cell]
+    if spice.BIAS_CELL not in setting.netlists:
+        raise CharacteriseError(f"{kind.cell} takes VBN from {spice.BIAS_CELL}, and {spice.BIAS_CELL} has no "
+                                "extracted netlist")
+    bias = setting.netlists[spice.BIAS_CELL]
     nets = {pin: pin.lower() for pin in [*INPUTS["D"], *INPUTS["CK"], *kind.outputs]}
     nets |= {"VBN": "vbn", "VDD": "vdd", "VSS": "vss"}
     instance = spice.instance("x1", kind.cell, spice.subcircuit_ports([netlist], kind.cell), nets)
@@ -241,8 +246,8 @@ def deck(kind, setting, sequences, title):
                  "destroy all"]
     return spice.fill(
         "characterise", cell=kind.cell, title=title, corner=setting.corner, header=setting.header,
-        netlist=netlist, vdd=f"{vdd:g}", current=f"{spice.TAIL_CURRENT * kind.latches * 1e6:g}",
-        mirror=spice.bias_mirror(kind.latches), instance=instance,
+        includes=[f'.include "{path}"' for path in (netlist, bias)], vdd=f"{vdd:g}",
+        bias=spice.bias_lines(spice.subcircuit_ports([bias], spice.BIAS_CELL)), instance=instance,
         inputs=[f"{name} {name[1:]} 0 pwl({source_text(points)})" for name, points in sources(kind, first, vdd).items()],
         loads=[f"cl{pin.lower()} {pin.lower()} 0 {first.load:g}p" for pin in kind.outputs],
         initial=[f".ic v({pin.lower()})={vdd if levels[pin] else low:.4f}" for pin in kind.outputs],
@@ -512,7 +517,7 @@ def judge(kind, outcome, waves, relaxed, relaxed_waves, vdd):
         ends = (relaxed.ends[pin], relaxed.ends[complement(pin)])
         high, low = max(ends), min(ends)
         swing = high - low
-        if swing < 0.5 * SWING:
+        if swing < 0.5 * spice.swing(vdd):
             raise MeasureError(f"{pin} swings {swing * 1e3:.0f} mV in the relaxed run")
         level = high if outcome.levels[pin][2] else low
         if abs(outcome.ends[pin] - level) > SETTLED * swing:
@@ -754,8 +759,9 @@ def when(state):
     return "&".join(name if level else f"!{name}" for name, level in state)
 
 
-def build_cell(kind, area, sweeps, searches):
-    """The Liberty cell from the sweeps {sweep: (points, charges, power)} and searches {Constraint: {(i, j): ns}}."""
+def build_cell(kind, area, sweeps, searches, vdd):
+    """The Liberty cell at a corner's supply from the sweeps {sweep: (points, charges, power)} and searches
+    {Constraint: {(i, j): ns}}."""
     points, charges, power = {}, collections.defaultdict(list), {}
     for found, charge, watts in sweeps.values():
         points |= found
@@ -772,7 +778,7 @@ def build_cell(kind, area, sweeps, searches):
     for group, pair in INPUTS.items():
         for pin in pair:
             values = [value for (name, _, _), found in charges.items() if name == pin for value in found]
-            capacitance = spice.greatest(values) / SWING * 1e12
+            capacitance = spice.greatest(values) / spice.swing(vdd) * 1e12
             pins.append(liberty.Pin(pin, "input", capacitance, clock=pin == "CK"))
     data = next(pin for pin in pins if pin.name == "D")
     clock = next(pin for pin in pins if pin.name == "CK")
@@ -831,8 +837,9 @@ def build_cell(kind, area, sweeps, searches):
 # Settings and the command
 
 def netlists(cells):
-    """The netlists `signoff extract` writes for the cells, fresh from the built GDS."""
-    return dict(zip(cells, spice.signoff_extract(cells)))
+    """The netlists `signoff extract` writes for the cells and cml_bias, fresh from the built GDS."""
+    every = [*cells, spice.BIAS_CELL]
+    return dict(zip(every, spice.signoff_extract(every)))
 
 
 def areas(cells, folder=ROOT / "lef"):
@@ -895,7 +902,7 @@ def main(cells=None, corners=None, jobs=None, out=BUILD):
             sweeps = {task.name: task.result for task in mine if task.name in sweep_plans(kind)}
             searches = {constraint: table for task in mine if task.name == SEARCHES
                         for constraint, table in task.result.items()}
-            built.append(build_cell(kind, area[cell], sweeps, searches))
+            built.append(build_cell(kind, area[cell], sweeps, searches, setting.vdd))
         name = liberty.library_name(setting.corner, setting.vdd, setting.temp)
         library = liberty.Library(name, COMMAND, setting.vdd, setting.temp, setting.corner,
                                   list(SLEWS), list(LOADS), list(CONSTRAINT_SLEWS), PULSE_SLEW, built)

@@ -43,6 +43,12 @@ def rate(args):
     return bench.main(args.schematic, args.corner, args.jobs)
 
 
+def bias(args):
+    from axmel import bias as bench
+
+    return bench.main(args.bench, args.schematic, args.corner)
+
+
 def lib(args):
     from axmel import characterise
 
@@ -85,12 +91,11 @@ def parser():
     one.add_argument("--corner", action="append", help="typ, slow or fast; repeat for more (default: all three)")
     one.add_argument("-j", "--jobs", type=int, help="ngspice runs at a time (default: the CPU count)")
     one.add_argument("--swing", type=float, metavar="SHARE",
-                     help="run at the swing cml_bias will set: at each corner the swing is SHARE x VDD "
+                     help="a study run with a mirror in place of cml_bias: at each corner the swing is SHARE x VDD "
                      "(0.3333 for VDD / 3), every input's low level is VDD - swing and the mirror's reference is "
                      "swing / R_load, with R_load the load resistor of mcml_latch as the kit models it there. "
-                     "This is a study run. Verdicts and exit status keep the 50 mV saturation and 100 mV off "
-                     "limits, and a fail is a finding for the bias design (default: a 200 uA mirror and 400 mV "
-                     "levels)")
+                     "Verdicts and exit status keep the 50 mV saturation and 100 mV off limits (default: cml_bias "
+                     "sets VBN, and inputs swing from its VRB to VDD)")
     one.set_defaults(run=margins)
     one = commands.add_parser("rate", help="top clock of a divide-by-two for mcml_msff, each latch kind and the "
                               "kit's flip-flop, on the schematics or under signoff")
@@ -99,6 +104,13 @@ def parser():
                      "(default: all three)")
     one.add_argument("-j", "--jobs", type=int, help="searches at a time, one ngspice run each (default: 4)")
     one.set_defaults(run=rate)
+    one = commands.add_parser("bias", help="a bench of cml_bias: dc (swing of mcml_array), startup (VBN after a VDD "
+                              "ramp) or loop (phase margin), on the schematics or under signoff")
+    one.add_argument("bench", choices=["dc", "startup", "loop"])
+    one.add_argument("--schematic", action="store_true", help="run on the CDL schematics in cells/")
+    one.add_argument("--corner", action="append", help="with --schematic: typ, slow or fast; repeat for more "
+                     "(default: all three)")
+    one.set_defaults(run=bias)
     one = commands.add_parser("lib", help="characterise the latches and the flip-flop on the netlists of "
                               "`signoff extract`, and write Liberty for each corner")
     one.add_argument("cells", nargs="*", metavar="cell", help="cells to characterise (default: all four)")

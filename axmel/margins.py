@@ -12,10 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = cdl.CELLS
 BUILD = ROOT / "build" / "margins"
 PENDING = ROOT / "signoff" / "pending"
+BIAS = CELLS / f"{spice.BIAS_CELL}.cdl"
 
 SATURATION = 0.050
 OFF = 0.100
-SWING = spice.SWING
 # Each copy starts in its state and settles in a transient, because an operating point of a holding latch
 # can land in its other stable state or at the balanced point. The readings are those of the last time point,
 # and an output that still moves by more than SETTLED over the last fifth fails.
@@ -32,6 +32,7 @@ PARAMETERS = ("ids", "gm", "vth", "vdss")
 DECK, LOAD_DECK, OUTPUT = "margins.sp", "load.sp", "readings.txt"
 RESISTORS = ("rppd", "rsil")
 CURRENT = "i(vswing)"
+BIAS_NETS = ("vbn", "vrb")
 
 
 class MarginError(InputError):
@@ -53,13 +54,10 @@ STATES = [State(clock, data) for clock in (True, False) for data in (True, False
 
 @dataclasses.dataclass(frozen=True)
 class Bias:
-    """The CML levels VDD and VDD - swing, and the reference current of the mirror that sets VBN."""
+    """A study's CML levels VDD and VDD - swing, and the reference current of the mirror that sets VBN."""
     swing: float
     current: float
     resistance: float = None
-
-
-FIXTURE = Bias(SWING, spice.TAIL_CURRENT)
 
 
 @dataclasses.dataclass
@@ -105,13 +103,21 @@ class Bench:
     copies: list
     start: dict
     reference: Path = spice.BIAS_SCHEMATIC
-    bias: Bias = FIXTURE
+    bias: Bias = None
+    bias_ports: list = None
     checks: list = dataclasses.field(default_factory=list)
     outputs: list = dataclasses.field(default_factory=list)
+
+    @property
+    def swing(self):
+        """The input swing: VDD - VRB under cml_bias, or the study's own."""
+        return spice.swing(self.corner.vdd) if self.bias is None else self.bias.swing
 
     def names(self):
         """Every reading the judge needs, in print order."""
         found = []
+        if self.bias is None:
+            found += [reading(net) for net in BIAS_NETS for reading in (voltage, earlier)]
         for check in self.checks:
             latch, device = check.latch, check.device
             found += [latch.parameter(device, name) for name in PARAMETERS]
@@ -139,6 +145,7 @@ class Result:
     saturation: tuple = None
     off: tuple = None
     notes: list = dataclasses.field(default_factory=list)
+    vrb: float = None
     error: str = ""
     seconds: float = 0.0
 
@@ -154,7 +161,8 @@ def voltage(net):
 
 
 def is_latch(schematic):
-    return any(name.startswith("XMCLK") for name in schematic.devices)
+    # Ask for the CK port too, because cml_bias's replica half-circuit has a clock switch XMCLK of its own
+    return "CK" in schematic.ports and any(name.startswith("XMCLK") for name in schematic.devices)
 
 
 def roles(schematic):
@@ -233,15 +241,31 @@ def deck_net(state, port):
     return f"{state.name}_{port}".lower()
 
 
-def plan(cell, corner, folder=CELLS, reference=spice.BIAS_SCHEMATIC, bias=FIXTURE):
-    """The bench of one cell at one corner: one copy of the cell for each state, with what to read and judge."""
+def bias_ports(schematic=BIAS):
+    """cml_bias's ports as its schematic gives them."""
+    try:
+        return spice.subcircuit_ports([schematic], spice.BIAS_CELL)
+    except spice.SpiceError as error:
+        raise MarginError(f"the bench takes VBN and VRB from {spice.BIAS_CELL}: {error}") from None
+
+
+def plan(cell, corner, folder=CELLS, reference=spice.BIAS_SCHEMATIC, bias=None, bias_schematic=BIAS):
+    """The bench of one cell at one corner: one copy of the cell for each state, with what to read and judge.
+    Without a study's bias, cml_bias sets VBN and VRB."""
     loaded = load(cell, folder)
     if loaded is None:
         raise MarginError(unbenchable(cdl.read(Path(folder) / f"{cell}.cdl", cell)))
     schematic, latches = loaded
     includes = list(dict.fromkeys([schematic.path] + [latch.path for _, latch in latches]))
-    bench = Bench(cell, corner, [Path(path).resolve() for path in includes], [], {"vbn": 0.45}, Path(reference),
-                  bias)
+    bench = Bench(cell, corner, [], [], {}, Path(reference), bias)
+
+    # Place cml_bias from its schematic, or start the study's mirror near its level
+    if bias is None:
+        bench.bias_ports = bias_ports(bias_schematic)
+        includes.append(bias_schematic)
+    else:
+        bench.start["vbn"] = 0.45
+    bench.includes = [Path(path).resolve() for path in includes]
 
     for state in STATES:
         copy = f"x{state.name}"
@@ -294,7 +318,7 @@ def place(bench, state, latch, devices, known):
 
     # Start each copy in its stored state, with the inner nodes near their levels
     bench.start[latch.net(high)] = vdd
-    bench.start[latch.net(low)] = vdd - bench.bias.swing
+    bench.start[latch.net(low)] = vdd - bench.swing
     for device in devices["data"][:1] + devices["hold"][:1]:
         bench.start.setdefault(latch.net(device.nodes[2]), vdd - 0.6)
     for device in devices["clock"]:
@@ -353,11 +377,20 @@ def measure_load(corner, share, folder, ngspice, models, osdi):
 def deck(bench, models):
     corner, bias = bench.corner, bench.bias
     step = SETTLE_TIME / SETTLE_STEPS
+
+    # Take the low level from cml_bias's VRB, or from the study's own swing with its mirror
+    if bias is None:
+        fixture = "cml_bias"
+        low = "ELO lo 0 vrb 0 1"
+        lines = spice.bias_lines(bench.bias_ports)
+    else:
+        fixture = f"a {bias.current * 1e6:g} uA mirror of the conventional tail"
+        low = f"VLO lo 0 {corner.vdd - bias.swing:g}"
+        lines = [f"IREF vdd vbn {bias.current * 1e6:g}u", spice.bias_mirror(1, bench.reference)]
     return spice.fill(
         "margins", cell=bench.cell, corner=corner.name, header=spice.corner_lines(corner, models),
-        includes=[f'.include "{path}"' for path in bench.includes], vdd=f"{corner.vdd:g}",
-        low=f"{corner.vdd - bias.swing:g}", current=f"{bias.current * 1e6:g}",
-        mirror=spice.bias_mirror(1, bench.reference), copies=bench.copies,
+        includes=[f'.include "{path}"' for path in bench.includes], vdd=f"{corner.vdd:g}", low=low,
+        fixture=fixture, bias=lines, copies=bench.copies,
         initial=[f".ic v({net})={value:.4f}" for net, value in bench.start.items()],
         step=f"{step:.4e}", stop=f"{SETTLE_TIME:.4e}",
         prints=[f"print {name} {'>' if index == 0 else '>>'} {OUTPUT}" for index, name in enumerate(bench.names())])
@@ -381,6 +414,16 @@ def judge(bench, readings):
     result.saturation = worst(figures["saturation"])
     result.off = worst(figures["off"])
 
+    # Check that cml_bias settled too, and note its levels
+    if bench.bias is None:
+        for net in BIAS_NETS:
+            if abs(readings[voltage(net)] - readings[earlier(net)]) > SETTLED:
+                raise MarginError(f"{bench.cell} {bench.corner.name}: {net} of {spice.BIAS_CELL} still moves from "
+                                  f"{readings[earlier(net)]:.4f} to {readings[voltage(net)]:.4f} V")
+        vbn, vrb = readings[voltage("vbn")], readings[voltage("vrb")]
+        result.vrb = vrb / bench.corner.vdd
+        result.notes.append(f"{spice.BIAS_CELL:16} VBN {vbn:.4f} V  VRB {vrb:.4f} V = {result.vrb:.4f} VDD")
+
     # Check that every copy settled in the state it was set up for
     for output in bench.outputs:
         for net in (output.high, output.low):
@@ -390,7 +433,7 @@ def judge(bench, readings):
         swing = readings[voltage(output.high)] - readings[voltage(output.low)]
         current = sum(readings[output.latch.parameter(tail, "ids")] for tail in output.tails)
         name = f"{output.state} {output.latch.label}".strip()
-        if swing < bench.bias.swing / 2:
+        if swing < bench.swing / 2:
             raise MarginError(f"{bench.cell} {bench.corner.name} {name}: {output.high} is {swing * 1e3:.0f} mV "
                               f"above {output.low}, not the state the copy was set to")
         result.notes.append(f"{name:16} tail {current * 1e6:6.1f} uA  swing {swing * 1e3:4.0f} mV")
@@ -440,18 +483,20 @@ def verdict(result, pending):
 
 def report(results, pending):
     """Print the table and give the exit status: 0 only when every run was read and met or is pending."""
-    print(f"\n{'cell':18} {'corner':6} {'saturation':>10}  {'at':28} {'off':>10}  {'at':28} verdict")
+    print(f"\n{'cell':18} {'corner':6} {'saturation':>10}  {'at':28} {'off':>10}  {'at':28} {'VRB/VDD':>7}  verdict")
     failed = 0
     for result in results:
         status = verdict(result, pending)
         if status in ("FAIL", "ERROR"):
             failed = 1
         if result.error:
-            print(f"{result.cell:18} {result.corner:6} {'-':>10}  {'':28} {'-':>10}  {'':28} {status}: {result.error}")
+            print(f"{result.cell:18} {result.corner:6} {'-':>10}  {'':28} {'-':>10}  {'':28} {'-':>7}  "
+                  f"{status}: {result.error}")
             continue
         saturation, off = result.saturation, result.off
+        share = "-" if result.vrb is None else f"{result.vrb:.4f}"
         print(f"{result.cell:18} {result.corner:6} {saturation[0] * 1e3:7.1f} mV  {saturation[1]:28} "
-              f"{off[0] * 1e3:7.1f} mV  {off[1]:28} {status}")
+              f"{off[0] * 1e3:7.1f} mV  {off[1]:28} {share:>7}  {status}")
     print(f"Limits: saturation at least {SATURATION * 1e3:.0f} mV, off at least {OFF * 1e3:.0f} mV. "
           "State ck1d0 has CK high and D low.")
     return failed
@@ -468,8 +513,8 @@ def chosen(cells, folder=CELLS):
 
 
 def plan_runs(cells, corners, folder=CELLS, biases=None):
-    """Every bench of a run in print order, at the fixture's bias or at each corner's own."""
-    benches = [plan(cell, corner, folder, bias=FIXTURE if biases is None else biases[corner.name])
+    """Every bench of a run in print order, on cml_bias or at each corner's study bias."""
+    benches = [plan(cell, corner, folder, bias=None if biases is None else biases[corner.name])
                for cell in cells for corner in corners]
     if not benches:
         raise MarginError(f"{folder}: no cell to bench, and a run without a bench proves nothing")
@@ -486,9 +531,12 @@ def main(cells=None, corners=None, jobs=None, swing=None, folder=CELLS):
     if jobs < 1:
         raise MarginError(f"at least one worker is needed, not {jobs}")
 
-    # Collect the cells and plan every run before starting any
+    # Collect the cells and plan every run before starting any. A study plans at its nominal tail first, since
+    # its mirror current waits for the load runs.
     cells = chosen(cells, folder)
-    benches = plan_runs(cells, corners, folder)
+    nominal = None if swing is None else {corner.name: Bias(swing * corner.vdd, spice.TAIL_CURRENT)
+                                          for corner in corners}
+    benches = plan_runs(cells, corners, folder, nominal)
     pending = pending_keys()
 
     start = time.monotonic()
@@ -514,7 +562,9 @@ def main(cells=None, corners=None, jobs=None, swing=None, folder=CELLS):
             print(f"{result.cell} {result.corner}")
             print("".join(f"  {note}\n" for note in result.notes), end="")
     status = report(results, pending)
-    if swing is not None:
+    if swing is None:
+        print(f"Inputs swing from VRB of {spice.BIAS_CELL} to VDD, and {spice.BIAS_CELL} sets VBN.")
+    else:
         print(f"Study run at a swing of {swing:g} x VDD, judged on the same limits.")
     print(f"axmel: margins {'failed' if status else 'passed'} in {time.monotonic() - start:.1f} s wall time")
     return status

@@ -5,9 +5,10 @@ import dataclasses
 from axmel import InputError, template
 
 TAP = "cml_tap"
-# Fast-corner supply current of each cell in mA, rounded up from the margin bench (tail current 206 uA)
-CELL_CURRENT_MA = {"cml_tap": 0.0, "mcml_latch": 0.22, "mcml_latch_split": 0.22, "mcml_latch_fbclk": 0.22,
-                   "mcml_msff": 0.44}
+# Fast-corner supply current of each cell in mA, rounded up from the margin bench with VBN from cml_bias (tail
+# current 238 uA) and, for cml_bias itself, from its extracted netlist with IREF (0.434 mA)
+CELL_CURRENT_MA = {"cml_tap": 0.0, "mcml_latch": 0.24, "mcml_latch_split": 0.24, "mcml_latch_fbclk": 0.24,
+                   "mcml_msff": 0.48, "cml_bias": 0.44}
 # Kit limits from the SG13G2 process specification, section Maximum Current Densities. The tech LEF gives the
 # cut figure as DCCURRENTDENSITY 0.4, which LEF would read as mA/um2; the specification states mA a via.
 VIA_CURRENT_LIMIT_MA = 0.4

@@ -26,9 +26,6 @@ CYCLES = 16
 JUDGED = 8
 POINTS = 100
 
-# Clock swing
-SWING = spice.SWING
-
 # CMOS output levels, as shares of VDD
 CMOS_HIGH = 0.9
 CMOS_LOW = 0.1
@@ -107,7 +104,7 @@ class Unit:
 
     def swing(self, vdd):
         """The swing of the clock and of the outputs."""
-        return vdd if self.cmos else SWING
+        return vdd if self.cmos else spice.swing(vdd)
 
     def driver_ma(self, clock_ff, vdd, ghz):
         return self.driver * clock_ff * 1e-15 * self.swing(vdd) * ghz * 1e9 * 1e3
@@ -150,7 +147,6 @@ class Setting:
     folder: Path
     ngspice: str
     osdi: list
-    bias: Path = spice.BIAS_SCHEMATIC
 
 
 @dataclasses.dataclass
@@ -254,7 +250,16 @@ def kit_netlists():
     return spice.signoff_extract((KIT_FLOP, KIT_INVERTER))
 
 
-def deck(unit, setting, ghz, bias=spice.BIAS_SCHEMATIC):
+def bias_ports(netlists):
+    """cml_bias's ports as the unit's netlists give them."""
+    try:
+        return spice.subcircuit_ports(netlists, spice.BIAS_CELL)
+    except spice.SpiceError as error:
+        raise RateError(f"the MCML units take VBN from {spice.BIAS_CELL}, whose netlist is missing (under signoff, the "
+                        f"rate bench of signoff/mcml.toml must list {spice.BIAS_CELL}): {error}") from None
+
+
+def deck(unit, setting, ghz):
     length, vdd = period(ghz), setting.vdd
     ramp, width = RAMP * length, length / 2 - RAMP * length
     netlists = setting.netlists[unit.name]
@@ -264,8 +269,7 @@ def deck(unit, setting, ghz, bias=spice.BIAS_SCHEMATIC):
 
     # Bias and clock swing of a CML unit
     if not unit.cmos:
-        fields |= {"current": f"{spice.TAIL_CURRENT * unit.latches * 1e6:g}",
-                   "mirror": spice.bias_mirror(unit.latches, bias), "swing": f"{SWING:g}"}
+        fields |= {"bias": spice.bias_lines(bias_ports(netlists)), "swing": f"{unit.swing(vdd):.6g}"}
 
     # Cells, with their ports matched by name
     fields["cells"] = [spice.instance(name, cell, spice.subcircuit_ports(netlists, cell), nets | unit.supplies)
@@ -288,7 +292,7 @@ def vectors(unit):
 
 def simulate(unit, setting, ghz, folder):
     """One run at one clock in its own folder, judged and with its figures."""
-    text = deck(unit, setting, ghz, setting.bias)
+    text = deck(unit, setting, ghz)
     output = spice.run(folder, text, setting.ngspice, setting.osdi, DECK, OUTPUT, TIMEOUT)
     waves = spice.read_waves(output, vectors(unit))
     run = Run(ghz)
@@ -381,8 +385,10 @@ def least(tops):
 
 
 def schematic_setting(corner, tools, folder=CELLS):
+    """A corner on the schematics, each CML unit with cml_bias's schematic beside its own."""
     ngspice, models, osdi = tools
     header = spice.corner_lines(corner, models)
+    bias = Path(folder) / f"{spice.BIAS_CELL}.cdl"
     netlists = {}
     for unit in UNITS.values():
         if unit.cmos:
@@ -390,7 +396,7 @@ def schematic_setting(corner, tools, folder=CELLS):
             continue
         cell = cdl.read(Path(folder) / f"{unit.cell}.cdl", unit.cell)
         inner = [Path(folder) / f"{device.model}.cdl" for device in cell.devices.values()]
-        found = [cell.path] + [path for path in inner if path.is_file()]
+        found = [cell.path] + [path for path in inner if path.is_file()] + [bias]
         netlists[unit.name] = list(dict.fromkeys(Path(path).resolve() for path in found))
     return Setting(corner.name, corner.vdd, header, netlists, BUILD, ngspice, osdi)
 
@@ -412,8 +418,10 @@ def signoff_setting(environment, tools):
 
 
 def sources(setting):
-    """A note for each unit that is made of the kit's cells."""
-    notes = []
+    """A note on the CML units' bias, and one for each unit that is made of the kit's cells."""
+    *others, last = [unit.name for unit in UNITS.values() if not unit.cmos]
+    notes = [f"{', '.join(others)} and {last} take VBN from {spice.BIAS_CELL}, and their clock swings from "
+             f"{spice.VRB_SHARE:g} x VDD to VDD."]
     for unit in UNITS.values():
         if unit.cmos:
             cells = " and ".join(dict.fromkeys(cell for _, cell, _ in unit.instances))

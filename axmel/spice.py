@@ -28,13 +28,17 @@ FAILED = re.compile(r".*\b(error|fatal|aborted|singular matrix|no convergence)\b
 # Crash guard only: every bench passes its own
 TIMEOUT = 600
 
-# The bias fixture: a mirror of the conventional latch's tail, 200 uA for each latch
+# The bias fixture: cml_bias, with IREF from a supply of its own, so that a cell's VDD carries its own current alone
+BIAS_CELL = "cml_bias"
+IREF_CURRENT = 2e-6
+
+# The study's fixture: a mirror of the conventional latch's tail, 200 uA for each latch
 TAIL_CURRENT = 200e-6
 BIAS_SCHEMATIC = cdl.CELLS / "mcml_latch.cdl"
 
-# CML levels, as the fixtures of signoff/mcml.toml state them: an input swings from VDD - SWING to VDD, and an
-# output reads as 1 above VDD - LOWEST_ONE and as 0 under VDD - HIGHEST_ZERO
-SWING = 0.40
+# CML levels, as the fixtures of signoff/mcml.toml state them: an input swings from VRB (VRB_SHARE x VDD) to VDD,
+# and an output reads as 1 above VDD - LOWEST_ONE and as 0 under VDD - HIGHEST_ZERO
+VRB_SHARE = 0.68
 LOWEST_ONE = 0.12
 HIGHEST_ZERO = 0.28
 
@@ -166,6 +170,20 @@ def bias_mirror(latches, schematic=BIAS_SCHEMATIC):
     return mirror(reference_tail(schematic), latches)
 
 
+def swing(vdd):
+    """An input's swing at a supply: VDD - VRB."""
+    return (1 - VRB_SHARE) * vdd
+
+
+def bias_lines(ports, supply="vbias"):
+    """cml_bias setting VBN and VRB, with IREF and its VDD from a supply of their own; ports are cml_bias's own,
+    in the order its netlist gives them."""
+    nets = {"IREF": "iref", "VBN": "vbn", "VRB": "vrb", "VDD": supply, "VSS": "vss"}
+    return [f"VBIAS {supply} 0 {{vdd}}",
+            f"IIREF {supply} iref {IREF_CURRENT * 1e6:g}u",
+            instance("XBIAS", BIAS_CELL, ports, nets)]
+
+
 # Runner
 
 def check_log(text, where=LOG):
@@ -273,8 +291,8 @@ def parse(text, names, where="output"):
     return readings
 
 
-def read_waves(path, names):
-    """{vector: values} from the table that wrdata writes, with a header line of vector names."""
+def read_waves(path, names, scale="time"):
+    """{vector: values} from the table that wrdata writes, with a header line of the scale and vector names."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -289,8 +307,8 @@ def read_waves(path, names):
         raise SpiceError(f"{path}:{len(lines)}: cut off: {lines[-1]!r}")
 
     header = lines[0].split()
-    if header != ["time"] + list(names):
-        raise SpiceError(f"{path}:1: vectors {' '.join(header)}, expected time {' '.join(names)}")
+    if header != [scale] + list(names):
+        raise SpiceError(f"{path}:1: vectors {' '.join(header)}, expected {scale} {' '.join(names)}")
     columns = [[] for _ in header]
     for number, line in enumerate(lines[1:], 2):
         words = line.split()

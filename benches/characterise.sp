@@ -2,16 +2,14 @@ ${cell} ${title} at ${corner}
 * Written by `axmel lib` from benches/characterise.sp; `ngspice -b session.sp` in its run folder runs it again.
 * Each transient below is one run, its sources and loads set by alter, its waves written to run<k>.txt.
 ${header}
-.include "${netlist}"
+${includes}
 
 * supplies
 vvdd vdd 0 ${vdd}
 vvss vss 0 0
 
-* tail bias, fed apart from the cell's own supply
-vref ref 0 ${vdd}
-iref ref vbn ${current}u
-${mirror}
+* tail bias from cml_bias, on a supply of its own
+${bias}
 
 * inputs
 ${inputs}

@@ -7,16 +7,17 @@ ${includes}
 VVDD vdd 0 ${vdd}
 VVSS vss 0 0
 VHI hi 0 ${vdd}
-VLO lo 0 ${low}
+${low}
 
-* tail bias, a ${current} uA mirror of the conventional tail
-IREF vdd vbn ${current}u
-${mirror}
+* tail bias from ${fixture}
+${bias}
 
 * one copy per state, each started in its stored state
 ${copies}
 ${initial}
 
+* operating point from gmin stepping, as a plain first iteration from 0 V can find cml_bias singular
+.option noopiter
 .control
 set num_threads=1
 tran ${step} ${stop} 0 ${step}

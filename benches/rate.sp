@@ -7,10 +7,8 @@ ${includes}
 VVDD vdd 0 {vdd}
 VVSS vss 0 0
 
-* tail bias, fed apart from the cells' own supply
-VREF ref 0 {vdd}
-IREF ref vbn ${current}u
-${mirror}
+* tail bias from cml_bias, on a supply of its own
+${bias}
 
 * clock
 VCK ck 0 PULSE({vdd-${swing}} {vdd} ${timing})
@@ -25,6 +23,8 @@ ${wires}
 * start in one state, as a divider has no reset
 ${initial}
 
+* operating point from gmin stepping, as a plain first iteration from 0 V can find cml_bias singular
+.option noopiter
 .control
 set num_threads=1
 set wr_singlescale

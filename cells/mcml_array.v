@@ -1,11 +1,16 @@
-// mcml_array: every latch kind and the flip-flop between taps
+// mcml_array: every latch kind, the flip-flop and cml_bias between taps
 `timescale 1ns/1ps
 module mcml_array (
   D0, DB0, CK0, CKB0, D1, DB1, CK1, CKB1,
-  Q0, QB0, Q1, QB1, Q2, QB2, Q3, QB3, Q4, QB4, M4, MB4, Q5, QB5, Q6, QB6
+  Q0, QB0, Q1, QB1, Q2, QB2, Q3, QB3, Q4, QB4, M4, MB4, Q5, QB5, Q6, QB6,
+  IREF, VBN, VRB
 );
   input D0, DB0, CK0, CKB0, D1, DB1, CK1, CKB1;
   output Q0, QB0, Q1, QB1, Q2, QB2, Q3, QB3, Q4, QB4, M4, MB4, Q5, QB5, Q6, QB6;
+
+  // Bias from cml_bias, which has no logic: IREF is unused and VBN and VRB are left undriven
+  input IREF;
+  output VBN, VRB;
 
   // Left column
   mcml_latch l0 (.D(D0), .DB(DB0), .CK(CK0), .CKB(CKB0), .Q(Q0), .QB(QB0));

@@ -43,18 +43,16 @@ While CK is low MCLK1 steers it into the cross-coupled hold pair, which keeps th
 Every device is sg13_lv_nmos with its bulk at VSS. The sizes live in cells/mcml_latch.cdl, and the generator
 reads them from there.
 
-Because the clock swings only 0.4 V, the clock pair cannot stay saturated under the data pair. It works as a
+Because the clock swings only VDD - VRB (about 0.38 V), the clock pair cannot stay saturated under the data pair. It works as a
 switch. The conducting side runs in triode with about 50 mV across it, and the other side must stay at least
 100 mV below its threshold. The conducting switch sets the tail node, and the off switch sees the conducting
-switch's VGS less 0.4 V, so a narrower switch or a narrower data pair (whose common source is the switch's
+switch's VGS less the swing, so a narrower switch or a narrower data pair (whose common source is the switch's
 drain) eats into that margin. The sizes are chosen for toggle rate per milliwatt, as the section Toggle rate
 describes, and the first latch's sizes are listed there too.
 
-Until cml_bias exists, VBN comes from a 200 uA current source into a diode-connected copy of the tail, both in
-the margin bench and in signoff's fixture. The tail current then tracks the device corner but not the load,
-so the swing moves with the rppd corner. The copy's drain sits at its gate, about 0.54 V at typ, while a
-cell's tail sits near 0.43 V, and at L = 0.25 um that difference costs about 5% of the current at typ and 13%
-at slow (190 uA and 175 uA). cml_bias will set the current from the replica's own drain voltage instead.
+VBN comes from cml_bias (see below), in every bench and in signoff's fixture, and the inputs swing from its VRB
+to VDD. The tail current is then the swing VDD - VRB over the load resistance at every corner: 195 uA at typ,
+159 uA at slow and 238 uA at fast.
 
 mcml_latch_fbclk
 ----------------
@@ -195,10 +193,227 @@ clock pads' own track, CKB on the track below them, and MB on a track under
 the data pads. The generator reads cells/mcml_msff.cdl and refuses a
 schematic whose latches are wired in another way.
 
+cml_bias
+--------
+
+cml_bias sets the tail current of every cell so that each output swings by
+VDD - VRB. A replica of one conducting half of mcml_latch (load, data device
+and clock switch with their gates at VDD, and the tail) carries the tail
+current that VBN sets. An amplifier compares the replica's output with VRB
+and moves VBN until the two are equal, so the tail current is the swing over
+the load resistance at every corner. An rppd divider sets VRB at 0.68 VDD.
+IREF must take 2 uA from a source at VDD, and it biases only the amplifier,
+so the loop has no state without current. The cell is two slices wide.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain, gate, source
+     - Size
+     - Role
+   * - XRLOAD
+     - VDD to rep
+     - rppd, w = 0.5 um, l = 3.6 um
+     - replica load, as XRLOAD0 of mcml_latch
+   * - XMDATA, XMCLK
+     - rep VDD ns, ns VDD nt
+     - 7.2 um / 0.13 um, 3 fingers; 8 um / 0.13 um, 4 fingers
+     - replica data device and clock switch
+   * - XMTAIL
+     - nt VBN VSS
+     - 10 um / 0.25 um, 10 fingers
+     - replica tail
+   * - XRTOP0, XRTOP1
+     - VDD to VRB, in series
+     - rppd, w = 0.5 um, l = 7 um each
+     - divider, upper arm
+   * - XRBOT0 to XRBOT3
+     - VRB to VSS, in series
+     - rppd, w = 0.5 um, l = 7.45 um each
+     - divider, lower arm
+   * - XMREF, XMAT
+     - IREF IREF VSS, na IREF VSS
+     - 2 um / 1 um
+     - amplifier tail, 2 uA from IREF
+   * - XMINR, XMINV
+     - o1 rep na, nd VRB na
+     - 0.5 um / 4 um
+     - amplifier input pair
+   * - XMPD, XMPO
+     - nd nd VDD, o1 nd VDD
+     - PMOS, 1 um / 2 um
+     - amplifier load mirror
+   * - XMCAP
+     - gate o1, the rest at VSS
+     - 10 um / 4 um, 2 fingers
+     - compensation, about 0.47 pF
+   * - XMB
+     - VBN o1 VDD
+     - PMOS, 20 um / 0.3 um, 8 fingers
+     - VBN driver
+   * - XMD
+     - VBN VBN VSS
+     - 5 um / 0.25 um, 2 fingers
+     - diode that holds VBN
+
+The NMOS bulks are at VSS, and the PMOS lie in the NWell band with their
+bulk at VDD. The sizes live in cells/cml_bias.cdl, and the generator reads
+them from there.
+
+The ratio of VRB follows from the margin study in the section Margins at
+the swing of the bias. The saturation margin of a conducting data device is
+about its VTH less the swing, so the swing must stay under about 0.43 V at
+the fast corner, and the off margin of the clock switch needs the swing to
+stay high at the slow corner. A swing of VDD / 3 missed at fast, and 0.32
+VDD held both in that study, so VRB is 0.68 VDD. The divider is made of
+segments of the same rppd width, two of 7 um above VRB and four of 7.45 um
+below, so the sheet resistance and the heads move the ratio only through
+the small difference of the two lengths. With the
+model's heads it is 0.6799, and the operating points give 0.6798 to 0.6800
+over the corners. With the replica's real current instead of the study's
+mirror, the off margin at slow misses (see Operating margins below).
+
+The replica's stack is that of a cell. Its load, data device, clock switch
+and tail have the latch's sizes and finger widths, lie in the latch's three
+rows, and carry the latch's conducting current with the same gate voltages,
+so the replica's tail sits at a cell's tail voltage (design review, R4).
+The replica has no second data device on ns and no hold pair, which carry
+almost no current in a cell either. The divider's three upper
+segments lie over the NWell band, so their bulk terminal extracts at VDD
+instead of VSS; LVS does not compare resistor bulks, and the operating
+point is the same.
+
+The loop keeps its phase margin by its own compensation. The dominant pole
+is the amplifier's output o1, which XMCAP loads with about 0.47 pF, and
+VBN is driven from the low-impedance diode XMD through XMB. The VBN load
+therefore moves only the second pole, at the diode's transconductance over
+the load: about 2 ns of time constant with 2 pF, well above the loop's
+unity-gain frequency of 4.5 to 11 MHz. A dominant pole on VBN itself would
+have needed some 10 pF of decoupling over the load range from one latch to
+the 2 pF of prbs7_core (design review, R7, S4 and T6). The cells keep
+their 10 um tails. The diode and XMB draw about 0.1 mA, and the cell draws
+0.30 to 0.43 mA in all.
+
+The figures below are from ``signoff run signoff/mcml.toml`` on 2026-12-20
+on the extracted netlists, with the benches of signoff/mcml.toml: startup
+and loop on cml_bias with one extracted mcml_latch or 2 pF on VBN, and dc
+on mcml_array, whose fifth row holds one cml_bias. The dc rows come from
+``signoff sim signoff/mcml.toml dc`` on the same day, after the bench
+began to read the weaker low level of a holding latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+   * - VDD - VRB (mV)
+     - 384.2
+     - 345.6
+     - 422.7
+   * - Least and greatest swing in mcml_array (mV)
+     - 381.0, 391.0
+     - 334.5, 351.9
+     - 421.2, 429.7
+   * - Greatest swing error against VDD - VRB (%)
+     - 1.77
+     - 3.22
+     - 1.65
+   * - Greatest Metal1 rail current (mA/um)
+     - 0.198
+     - 0.161
+     - 0.240
+   * - cml_bias supply current (mA)
+     - 0.364
+     - 0.303
+     - 0.432
+   * - VBN settled after VDD at 90% (us), worst of four
+     - 0.123
+     - 0.145
+     - 0.141
+   * - Phase margin, one latch / 2 pF (degrees)
+     - 83.4 / 78.4
+     - 86.6 / 82.7
+     - 81.6 / 76.0
+   * - Unity-gain frequency, one latch (MHz)
+     - 7.7
+     - 4.6
+     - 10.9
+   * - Loop gain at 1 kHz (dB)
+     - 38.3
+     - 28.5
+     - 40.9
+
+Every row of the specification that these benches bind holds at every
+corner: swing_low (at least 320 mV), swing_high (at most 480 mV),
+swing_tracking (at most 5%), bias_startup (at most 2 us) and
+bias_phase_margin (at least 60 degrees). The worst settling comes with the
+10 ns ramp. With the 10 us ramp VBN is already within 1% of its final value
+when VDD passes 90%, so that case reads 0.
+
+How the benches measure:
+
+* dc runs six phases of 5 ns with the data and clock inputs of every cell
+  between VRB and VDD, and reads every output at the end of each phase, so
+  that each output of the latches and of the flip-flop is read high and
+  low. A reading above the middle of the swing is high. An output's least
+  swing is its lowest high reading less its highest low reading, and its
+  greatest swing the other way round, so a holding latch's weaker low level
+  counts. At slow that is the least swing, 334.5 mV on Q4, because the off
+  clock switch of a holding latch leaks (see Operating margins). The array
+  is fed at its ports only, VDD and VSS on the Metal5 straps and 2 uA into
+  IREF. Each cell's current is the sum of its load currents, VDD less each
+  output over the load resistance, which a copy of the load resistor in the
+  same deck gives at that corner; cml_bias's current is the rest of the
+  supply. These currents are spread over each row's Metal1 rails as in
+  axmel/rails.py, and the run fails when a piece carries more than the
+  kit's 1 mA per um.
+* startup ramps VDD and IREF together from 0 in 10 ns and in 10 us, with
+  one latch and with 2 pF on VBN, and runs 3 us past the ramp. The figure
+  is the time from VDD's first crossing of 90% until VBN stays within 1% of
+  its last value, which must hold still within 0.2% over the last 500 ns.
+* loop opens the loop at the replica tail's gate. It renames the gate net
+  of the devices on nt in a copy of the netlist, and puts a 0 V source in
+  series and a current source in shunt at that point. Two ac runs give the
+  loop gain T = K / (1 + Zo Yi) of a driver of gain K and impedance Zo into
+  a node of admittance Yi, so the load of the break is kept. The margin is
+  the least 180 degrees plus the phase where |T| crosses 1, and the loop
+  must start as negative feedback with a gain above 1. A 1 mV step of the
+  series source then shows VBN settle.
+
+Each kind of figure was compared once with a second simulation or a hand
+calculation:
+
+* Phase margin against a step. tests/test_bias.py cuts XMCAP to
+  0.5 um by 0.5 um in a copy of the schematic, so that the loop rings at
+  typ. The ac runs then give 54.0 degrees with one latch and 29.4 degrees
+  with 2 pF, for which a two-pole loop overshoots by 14.2% and 42.5%. The
+  1 mV step of the same loop overshoots by 13.2% and 44.2%. The test allows
+  4 points. On the committed cell the 10 to 90% rise of the step,
+  42.8 ns with one latch at typ, agrees with 0.35 over the unity-gain
+  frequency (45.3 ns), as a loop with this margin should.
+* Settling against a hand estimate. At power-up XMCAP holds o1 low, XMB
+  drives VBN high, and the amplifier pulls o1 up to its working level with
+  at most its 2 uA. An ngspice ac run of XMCAP at 0.63 V gives 0.47 pF, so
+  o1 needs 0.47 pF x 0.63 V / 2 uA = 0.15 us at typ, against the bench's
+  0.12 us after VDD at 90% (VDD reaches 90% 9 ns into the ramp). VBN's own
+  node, the diode's 1/gm of about 1 kohm with 2 pF, settles in about 2 ns
+  and does not set the figure.
+* Swing against VRB and the load. At slow the load resistor reads
+  2179 ohm and VDD - VRB 345.6 mV, so a cell must carry 158.6 uA. The margin
+  bench's tail current at slow is 158 to 159 uA, so I R is 344 to 346 mV,
+  and the dc bench reads 334.5 to 351.9 mV, the least of it on a holding
+  latch. For the ratio, the
+  kit's 260 ohm a square and 35 ohm um at each head give segments of
+  3780 and 4014 ohm, so VRB = 4 x 4014 / (2 x 3780 + 4 x 4014) VDD =
+  0.6799 VDD, as the operating points give.
+
 Operating margins
 -----------------
 
-Because the clock and data share the 0.4 V levels, the conducting data
+Because the clock and data share the same levels, the conducting data
 device and the tail must stay saturated, and the clock switch that is off must
 stay well below its threshold. The specification asks for at least 50 mV of
 VDS - VDSAT on the data pair and the tail, and at least 100 mV of VTH - VGS on
@@ -213,7 +428,8 @@ D. A plain operating point is not enough, because it can put a holding copy
 in its other stable state or at the balanced point; a latch with a 6 um hold
 pair and 8 um clock switches failed that way. An output that still moves by
 more than 1 mV over the last fifth of the run fails. In the flip-flop both latches of every
-copy are judged. VBN comes from the 200 uA mirror described above. The command
+copy are judged. One cml_bias from its schematic sets VBN, and every input
+is low at that cml_bias's VRB and high at VDD. The command
 fails when a figure misses its margin, unless signoff/pending lists the cell
 as ``axmel:margins:CELL``, and it fails on any ngspice error or unread value.
 ``make test`` runs it after the build. Every cell of cells/ whose schematic
@@ -224,8 +440,9 @@ ports CK0 and CK1) are printed as not benched. mcml_array holds the same
 schematics as the cells it places.
 
 The figures below are from ``axmel margins`` on 2026-12-20, on the committed
-schematics after the sizing for toggle rate. Swing and tail current are the
-ranges over the four states.
+schematics after the sizing for toggle rate, with VBN from cml_bias. Swing
+and tail current are the ranges over the four states. VRB was 0.6799 VDD at
+typ, 0.6800 at slow and 0.6798 at fast.
 
 .. list-table::
    :header-rows: 1
@@ -238,88 +455,97 @@ ranges over the four states.
      - Least off margin (mV)
    * - mcml_latch
      - typ
-     - 373 to 374
-     - 190 to 191
-     - 111.6
-     - 130.2
+     - 381 to 383
+     - 195 to 196
+     - 103.7
+     - 111.2
    * - 
      - slow
-     - 376 to 380
-     - 175 to 176
-     - 78.0
-     - 128.1
+     - 329 to 342
+     - 158 to 159
+     - 101.3
+     - 91.0, misses
    * - 
      - fast
-     - 366
-     - 206
-     - 117.5
-     - 117.4
+     - 422 to 423
+     - 237 to 238
+     - 66.9
+     - 118.8
    * - mcml_latch_fbclk
      - typ
-     - 373 to 374
-     - 190 to 191
-     - 111.6
-     - 130.3
+     - 381 to 383
+     - 195 to 196
+     - 103.7
+     - 111.2
    * - 
      - slow
-     - 376 to 380
-     - 175 to 176
-     - 78.0
-     - 128.1
+     - 329 to 342
+     - 158 to 159
+     - 101.3
+     - 91.1, misses
    * - 
      - fast
-     - 366
-     - 206
-     - 117.5
-     - 117.4
+     - 422 to 423
+     - 237 to 238
+     - 66.9
+     - 118.8
    * - mcml_latch_split
      - typ
-     - 378 to 382
-     - 193 to 194
-     - 107.5
-     - 139.6
+     - 387 to 391
+     - 198 to 199
+     - 99.4
+     - 120.5
    * - 
      - slow
-     - 384 to 391
-     - 179 to 180
-     - 77.0
-     - 137.4
+     - 339 to 351
+     - 161 to 163
+     - 109.1
+     - 99.9, misses
    * - 
      - fast
-     - 370 to 372
-     - 209 to 210
-     - 114.2
-     - 127.1
+     - 427 to 430
+     - 241 to 242
+     - 62.6
+     - 128.7
    * - mcml_msff
      - typ
-     - 373 to 374
-     - 190 to 191
-     - 111.6
-     - 129.6
+     - 381 to 383
+     - 195 to 196
+     - 103.5
+     - 110.1
    * - 
      - slow
-     - 376 to 380
-     - 175 to 176
-     - 76.3
-     - 126.3
+     - 329 to 342
+     - 158 to 159
+     - 97.7
+     - 87.1, misses
    * - 
      - fast
-     - 365 to 366
-     - 206
-     - 117.5
-     - 117.1
+     - 422 to 423
+     - 238
+     - 66.6
+     - 118.4
 
-The least off margin is that of the off clock switch, and it is least at the
-fast corner. The least saturation margin is that of the conducting data
-device, or of the tail at the slow corner. Every figure meets its margin.
-The feedback pair of mcml_latch_fbclk moves no figure by more than 0.1 mV,
-because it carries almost no current at rest. mcml_latch_split's data pair is
-four fifths of mcml_latch's, the same current density for the sample tail's
-share, because with the first latch's sizes an equal data pair kept only
-40.6 mV of saturation margin at the slow corner.
+The least off margin is that of the off clock switch of a holding latch.
+At the slow corner it misses the 100 mV in every cell, by 0.1 mV in
+mcml_latch_split and by 12.9 mV in the slave of mcml_msff, and
+signoff/pending lists the four cells with these numbers. The swing
+VDD - VRB is 346 mV there, and the conducting switch's overdrive at
+159 uA takes the rest. A holding copy at slow also swings only 329 mV,
+because its off clock switch leaks part of the tail into the sample pair.
+A wider clock switch or a VRB that rises with temperature would buy the
+margin back, and both belong to a re-sizing of the latches. The least
+saturation margin is that of the conducting data device at fast, or of the
+tail at slow, and every one is met. The feedback pair of mcml_latch_fbclk
+moves no figure by more than 0.1 mV, because it carries almost no current
+at rest. mcml_latch_split's data pair is four fifths of mcml_latch's, the
+same current density for the sample tail's share, because with the first
+latch's sizes an equal data pair kept only 40.6 mV of saturation margin at
+the slow corner.
 
 The bench's VDSAT and VTH readings were compared with a hand calculation
-from the drain current. With the square law, VGS - VTH = 2 ID / gm. For
+from the drain current, with the 200 uA mirror that biased the bench before
+cml_bias. With the square law, VGS - VTH = 2 ID / gm. For
 XMDATA0 of mcml_latch at typ, transparent with D high, ngspice gives
 ID = 189.6 uA and gm = 1.740 mS, so 2 ID / gm = 0.218 V. That puts VTH at
 0.477 V against the model's 0.499 V, and VDSAT at 0.218 V against 0.209 V.
@@ -329,20 +555,25 @@ tolerance, which a factor of two in either reading fails.
 
 As a hand calculation of the swing, the kit's rppd model gives 260 ohm/sq x
 3.6 um / 0.506 um plus 35 ohm um / 0.5 um at each head, about 1.99 kohm, and
-190.2 uA across it is 0.379 V, within 1.6% of the bench's 373 mV at typ.
+195.5 uA across it is 0.389 V, within 1.6% of the bench's 381 to 383 mV at
+typ.
 
 Margins at the swing of the bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-cml_bias will hold the swing at a share of VDD instead of the fixture's
-200 uA, so the tail current follows each corner's load and VDD. The margin
-of a conducting data device is roughly its VTH less the swing, and both move
-the wrong way at the fast corner. ``axmel margins --swing SHARE`` is a study
-run of that case. At each corner it measures the load resistor of
+``axmel margins --swing SHARE`` is the study run that chose VRB before
+cml_bias existed. At each corner it measures the load resistor of
 mcml_latch (rppd, 0.5 um by 3.6 um) with one ngspice operating point, sets
-the mirror's current to SHARE x VDD over that resistance, and drives every
-input between VDD and VDD - SHARE x VDD. It gates nothing, and the gate in
-``make test`` keeps the 200 uA mirror until cml_bias exists.
+a mirror's reference current to SHARE x VDD over that resistance, and
+drives every input between VDD and VDD - SHARE x VDD. It gates nothing.
+
+The mirror's diode runs at VDS = VGS, about 0.55 V, while a cell's tail
+sits near 0.33 to 0.43 V, so the cells carry less than the reference: at
+slow and 0.32 VDD, 143 uA against 158.6 uA, a swing of about 300 mV. The
+study's margins therefore belong to that lower current. With cml_bias the
+cells carry the full 159 uA, and the off margin at slow falls from the
+study's 102.3 mV to 87.1 mV in the slave of mcml_msff (section Operating
+margins above).
 
 The two study runs on 2026-12-20 gave these least figures over
 mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff. The load
@@ -391,9 +622,9 @@ At VDD / 3 every cell misses the 50 mV saturation margin at the fast
 corner (43.8 mV in mcml_latch_split, 48.6 mV in the others), on the
 conducting data device. At 0.32 VDD every figure is met, with the least
 saturation margin at fast (58.4 mV, mcml_latch_split) and the least off
-margin at slow (102.3 mV, the slave of mcml_msff). cml_bias must therefore
-set VRB near 0.68 VDD, not two thirds, and the slow corner's off margin
-leaves little room for a smaller swing.
+margin at slow (102.3 mV, the slave of mcml_msff). VRB was therefore set
+near 0.68 VDD, not two thirds. The tail currents in the table are
+the references, not the cells' currents.
 
 Toggle rate
 -----------
@@ -417,15 +648,16 @@ on Q and on M. The kit's flip-flop is judged on Q alone, with its changes
 taken at VDD / 2 and its levels at 0.9 VDD and 0.1 VDD. A bisection of 8
 steps between 0.5 and 16 GHz finds the top clock to about 0.06 GHz, and
 then every clock of a 0.5 GHz grid up to it must pass too, because a
-divider can fail at a low clock while it passes near its top. VBN comes
-from a 200 uA mirror of the conventional tail for each latch, and each net
-between two cells carries 3 fF for its wiring.
+divider can fail at a low clock while it passes near its top. One
+cml_bias sets VBN for the cells of each unit, the clock swings between
+0.68 VDD and VDD, and each net between two cells carries 3 fF for its
+wiring.
 
 The bench also reports the supply current over the judged periods and the
 clock load, the charge through the CK source at each edge over the swing. A
 CML clock driver settles a net within an eighth of the period only if its
 load resistor R times that load C is at most T / 8, so its current, the
-swing over R, is at least 8 C x 0.4 V x f. That current is counted as the
+swing over R, is at least 8 C x (VDD - VRB) x f. That current is counted as the
 clock driver's share. For the kit's CMOS clock the driver's share is the
 charge of each period, C x VDD x f.
 
@@ -446,19 +678,14 @@ the mean supply current must lie within 5% and 2% of the bench's figures
 extracted divider, 24.8 fF for each 16 um switch, also agrees with the
 design review's separate charge measurement of 24.6 fF (S5).
 
-The table gives the figures of ``signoff sim signoff/mcml.toml rate`` on
-2026-12-20 at typ and slow, with the judge of half periods between output
-changes, on the extracted cells. Power and GHz/mW are those of the whole
-divider, two latches or one flip-flop, at typ. The VBN load is that of an
-ngspice AC run of each schematic at typ, the method of the design review's
-S4, and is not an extracted figure. The split latch's row comes from a
-second run of the same command on that day, after its hold tail's drains
-were moved off the VRB rail (see the routed block in doc/block.rst). The
-rail had been part of its nh net, and without it the divider gained
-0.06 GHz at typ and fast and nothing at slow. The other rows did not move
-between the two runs. The third design review's AC run on
-the extracted mcml_latch gave 28.8 to 31.4 fF over the corners, which was
-not repeated here.
+The table gives the figures of the rate bench in ``signoff run
+signoff/mcml.toml`` on 2026-12-20 at typ and slow, on the extracted cells
+with VBN from cml_bias and the clock between 0.68 VDD and VDD. Power and
+GHz/mW are those of the whole divider, two latches or one flip-flop, at
+typ. The VBN load is that of an ngspice AC run of each schematic at typ,
+the method of the design review's S4, and is not an extracted figure. The
+third design review's AC run on the extracted mcml_latch gave 28.8 to
+31.4 fF over the corners, which was not repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -472,35 +699,35 @@ not repeated here.
      - VBN load per cell, schematic (fF)
      - Area per cell (um2)
    * - two mcml_latch
-     - 5.65 / 4.92
-     - 445
+     - 5.77 / 4.19
+     - 456
      - 12.7
-     - 5.66
-     - 12.7
+     - 5.74
+     - 12.9
      - 27.2
      - 145
    * - two mcml_latch_split
-     - 4.80 / 4.19
-     - 451
-     - 10.6
-     - 5.25
-     - 12.5
+     - 4.80 / 3.89
+     - 462
+     - 10.4
+     - 5.27
+     - 12.7
      - 27.3
      - 145
    * - two mcml_latch_fbclk
-     - 5.59 / 4.86
-     - 446
+     - 5.71 / 4.19
+     - 456
      - 12.5
-     - 5.64
-     - 12.7
+     - 5.72
+     - 12.9
      - 27.2
      - 145
    * - mcml_msff
-     - 5.71 / 4.98
-     - 446
-     - 12.8
-     - 5.64
-     - 25.9
+     - 5.28 / 4.25
+     - 458
+     - 11.5
+     - 5.48
+     - 26.0
      - 54.1
      - 290
    * - sg13g2_dfrbpq_1 and sg13g2_inv_1
@@ -516,10 +743,18 @@ The MCML dividers reach about twice the kit flip-flop's top clock, at
 about a third of its GHz/mW when the clock driver is counted. The kit
 flip-flop's power is mostly switching, so it falls with the clock, while an
 MCML divider draws the same current at any clock. At the fast corner the
-dividers reach 5.22 to 6.19 GHz and the kit flip-flop 4.31 GHz. mcml_msff
-meets msff_toggle at every corner, with 4.98 GHz at slow against 4.0 GHz,
-and misses the stretch row msff_toggle_goal at typ and slow (6.19 GHz at
+dividers reach 5.53 to 6.86 GHz and the kit flip-flop 4.31 GHz. mcml_msff
+meets msff_toggle at every corner, with 4.25 GHz at slow against 4.0 GHz,
+and misses the stretch row msff_toggle_goal at every corner (6.86 GHz at
 fast), which signoff/pending lists.
+
+With the 200 uA mirror and a 0.4 V clock the same bench gave 5.65 / 4.92,
+4.80 / 4.19, 5.59 / 4.86 and 5.71 / 4.98 GHz for the four MCML rows. The
+latches lost most at slow, where cml_bias sets 159 uA against the mirror's
+175 uA and the clock swings 346 mV. mcml_msff also lost 0.43 GHz at typ,
+where its master first fails to follow (M changes 7 times in 8 periods at
+5.34 GHz). VBN moved by no more than 3 mV in that run, so it is not VBN
+ringing; the cause was not traced further.
 
 Against the earlier judge, which looked only at the second half of each
 half period after a clock edge, the MCML top clocks rose by 0.06 to
@@ -685,7 +920,7 @@ mcml_array
 
 mcml_array places every sequential cell in four rows between taps, with rows 1
 and 3 mirrored, so that each kind meets the others and itself across a VDD or
-VSS junction.
+VSS junction, and cml_bias in a fifth row, which feeds VBN to every row.
 
 .. list-table::
    :header-rows: 1
@@ -705,11 +940,19 @@ VSS junction.
    * - 3, mirrored
      - mcml_latch_split (Q5)
      - mcml_latch_fbclk (Q6)
+   * - 4
+     - cml_bias over both
+     -
 
 The cells of the left column share D0, DB0, CK0 and CKB0 on Metal4 lines,
 those of the right column D1, DB1, CK1 and CKB1, and each cell brings its own
 outputs out on Metal3. The flip-flop's D pins lie in the left column and its
 CK pins in the right one, so it takes D0 and CK1. Metal5 straps over the tap
-columns join the VDD and VSS of all rows, and a Metal4 strap in the left tap
-column joins the VBN rails. The shared inputs keep the number of legal input
+columns join the VDD and VSS of all rows, a Metal4 strap in the left tap
+column joins the VBN rails, and one in the right tap column the VRB rails.
+cml_bias's IREF is the array's pin IREF, and VBN and VRB are pins too, so
+that a bench can read them. In rows that draw the NWell band from side to
+side, as cml_bias's does, the array draws each tap's nBuLay down to the
+nBuLay that the kit's deck generates under the band, because the two
+otherwise leave a neck of 0.94 um (NBL.a). The shared inputs keep the number of legal input
 pairs at four, small enough that signoff's logic check can walk every state.

@@ -9,7 +9,8 @@ test or run that shows it holds today.
 
 The project so far holds the slice template, kit access, the three latch
 kinds mcml_latch, mcml_latch_split and mcml_latch_fbclk, the flip-flop
-mcml_msff, cml_tap, the four-row abutment array mcml_array, the routed
+mcml_msff, cml_tap, the replica bias cml_bias with its dc, startup and loop
+benches, the five-row abutment array mcml_array, the routed
 block mcml_block, the LEF writer, the supply current check of placed rows,
 the wide-metal spacing check, the operating-margin bench and the rate
 bench, and runs
@@ -81,9 +82,12 @@ R10, with the severity given there.
      - The replica is a whole conducting half-circuit, VRB is set by an
        rppd divider (near 0.68 VDD after T7), and cml2cmos compares A
        with AB.
-     - not yet: comes with cml_bias and its dc, startup and loop benches, and
-       with cml2cmos for its threshold sweep. Until then the logic check feeds
-       VBN from a 200 uA mirror in a fixture.
+     - The dc bench on mcml_array with its own cml_bias, whose row
+       swing_tracking held at every corner in ``signoff sim signoff/mcml.toml
+       dc`` of 2026-12-20: 1.77, 3.22 and 1.65% at typ, slow and fast. The
+       logic check, the margin and rate benches and the characteriser take
+       VBN from cml_bias. For the threshold sweep of cml2cmos, not yet: comes
+       with cml2cmos.
    * - R5
      - The checker passes a dead link and a wrong-phase lane.
      - major
@@ -112,10 +116,11 @@ R10, with the severity given there.
        four-row mcml_array with its taps and straps. The mcml_array
        generator runs axmel/rails.py on its rows, and tests/test_rails.py
        tests the check and that the generator refuses a row of nine
-       slices between taps. For the dc bench on mcml_array and the
-       rail current from that bench, not yet: comes with cml_bias and its
-       dc, startup and loop benches. For the check on the placed prbs7_core,
-       not yet: comes with prbs7_core.
+       slices between taps. The dc bench on mcml_array, fed at its ports,
+       spreads the cell currents it reads over the Metal1 rails and fails
+       its run past 1 mA per um: 0.198, 0.161 and 0.240 mA/um at typ, slow
+       and fast on 2026-12-20. For the check on the placed prbs7_core, not
+       yet: comes with prbs7_core.
    * - R7
      - The bias loop is checked at its most stable load.
      - major
@@ -123,8 +128,12 @@ R10, with the severity given there.
        230 fF keeps about 13 degrees with the 30 fF of one cell in a fixture,
        and VBN rings in the logic and arc runs.
      - cml_bias carries a VBN decoupling capacitor of at least five times the
-       largest row's gate load.
-     - not yet: comes with cml_bias and its dc, startup and loop benches.
+       largest row's gate load. Superseded by S4 and T6: the loop's own
+       compensation, a dominant pole on the amplifier's output and VBN
+       driven from a diode, keeps the margin from one latch to 2 pF.
+     - The loop bench at every corner with one latch and with 2 pF, judged
+       by bias_phase_margin as the worse: 78.4, 82.7 and 76.0 degrees at
+       typ, slow and fast in ``signoff run`` of 2026-12-20.
    * - R8
      - Monte Carlo loads every corner's sections.
      - major
@@ -257,8 +266,10 @@ sign-off run found S6. The severities are those of the review.
        toggle rate took the tail to 10 um by 0.25 um, 27 fF on VBN in the
        same AC run on the schematic (89 fF for the old tail), so mcml_array's eight latches
        now load VBN with about 0.22 pF before wiring.
-     - not yet: comes with cml_bias and its loop bench, whose row
-       bias_phase_margin is on the pending list.
+     - The loop bench with one latch on VBN (81.6 to 86.6 degrees) and with
+       2 pF (76.0 to 82.7 degrees). mcml_array's VBN net, about 0.3 pF, lies
+       between the two. tests/test_bias.py compares the margin with the
+       overshoot of a step of the same loop.
    * - S5
      - A clock switch loads its net with twice the plan's figure.
      - moderate
@@ -363,8 +374,9 @@ swept tail current and swing on the schematic. It gave no severity.
        of prbs7_core's VBN net.
      - The locked rows bias_startup and bias_phase_margin are judged with
        one latch's VBN load and with 2 pF.
-     - not yet: comes with cml_bias and its startup and loop benches, whose
-       rows are on the pending list, and with prbs7_core's loop row.
+     - The startup bench (at most 0.145 us, at slow) and the loop bench, both
+       with one latch and with 2 pF on VBN. For prbs7_core's loop row, not
+       yet: comes with prbs7_core.
    * - T7
      - The margins were measured with the fixture's mirror, not with the
        swing cml_bias will set.
@@ -377,8 +389,10 @@ swept tail current and swing on the schematic. It gave no severity.
      - The study runs of 2026-12-20 in doc/circuits.rst, section Margins at
        the swing of the bias: at VDD / 3 every cell misses at fast (43.8 to
        48.6 mV), at 0.32 VDD all figures hold (58.4 mV and 102.3 mV least).
-       For the benches with cml_bias in the fixture, not yet: comes with
-       cml_bias.
+       With cml_bias in the fixture, ``axmel margins`` of 2026-12-20
+       finds the off margin at slow short in every latch (87.1 to 99.9 mV),
+       listed in signoff/pending and in the section Found while building
+       cml_bias below. msff_toggle holds at 4.25 GHz at slow.
    * - T8
      - Drive variants had no CI budget.
      - not graded
@@ -735,6 +749,82 @@ copy and then undone. Three faults of the old code turned up.
        side, and a sampled difference of exactly zero has not been seen.
      - Listed here. No test holds the case.
 
+Found while building cml_bias
+-----------------------------
+
+cml_bias and its three benches replaced the fixture's mirror in every
+bench. These faults turned up on the way.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 31 31
+
+   * - Fault
+     - Severity
+     - Fix
+     - Covered by
+   * - The off margin of the clock switch misses 100 mV at slow in every
+       latch (mcml_latch 91.0, mcml_latch_fbclk 91.1, mcml_latch_split 99.9
+       and mcml_msff's slave 87.1 mV). The T7 study had found 102.3 mV at
+       0.32 VDD, but its mirror's diode ran at VDS = VGS and gave the cells
+       143 uA where it was set to 158.6 uA, so its margins belong to a
+       swing of about 300 mV. A holding latch at slow also swings only
+       329 mV on the schematic, because the off switch leaks.
+     - major
+     - None yet. A wider clock switch, or a VRB that rises with
+       temperature, would buy the margin back, and both belong to a
+       re-sizing of the latches. The four cells stand in signoff/pending
+       as axmel:margins:CELL with their numbers.
+     - ``axmel margins`` in ``make test``, which reports the cells as OPEN,
+       and the dc bench, whose least swing at slow (334.5 mV extracted)
+       comes from a holding latch.
+   * - The dc bench took an output's swing as its highest less its lowest
+       reading, so a transparent latch's full low level hid the weaker low
+       level of the same output while it held.
+     - minor
+     - An output's least swing is its lowest high reading less its highest
+       low reading.
+     - tests/test_bias.py, the case of a weaker low level in hold. The
+       least swing at slow fell from 341.5 to 334.5 mV with the fix.
+   * - With cml_bias in a deck, ngspice's first plain iteration of the
+       operating point can find the matrix singular. It goes on to a
+       solution, but logs the error, and the benches' log check fails the
+       run.
+     - minor
+     - Every deck with cml_bias starts its operating point from gmin
+       stepping (``.option noopiter``). The log check stays as it is.
+     - Every bench run, and the runs of signoff's own checks, which passed
+       with cml_bias in the fixture.
+   * - The kit's DRC deck generates nBuLay under an NWell band that runs
+       from side to side, and a tap's own nBuLay at the end of such a row
+       leaves a neck of 0.94 um (NBL.a).
+     - minor
+     - mcml_array draws the tap's nBuLay down to the generated layer in
+       rows that hold a cell with the band. Any PMOS cell next to cml_tap
+       meets the same rule, so the converters and mcml_block must do the
+       same or cml_tap must take it over.
+     - drc on mcml_array in ``signoff run``.
+   * - A [[goal]] cannot read a bench's figure: signoff reported that the
+       run measured no figure dc.rail_ma_per_um.
+     - not graded
+     - The dc bench fails its own run when a rail piece carries more than
+       1 mA per um, after printing its figures.
+     - tests/test_bias.py, a rail just past the limit.
+   * - mcml_msff's top clock fell from 5.71 to 5.28 GHz at typ with VBN from
+       cml_bias, more than the latches', and its master is the first to
+       miss. VBN moved by no more than 3 mV in the failing run.
+     - not graded
+     - None. msff_toggle still holds at 4.25 GHz at slow. The cause was
+       not traced.
+     - The rate bench in ``signoff run``, which prints the figure.
+   * - scripts/latch_sweep.py biased each candidate with a mirror copied
+       from the candidate's tail, which the rate bench no longer takes.
+     - minor
+     - The sweep writes a cml_bias whose replica has the candidate's
+       sizes.
+     - tests/test_latch_sweep.py, the candidate's replica. The sweep
+       itself was not run again.
+
 Cases from a review of the architecture's text
 ----------------------------------------------
 
@@ -851,6 +941,28 @@ Covered by
    cells at every corner, ``axmel margins`` at every corner, and the
    sweep's run of 2026-12-20. doc/circuits.rst, section Toggle rate, gives
    the figures and the trade-offs.
+
+The AXMEL architecture, section Slice template, says that mcml_array
+places every cell in four rows. It now has a fifth row that holds cml_bias
+between taps, and its own pins IREF and VRB, while VBN turns from an input
+into an output. This is an architecture change, because the dc bench and
+the VBN-cut fault take the array as the chip's bias network in small.
+
+Failing case
+   With four rows and a VBN pin, the dc bench could only feed the array's
+   VBN from a source outside it, so the array's rows were never biased by a
+   cml_bias through their own Metal4 strap, and a cut in that strap would
+   not show in any swing.
+
+Fix
+   Row 4 holds cml_bias, a Metal4 strap in the right tap column joins the
+   rows' VRB rails as the left one joins VBN, and IREF comes up as a pin.
+   The array's logic check feeds only IREF.
+
+Covered by
+   drc, lvs, pex and lef on mcml_array in ``signoff run``, the dc bench,
+   and the fault vbn_rail_cut, which leaves out the via from the VBN strap
+   to row 0 and must fail swing_low.
 
 Rules for the chip
 ------------------

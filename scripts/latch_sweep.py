@@ -50,6 +50,22 @@ def schematic(text, clock, pair, hold, tail):
     return text
 
 
+def bias_schematic(text, clock, pair, tail):
+    """cml_bias's CDL with its replica resized as the candidate latch."""
+    sizes = {"XMDATA": (pair, 0.13), "XMCLK": (clock, 0.13), "XMTAIL": tail}
+
+    def resize(match):
+        width, length = sizes[match[2]]
+        count = TAIL_FINGERS if match[2] == "XMTAIL" else fingers(width, TALLEST[match[2]])
+        return f"{match[1]} w={width:g}u l={length:g}u ng={count} m=1"
+
+    text, count = re.subn(r"^((XMDATA|XMCLK|XMTAIL)\s+\S+\s+\S+\s+\S+\s+\S+\s+sg13_lv_nmos)\s+w=.*$", resize, text,
+                          flags=re.MULTILINE)
+    if count != 3:
+        raise SystemExit(f"latch_sweep: resized {count} devices of cml_bias's replica, expected 3")
+    return text
+
+
 def evaluate(candidate, tools, corners):
     clock, pair, hold, tail = candidate
     name = f"c{clock:g}_d{pair:g}_h{hold:g}_t{tail[0]:g}x{tail[1]:g}"
@@ -57,12 +73,14 @@ def evaluate(candidate, tools, corners):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "mcml_latch.cdl"
     path.write_text(schematic((cdl.CELLS / "mcml_latch.cdl").read_text(), *candidate))
+    bias = folder / "cml_bias.cdl"
+    bias.write_text(bias_schematic((cdl.CELLS / "cml_bias.cdl").read_text(), clock, pair, tail))
     row = {"name": name, "candidate": candidate}
 
-    # Margins at every corner, with the mirror copying this tail
+    # Margins at every corner, with cml_bias's replica resized as this latch
     least = []
     for corner in corners.values():
-        bench = margins.plan("mcml_latch", corner, folder, reference=path)
+        bench = margins.plan("mcml_latch", corner, folder, bias_schematic=bias)
         result = margins.simulate(bench, folder / "margins" / corner.name, *tools)
         if result.error:
             row["margins"] = f"error at {corner.name}"
@@ -75,8 +93,8 @@ def evaluate(candidate, tools, corners):
     ngspice, models, osdi = tools
     for corner in RATE_CORNERS:
         found = corners[corner]
-        setting = rate.Setting(corner, found.vdd, spice.corner_lines(found, models), {"latch": [path]}, folder,
-                               ngspice, osdi, bias=path)
+        setting = rate.Setting(corner, found.vdd, spice.corner_lines(found, models), {"latch": [path, bias]},
+                               folder, ngspice, osdi)
         row[corner] = rate.measure(rate.UNITS["latch"], setting)
     return row
 

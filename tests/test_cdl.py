@@ -103,9 +103,9 @@ def test_one_finger_count_passes(tmp_path):
     assert count == 1
 
 
-def test_array_places_every_sequential_cell(cases):
+def test_array_places_every_sequential_cell_and_the_bias(cases):
     array = cdl.read(cases.parent.parent / "cells" / "mcml_array.cdl")
     models = sorted(device.model for device in array.devices.values())
     print(models)
-    assert models == ["mcml_latch", "mcml_latch", "mcml_latch_fbclk", "mcml_latch_fbclk", "mcml_latch_split",
-                      "mcml_latch_split", "mcml_msff"]
+    assert models == ["cml_bias", "mcml_latch", "mcml_latch", "mcml_latch_fbclk", "mcml_latch_fbclk",
+                      "mcml_latch_split", "mcml_latch_split", "mcml_msff"]

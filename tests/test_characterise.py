@@ -15,6 +15,10 @@ TEMP = {"typ": 25, "slow": 125, "fast": -40}
 LATCH = characterise.KINDS["mcml_latch"]
 FLOP = characterise.KINDS["mcml_msff"]
 
+# The canned sweeps were recorded on the 200 uA mirror with 0.4 V input levels
+CANNED_SWING = 0.4
+CANNED_TAIL = 200e-6
+
 
 def ramp_wave(start, end, low, high, begin, length, points=200):
     """A straight edge from low to high that starts at begin and lasts length, sampled from start to end."""
@@ -78,6 +82,20 @@ def test_netlists_fail_without_signoff(monkeypatch):
         characterise.netlists(["mcml_latch"])
 
 
+def test_netlists_extract_cml_bias_beside_the_cells(monkeypatch):
+    print("cml_bias is extracted in the same call as the cells, and its netlist is kept under its own name")
+    asked = []
+
+    def extract(cells):
+        asked.append(list(cells))
+        return tuple(Path(f"/extracted/{cell}.spice") for cell in cells)
+
+    monkeypatch.setattr(characterise.spice, "signoff_extract", extract)
+    found = characterise.netlists(["mcml_latch", "mcml_msff"])
+    assert asked == [["mcml_latch", "mcml_msff", "cml_bias"]]
+    assert found == {cell: Path(f"/extracted/{cell}.spice") for cell in ("mcml_latch", "mcml_msff", "cml_bias")}
+
+
 def test_unknown_cell_and_corner_fail():
     print("a cell or corner the characteriser does not know stops it before any run")
     with pytest.raises(characterise.CharacteriseError, match="no characterisation for nokit_latch"):
@@ -110,6 +128,52 @@ def test_pair_crosses_its_middle_at_the_edge_time():
     times = [moment for moment, _ in plus]
     assert spice.at_time(times, [v for _, v in plus], 1e-9) == pytest.approx(1.0)
     assert spice.at_time(times, [v for _, v in minus], 1e-9) == pytest.approx(1.0)
+
+
+# Decks
+
+def deck_setting(cases, **netlists):
+    """typ with mcml_latch's port header and the cml_bias schematic, unless netlists says otherwise."""
+    found = {"mcml_latch": cases / "spice_cells.spice", "cml_bias": ROOT / "cells" / "cml_bias.cdl"} | netlists
+    found = {cell: path for cell, path in found.items() if path is not None}
+    header = spice.corner_lines(spice.read_corners()["typ"], "/models")
+    return characterise.Setting("typ", VDD["typ"], TEMP["typ"], header, found, "ngspice", [])
+
+
+def sweep_decks(cases, **netlists):
+    plan = characterise.sweep_plans(LATCH)["data"]
+    sequences = [characterise.sweep_sequence(LATCH, plan, slew, 0.001) for slew in (0.01, 0.16)]
+    return characterise.deck(LATCH, deck_setting(cases, **netlists), sequences, "delay sweep")
+
+
+def test_deck_places_cml_bias_and_drives_from_vrb(cases):
+    print("each session includes cml_bias's netlist beside the cell's, places it once, and drives from VRB to VDD")
+    text = sweep_decks(cases)
+    lines = text.splitlines()
+    assert [line for line in lines if line.startswith(".include")] == [
+        f'.include "{cases / "spice_cells.spice"}"', f'.include "{ROOT / "cells" / "cml_bias.cdl"}"']
+    assert {"VBIAS vbias 0 {vdd}", "IIREF vbias iref 2u", "XBIAS iref vbn vrb vbias vss cml_bias",
+            "x1 vdd vss d db ck ckb q qb vbn mcml_latch"} <= set(lines)
+    names = [line.split()[0].upper() for line in lines if line.strip()]
+    assert names.count("XBIAS") == 1 and not {"XMREF", "VREF", "IREF"} & set(names)
+
+    # Inputs and the low output start at VRB, 0.68 x 1.2 V
+    assert "vck ck 0 pwl(0.000000e+00 1.200000)" in lines and "vckb ckb 0 pwl(0.000000e+00 0.816000)" in lines
+    assert ".ic v(q)=0.8160" in lines
+    for line in lines:
+        if line.startswith(("vd ", "vdb ", "alter @vd")):
+            points = line.split("pwl(" if line.startswith("v") else "[ ")[1].strip(" )]").split()
+            assert {float(word) for word in points[1::2]} == {0.816, 1.2}, line
+
+
+@pytest.mark.parametrize("netlists, says", [
+    ({"cml_bias": None}, "mcml_latch takes VBN from cml_bias, and cml_bias has no extracted netlist"),
+    ({"cml_bias": CASES / "spice_cells.spice"}, "no .subckt cml_bias in"),
+], ids=["missing", "without-cell"])
+def test_deck_without_a_bias_netlist_fails(cases, netlists, says):
+    with pytest.raises((characterise.CharacteriseError, spice.SpiceError), match=says) as caught:
+        sweep_decks(cases, **netlists)
+    print(caught.value)
 
 
 # Logic and searches
@@ -255,12 +319,21 @@ def committed(corner):
     return liberty.read(path)
 
 
+def tail_current(corner):
+    """A tail's current under cml_bias by hand: VDD - VRB over the load. The kit's rppd gives 260, 286 and
+    234 ohm/sq at typ, slow and fast, over l / (w + 6 nm) of the 0.5 by 3.6 um load, and 35 ohm um over w at each
+    end."""
+    sheet = {"typ": 260.0, "slow": 286.0, "fast": 234.0}
+    load = sheet[corner] * 3.6 / 0.506 + 2 * 35 / 0.5
+    return 0.32 * VDD[corner] / load
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow", "fast"])
 def test_leakage_is_the_tail_current(corner):
-    print(f"{corner}: each cell's leakage against VDD x 200 uA for each latch")
+    print(f"{corner}: each cell's leakage against VDD x (VDD - VRB) / R_load for each latch")
     for cell in committed(corner).all("cell"):
         latches = characterise.KINDS[cell.name].latches
-        hand = VDD[corner] * spice.TAIL_CURRENT * latches * 1e9
+        hand = VDD[corner] * tail_current(corner) * latches * 1e9
         stated = cell.numbers("cell_leakage_power")[0]
         print(f"  {cell.name}: {stated / 1e3:.1f} uW, hand {hand / 1e3:.1f} uW")
         assert 0.8 * hand < stated < 1.05 * hand
@@ -324,8 +397,8 @@ def test_read_sweep_of_the_canned_runs(tmp_path):
             assert 20e-12 < point.delay < 120e-12 and 30e-12 < point.slew < 250e-12
         assert set(charges) == {("D", True, True), ("DB", False, True)}
         for values in charges.values():
-            assert len(values) == 1 and 3 < values[0] / characterise.SWING * 1e15 < 30
-        hand = VDD["typ"] * spice.TAIL_CURRENT
+            assert len(values) == 1 and 3 < values[0] / CANNED_SWING * 1e15 < 30
+        hand = VDD["typ"] * CANNED_TAIL
         assert len(power) == 2 and all(0.8 * hand < value < 1.05 * hand for value in power.values())
         found[load] = points
         print(f"  {load * 1e3:.0f} fF: Q rises in {points[('D', 'Q', True)].delay * 1e12:.1f} ps")
@@ -364,7 +437,7 @@ def steady_supply_waves(sequence, amperes, vdd):
         ramped = [values[0]]
         for value in values[1:]:
             ramped.append(ramped[-1] + max(min(value - ramped[-1], 0.05), -0.05))
-        waves[f"v({pin.lower()})"] = [vdd - characterise.SWING * (1 - share) for share in ramped]
+        waves[f"v({pin.lower()})"] = [vdd - spice.swing(vdd) * (1 - share) for share in ramped]
     return waves
 
 
@@ -674,7 +747,7 @@ def test_arc_tables_keep_rise_and_fall_apart():
 def test_build_cell_leakage_in_nw():
     print("leakage of each state in nW, and the cell's leakage their mean")
     power = state_power(LATCH, 1.2)
-    cell = characterise.build_cell(LATCH, 145.152, sweeps_of(LATCH), searches_of(LATCH))
+    cell = characterise.build_cell(LATCH, 145.152, sweeps_of(LATCH), searches_of(LATCH), 1.2)
     stated = dict(cell.states)
     assert stated == {characterise.when(state): pytest.approx(watts * 1e9) for state, watts in power.items()}
     assert cell.leakage == pytest.approx(sum(power.values()) / len(power) * 1e9)
@@ -682,17 +755,19 @@ def test_build_cell_leakage_in_nw():
 
 
 def test_build_cell_capacitance_takes_the_greatest():
-    print("each input's capacitance is its greatest charge over the swing, in pF, in either order")
+    print("each input's capacitance is its greatest charge over the corner's swing, VDD - VRB, in pF, in either order")
     small, large = 3e-15, 7e-15
-    for first, second in ((small, large), (large, small)):
-        split = {"data": (arc_points(LATCH), {("D", True, True): [first], ("CK", True, True): [1e-15]},
-                          state_power(LATCH, 1.2)),
-                 "clock": ({}, {("D", False, False): [second], ("DB", True, True): [2e-15, 5e-15],
-                                ("DB", False, True): [first, second], ("CKB", False, True): [1e-15]}, {})}
-        cell = characterise.build_cell(LATCH, 1.0, split, searches_of(LATCH))
-        assert pin_of(cell, "D").capacitance == pytest.approx(large / characterise.SWING * 1e12)
-        assert pin_of(cell, "DB").capacitance == pytest.approx(large / characterise.SWING * 1e12)
-        assert pin_of(cell, "CK").capacitance == pytest.approx(1e-15 / characterise.SWING * 1e12)
+    for vdd in VDD.values():
+        swing = 0.32 * vdd
+        for first, second in ((small, large), (large, small)):
+            split = {"data": (arc_points(LATCH), {("D", True, True): [first], ("CK", True, True): [1e-15]},
+                              state_power(LATCH, vdd)),
+                     "clock": ({}, {("D", False, False): [second], ("DB", True, True): [2e-15, 5e-15],
+                                    ("DB", False, True): [first, second], ("CKB", False, True): [1e-15]}, {})}
+            cell = characterise.build_cell(LATCH, 1.0, split, searches_of(LATCH), vdd)
+            assert pin_of(cell, "D").capacitance == pytest.approx(large / swing * 1e12)
+            assert pin_of(cell, "DB").capacitance == pytest.approx(large / swing * 1e12)
+            assert pin_of(cell, "CK").capacitance == pytest.approx(1e-15 / swing * 1e12)
 
 
 def test_build_cell_pulse_width_takes_the_greatest():
@@ -701,7 +776,7 @@ def test_build_cell_pulse_width_takes_the_greatest():
         for pulses in ((0.03, 0.05), (0.05, 0.03)):
             searches = searches_of(kind, pulses)
             for order in (searches, dict(reversed(searches.items()))):
-                cell = characterise.build_cell(kind, 1.0, sweeps_of(kind), order)
+                cell = characterise.build_cell(kind, 1.0, sweeps_of(kind), order, 1.2)
                 timing = timing_of(pin_of(cell, "CK"), "min_pulse_width")
                 words = ["rise_constraint", "fall_constraint"] if kind.flop else ["rise_constraint"]
                 assert sorted(timing.tables) == sorted(words)
@@ -712,7 +787,7 @@ def test_build_cell_pulse_width_takes_the_greatest():
 def test_build_cell_constraint_tables_are_ck_by_d():
     print("setup and hold tables run over the CK slew, then the D slew")
     searches = searches_of(LATCH)
-    cell = characterise.build_cell(LATCH, 1.0, sweeps_of(LATCH), searches)
+    cell = characterise.build_cell(LATCH, 1.0, sweeps_of(LATCH), searches, 1.2)
     data = pin_of(cell, "D")
     for constraint, grid in searches.items():
         if constraint.kind == "pulse":
@@ -730,11 +805,11 @@ def test_build_cell_fails_on_missing_or_garbled_input():
     short = dict(power)
     short.pop(next(iter(short)))
     with pytest.raises(characterise.CharacteriseError, match="never hold"):
-        characterise.build_cell(LATCH, 1.0, {"data": (points, charges, short)}, searches_of(LATCH))
+        characterise.build_cell(LATCH, 1.0, {"data": (points, charges, short)}, searches_of(LATCH), 1.2)
     garbled = dict(charges)
     garbled[("D", True, True)] = [math.nan]
     with pytest.raises(characterise.MeasureError, match="not a number"):
-        characterise.build_cell(LATCH, 1.0, {"data": (points, garbled, power)}, searches_of(LATCH))
+        characterise.build_cell(LATCH, 1.0, {"data": (points, garbled, power)}, searches_of(LATCH), 1.2)
 
 
 # Areas
@@ -801,6 +876,10 @@ def test_main_covers_every_corner_by_default(no_ngspice, tmp_path):
         assert latch.numbers("area") == [pytest.approx(9.6 * 15.12)]
         power = state_power(LATCH, VDD[corner])
         assert latch.numbers("cell_leakage_power") == [pytest.approx(sum(power.values()) / len(power) * 1e9, rel=1e-5)]
+
+        # Divide D's greatest charge, 4.2 fC, by the corner's own swing
+        capacitance = latch.one("pin", "D").numbers("capacitance")
+        assert capacitance == [pytest.approx(4.2e-15 / (0.32 * VDD[corner]) * 1e12, rel=1e-4)]
         print(f"  {name}.lib: {len(library.all('cell'))} cells")
     for cell in cells:
         kind = characterise.KINDS[cell]

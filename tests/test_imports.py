@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 PACKAGE = Path(__file__).resolve().parent.parent / "axmel"
-BENCHES = ("axmel.margins", "axmel.rate", "axmel.characterise")
+BENCHES = ("axmel.margins", "axmel.rate", "axmel.characterise", "axmel.bias")
 
 
 def module_name(path):

@@ -45,3 +45,17 @@ def test_schematic_missing_a_device_fails(sweep):
     text = "\n".join(line for line in text.splitlines() if not line.startswith("XMHOLD1"))
     with pytest.raises(SystemExit, match="resized 6 devices"):
         sweep.schematic(text, 8, 7.2, 8.1, (10, 0.25))
+
+
+def test_candidate_bias_has_the_replica_sizes(sweep, tmp_path):
+    path = tmp_path / "cml_bias.cdl"
+    path.write_text(sweep.bias_schematic((cdl.CELLS / "cml_bias.cdl").read_text(), 6, 5.4, (20, 0.5)))
+    replica = cdl.read(path, "cml_bias")
+    found = {name: (device.size("w"), device.size("l"), device.count("ng")) for name, device in replica.devices.items()
+             if name in ("XMDATA", "XMCLK", "XMTAIL", "XMD")}
+    print(found)
+    assert found["XMCLK"] == (pytest.approx(6), pytest.approx(0.13), 3)
+    assert found["XMDATA"] == (pytest.approx(5.4), pytest.approx(0.13), 2)
+    assert found["XMTAIL"] == (pytest.approx(20), pytest.approx(0.5), sweep.TAIL_FINGERS)
+    diode = cdl.schematic("cml_bias").device("XMD")
+    assert found["XMD"] == (diode.size("w"), diode.size("l"), diode.count("ng"))

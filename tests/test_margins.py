@@ -11,15 +11,35 @@ TYP = spice.read_corners()["typ"]
 FAST = spice.read_corners()["fast"]
 
 
+# The canned run was recorded on the 200 uA mirror with 0.4 V levels, so its bench is planned on that bias
+CANNED_BIAS = margins.Bias(0.4, spice.TAIL_CURRENT)
+
+# cml_bias's nets as a typ run of mcml_latch reads them
+BIAS_READINGS = {"vbn": 0.5394, "vrb": 0.8158}
+
+
 @pytest.fixture
 def bench(cases):
-    return margins.plan("margins_latch", TYP, cases)
+    return margins.plan("margins_latch", TYP, cases, bias=CANNED_BIAS)
 
 
 # Read from a real typ run of mcml_latch, whose schematic margins_latch.cdl copies
 @pytest.fixture
 def canned(cases):
     return (cases / "margins_latch_typ.txt").read_text()
+
+
+def with_bias(text, readings=BIAS_READINGS, early=None):
+    """The readings with cml_bias's nets set at their last and early time points. The canned run reads VBN at
+    the last point already, as the tails' gate."""
+    early = readings if early is None else early
+    for net in margins.BIAS_NETS:
+        for name, value in ((margins.voltage(net), readings[net]), (margins.earlier(net), early[net])):
+            if f"\n{name} = " in text:
+                text = replaced(text, name, f"{value:.6e}")
+            else:
+                text += f"{name} = {value:.6e}\n"
+    return text
 
 
 def replaced(text, name, value):
@@ -157,7 +177,7 @@ def test_every_latch_and_flip_flop_is_benched():
     found, skipped = margins.benched_cells()
     print(found, skipped)
     assert {"mcml_latch", "mcml_latch_fbclk", "mcml_latch_split", "mcml_msff"} <= set(found)
-    assert "cml_tap" in skipped
+    assert "cml_tap" in skipped and "cml_bias" in skipped
 
 
 def test_flip_flop_runs_in_ngspice(tmp_path):
@@ -165,8 +185,9 @@ def test_flip_flop_runs_in_ngspice(tmp_path):
     result = margins.simulate(bench, tmp_path, *spice.tools())
     print(result)
     assert not result.error, result.error
-    assert [note.split()[:2] for note in result.notes] == [[state.name, latch] for state in margins.STATES
-                                                            for latch in ("XMASTER", "XSLAVE")]
+    assert result.notes[0].startswith("cml_bias ")
+    assert [note.split()[:2] for note in result.notes[1:]] == [[state.name, latch] for state in margins.STATES
+                                                                for latch in ("XMASTER", "XSLAVE")]
     assert result.saturation[1].split()[1].startswith(("XMASTER.", "XSLAVE."))
 
 
@@ -176,10 +197,10 @@ def test_readings_match_a_hand_calculation(tmp_path):
     assert not result.error, result.error
     readings = spice.parse((tmp_path / margins.OUTPUT).read_text(), bench.names())
 
-    # Square law: VGS - VTH = 2 ID / gm, and VDSAT is about the same. Measured at typ on the conducting data
-    # device, VTH 499 mV against 477 mV by hand and VDSAT 209 mV against 218 mV, and on the tail VTH 353 mV
-    # against 320 mV and VDSAT 196 mV against 216 mV. A factor of two in either reading, or VDS taken for
-    # VGS (320 mV on the data device), lands far outside 45 mV and 15%.
+    # Square law: VGS - VTH = 2 ID / gm, and VDSAT is about the same. Measured at typ under cml_bias on the
+    # conducting data device, VTH 498 mV against 477 mV by hand and VDSAT 210 mV against 220 mV, and on the tail
+    # VTH 353 mV against 321 mV and VDSAT 198 mV against 218 mV. A factor of two in either reading, or VDS taken
+    # for VGS (314 mV on the data device), lands far outside 45 mV and 15%.
     for where in ("ck1d1 XMDATA0", "ck1d1 XMTAIL"):
         check = next(check for check in bench.checks
                      if f"{check.state} {check.latch.where(check.device)}" == where)
@@ -192,14 +213,33 @@ def test_readings_match_a_hand_calculation(tmp_path):
         assert found.vdss == pytest.approx(overdrive, rel=0.15)
 
 
+def test_cml_bias_sets_the_swing(tmp_path):
+    print("under cml_bias every output swings by VDD - VRB, within the 5% the specification allows")
+    bench = margins.plan("mcml_latch", TYP)
+    result = margins.simulate(bench, tmp_path, *spice.tools())
+    assert not result.error, result.error
+    readings = spice.parse((tmp_path / margins.OUTPUT).read_text(), bench.names())
+    target = TYP.vdd - readings[margins.voltage("vrb")]
+    print(f"VRB {readings[margins.voltage('vrb')]:.4f} V, VDD - VRB {target * 1e3:.1f} mV")
+    for output in bench.outputs:
+        swing = readings[margins.voltage(output.high)] - readings[margins.voltage(output.low)]
+        print(f"  {output.state}: {swing * 1e3:.1f} mV")
+        assert swing == pytest.approx(target, rel=0.05)
+
+
 def test_narrow_hold_pair_is_judged(cases, tmp_path):
     # With a 6 um hold pair and 8 um clock switches, a plain operating point put the copy that holds Q low
     # against D high in its other stable state at typ, though a transient from the stored state holds it
     bench = margins.plan("margins_narrow_hold", TYP, cases)
     result = margins.simulate(bench, tmp_path, *spice.tools())
-    print(result.error or result.notes)
+    print(result.error or result.notes, result.off)
     assert not result.error
-    assert margins.verdict(result, set()) == "pass"
+
+    # Its off switch held 115 mV at the 400 mV levels of the mirror. VRB sits 16 mV above their 0.8 V low level and
+    # the stronger tail pulls nt down by about 4 mV, so VGS rises by about 20 mV and the margin falls under 100 mV.
+    assert result.off[1] == "ck0d1 XMCLK0"
+    assert result.off[0] == pytest.approx(0.115 - 0.020, abs=0.005) and result.off[0] < margins.OFF
+    assert margins.verdict(result, set()) == "FAIL"
 
 
 def scratch(folder, cell, *renames):
@@ -265,11 +305,77 @@ def test_deck_lines_at_a_share_of_vdd(cases):
     lines = margins.deck(margins.plan("margins_latch", FAST, cases, bias=bias), "/models").splitlines()
     print("\n".join(line for line in lines if line.startswith(("V", "IREF", ".ic v(ck1d1"))))
     assert {"VVDD vdd 0 1.32", "VHI hi 0 1.32", "VLO lo 0 0.88", "IREF vdd vbn 247.399u"} <= set(lines)
-    assert {".ic v(ck1d1_q)=1.3200", ".ic v(ck1d1_qb)=0.8800"} <= set(lines)
+    assert {".ic v(ck1d1_q)=1.3200", ".ic v(ck1d1_qb)=0.8800", ".ic v(vbn)=0.4500"} <= set(lines)
+    assert sum(line.startswith("XMREF ") for line in lines) == 1
+    assert not any(line.startswith(("XBIAS", "ELO")) for line in lines)
+    assert not any(line.startswith(".include") and "cml_bias" in line for line in lines)
 
-    # Keep the fixture's levels without the option
+
+def test_default_deck_places_cml_bias_and_takes_its_vrb(cases):
+    print("without a study, one cml_bias sets VBN, every low input sits at its VRB, and no mirror is placed")
     lines = margins.deck(margins.plan("margins_latch", FAST, cases), "/models").splitlines()
-    assert {"VHI hi 0 1.32", "VLO lo 0 0.92", "IREF vdd vbn 200u", ".ic v(ck1d1_qb)=0.9200"} <= set(lines)
+    print("\n".join(line for line in lines if line.startswith(("V", "I", "E", "X", ".include", ".ic v(ck1d1"))))
+    assert [line for line in lines if line.startswith(".include")] == [
+        f'.include "{(cases / "margins_latch.cdl").resolve()}"', f'.include "{margins.BIAS.resolve()}"']
+    assert {"VHI hi 0 1.32", "ELO lo 0 vrb 0 1", "VBIAS vbias 0 {vdd}", "IIREF vbias iref 2u",
+            "XBIAS iref vbn vrb vbias vss cml_bias"} <= set(lines)
+    assert sum(line.split()[0].upper() == "XBIAS" for line in lines if line.strip()) == 1
+    assert not any(line.split()[0].upper() in ("XMREF", "IREF", "VLO") for line in lines if line.strip())
+
+    # Start the low outputs at VRB, 0.68 x 1.32 V, and leave VBN to cml_bias
+    assert ".ic v(ck1d1_qb)=0.8976" in lines
+    assert not any(line.startswith(".ic v(vbn)") for line in lines)
+
+
+@pytest.mark.parametrize("text, says", [
+    (None, "No such file"),
+    (".subckt cml_bias_old IREF VBN VRB VDD VSS\n.ends\n", "no .subckt cml_bias in"),
+], ids=["missing", "other-cell"])
+def test_missing_bias_schematic_fails(cases, tmp_path, text, says):
+    schematic = tmp_path / "cml_bias.cdl"
+    if text is not None:
+        schematic.write_text(text)
+    with pytest.raises(margins.MarginError, match=f"the bench takes VBN and VRB from cml_bias: .*{says}") as caught:
+        margins.plan("margins_latch", TYP, cases, bias_schematic=schematic)
+    print(caught.value)
+
+    # Leave the study free of cml_bias
+    margins.plan("margins_latch", TYP, cases, bias=CANNED_BIAS, bias_schematic=schematic)
+
+
+def test_bias_levels_are_read_and_noted(cases, canned):
+    bench = margins.plan("margins_latch", TYP, cases)
+    result = judged(with_bias(canned), bench)
+    print(result.notes[0])
+    assert result.vrb == pytest.approx(0.8158 / 1.2)
+    assert result.notes[0].split() == ["cml_bias", "VBN", "0.5394", "V", "VRB", "0.8158", "V", "=", "0.6798", "VDD"]
+    assert margins.verdict(result, set()) == "pass"
+    assert margins.report([result], set()) == 0
+
+
+@pytest.mark.parametrize("net, step, settled", [
+    ("vrb", 0.0009, True),
+    ("vrb", 0.0011, False),
+    ("vbn", -0.0009, True),
+    ("vbn", -0.0011, False),
+])
+def test_bias_still_moving_fails(cases, canned, net, step, settled):
+    bench = margins.plan("margins_latch", TYP, cases)
+    early = dict(BIAS_READINGS)
+    early[net] -= step
+    text = with_bias(canned, early=early)
+    print(net, "moved by", step)
+    if settled:
+        judged(text, bench)
+    else:
+        with pytest.raises(margins.MarginError, match=f"{net} of cml_bias still moves"):
+            judged(text, bench)
+
+
+def test_missing_bias_reading_fails(cases, canned):
+    bench = margins.plan("margins_latch", TYP, cases)
+    with pytest.raises(spice.SpiceError, match=r"no reading of v\(vbn\)\[early\] and 2 more"):
+        judged(canned, bench)
 
 
 def test_load_deck_places_the_resistor_as_drawn():

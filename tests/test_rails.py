@@ -58,17 +58,19 @@ def test_unknown_cell_fails():
 def test_array_rows_meet_the_limit():
     from axmel.cells import mcml_array
 
-    # Each latch sends half its 0.22 mA to each tap, as does the 0.44 mA flip-flop from the middle of its row,
-    # and a strap collects one tap of each of the four rows
-    sizes = {"cml_tap": 2.4, "mcml_latch": 9.6, "mcml_latch_split": 9.6, "mcml_latch_fbclk": 9.6, "mcml_msff": 19.2}
+    # Each latch sends half its 0.24 mA to each tap, as do the 0.48 mA flip-flop and the 0.44 mA cml_bias from the
+    # middle of their rows, and a strap collects one tap of each of the five rows
+    sizes = {"cml_tap": 2.4, "mcml_latch": 9.6, "mcml_latch_split": 9.6, "mcml_latch_fbclk": 9.6, "mcml_msff": 19.2,
+             "cml_bias": 19.2}
     for row in mcml_array.ROWS:
         load = rails.check_row(row, sizes=sizes)
         print(row, load)
-        assert load.rail_ma == pytest.approx(0.22)
-        assert load.taps == [(0.0, pytest.approx(0.22)), (pytest.approx(21.6), pytest.approx(0.22))]
+        expected = 0.22 if "cml_bias" in row else 0.24
+        assert load.rail_ma == pytest.approx(expected)
+        assert load.taps == [(0.0, pytest.approx(expected)), (pytest.approx(21.6), pytest.approx(expected))]
     strap = rails.check_rows(mcml_array.ROWS, sizes=sizes)
     print("strap", strap)
-    assert strap == pytest.approx(4 * 0.22)
+    assert strap == pytest.approx(4 * 0.24 + 0.22)
 
 
 def test_array_generator_refuses_a_bad_row(tmp_path, monkeypatch):
@@ -76,7 +78,7 @@ def test_array_generator_refuses_a_bad_row(tmp_path, monkeypatch):
     from axmel.cells import mcml_array
 
     wide = ["cml_tap", *["mcml_latch"] * 9, "cml_tap"]
-    monkeypatch.setattr(mcml_array, "ROWS", [wide] * 4)
+    monkeypatch.setattr(mcml_array, "ROWS", [wide] * 5)
     with pytest.raises(rails.RailError, match="9 slices between two taps"):
         build.build_cells(["mcml_array"], tmp_path)
     print("left behind", sorted(path.name for path in tmp_path.rglob("*")))

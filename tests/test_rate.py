@@ -7,16 +7,18 @@ import sys
 
 import pytest
 
-from axmel import cdl, cli, rate, spice
+from axmel import cli, rate, spice
 
 VDD = 1.2
+# The CML swing at VDD: VDD - VRB, with VRB at 0.68 VDD
+SWING = 0.32 * VDD
 GHZ = 1.0
 PERIOD = 1e-9
 # Bisection resolution
 STEP = (rate.HIGH - rate.LOW) / 2 ** rate.STEPS
 
 
-def square(changes, high=VDD, low=VDD - 0.4, other_high=None, other_low=None, steps=100):
+def square(changes, high=VDD, low=VDD - SWING, other_high=None, other_low=None, steps=100):
     """Times and a pair of outputs that change sense at the given times, plus starting low. Minus takes its own
     levels where given."""
     other_high = high if other_high is None else other_high
@@ -117,8 +119,8 @@ def test_judged_span_is_the_last_periods():
 
 
 @pytest.mark.parametrize("high, low, passes", [
-    (VDD - 0.119, VDD - 0.4, True),
-    (VDD - 0.121, VDD - 0.4, False),
+    (VDD - 0.119, VDD - SWING, True),
+    (VDD - 0.121, VDD - SWING, False),
     (VDD, VDD - 0.281, True),
     (VDD, VDD - 0.279, False),
 ])
@@ -132,7 +134,7 @@ def test_levels(high, low, passes):
 @pytest.mark.parametrize("other_high, other_low, message", [
     (VDD - 0.2, VDD - 0.2, "no valid"),
     (VDD, VDD - 0.2, "no valid high level"),
-    (VDD - 0.2, VDD - 0.4, "no valid low level"),
+    (VDD - 0.2, VDD - SWING, "no valid low level"),
 ])
 def test_minus_that_misses_a_level_fails(other_high, other_low, message):
     # Plus toggles in full; minus is stuck between the levels, or misses its low or its high level
@@ -144,7 +146,7 @@ def test_plus_that_misses_a_level_fails():
     # The same cases with plus and minus exchanged
     times, plus, minus = square(every(), other_high=VDD, other_low=VDD - 0.2)
     assert "no valid low level" in judged(times, minus, plus)
-    times, plus, minus = square(every(), other_high=VDD - 0.2, other_low=VDD - 0.4)
+    times, plus, minus = square(every(), other_high=VDD - 0.2, other_low=VDD - SWING)
     assert "no valid high level" in judged(times, minus, plus)
 
 
@@ -165,7 +167,7 @@ def test_cmos_levels(high, low, passes):
 def test_stuck_outputs_fail():
     times = square([])[0]
     assert "changes sense 0 times" in judged(times, [VDD - 0.2] * len(times), [VDD - 0.2] * len(times))
-    assert "changes sense 0 times" in judged(times, [VDD] * len(times), [VDD - 0.4] * len(times))
+    assert "changes sense 0 times" in judged(times, [VDD] * len(times), [VDD - SWING] * len(times))
 
 
 def test_wrong_division_fails():
@@ -181,7 +183,7 @@ def test_unequal_sample_counts_fail():
 
 # Figures
 
-@pytest.mark.parametrize("unit, swing, driver", [("msff", 0.4, 8), ("latch", 0.4, 8), ("kit", VDD, 1)])
+@pytest.mark.parametrize("unit, swing, driver", [("msff", SWING, 8), ("latch", SWING, 8), ("kit", VDD, 1)])
 def test_figures_of_a_known_load(unit, swing, driver):
     times = [index * PERIOD / 100 for index in range(rate.CYCLES * 100 + 1)]
     # A triangle of 16 fC at the start of each half period, into CK and back out
@@ -323,21 +325,80 @@ def test_benches_import_no_layout_package():
 
 # Deck
 
-def test_bias_follows_the_tail_and_ports_go_by_name(cases, tmp_path):
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt mcml_latch VDD VSS D DB\n+ CK CKB Q QB VBN\n.ends\n")
-    setting = rate.Setting("typ", VDD, [], {"latch": [netlist]}, tmp_path, "ngspice", [])
-    text = rate.deck(rate.UNITS["latch"], setting, GHZ, cases / "rate_latch.cdl")
+# Every cell of the units and cml_bias, each with its ports in an order of its own
+PORT_HEADERS = (".subckt mcml_latch VDD VSS D DB\n+ CK CKB Q QB VBN\n.ends\n"
+                ".subckt mcml_latch_split D DB CK CKB Q QB VBN VDD VSS\n.ends\n"
+                ".subckt mcml_latch_fbclk D DB CK CKB Q QB VBN VDD VSS\n.ends\n"
+                ".subckt mcml_msff D DB CK CKB Q QB M MB VBN VDD VSS\n.ends\n"
+                ".subckt sg13g2_dfrbpq_1 CLK D RESET_B Q VDD VSS\n.ends\n"
+                ".subckt sg13g2_inv_1 A Y VDD VSS\n.ends\n"
+                ".subckt cml_bias VDD VSS IREF\n+ VRB VBN\n.ends\n")
+
+
+def header_setting(folder, text=PORT_HEADERS):
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    return rate.Setting("typ", VDD, [], {name: [netlist] for name in rate.UNITS}, folder, "ngspice", [])
+
+
+def test_bias_is_cml_bias_and_ports_go_by_name(tmp_path):
+    text = rate.deck(rate.UNITS["latch"], header_setting(tmp_path), GHZ)
     print(text)
-    assert "XMREF vbn vbn vss vss sg13_lv_nmos w=24u l=0.6u ng=12 m=2" in text
-    assert "IREF ref vbn 400u" in text
-    assert "X1 vdd vss qb2 q2 ckb ck q1 qb1 vbn mcml_latch" in text
+    lines = text.splitlines()
+    assert {"VBIAS vbias 0 {vdd}", "IIREF vbias iref 2u", "XBIAS vbias vss iref vrb vbn cml_bias",
+            "X1 vdd vss qb2 q2 ckb ck q1 qb1 vbn mcml_latch"} <= set(lines)
+
+    # Swing the clock from VRB, 0.68 x 1.2 V, to VDD, and start the low outputs there too
+    assert f"VCK ck 0 PULSE({{vdd-0.384}} {{vdd}} 0 {1.25e-10:.6e} {1.25e-10:.6e} {3.75e-10:.6e} {1e-9:.6e})" in lines
+    assert {".ic v(q2)=1.2000", ".ic v(qb2)=0.8160"} <= set(lines)
+
+
+def test_each_cml_unit_places_one_cml_bias_and_no_mirror(tmp_path):
+    setting = header_setting(tmp_path)
+    for unit in rate.UNITS.values():
+        names = [line.split()[0].upper() for line in rate.deck(unit, setting, GHZ).splitlines() if line.strip()]
+        print(f"{unit.name}: {names.count('XBIAS')} XBIAS, {names.count('XMREF')} XMREF")
+        assert names.count("XBIAS") == (0 if unit.cmos else 1), unit.name
+        assert "XMREF" not in names and "IREF" not in names, unit.name
+
+
+def test_missing_bias_netlist_fails(tmp_path):
+    print("signoff netlists without cml_bias stop the CML units before any run, and leave the kit unit alone")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(PORT_HEADERS.split(".subckt cml_bias")[0])
+    environment = {"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "1.2",
+                   "SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
+    setting = rate.signoff_setting(environment, ("ngspice", None, []))
+    says = "take VBN from cml_bias, whose netlist is missing .*must list cml_bias.*no .subckt cml_bias in"
+    for unit in rate.UNITS.values():
+        if unit.cmos:
+            rate.deck(unit, setting, GHZ)
+            continue
+        with pytest.raises(rate.RateError, match=says) as caught:
+            rate.deck(unit, setting, GHZ)
+    print(caught.value)
+    with pytest.raises(rate.RateError, match=says):
+        rate.run_all(1, [setting])
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_bias_schematic_fails(tmp_path, monkeypatch):
+    print("with --schematic, a cells folder without cml_bias.cdl fails on it")
+    for cell in ("mcml_latch", "mcml_latch_split", "mcml_latch_fbclk", "mcml_msff"):
+        (tmp_path / f"{cell}.cdl").write_text((rate.CELLS / f"{cell}.cdl").read_text())
+    monkeypatch.setattr(rate, "kit_netlists", lambda: ())
+    setting = rate.schematic_setting(spice.read_corners()["typ"], ("ngspice", "/models", []), tmp_path)
+    assert setting.netlists["latch"][-1] == (tmp_path / "cml_bias.cdl").resolve()
+    with pytest.raises(rate.RateError, match=r"take VBN from cml_bias, whose netlist is missing .*cml_bias\.cdl: "
+                       "No such file") as caught:
+        rate.deck(rate.UNITS["latch"], setting, GHZ)
+    print(caught.value)
 
 
 def test_missing_port_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt mcml_latch D DB CK CKB Q QB VDD VSS\n.ends\n")
-    setting = rate.Setting("typ", VDD, [], {"latch": [netlist]}, tmp_path, "ngspice", [])
+    setting = rate.Setting("typ", VDD, [], {"latch": [netlist, rate.CELLS / "cml_bias.cdl"]}, tmp_path, "ngspice", [])
     with pytest.raises(spice.SpiceError, match="mcml_latch has ports D DB CK CKB Q QB VDD VSS"):
         rate.deck(rate.UNITS["latch"], setting, GHZ)
 
@@ -368,24 +429,23 @@ def test_kit_extraction_that_fails_stops_the_bench(monkeypatch):
 # Second simulation
 
 def check_deck(corner, models, ghz):
-    """A plain transient of the latch divider with a level sample of q2 and qb2 at the end of each
+    """A plain transient of the latch divider on cml_bias, with a level sample of q2 and qb2 at the end of each
     judged period."""
-    tail = cdl.read(rate.CELLS / "mcml_latch.cdl", "mcml_latch").device("XMTAIL")
-    sizes = " ".join(f"{key}={value:g}" for key, value in tail.values.items() if key != "m")
     length = 1e-9 / ghz
     ramp = length / 8
-    low = corner.vdd - 0.4
+    low = 0.68 * corner.vdd
     lines = [f"latch divider check at {ghz:.4f} GHz",
              f'.lib "{models}/cornerMOSlv.lib" {corner.mos}',
              f'.lib "{models}/cornerRES.lib" {corner.res}',
              f'.lib "{models}/cornerCAP.lib" {corner.cap}',
              f'.include "{rate.CELLS / "mcml_latch.cdl"}"',
+             f'.include "{rate.CELLS / "cml_bias.cdl"}"',
              f".temp {corner.temp:g}",
              f"VDD vdd 0 {corner.vdd}",
              "VSS vss 0 0",
-             f"VBIAS bias 0 {corner.vdd}",
-             "IBIAS bias vbn 400u",
-             f"XREF vbn vbn vss vss sg13_lv_nmos {sizes} m={2 * tail.count('m')}",
+             f"VREF ref 0 {corner.vdd}",
+             "IREF ref iref 2u",
+             "XBIAS iref vbn vrb ref vss cml_bias",
              f"VCLK ck 0 PULSE({low} {corner.vdd} 0 {ramp} {ramp} {length / 2 - ramp} {length})",
              f"VCLKB ckb 0 PULSE({corner.vdd} {low} 0 {ramp} {ramp} {length / 2 - ramp} {length})",
              "XA qb2 q2 ckb ck q1 qb1 vbn vdd vss mcml_latch",
@@ -455,7 +515,7 @@ def test_latch_divider_figures_agree_with_a_plain_transient(tmp_path):
     setting = rate.schematic_setting(corner, (ngspice, models, osdi))
     run = rate.simulate(rate.UNITS["latch"], setting, 2.0, tmp_path / "bench")
     found = plain_run(tmp_path / "plain", corner, models, osdi, 2.0)
-    clock_ff = abs(float(found["charge"])) / 0.4 * 1e15
+    clock_ff = abs(float(found["charge"])) / (0.32 * corner.vdd) * 1e15
     supply_ma = -float(found["supply"]) * 1e3
     print(f"bench {run.clock_ff:.2f} fF {run.supply_ma:.4f} mA, plain transient {clock_ff:.2f} fF {supply_ma:.4f} mA")
 
@@ -463,6 +523,15 @@ def test_latch_divider_figures_agree_with_a_plain_transient(tmp_path):
     assert run.passed
     assert run.clock_ff == pytest.approx(clock_ff, rel=0.05)
     assert run.supply_ma == pytest.approx(supply_ma, rel=0.02)
+
+
+def test_fbclk_divider_starts_at_fast_without_a_singular_matrix(tmp_path):
+    # This run's operating point reported a singular matrix in cml_bias on its first plain iteration
+    tools = spice.tools()
+    setting = rate.schematic_setting(spice.read_corners()["fast"], tools)
+    run = rate.simulate(rate.UNITS["fbclk"], setting, rate.LOW, tmp_path)
+    print(run.failure or "pass", (tmp_path / spice.LOG).read_text().splitlines()[:2])
+    assert run.passed
 
 
 def test_kit_divides_at_one_gigahertz(tmp_path):

@@ -13,7 +13,8 @@ from axmel import liberty, spice
 ROOT = Path(__file__).resolve().parent.parent
 DECK = Path(__file__).parent / "cases" / "msff_setup_second.sp"
 LIBRARY = ROOT / "lib" / f"{liberty.library_name('typ', 1.2, 25)}.lib"
-LOW, HIGH = 0.8, 1.2
+HIGH = 1.2
+LOW = spice.VRB_SHARE * HIGH
 CLOCK_NS = 2.5
 RELAXED_NS = 1.0
 BRACKET_NS = (0.060, 0.160)
@@ -39,8 +40,9 @@ def simulate(folder, netlist, rising, setup_ns, middle):
     edges = {"q_edge": "rise", "qb_edge": "fall", "m_edge": "rise", "mb_edge": "fall"}
     if not rising:
         edges = {key: "fall" if value == "rise" else "rise" for key, value in edges.items()}
-    text = DECK.read_text().format(models=models, netlist=netlist, setup_ns=setup_ns, d_at_ns=CLOCK_NS - setup_ns,
-                                   d_from=low, d_to=high, middle=f"{middle:.5f}", **edges)
+    text = DECK.read_text().format(models=models, netlist=netlist[0], bias_netlist=netlist[1], setup_ns=setup_ns,
+                                   d_at_ns=CLOCK_NS - setup_ns, d_from=low, d_to=high, middle=f"{middle:.5f}",
+                                   low=f"{LOW:.4f}", input_middle=f"{(LOW + HIGH) / 2:.4f}", **edges)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
     (folder / "race.sp").write_text(text)
@@ -84,7 +86,7 @@ def setup_edge(folder, netlist, rising):
 
 def test_setup_agrees_with_a_second_simulation(tmp_path):
     print("mcml_msff's setup at 20 ps and 1 fF: the committed typical Liberty against decks written apart")
-    netlist = spice.signoff_extract(["mcml_msff"])[0]
+    netlist = spice.signoff_extract(["mcml_msff", "cml_bias"])
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
         found = dict(zip((True, False), pool.map(lambda rising: setup_edge(tmp_path / str(rising), netlist, rising),
                                                  (True, False))))

@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from axmel import InputError, cdl, characterise, margins, rate, spice
+from axmel import InputError, bias, cdl, characterise, margins, rate, spice
 
 WAVE_NAMES = ["v(q2)", "v(qb2)", "i(vvdd)", "i(vck)"]
 
@@ -103,15 +103,19 @@ def test_fill_refuses_a_field_left_over_or_missing(cases, name, fields, says):
     print(caught.value)
 
 
+BIAS = cdl.CELLS / "cml_bias.cdl"
+
+
 def bench_decks(cases):
-    """{template: a deck its module fills}, for every template in benches/."""
+    """{template: a deck its module fills}, for every template in benches/, each bench in its default mode."""
     typ = spice.read_corners()["typ"]
     header, netlist = spice.corner_lines(typ, "/models"), cases / "spice_cells.spice"
-    setting = rate.Setting("typ", 1.2, header, {name: [netlist] for name in rate.UNITS}, cases, "ngspice", [])
+    setting = rate.Setting("typ", 1.2, header, {name: [netlist, BIAS] for name in rate.UNITS}, cases, "ngspice", [])
     latch = characterise.KINDS["mcml_latch"]
     plan = characterise.sweep_plans(latch)["data"]
     sequences = [characterise.sweep_sequence(latch, plan, slew, 0.001) for slew in (0.01, 0.16)]
-    characterising = characterise.Setting("typ", 1.2, 25, header, {"mcml_latch": netlist}, "ngspice", [])
+    characterising = characterise.Setting("typ", 1.2, 25, header, {"mcml_latch": netlist, "cml_bias": BIAS},
+                                          "ngspice", [])
     return {"margins": margins.deck(margins.plan("margins_latch", typ, cases), "/models"),
             "margins_load": margins.load_deck(typ, "/models", margins.load_resistor(), 0.4),
             "rate": rate.deck(rate.UNITS["latch"], setting, 2.0),
@@ -120,8 +124,11 @@ def bench_decks(cases):
 
 
 def test_every_bench_template_fills_from_its_module(cases):
+    # Claim the bias benches' templates for axmel/bias.py, which fills them with its own settings
     decks = bench_decks(cases)
-    assert sorted(decks) == sorted(path.stem for path in spice.BENCHES.glob("*.sp"))
+    templates = sorted(path.stem for path in spice.BENCHES.glob("*.sp"))
+    print("templates:", " ".join(templates))
+    assert sorted([*decks, *bias.BENCHES]) == templates
     for name, text in decks.items():
         title = text.splitlines()[0]
         print(f"{name}: {title}")
@@ -129,7 +136,36 @@ def test_every_bench_template_fills_from_its_module(cases):
         assert title.strip() and not title.startswith(("*", ".")), name
 
 
+def test_default_decks_place_one_cml_bias_and_no_mirror(cases):
+    decks = bench_decks(cases)
+    for name, text in decks.items():
+        names = [line.split()[0].upper() for line in text.splitlines() if line.strip()]
+        print(f"{name}: {names.count('XBIAS')} XBIAS, {names.count('XMREF')} XMREF")
+        assert names.count("XBIAS") == (1 if name in ("margins", "rate", "characterise") else 0), name
+        assert "XMREF" not in names, name
+
+        # Start each operating point with gmin stepping, to avoid a singular first iteration
+        if "XBIAS" in names:
+            assert re.search(r"^\.option\b.*\bnoopiter\b", text, re.MULTILINE | re.IGNORECASE), name
+
+
 # Bias fixture
+
+def test_swing_is_vdd_less_vrb():
+    print("VRB at 0.68 VDD, so the swing is 0.32 VDD at each corner")
+    for corner, swing in (("typ", 0.384), ("slow", 0.3456), ("fast", 0.4224)):
+        assert spice.swing(spice.read_corners()[corner].vdd) == pytest.approx(swing, rel=1e-12)
+
+
+def test_bias_lines_place_cml_bias_by_its_ports():
+    ports = spice.subcircuit_ports([BIAS], "cml_bias")
+    lines = spice.bias_lines(ports)
+    print(ports, lines)
+    assert ports == ["IREF", "VBN", "VRB", "VDD", "VSS"]
+    assert lines == ["VBIAS vbias 0 {vdd}", "IIREF vbias iref 2u", "XBIAS iref vbn vrb vbias vss cml_bias"]
+    assert spice.bias_lines(["VSS", "VDD", "VRB", "VBN", "IREF"])[2] == "XBIAS vss vbias vrb vbn iref cml_bias"
+    with pytest.raises(spice.SpiceError, match="cml_bias has ports IREF VBN VDD VSS, expected"):
+        spice.bias_lines(["IREF", "VBN", "VDD", "VSS"])
 
 def test_mirror_copies_the_conventional_tail(tmp_path):
     tail = cdl.read(cdl.CELLS / "mcml_latch.cdl", "mcml_latch").device("XMTAIL")

@@ -11,11 +11,12 @@ GENERATORS = {
     "mcml_latch_fbclk": "axmel.cells.mcml_latch_fbclk",
     "mcml_msff": "axmel.cells.mcml_msff",
     "cml_tap": "axmel.cells.cml_tap",
+    "cml_bias": "axmel.cells.cml_bias",
     "mcml_array": "axmel.cells.mcml_array",
 }
 # Cells that place others, with what they place
 NEEDS = {"mcml_msff": ["mcml_latch_fbclk"],
-         "mcml_array": ["mcml_latch", "mcml_latch_split", "mcml_latch_fbclk", "mcml_msff", "cml_tap"]}
+         "mcml_array": ["mcml_latch", "mcml_latch_split", "mcml_latch_fbclk", "mcml_msff", "cml_tap", "cml_bias"]}
 
 
 class UnknownCell(InputError):

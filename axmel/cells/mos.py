@@ -90,3 +90,50 @@ def run_up(cell, mos, strips, to):
     """Extend strips from the top of the active area up to y."""
     for x in strips:
         draw.box(cell, "Metal1", x - STRIP_HALF, mos.top - 0.05, x + STRIP_HALF, to)
+
+
+# PCell of each kit transistor
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+
+
+def variant(kind, width, length, ng):
+    """The PCell of a transistor kind ('nmos' or 'pmos') of total width and length in um, and its finger width."""
+    finger = round(width / ng, 3)
+    if abs(finger * ng - width) > 1e-6:
+        raise ValueError(f"{kind}: w={width:g}u is no whole number of {ng} fingers on the 1 nm grid")
+    return draw.device(kind, w=f"{width:g}u", l=f"{length:g}u", ng=ng), finger
+
+
+def put(cell, name, device_cell, finger, ng, x, y):
+    """Place a transistor PCell with its active area's lower-left corner at (x, y) and return its geometry."""
+    draw.place(cell, device_cell, x, y)
+    # The pmos PCell draws its first strip and gate twice
+    strips = sorted({round(x + (x0 + x1) / 2, 6) for x0, _, x1, _ in draw.shapes_of(device_cell, "Metal1")})
+    gates = sorted({(round(x + x0, 6), round(x + x1, 6)) for x0, _, x1, _ in draw.shapes_of(device_cell, "GatPoly")})
+    if len(strips) != ng + 1 or len(gates) != ng:
+        raise ValueError(f"{name}: the PCell drew {len(strips)} strips and {len(gates)} gates for ng={ng}")
+    return Mos(name, x, y, finger, strips, gates)
+
+
+def place_kind(cell, device, x, y):
+    """Place an nmos or pmos schematic device, by its model, at (x, y) and return its geometry."""
+    if device.model not in KINDS:
+        raise ValueError(f"{device.name}: {device.model} is no transistor the generators draw")
+    ng = device.count("ng")
+    device_cell, finger = variant(KINDS[device.model], device.size("w"), device.size("l"), ng)
+    return put(cell, device.name, device_cell, finger, ng, x, y)
+
+
+def strap_above(cell, mos):
+    """Join every gate finger over the active area, mirroring strap."""
+    draw.box(cell, "GatPoly", mos.gates[0][0], mos.top - STRAP[1], mos.gates[-1][1], mos.top - STRAP[0])
+
+
+def gate_pad_above(cell, mos, x, top="Metal2"):
+    """Contact a strap drawn by strap_above at x, and stack vias to a metal; gives the centre."""
+    y = mos.top - CONTACT_Y
+    draw.square(cell, "Cont", x, y, CONT)
+    draw.box(cell, "Metal1", x - PAD_HALF_WIDTH, mos.top - PAD[1], x + PAD_HALF_WIDTH, mos.top - PAD[0])
+    if top != "Metal1":
+        draw.via(cell, x, y, "Metal1", top, land=False)
+    return x, y

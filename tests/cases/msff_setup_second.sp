@@ -7,23 +7,24 @@ mcml_msff setup race at typ, written for tests/test_setup_second.py apart from a
 .lib "{models}/cornerCAP.lib" cap_typ
 .temp 25
 .include "{netlist}"
+.include "{bias_netlist}"
 
 * supplies
 vvdd vdd 0 1.2
 vvss vss 0 0
 
-* tail bias of two latches, as in the fixture of signoff/mcml.toml
-vref ref 0 1.2
-ibias ref vbn 400u
-xmref vbn vbn vss vss sg13_lv_nmos w=10u l=0.25u ng=10 m=2
+* tail bias from cml_bias on a supply of its own, as in the fixture of signoff/mcml.toml
+vbias vbias 0 1.2
+iiref vbias iref 2u
+xbias iref vbn vrb vbias vss cml_bias
 
-* CML inputs from 0.8 to 1.2 V; 20 ps from 20 to 80%, so 33.33 ps from level to level
+* CML inputs from 0.68 VDD to VDD, {low} to 1.2 V; 20 ps from 20 to 80%, so 33.33 ps from level to level
 .param ramp=33.333p
 .param dat={d_at_ns}n
 vd d 0 pwl(0 {d_from} 'dat-ramp/2' {d_from} 'dat+ramp/2' {d_to})
 vdb db 0 pwl(0 {d_to} 'dat-ramp/2' {d_to} 'dat+ramp/2' {d_from})
-vck ck 0 pwl(0 0.8 '0.5n-ramp/2' 0.8 '0.5n+ramp/2' 1.2 '1n-ramp/2' 1.2 '1n+ramp/2' 0.8 '2.5n-ramp/2' 0.8 '2.5n+ramp/2' 1.2)
-vckb ckb 0 pwl(0 1.2 '0.5n-ramp/2' 1.2 '0.5n+ramp/2' 0.8 '1n-ramp/2' 0.8 '1n+ramp/2' 1.2 '2.5n-ramp/2' 1.2 '2.5n+ramp/2' 0.8)
+vck ck 0 pwl(0 {low} '0.5n-ramp/2' {low} '0.5n+ramp/2' 1.2 '1n-ramp/2' 1.2 '1n+ramp/2' {low} '2.5n-ramp/2' {low} '2.5n+ramp/2' 1.2)
+vckb ckb 0 pwl(0 1.2 '0.5n-ramp/2' 1.2 '0.5n+ramp/2' {low} '1n-ramp/2' {low} '1n+ramp/2' 1.2 '2.5n-ramp/2' 1.2 '2.5n+ramp/2' {low})
 
 * cell and 1 fF on every output
 x1 d db ck ckb q qb m mb vbn vdd vss mcml_msff
@@ -33,8 +34,8 @@ cm m 0 1f
 cmb mb 0 1f
 
 .tran 1p 3.2n 0 5p
-.meas tran tck when v(ck)=1.0 rise=2
-.meas tran tdata when v(d)=1.0 cross=1
+.meas tran tck when v(ck)={input_middle} rise=2
+.meas tran tdata when v(d)={input_middle} cross=1
 .meas tran tq when v(q)={middle} {q_edge}=last
 .meas tran tqb when v(qb)={middle} {qb_edge}=last
 .meas tran tm when v(m)={middle} {m_edge}=last
@@ -43,6 +44,8 @@ cmb mb 0 1f
 .meas tran qbend find v(qb) at=3.19n
 .meas tran mend find v(m) at=3.19n
 .meas tran mbend find v(mb) at=3.19n
+* operating point from gmin stepping, as a plain first iteration from 0 V can find cml_bias singular
+.option noopiter
 .control
 set num_threads=1
 run

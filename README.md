@@ -1,6 +1,6 @@
 # AXMEL
 
-AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The latches and the flip-flop also have Liberty at the typ, slow and fast corners in lib/ (for example lib/mcml_typ_1p20V_25C.lib), and specify delays in their Verilog models. The slice template is described in doc/template.rst, the circuits with their operating margins in doc/circuits.rst, and the characterisation in doc/characterisation.rst.
+AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The latches and the flip-flop also have Liberty at the typ, slow and fast corners in lib/ (for example lib/mcml_typ_1p20V_25C.lib), and specify delays in their Verilog models. The documents in doc/ describe the slice template (Slice template), the circuits with their operating margins (Circuits), the characterisation (Characterisation) and the routed block (The routed block).
 
 The library holds these cells so far.
 
@@ -11,9 +11,12 @@ The library holds these cells so far.
 | mcml_latch_fbclk | as mcml_latch, with a cross-coupled feedback pair at the clock switches | D DB CK CKB, Q QB, VBN, VDD VSS | 9.60 x 15.12 um, one slice |
 | mcml_msff | flip-flop on the rising edge of CK, two mcml_latch_fbclk, master output on M MB | D DB CK CKB, Q QB, M MB, VBN, VDD VSS | 19.20 x 15.12 um, two slices |
 | cml_tap | substrate and NWell ties, VDD and VSS via stacks up to Metal5 | VDD VSS | 2.40 x 15.12 um, a quarter slice |
-| mcml_array | abutment array: every latch kind and mcml_msff in four rows between taps, odd rows mirrored | D0 DB0 CK0 CKB0 D1 DB1 CK1 CKB1, Q0 QB0 to Q6 QB6, M4 MB4, VBN, VDD VSS | 24.00 x 60.48 um |
+| cml_bias | replica bias: drives VBN so that a replica half-circuit swings down to VRB, with VRB from an rppd divider at 0.68 VDD | IREF, VBN VRB, VDD VSS | 19.20 x 15.12 um, two slices |
+| mcml_array | abutment array: every latch kind and mcml_msff in four rows between taps, odd rows mirrored, and cml_bias between taps in a fifth row | D0 DB0 CK0 CKB0 D1 DB1 CK1 CKB1, Q0 QB0 to Q6 QB6, M4 MB4, IREF, VBN VRB, VDD VSS | 24.00 x 75.60 um |
 
-mcml_block is the test-structure row of the chip: a divide-by-two of each latch kind and mcml_msff in toggle, placed by axmel in two rows between taps and routed by OpenROAD. It is signoff's routed block, so every cell it holds is judged in DRC and LVS as routed (doc/block.rst).
+The latches and mcml_msff take their tail bias VBN from cml_bias, which needs only 2 uA into IREF. mcml_array places its own cml_bias, so VBN is an output of the array, and every bench places one cml_bias beside the cells it simulates, fed from a supply of its own. The CML inputs of the benches swing from VRB to VDD, that is by 0.32 VDD (384 mV at typ, 346 mV at slow and 422 mV at fast).
+
+mcml_block is the test-structure row of the chip: a divide-by-two of each latch kind and mcml_msff in toggle, placed by axmel in two rows between taps and routed by OpenROAD. It is signoff's routed block, so every cell it holds is judged in DRC and LVS as routed (The routed block). It holds no cml_bias yet, which signoff/pending lists.
 
 Everything the specification asks for that is not built yet is listed in signoff/pending.
 
@@ -47,27 +50,28 @@ The venv is not on your PATH. Run the command line as `.venv/bin/axmel`, or put 
 | `axmel build core` | every cell's GDS in build/gds, build/core.gds with all cells, and LEF in build/lef | 10 s |
 | `axmel build CELL` | one cell, with the cells it places | under 10 s |
 | `axmel build block` | checks flow/mcml_block.v, draws every cell, then mcml_block in build/block: placement, OpenROAD's global and detailed route, the routed DEF and ODB, and the GDS merged by KLayout; fails on an open pin or any router violation | 12 s |
-| `axmel lib [CELL ...] [--corner C] [-j N]` | characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff on the netlists of `signoff extract` (which it runs first) and writes build/lib/mcml_typ_1p20V_25C.lib, mcml_slow_1p08V_125C.lib and mcml_fast_1p32V_m40C.lib, with the run and session counts and the time of each cell in build/lib/characterisation.txt | 112 s |
+| `axmel lib [CELL ...] [--corner C] [-j N]` | characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff on the netlists of `signoff extract` (which it runs first), each with VBN from the extracted cml_bias, and writes build/lib/mcml_typ_1p20V_25C.lib, mcml_slow_1p08V_125C.lib and mcml_fast_1p32V_m40C.lib, with the run and session counts and the time of each cell in build/lib/characterisation.txt | 205 s |
 | `axmel specify [CELL ...]` | writes the specify block of each characterised cell's Verilog model from the typical Liberty in lib/ | under 1 s |
 | `axmel sim CELL [--corner C] [--schematic]` | the benches of signoff/mcml.toml that hold the cell, on its extracted netlist, through `signoff sim`, into build/sim/CELL | 73 s (mcml_msff, typ and slow) |
 | `axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items | 7 s (build/core.gds) |
 | `axmel check lvs CELL` | `signoff run signoff/mcml.toml --only lvs`, then prints that cell's items | 2 s |
 | `axmel check wide FILE ...` | the project's own check of the wide-metal spacing rules M1.e, M1.f, Mn.e and Mn.f, which the kit's deck misses | 1 s |
-| `axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a CK port, on its schematic at typ, slow and fast; fails below 50 mV and 100 mV, on a CK cell it cannot bench, and when it benches nothing | 2 s |
-| `axmel margins --swing SHARE` | a study run of the same margins with each corner's tail set for a swing of SHARE x VDD over that corner's load, and the inputs at that swing | about the same |
-| `axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast; the kit's cells come from `signoff extract`, which it runs first | 87 s |
+| `axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a CK port, on its schematic at typ, slow and fast, with VBN from cml_bias and the inputs swinging from VRB to VDD; fails below 50 mV and 100 mV unless signoff/pending lists the cell as axmel:margins:CELL (then the cell is OPEN), and fails on a CK cell it cannot bench and when it benches nothing | 2 s |
+| `axmel margins --swing SHARE` | a study run of the same margins with a mirror in place of cml_bias, each corner's tail set for a swing of SHARE x VDD over that corner's load, and the inputs at that swing | about the same |
+| `axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast, with VBN from cml_bias; the kit's cells come from `signoff extract`, which it runs first | 87 s |
+| `axmel bias dc\|startup\|loop [--schematic] [--corner C]` | a bench of cml_bias, on the schematics at typ, slow and fast with `--schematic`, otherwise on the extracted netlists under `signoff run` or `signoff sim`. dc: mcml_array with its own cml_bias, giving the least and greatest swing of every output, the greatest error against VDD - VRB and the current per um on the Metal1 rails. startup: VBN after VDD ramps of 10 ns and 10 us, with one latch and with 2 pF on VBN. loop: the phase margin of the replica loop, opened at the replica tail's gate, with one latch and with 2 pF on VBN | dc 13 s, startup 35 s, loop 17 s (`--schematic`, three corners) |
 | `axmel mc`, `axmel chip`, `axmel sheet` | not built yet: each says so with its row of signoff/pending and exits 2 | |
 | `make test` | the whole test, as above | 7.6 min |
 
-The times of `axmel build block`, `axmel lib`, `axmel margins`, `axmel check wide` and `make test` are those of .ci/run on a clean clone of 477e0ac on 2026-12-20 (466 s in all, 13 s of it the venv). The others were timed one by one on the same day in a built tree with the machine otherwise idle. `axmel lib` runs as many tasks at a time as the CPUs it may use, so on 2 cores it takes about 3.6 times as long (doc/characterisation.rst, section Count budget). `axmel sim` exits as `signoff sim` does: with 1 while a row it prints is unmet or not measured, as mux2_select is until cml_mux2 exists.
+The times of `axmel build block`, `axmel margins`, `axmel check wide` and `make test` are those of .ci/run on a clean clone of 477e0ac on 2026-12-20 (466 s in all, 13 s of it the venv). The time of `axmel lib` is that of its run on 8 workers on the same day, after every bench moved to cml_bias. Each deck now also simulates the extracted cml_bias, so it took 205 s where the last run with the mirror took 109 s. `axmel lib` runs as many tasks at a time as the CPUs it may use, and its time on 2 cores with cml_bias has not been measured yet (Characterisation, section Count budget). The bias benches were timed on the same day, one command at a time in a built tree, and the other commands one by one in a built tree with the machine otherwise idle. `axmel sim` exits as `signoff sim` does: with 1 while a row it prints is unmet or not measured, as mux2_select is until cml_mux2 exists.
 
-`.venv/bin/python scripts/latch_sweep.py` reruns the search that sized the latches: the margin bench and the rate bench's latch divider on 90 candidate schematics, about 9 minutes on 8 cores (doc/circuits.rst, section Toggle rate).
+`.venv/bin/python scripts/latch_sweep.py` reruns the search that sized the latches: the margin bench and the rate bench's latch divider on 90 candidate schematics, about 9 minutes on 8 cores (Circuits, section Toggle rate).
 
-Every bench reaches ngspice through axmel/spice.py, which fills the deck templates in benches/ and runs each deck in a folder of its own with one thread. The folder keeps the deck and a .spiceinit that loads the kit's OSDI models, so you can run a deck again by hand there with `ngspice -b`, for example `cd build/lib/work/typ/mcml_latch/constraints/session3 && ngspice -b session.sp`. The margins write build/margins/CELL/CORNER/margins.sp, the rate bench build/rate/UNIT/CORNER/CLOCK/rate.sp, and the characteriser build/lib/work/CORNER/CELL/TASK/sessionN/session.sp.
+Every bench reaches ngspice through axmel/spice.py, which fills the deck templates in benches/ and runs each deck in a folder of its own with one thread. The folder keeps the deck and a .spiceinit that loads the kit's OSDI models, so you can run a deck again by hand there with `ngspice -b`, for example `cd build/lib/work/typ/mcml_latch/constraints/session3 && ngspice -b session.sp`. The margins write build/margins/CELL/CORNER/margins.sp, the rate bench build/rate/UNIT/CORNER/CLOCK/rate.sp, `axmel bias --schematic` build/bias/schematic/CORNER/dc, startup/rampNns and loop/LOAD (latch or core2p), and the characteriser build/lib/work/CORNER/CELL/TASK/sessionN/session.sp.
 
-`signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner. `axmel sim mcml_msff --corner typ` runs it at one corner while you work.
+`signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner. `axmel sim mcml_msff --corner typ` runs it at one corner while you work. In the same way `signoff run` runs cml_bias's benches on the extracted netlists as its benches dc, startup and loop. On the same day `signoff sim signoff/mcml.toml dc --corner typ` took 14 s, `signoff sim signoff/mcml.toml startup` took 35 s for the three corners at once, and the loop bench took 17 s at typ.
 
-`axmel --help`, `axmel check lvs`, `axmel sim`, `axmel margins`, `axmel rate`, `axmel lib` and `axmel specify` import no layout package. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file, an open pin of the block) gives a one-line error and exit status 2. A command that fails leaves no GDS, LEF, Liberty, Verilog model or routed block that a later step could take as good.
+`axmel --help`, `axmel check lvs`, `axmel sim`, `axmel margins`, `axmel rate`, `axmel bias`, `axmel lib` and `axmel specify` import no layout package. `axmel bias` reads mcml_array's rows from axmel.cells.rows, which is a plain list. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file, an open pin of the block) gives a one-line error and exit status 2. A command that fails leaves no GDS, LEF, Liberty, Verilog model or routed block that a later step could take as good.
 
 The committed LEF in lef/ must equal the LEF that the build writes, which signoff's rebuilt check compares. After a layout change, run `make lef`. In the same way the committed Liberty in lib/ must agree within 1% with the Liberty that `axmel lib` writes in CI: after a change to a cell or to the characteriser, run `make lib` and commit lib/ and the Verilog models in cells/. The Liberty files are named as the kit names its own, with corner, supply and temperature, so lib/mcml_slow_1p08V_125C.lib goes with sg13g2_stdcell_slow_1p08V_125C.lib.
 
@@ -75,8 +79,8 @@ The committed LEF in lef/ must equal the LEF that the build writes, which signof
 
 | Path | Holds |
 | --- | --- |
-| axmel/ | the package: template, kit access, CDL reader with the schematic lookup, cell generators, LEF writer, supply current, routed block, wide-metal spacing, the ngspice layer (spice.py), operating margins, rate bench, characteriser, Liberty writer, Verilog timing, bench runs through signoff, command line |
-| benches/ | the SPICE deck templates of the operating margins, the rate bench and the characteriser, each with its title line, filled by its bench module |
+| axmel/ | the package: template, kit access, CDL reader with the schematic lookup, cell generators, LEF writer, supply current, routed block, wide-metal spacing, the ngspice layer (spice.py), operating margins, rate bench, cml_bias's dc, start-up and loop benches (bias.py), characteriser, Liberty writer, Verilog timing, bench runs through signoff, command line |
+| benches/ | the SPICE deck templates of the operating margins, the rate bench, the characteriser and cml_bias's benches (dc.sp, startup.sp and loop.sp), each with its title line, filled by its bench module |
 | cells/ | CDL schematics and Verilog models, whose specify blocks `axmel specify` writes |
 | lef/ | committed LEF, each with a line naming the command that wrote it |
 | lib/ | committed Liberty of the typ, slow and fast corners, written by `make lib` |
