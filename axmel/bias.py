@@ -71,17 +71,8 @@ def includes(setting):
 def signoff_setting(environment, tools):
     """The corner and netlists of one run under `signoff run` or `signoff sim`."""
     ngspice, _, osdi = tools
-    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    if missing := [name for name in names if not environment.get(name)]:
-        raise BiasError(f"signoff did not set {', '.join(missing)}")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise BiasError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}") from None
-    netlists = [Path(path).resolve() for path in environment["SIGNOFF_NETLIST"].split()]
-    header = [f'.include "{Path(environment["SIGNOFF_HEADER"]).resolve()}"']
-    return Setting(environment["SIGNOFF_CORNER"], vdd, header, netlists, Path(environment["SIGNOFF_DIR"]).resolve(),
-                   ngspice, osdi)
+    corner, vdd, header, netlists, folder = spice.signoff_run(environment)
+    return Setting(corner, vdd, header, netlists, folder, ngspice, osdi)
 
 
 def schematic_setting(corner, tools, cells, folder):
@@ -106,24 +97,6 @@ def ports(setting, cell):
 
 # Loop
 
-def subcircuit_lines(paths, cell):
-    """The lines of a subcircuit from .subckt to .ends, continuations joined."""
-    for path in paths:
-        try:
-            text = Path(path).read_text()
-        except OSError as error:
-            raise BiasError(f"{path}: {error.strerror or error}") from None
-        lines = re.sub(r"\n\+", " ", text).splitlines()
-        for start, line in enumerate(lines):
-            words = line.split()
-            if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-                for end in range(start + 1, len(lines)):
-                    if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
-                        return lines[start:end + 1]
-                raise BiasError(f"{path}: .subckt {cell} has no .ends")
-    raise BiasError(f"no .subckt {cell} in {' '.join(str(path) for path in paths)}")
-
-
 def width_of(words):
     for word in words:
         key, equals, value = word.partition("=")
@@ -138,7 +111,7 @@ def width_of(words):
 def open_loop(paths, tail_width, cell=BIAS, node=TAIL_NODE, gate="VBN", port=OPEN_PORT):
     """cml_bias as CELL_open, with the gate of every device of its replica tail (drain or source on node, gate on
     gate) moved to a new last port. The devices moved must add up to the schematic's tail width within 1%."""
-    lines = subcircuit_lines(paths, cell)
+    lines = spice.subcircuit_lines(paths, cell)
     head = lines[0].split()
     names = [word for word in head[2:] if "=" not in word]
     if port.lower() in (name.lower() for name in names):
@@ -543,6 +516,13 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}", flush=True)
 
 
+def report(name, figures):
+    """Print a bench's figures, then refuse a dc run over the rail limit."""
+    print_figures(figures)
+    if name == "dc":
+        check_rails(figures)
+
+
 def main(name, schematic=False, corners=None):
     if name not in BENCHES:
         raise BiasError(f"unknown bias bench {name}; the benches are {', '.join(BENCHES)}")
@@ -555,11 +535,7 @@ def main(name, schematic=False, corners=None):
         if schematic or corners:
             raise BiasError("under signoff the corner and the netlists come from signoff, "
                             "so --schematic and --corner are not taken")
-        setting = signoff_setting(environment, tools)
-        figures = bench(name, setting)
-        print_figures(figures)
-        if name == "dc":
-            check_rails(figures)
+        report(name, bench(name, signoff_setting(environment, tools)))
         spice.say(f"bias: {name} done in {time.monotonic() - start:.1f} s wall time")
         return 0
 
@@ -571,9 +547,6 @@ def main(name, schematic=False, corners=None):
     for corner in spice.chosen_corners(corners):
         setting = schematic_setting(corner, tools, cells, BUILD / "schematic")
         spice.say(f"bias: {name} at {corner.name} on the schematics")
-        figures = bench(name, setting)
-        print_figures(figures)
-        if name == "dc":
-            check_rails(figures)
+        report(name, bench(name, setting))
     spice.say(f"bias: {name} done in {time.monotonic() - start:.1f} s wall time")
     return 0

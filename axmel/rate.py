@@ -403,18 +403,9 @@ def schematic_setting(corner, tools, folder=CELLS):
 
 def signoff_setting(environment, tools):
     ngspice, _, osdi = tools
-    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
-    if missing := [name for name in names if not environment.get(name)]:
-        raise RateError(f"signoff did not set {', '.join(missing)}")
-    try:
-        vdd = float(environment["SIGNOFF_VDD"])
-    except ValueError:
-        raise RateError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}") from None
-    extracted = [Path(path).resolve() for path in environment["SIGNOFF_NETLIST"].split()]
-    header = [f'.include "{Path(environment["SIGNOFF_HEADER"]).resolve()}"']
+    corner, vdd, header, extracted, folder = spice.signoff_run(environment)
     netlists = {name: extracted for name in UNITS}
-    return Setting(environment["SIGNOFF_CORNER"], vdd, header, netlists, Path(environment["SIGNOFF_DIR"]).resolve(),
-                   ngspice, osdi)
+    return Setting(corner, vdd, header, netlists, folder, ngspice, osdi)
 
 
 def sources(setting):

@@ -218,6 +218,23 @@ def run(folder, text, ngspice, osdi, deck, output, timeout=TIMEOUT):
     return folder / output
 
 
+# Runs under signoff
+
+def signoff_run(environment):
+    """(corner, vdd, header lines, netlists, folder) of one run of a [[bench]] command under `signoff run` or
+    `signoff sim`."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")
+    if missing := [name for name in names if not environment.get(name)]:
+        raise SpiceError(f"signoff did not set {', '.join(missing)}")
+    try:
+        vdd = float(environment["SIGNOFF_VDD"])
+    except ValueError:
+        raise SpiceError(f"SIGNOFF_VDD is {environment['SIGNOFF_VDD']!r}") from None
+    netlists = [Path(path).resolve() for path in environment["SIGNOFF_NETLIST"].split()]
+    header = [f'.include "{Path(environment["SIGNOFF_HEADER"]).resolve()}"']
+    return environment["SIGNOFF_CORNER"], vdd, header, netlists, Path(environment["SIGNOFF_DIR"]).resolve()
+
+
 # Extracted netlists
 
 def signoff_extract(cells, config=CONFIG):
@@ -241,19 +258,27 @@ def signoff_extract(cells, config=CONFIG):
     return tuple(path.resolve() for path in paths)
 
 
-def subcircuit_ports(paths, cell):
-    """The ports of a subcircuit as the netlists define it, in order."""
+def subcircuit_lines(paths, cell):
+    """The lines of a subcircuit from .subckt to .ends, continuations joined, from the first netlist that has it."""
     for path in paths:
         try:
             text = Path(path).read_text()
         except OSError as error:
             raise SpiceError(f"{path}: {error.strerror or error}") from None
-        text = re.sub(r"\n\+", " ", text)
-        for line in text.splitlines():
+        lines = re.sub(r"\n\+", " ", text).splitlines()
+        for start, line in enumerate(lines):
             words = line.split()
             if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-                return [word for word in words[2:] if "=" not in word]
+                for end in range(start + 1, len(lines)):
+                    if lines[end].split()[:1] and lines[end].split()[0].lower() == ".ends":
+                        return lines[start:end + 1]
+                raise SpiceError(f"{path}: .subckt {cell} has no .ends")
     raise SpiceError(f"no .subckt {cell} in {' '.join(str(path) for path in paths)}")
+
+
+def subcircuit_ports(paths, cell):
+    """The ports of a subcircuit as the netlists define it, in order."""
+    return [word for word in subcircuit_lines(paths, cell)[0].split()[2:] if "=" not in word]
 
 
 def instance(name, cell, ports, nets):

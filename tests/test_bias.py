@@ -59,11 +59,11 @@ def test_open_loop_refuses_a_renamed_tail_node(tmp_path):
 
 
 def test_open_loop_refuses_a_missing_or_cut_subcircuit(tmp_path):
-    with pytest.raises(bias.BiasError, match="no .subckt"):
+    with pytest.raises(spice.SpiceError, match="no .subckt"):
         bias.open_loop([netlist(tmp_path, EXTRACTED.replace("cml_bias", "nokit"))], tail_width=2.0)
-    with pytest.raises(bias.BiasError, match="no .ends"):
+    with pytest.raises(spice.SpiceError, match="no .ends"):
         bias.open_loop([netlist(tmp_path, EXTRACTED.replace(".ends", ""))], tail_width=2.0)
-    with pytest.raises(bias.BiasError, match="No such file"):
+    with pytest.raises(spice.SpiceError, match="No such file"):
         bias.open_loop([tmp_path / "missing.spice"], tail_width=2.0)
 
 
@@ -327,8 +327,10 @@ def test_lef_width(tmp_path):
 
 def test_signoff_setting_refuses_a_missing_corner():
     environment = {"SIGNOFF_DIR": "/tmp", "SIGNOFF_VDD": "1.2", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n"}
-    with pytest.raises(bias.BiasError, match="SIGNOFF_CORNER"):
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_CORNER"):
         bias.signoff_setting(environment, ("ngspice", Path("."), []))
+    with pytest.raises(spice.SpiceError, match="SIGNOFF_VDD is 'nokit'"):
+        bias.signoff_setting({**environment, "SIGNOFF_CORNER": "typ", "SIGNOFF_VDD": "nokit"}, ("ngspice", Path("."), []))
     with pytest.raises(spice.SpiceError, match="unknown corner nokit"):
         spice.chosen_corners(["nokit"])
 
