@@ -29,7 +29,7 @@ AC_POINTS = 40
 AC_RANGE = (1e3, 1e10)
 STEP_MV = 1.0
 STEP_AT_NS = 20.0
-LOOP_TRAN_NS = (0.02, 300.0)
+LOOP_TRAN_NS = (0.1, 300.0)
 
 # Start-up: VDD ramps, the band VBN must settle in, and how still it must be over the end of the run
 RAMPS_NS = (10.0, 10000.0)
@@ -312,7 +312,7 @@ def startup_run(setting, ramp_ns):
     stop = ramp_ns + SETTLED_AFTER_NS
     text = spice.fill("startup", ramp_ns=f"{ramp_ns:g}", corner=setting.corner, header=setting.header,
                       includes=includes(setting), copies=copies, tran_step=f"{max(ramp_ns / 1000, 0.01):g}",
-                      tran_stop=f"{stop:g}", max_step=f"{min(max(ramp_ns / 100, 0.1), 5):g}", output="startup.txt",
+                      tran_stop=f"{stop:g}", max_step=f"{min(max(ramp_ns / 10, 1.0), 5.0):g}", output="startup.txt",
                       vectors=" ".join(vectors))
     waves = spice.read_waves(spice.run(folder, text, setting.ngspice, setting.osdi, "startup.sp", "startup.txt"),
                              vectors)

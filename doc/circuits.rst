@@ -388,12 +388,13 @@ calculation:
 
 * Phase margin against a step. tests/test_bias.py cuts XMCAP to
   0.5 um by 0.5 um in a copy of the schematic, so that the loop rings at
-  typ. The ac runs then give 54.0 degrees with one latch and 29.4 degrees
-  with 2 pF, for which a two-pole loop overshoots by 14.2% and 42.5%. The
-  1 mV step of the same loop overshoots by 13.2% and 44.2%. The test allows
-  4 points. On the committed cell the 10 to 90% rise of the step,
-  42.8 ns with one latch at typ, agrees with 0.35 over the unity-gain
-  frequency (45.3 ns), as a loop with this margin should.
+  typ. The ac runs then give 54.5 degrees with one latch and 31.6 degrees
+  with 2 pF, for which a two-pole loop overshoots by 13.7% and 39.5%. The
+  1 mV step of the same loop overshoots by 12.8% and 41.2%. The test allows
+  4 points. On the committed schematic at typ the 10 to 90% rise of the
+  step with one latch, 42.9 ns, agrees with 0.35 over the unity-gain
+  frequency (45.2 ns), as a loop with this margin should, and the test
+  allows 30%.
 * Settling against a hand estimate. At power-up XMCAP holds o1 low, XMB
   drives VBN high, and the amplifier pulls o1 up to its working level with
   at most its 2 uA. An ngspice ac run of XMCAP at 0.63 V gives 0.47 pF, so
