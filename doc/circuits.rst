@@ -295,12 +295,11 @@ the 2 pF of prbs7_core (design review, R7, S4 and T6). The cells keep
 their 10 um tails. The diode and XMB draw about 0.1 mA, and the cell draws
 0.30 to 0.43 mA in all.
 
-The figures below are from ``signoff run signoff/mcml.toml`` on 2026-12-20
-on the extracted netlists, with the benches of signoff/mcml.toml: startup
-and loop on cml_bias with one extracted mcml_latch or 2 pF on VBN, and dc
-on mcml_array, whose fifth row holds one cml_bias. The dc rows come from
-``signoff sim signoff/mcml.toml dc`` on the same day, after the bench
-began to read the weaker low level of a holding latch.
+The figures below are from the ``signoff run signoff/mcml.toml`` of
+.ci/run on a clean clone of 0a304ac on 2026-12-20, on the extracted
+netlists, with the benches of signoff/mcml.toml: startup and loop on
+cml_bias with one extracted mcml_latch or 2 pF on VBN, and dc on
+mcml_array, whose fifth row holds one cml_bias.
 
 .. list-table::
    :header-rows: 1
@@ -330,9 +329,9 @@ began to read the weaker low level of a holding latch.
      - 0.303
      - 0.432
    * - VBN settled after VDD at 90% (us), worst of four
-     - 0.123
-     - 0.145
-     - 0.141
+     - 0.122
+     - 0.144
+     - 0.140
    * - Phase margin, one latch / 2 pF (degrees)
      - 83.4 / 78.4
      - 86.6 / 82.7
@@ -399,7 +398,7 @@ calculation:
   drives VBN high, and the amplifier pulls o1 up to its working level with
   at most its 2 uA. An ngspice ac run of XMCAP at 0.63 V gives 0.47 pF, so
   o1 needs 0.47 pF x 0.63 V / 2 uA = 0.15 us at typ, against the bench's
-  0.12 us after VDD at 90% (VDD reaches 90% 9 ns into the ramp). VBN's own
+  0.122 us after VDD at 90% (VDD reaches 90% 9 ns into the ramp). VBN's own
   node, the diode's 1/gm of about 1 kohm with 2 pF, settles in about 2 ns
   and does not set the figure.
 * Swing against VRB and the load. At slow the load resistor reads
@@ -675,12 +674,13 @@ on the schematic at typ, and a plain transient judged by its own samples
 must divide at 0.9 times that clock and fail at 1.1 times it. At 2 GHz the
 same plain transient's own measures of the clock charge at one edge and of
 the mean supply current must lie within 5% and 2% of the bench's figures
-(24.6 fF and 0.378 mA in both). The first sizes' clock load on the
+(25.1 fF and 0.387 mA in both with cml_bias, in a run of 2026-12-20). The first sizes' clock load on the
 extracted divider, 24.8 fF for each 16 um switch, also agrees with the
 design review's separate charge measurement of 24.6 fF (S5).
 
-The table gives the figures of the rate bench in ``signoff run
-signoff/mcml.toml`` on 2026-12-20 at typ and slow, on the extracted cells
+The table gives the figures of the rate bench in the ``signoff run
+signoff/mcml.toml`` of .ci/run on a clean clone of 0a304ac on 2026-12-20
+at typ and slow, on the extracted cells
 with VBN from cml_bias and the clock between 0.68 VDD and VDD. Power and
 GHz/mW are those of the whole divider, two latches or one flip-flop, at
 typ. The VBN load is that of an ngspice AC run of each schematic at typ,

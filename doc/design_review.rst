@@ -83,8 +83,8 @@ R10, with the severity given there.
        rppd divider (near 0.68 VDD after T7), and cml2cmos compares A
        with AB.
      - The dc bench on mcml_array with its own cml_bias, whose row
-       swing_tracking held at every corner in ``signoff sim signoff/mcml.toml
-       dc`` of 2026-12-20: 1.77, 3.22 and 1.65% at typ, slow and fast. The
+       swing_tracking held at every corner in the CI run at 0a304ac:
+       1.77, 3.22 and 1.65% at typ, slow and fast. The
        logic check, the margin and rate benches and the characteriser take
        VBN from cml_bias. For the threshold sweep of cml2cmos, not yet: comes
        with cml2cmos.
@@ -119,7 +119,7 @@ R10, with the severity given there.
        slices between taps. The dc bench on mcml_array, fed at its ports,
        spreads the cell currents it reads over the Metal1 rails and fails
        its run past 1 mA per um: 0.198, 0.161 and 0.240 mA/um at typ, slow
-       and fast on 2026-12-20. For the check on the placed prbs7_core, not
+       and fast in the CI run at 0a304ac. For the check on the placed prbs7_core, not
        yet: comes with prbs7_core.
    * - R7
      - The bias loop is checked at its most stable load.
@@ -133,7 +133,7 @@ R10, with the severity given there.
        driven from a diode, keeps the margin from one latch to 2 pF.
      - The loop bench at every corner with one latch and with 2 pF, judged
        by bias_phase_margin as the worse: 78.4, 82.7 and 76.0 degrees at
-       typ, slow and fast in ``signoff run`` of 2026-12-20.
+       typ, slow and fast in the CI run at 0a304ac.
    * - R8
      - Monte Carlo loads every corner's sections.
      - major
@@ -374,7 +374,7 @@ swept tail current and swing on the schematic. It gave no severity.
        of prbs7_core's VBN net.
      - The locked rows bias_startup and bias_phase_margin are judged with
        one latch's VBN load and with 2 pF.
-     - The startup bench (at most 0.145 us, at slow) and the loop bench, both
+     - The startup bench (at most 0.144 us, at slow) and the loop bench, both
        with one latch and with 2 pF on VBN. For prbs7_core's loop row, not
        yet: comes with prbs7_core.
    * - T7
@@ -985,70 +985,103 @@ Proof of a running clock (case 3)
 CI time
 -------
 
-The table gives the wall time of each step of ``.ci/run``, from its runs on
-clean clones of main on 2026-12-20, at 477e0ac on all 8 cores and at
-f114866, which changes only documents after it, under ``taskset -c 0,1``.
+The table gives the wall time of each step of ``.ci/run`` on clean clones
+of main on 2026-12-20. The first two columns are the runs at 477e0ac, before
+cml_bias, on all 8 cores and (at f114866, which changes only documents after
+it) under ``taskset -c 0,1``. The third is the run at 0a304ac, with
+cml_bias in every bench, on all 8 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - Step
-     - 8 cores
-     - 2 cores
+     - 8 cores, mirror
+     - 2 cores, mirror
+     - 8 cores, cml_bias
    * - Set-up (uv and the venv)
      - 13 s
      - 12 s
+     - 16 s
    * - ``axmel build block``
      - 12 s
+     - 14 s
      - 14 s
    * - Unit tests
      - 64 s
      - 85 s
+     - 97 s
    * - ``axmel lib``
      - 112 s
      - 472 s
+     - 252 s
    * - ``axmel margins``
      - 2 s
      - 3 s
+     - 1 s
    * - ``axmel check wide``
      - 1 s
      - 0 s
+     - 1 s
    * - ``signoff run signoff/mcml.toml``
      - 262 s
      - 574 s
+     - 283 s
    * - Whole run
      - 466 s
      - 1,160 s
+     - 664 s
 
-Characterisation now runs a cell's constraint searches side by side in
-shared sessions and a sweep in one session, and made the same 2,454 runs in
-343 sessions instead of 1,607. It took 112 s on 8 cores and 472 s on 2,
-where the runs at 72c34fa and b36f356 took 164 s and 567 s, and the run at
-7e8ed02 that the ngspice layer issue quotes took 671 s on 2 cores. Run
-alone in a built tree, the same step took 155 s and 653 s before and 109 s
-and 403 s after (doc/characterisation.rst, section Count budget). The CI
-run's tasks took 934 task seconds on 2 cores against 788 alone. Why was not
-measured. Characterisation is 24% of the run on 8 cores and 41% on 2.
+Characterisation grew most, because every deck now simulates the extracted
+cml_bias (35 devices) beside the cell (30 for a latch, 64 for mcml_msff).
+It made 2,397 runs in 315 sessions, 1,910 task seconds in CI against 934
+before. The unit tests grew by tests/test_bias.py, whose ngspice runs (the
+loop on the schematic at typ, three times) take about 5 s. In the sign-off
+step arcs took 234 s, logic 236 s and spec 221 s, all at once, and faults
+46 s, of which the new fault is one rebuild and one dc run at each corner.
 
-The sign-off step runs no code that this change touched beyond the rate
-bench's deck, whose runs and figures are the same. It took 195 s and 262 s
-on 8 cores at 72c34fa and 477e0ac, and 631 s and 574 s on 2 cores at
-b36f356 and f114866, so it moves by about a quarter from run to run. In the
-8-core run, arcs took 190 s, logic 220 s and spec (the rate bench) 186 s,
-all at once, and faults 41 s. The unit tests grew by tests/test_spice.py,
-whose one real ngspice run is the load deck run twice, by
-tests/test_imports.py and by tests/test_files.py.
+Count budget of cml_bias
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-The logic check runs one ngspice transient for each cell and corner:
-counted in schematic devices with the fixture's mirror, mcml_latch is 8
-devices over 384 ns (about 3,100 MOSFET-ns), mcml_latch_split 9 (3,500),
-mcml_latch_fbclk 10 (3,800), mcml_msff 19 (7,300) and mcml_array 67 over
-1,536 ns (about 103,000 MOSFET-ns), about 362,000 MOSFET-ns for the fifteen
-runs. The rate bench made about 260 ngspice runs of 16 clock periods each,
-78 to 94 for each corner. The first planted fault adds one rebuild and one
-lvs, the second a rebuild of the block and signoff's routed check, and the
-third one rebuild and one lvs. ``axmel margins`` makes twelve transient
-runs of about 0.4 s each. The unit tests include one narrowed ``signoff
-run --only drc`` through ``axmel check drc``, one ``signoff extract`` of
-the kit's two cells, the margin tests' ngspice runs and the rate tests'
-three (about 20 s together).
+The counts are schematic MOSFETs times simulated nanoseconds, as the
+architecture's budget counts them. cml_bias holds 12 MOSFETs. The times of
+one run are those of the extracted decks at slow, rerun alone with
+``ngspice -b`` in the CI run's folders.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs at each corner
+     - MOSFET-ns at each corner
+     - One run
+   * - dc
+     - 1 transient of 30 ns on mcml_array (79 MOSFETs)
+     - 2,400
+     - 10.4 s
+   * - startup, 10 ns ramp
+     - 1 transient of 3,010 ns, two copies (32 MOSFETs)
+     - 96,000
+     - 3.5 s
+   * - startup, 10 us ramp
+     - 1 transient of 13,000 ns, two copies
+     - 416,000
+     - 3.2 s
+   * - loop, one latch
+     - 2 ac sweeps of 281 points and a 300 ns transient (20 MOSFETs)
+     - 6,000
+     - 2.6 s
+   * - loop, 2 pF
+     - the same with cml_bias alone (12 MOSFETs)
+     - 3,600
+     - 1.6 s
+
+The MOSFET-ns of the start-up runs overstate their cost, because the supply
+settles and ngspice then takes steps of up to 1 ns (10 ns ramp) or 5 ns
+(10 us ramp). The three benches take about 21 s of ngspice a corner, 64 s in
+all. The logic check's fixtures each gained cml_bias's 12 MOSFETs:
+mcml_latch is 20 over 384 ns (7,700 MOSFET-ns), mcml_latch_split 21 (8,100),
+mcml_latch_fbclk 22 (8,400), mcml_msff 31 (11,900) and mcml_array, which
+holds its own cml_bias, 79 over 1,536 ns (121,300), so about 472,000
+MOSFET-ns for the fifteen runs against 362,000 with the mirror. Each rate
+unit of the MCML cells also gained 12 MOSFETs, 28 in a two-latch divider
+instead of 16.
