@@ -988,8 +988,9 @@ CI time
 The table gives the wall time of each step of ``.ci/run`` on clean clones
 of main on 2026-12-20. The first two columns are the runs at 477e0ac, before
 cml_bias, on all 8 cores and (at f114866, which changes only documents after
-it) under ``taskset -c 0,1``. The third is the run at 0a304ac, with
-cml_bias in every bench, on all 8 cores.
+it) under ``taskset -c 0,1``. The third and fourth are the runs with
+cml_bias in every bench, at 0a304ac on all 8 cores and at a5e86fa, which
+changes only documents after it, under ``taskset -c 0,1``.
 
 .. list-table::
    :header-rows: 1
@@ -998,39 +999,49 @@ cml_bias in every bench, on all 8 cores.
      - 8 cores, mirror
      - 2 cores, mirror
      - 8 cores, cml_bias
+     - 2 cores, cml_bias
    * - Set-up (uv and the venv)
      - 13 s
      - 12 s
      - 16 s
+     - 10 s
    * - ``axmel build block``
      - 12 s
      - 14 s
      - 14 s
+     - 10 s
    * - Unit tests
      - 64 s
      - 85 s
      - 97 s
+     - 74 s
    * - ``axmel lib``
      - 112 s
      - 472 s
      - 252 s
+     - 770 s
    * - ``axmel margins``
      - 2 s
      - 3 s
      - 1 s
+     - 6 s
    * - ``axmel check wide``
      - 1 s
      - 0 s
      - 1 s
+     - 0 s
    * - ``signoff run signoff/mcml.toml``
      - 262 s
      - 574 s
      - 283 s
+     - 967 s
    * - Whole run
      - 466 s
      - 1,160 s
      - 664 s
+     - 1,837 s
 
+The 2-core run fits the 60 minutes with about half to spare.
 Characterisation grew most, because every deck now simulates the extracted
 cml_bias (35 devices) beside the cell (30 for a latch, 64 for mcml_msff).
 It made 2,397 runs in 315 sessions, 1,910 task seconds in CI against 934
