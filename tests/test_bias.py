@@ -316,6 +316,32 @@ def test_array_cells_of_the_schematic():
     assert all(not nets for _, cell, nets in found if cell == bias.BIAS)
 
 
+def test_array_cells_refuse_a_kit_device_and_a_short_instance(tmp_path):
+    path = tmp_path / "mcml_array.cdl"
+    path.write_text(".subckt mcml_array Q0 QB0 VBN VDD VSS\nXR VDD Q0 VSS rppd w=0.5u l=3.6u\n.ends\n")
+    with pytest.raises(bias.BiasError, match="XR is a rppd, not a cell"):
+        bias.array_cells(cdl.read(path, "mcml_array"))
+    path.write_text(".subckt mcml_array Q0 QB0 VBN VDD VSS\nXL0 Q0 QB0 VBN VDD VSS mcml_latch\n.ends\n")
+    with pytest.raises(bias.BiasError, match="XL0 has 5 nodes for 9 ports"):
+        bias.array_cells(cdl.read(path, "mcml_array"))
+
+
+def test_dc_bench_refuses_rows_unlike_the_schematic(tmp_path):
+    rows = [row for row in bias.array_rows() if "cml_bias" not in row]
+    setting = bias.Setting("typ", 1.2, [], [tmp_path / "none.spice"], tmp_path, "ngspice", [])
+    with pytest.raises(bias.BiasError, match="the rows place"):
+        bias.dc_bench(setting, rows)
+
+
+def test_dc_bench_refuses_a_port_it_does_not_know(tmp_path):
+    text = (cdl.CELLS / "mcml_array.cdl").read_text().replace(" IREF VBN VRB VDD VSS", " IREF NOKIT VBN VRB VDD VSS")
+    path = tmp_path / "mcml_array.spice"
+    path.write_text(text)
+    setting = bias.Setting("typ", 1.2, [], [path], tmp_path, "ngspice", [])
+    with pytest.raises(bias.BiasError, match="port NOKIT is no input, output or supply"):
+        bias.dc_bench(setting, bias.array_rows())
+
+
 def test_lef_width(tmp_path):
     assert bias.lef_width("mcml_msff") == pytest.approx(19.2)
     (tmp_path / "nokit.lef").write_text("MACRO nokit\n  CLASS BLOCK ;\nEND nokit\n")
