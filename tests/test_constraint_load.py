@@ -1,0 +1,137 @@
+"""Constraints of the committed Liberty at every output load"""
+
+import concurrent.futures
+import os
+from pathlib import Path
+
+import pytest
+
+from axmel import characterise, liberty, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+CORNERS = ("typ", "slow")
+
+
+def library_path(corner):
+    return ROOT / "lib" / f"{liberty.library_name(corner.name, corner.vdd, corner.temp)}.lib"
+
+
+def stated(library, kind):
+    """{Constraint: (ns, slews)} at the first entry of each table of a cell, and the outputs' max_capacitance (pF),
+    which must be one value."""
+    cell = library.one("cell", kind.cell)
+    found = {}
+    for constraint in characterise.constraints(kind):
+        word = f"{'rise' if constraint.edge else 'fall'}_constraint"
+        pin = cell.one("pin", "CK" if constraint.kind == "pulse" else "D")
+        timings = [timing for timing in pin.all("timing") if timing.attributes.get("timing_type") == constraint.timing]
+        if len(timings) != 1:
+            raise liberty.LibertyError(f"{kind.cell}: {len(timings)} {constraint.timing} groups on {pin.name}")
+        table = timings[0].one(word)
+        slew = table.numbers("index_1")[0]
+        slews = {"CK": slew, "D": slew if constraint.kind == "pulse" else table.numbers("index_2")[0]}
+        found[constraint] = (table.numbers("values")[0], slews)
+    limits = {cell.one("pin", name).numbers("max_capacitance")[0] for name in kind.outputs}
+    if len(limits) != 1:
+        raise liberty.LibertyError(f"{kind.cell}: the outputs' max_capacitance differ: {sorted(limits)}")
+    return found, limits.pop()
+
+
+def loads(library, limit):
+    """The delay tables' load index, from the lightest up to limit, and limit itself."""
+    index = library.one("lu_table_template", "delay_5x5").numbers("index_2")
+    return sorted({load for load in index if load <= limit} | {limit})
+
+
+def bench(setting, kind, library, folder):
+    """[(constraint, load, stated ns, why it fails or "")] of one cell at one corner, each race at the stated value
+    beside its relaxed run at the same load, all in one session."""
+    constraints, limit = stated(library, kind)
+    cases, sequences = [], []
+    for load in loads(library, limit):
+        for constraint, (value, slews) in constraints.items():
+            cases.append((constraint, load, value))
+            sequences += [characterise.race_sequence(kind, constraint, characterise.RELAXED, slews, load),
+                          characterise.race_sequence(kind, constraint, value, slews, load)]
+    waves = characterise.session(kind, setting, sequences, folder, "constraints at every load")
+    found = []
+    for at, (constraint, load, value) in enumerate(cases):
+        relaxed, race = sequences[2 * at:2 * at + 2]
+        reference = characterise.race_outcome(kind, relaxed, waves[2 * at])
+        why = characterise.judge(kind, characterise.race_outcome(kind, race, waves[2 * at + 1]), waves[2 * at + 1],
+                                 reference, waves[2 * at], setting.vdd)
+        found.append((constraint, load, value, why))
+    return found
+
+
+def test_every_constraint_holds_at_every_load(tmp_path):
+    print("each setup, hold and pulse width of the committed Liberty at typ and slow, raced at its stated value "
+          "with every output at each load of the tables up to max_capacitance")
+    ngspice, models, osdi = spice.tools()
+    corners = spice.chosen_corners(CORNERS)
+    extracted = characterise.netlists(list(characterise.KINDS))
+    jobs = []
+    for corner in corners:
+        library = liberty.read(library_path(corner))
+        setting = characterise.Setting(corner.name, corner.vdd, corner.temp, spice.corner_lines(corner, models),
+                                       extracted, ngspice, osdi)
+        jobs += [(setting, characterise.KINDS[cell], library, tmp_path / corner.name / cell)
+                 for cell in characterise.KINDS]
+    with concurrent.futures.ThreadPoolExecutor(len(os.sched_getaffinity(0)) or 1) as pool:
+        results = list(pool.map(lambda job: bench(*job), jobs))
+    failed, benched = [], set()
+    for (setting, kind, _, _), found in zip(jobs, results):
+        for constraint, load, value, why in found:
+            benched.add((setting.corner, kind.cell))
+            line = (f"  {setting.corner:5} {kind.cell:17} {constraint.timing:16} D/CK to {constraint.edge} "
+                    f"storing {constraint.stake} at {load * 1e3:4.0f} fF: {value * 1e3:6.1f} ps {why or 'holds'}")
+            print(line)
+            if why:
+                failed.append(line)
+    assert benched == {(corner, cell) for corner in CORNERS for cell in characterise.KINDS}
+    assert not failed, f"{len(failed)} constraints fail at a load the Liberty allows:\n" + "\n".join(failed)
+
+
+# The Liberty reading
+
+def committed(corner="typ"):
+    return liberty.read(library_path(spice.chosen_corners([corner])[0]))
+
+
+def test_stated_reads_the_first_entry_of_each_table():
+    print("mcml_latch's setup, hold and pulse width at the tables' first slews, and its 24 fF limit")
+    library = committed()
+    found, limit = stated(library, characterise.KINDS["mcml_latch"])
+    assert len(found) == 6 and limit == pytest.approx(0.024)
+    for constraint, (value, slews) in found.items():
+        print(f"  {constraint.timing} {constraint.edge} {constraint.stake}: {value * 1e3:.1f} ps at {slews}")
+        if constraint.kind == "pulse":
+            assert slews == {"CK": characterise.PULSE_SLEW, "D": characterise.PULSE_SLEW}
+        else:
+            assert slews == {"CK": characterise.CONSTRAINT_SLEWS[0], "D": characterise.CONSTRAINT_SLEWS[0]}
+    assert loads(library, limit) == list(characterise.LOADS)
+
+
+def test_loads_stop_at_the_limit():
+    print("a limit between index points ends the loads, and a limit past the index is tried too")
+    library = committed()
+    assert loads(library, 0.010) == [0.001, 0.003, 0.006, 0.010]
+    assert loads(library, 0.030) == [*characterise.LOADS, 0.030]
+
+
+def test_missing_or_garbled_liberty_fails(tmp_path):
+    print("a missing Liberty, one without a setup group and one with unequal max_capacitance all fail")
+    with pytest.raises(liberty.LibertyError):
+        liberty.read(tmp_path / "none.lib")
+    text = library_path(spice.chosen_corners(["typ"])[0]).read_text()
+    cell = text.index("cell (mcml_latch)")
+    cut = text[:cell] + text[cell:].replace("timing_type : setup_falling;", "timing_type : setup_rising;", 1)
+    (tmp_path / "cut.lib").write_text(cut)
+    with pytest.raises(liberty.LibertyError, match="0 setup_falling"):
+        stated(liberty.read(tmp_path / "cut.lib"), characterise.KINDS["mcml_latch"])
+    qb = text.index("pin (QB)", cell)
+    unequal = text[:qb] + text[qb:].replace("max_capacitance : 0.024;", "max_capacitance : 0.012;", 1)
+    (tmp_path / "unequal.lib").write_text(unequal)
+    with pytest.raises(liberty.LibertyError, match="max_capacitance differ"):
+        stated(liberty.read(tmp_path / "unequal.lib"), characterise.KINDS["mcml_latch"])
