@@ -20,6 +20,11 @@ COMMAND = "make lib"
 SLEWS = (0.010, 0.020, 0.040, 0.080, 0.160)
 LOADS = (0.001, 0.003, 0.006, 0.012, 0.024)
 CONSTRAINT_SLEWS = (0.020, 0.080)
+
+# A constraint table has no load index, so its value must hold at every load up to max_capacitance. A CML latch's
+# output is its own storage node, and a load slows the regeneration that decides a race, so each constraint is
+# searched at the lightest load and at max_capacitance and the table takes the greater.
+CONSTRAINT_LOADS = (LOADS[0], LOADS[-1])
 PULSE_SLEW = 0.050
 QUICK = 0.050
 SLEW_SHARE = 0.6
@@ -607,9 +612,9 @@ class Tally:
         self.sessions += 1
 
 
-def constraint_runs(kind, constraint, vdd):
-    """The constraint's table {(i, j): ns}: its grid points in a snake, each search bracketed from the point
-    before. It yields the sequences it wants run and takes their waves."""
+def constraint_runs(kind, constraint, vdd, load):
+    """The constraint's table {(i, j): ns} at a load: its grid points in a snake, each search bracketed from the
+    point before. It yields the sequences it wants run and takes their waves."""
     if constraint.kind == "pulse":
         grid = [((0, 0), {"CK": PULSE_SLEW, "D": PULSE_SLEW})]
     else:
@@ -617,13 +622,14 @@ def constraint_runs(kind, constraint, vdd):
                 for i, j in ((0, 0), (0, 1), (1, 1), (1, 0))]
     found, before = {}, None
     for (i, j), slews in grid:
-        found[(i, j)] = before = yield from point_runs(kind, constraint, slews, vdd, before)
+        found[(i, j)] = before = yield from point_runs(kind, constraint, slews, vdd, before, load)
     return found
 
 
-def point_runs(kind, constraint, slews, vdd, before):
-    """One grid point's value. The relaxed run goes in the first session, beside the bracket's two ends."""
-    relaxed = race_sequence(kind, constraint, RELAXED, slews, LOADS[0])
+def point_runs(kind, constraint, slews, vdd, before, load):
+    """One grid point's value at a load. The relaxed run goes in the first session, beside the bracket's two
+    ends."""
+    relaxed = race_sequence(kind, constraint, RELAXED, slews, load)
     reference = []
     if before is None:
         steps = searching(FIRST_BRACKET[constraint.kind], FIRST_STEPS)
@@ -632,7 +638,7 @@ def point_runs(kind, constraint, slews, vdd, before):
     try:
         values = next(steps)
         while True:
-            sequences = [race_sequence(kind, constraint, value, slews, LOADS[0]) for value in values]
+            sequences = [race_sequence(kind, constraint, value, slews, load) for value in values]
             ahead = [] if reference else [relaxed]
             waves = yield ahead + sequences
             if ahead:
@@ -669,9 +675,19 @@ def lockstep(kind, setting, searches, folder, tally):
 
 
 def constraint_task(kind, setting, chosen, folder, tally):
-    """{Constraint: table} of some constraints of a cell, searched side by side."""
-    return lockstep(kind, setting, {constraint: constraint_runs(kind, constraint, setting.vdd)
-                                    for constraint in chosen}, folder, tally)
+    """{Constraint: table} of some constraints of a cell, each the worse of its tables at CONSTRAINT_LOADS, all
+    searched side by side."""
+    found = lockstep(kind, setting, {(constraint, load): constraint_runs(kind, constraint, setting.vdd, load)
+                                     for constraint in chosen for load in CONSTRAINT_LOADS}, folder, tally)
+    return {constraint: worst([found[(constraint, load)] for load in CONSTRAINT_LOADS]) for constraint in chosen}
+
+
+def worst(tables):
+    """The greatest value at each grid point of one constraint's tables at several loads."""
+    points = set(tables[0]) if tables else set()
+    if not points or any(set(table) != points for table in tables):
+        raise CharacteriseError(f"constraint tables over unlike grids: {[sorted(table) for table in tables]}")
+    return {point: spice.greatest(table[point] for table in tables) for point in sorted(points)}
 
 
 # Tasks

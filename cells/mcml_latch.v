@@ -18,8 +18,8 @@ module mcml_latch (D, DB, CK, CKB, Q, QB);
     (posedge CK => (Q +: D)) = (0.0694, 0.0877);
     (D => QB) = (0.0578, 0.0448);
     (posedge CK => (QB -: D)) = (0.0709, 0.0876);
-    $setuphold(negedge CK, D, 0.0697, 0.0197);
-    $width(posedge CK, 0.0867);
+    $setuphold(negedge CK, D, 0.0942, 0.0197);
+    $width(posedge CK, 0.1145);
   endspecify
   // end of generated specify
 endmodule

@@ -19,8 +19,8 @@ module mcml_latch_fbclk (D, DB, CK, CKB, Q, QB);
     (posedge CK => (Q +: D)) = (0.0718, 0.0902);
     (D => QB) = (0.0576, 0.0449);
     (posedge CK => (QB -: D)) = (0.0727, 0.0905);
-    $setuphold(negedge CK, D, 0.0679, 0.0232);
-    $width(posedge CK, 0.0884);
+    $setuphold(negedge CK, D, 0.0943, 0.0232);
+    $width(posedge CK, 0.1163);
   endspecify
   // end of generated specify
 endmodule

@@ -19,8 +19,8 @@ module mcml_latch_split (D, DB, CK, CKB, Q, QB);
     (posedge CK => (Q +: D)) = (0.0837, 0.1065);
     (D => QB) = (0.0637, 0.0573);
     (posedge CK => (QB -: D)) = (0.0851, 0.1067);
-    $setuphold(negedge CK, D, 0.0792, -0.0040);
-    $width(posedge CK, 0.0937);
+    $setuphold(negedge CK, D, 0.1120, -0.0040);
+    $width(posedge CK, 0.1302);
   endspecify
   // end of generated specify
 endmodule

@@ -27,9 +27,9 @@ module mcml_msff (D, DB, CK, CKB, Q, QB, M, MB);
     (negedge CK => (M +: D)) = (0.0812, 0.1047);
     (D => MB) = (0.0676, 0.0545);
     (negedge CK => (MB -: D)) = (0.0828, 0.1054);
-    $setuphold(posedge CK, D, 0.1178, 0.0335);
-    $width(posedge CK, 0.0832);
-    $width(negedge CK, 0.1302);
+    $setuphold(posedge CK, D, 0.1917, 0.0335);
+    $width(posedge CK, 0.1180);
+    $width(negedge CK, 0.1754);
   endspecify
   // end of generated specify
 endmodule

@@ -146,47 +146,54 @@ end inside that. The constraint tables are 2 x 2 over CK and D slews of 20
 and 80 ps, and a pulse width is given at a CK slew of 50 ps. A pulse width is
 the worse of the two values that the pulse can store.
 
-mcml_msff's setup (108 ps at typ) is 2.6 times a latch's, because the slave
-samples M, which follows D only after the master's own delay (54 to 67 ps at
-typ). When D arrives later than that before CK rises, M is still moving as
-the slave samples it, and Q's edge is pushed out past 10%.
+A constraint table has no load index, so its value must hold at every load
+up to the outputs' max_capacitance. A CML latch's output is its own storage
+node, and a load on Q and QB slows the regeneration that decides a race.
+Each constraint is therefore searched twice, with every output at the
+lightest load (1 fF) and at max_capacitance (24 fF), each beside a relaxed
+run at the same load, and the table holds the greater of the two values.
+Setup and pulse width grow with the load and hold shrinks, because a loaded
+output follows a late D less readily. In the committed Liberty every setup
+and pulse width therefore comes from 24 fF and every hold from 1 fF, at all
+three corners. mcml_latch's setup at typ, for example, is 42 ps at 1 fF and
+68 ps at 24 fF.
 
-The runs quoted in the rest of this section were made on 2026-12-20 before
-cml_bias replaced the fixture's mirror, with 200 uA for each latch and inputs
-from VDD - 0.4 V to VDD. They have not been repeated with cml_bias. A run of
-the setup race at 20 ps slews showed the push-out: with D 100 ps ahead of
-CK, Q fell in 104 ps against 94 ps when relaxed.
+mcml_msff's setup (182 ps at typ) is 2.7 times a latch's, because the slave
+samples M, which follows D only after the master's own delay (83 to 92 ps at
+24 fF at typ). When D arrives later than that before CK rises, M is still
+moving as the slave samples it, and Q's edge is pushed out past 10%.
 
 The push-out is measured where the output crosses the middle of the relaxed
 run's swing, a fixed level, as a timing tool reads the pin. Near the edge it
-changes slowly. For D rising at 20 ps and 1 fF at typ, QB's delay fell by
-only 0.25 ps for each ps of setup, from 108.1 ps at 90 ps of setup to
-103.7 ps at 110 ps, against 94.5 ps relaxed. A 1% change of the push-out
-limit therefore moves the setup by about 4 ps. Runs at every 2 ps from 80
-to 120 ps gave the same verdicts with a 1 ps step limit as with the
-characteriser's 20 ps, and verdicts every 0.2 ps from 108 to 111 ps with
-20 ps were in order (the last failing value 108.6 ps, the first passing
-108.8 ps), so the step control does not move the value.
-
-The disturbance is real. While M moves, it couples into the slave's outputs
-through the off data pair, and at 110 ps of setup QB started its fall from
-1.211 V instead of the relaxed 1.198 V (Q from 0.805 V instead of 0.826 V).
-Measured from each run's own levels instead of the fixed middle, the
-push-out reached 10% at about 99 ps, which is near the 95.5 and 97.5 ps that
-a review found with a bisection of its own. The Liberty keeps the fixed
-level, because a timing tool times the edge where it crosses the pin's
+changes slowly. In a run of 2026-12-21 for D rising at 20 ps and 24 fF at
+typ, QB's delay fell by only 0.15 ps for each ps of setup, from 139.5 ps at
+160 ps of setup to 132.1 ps at 210 ps, against 123.3 ps relaxed. A 1% change
+of the push-out limit therefore moves the setup by about 8 ps. The same runs
+every 2 ps from 160 to 210 ps gave the same verdicts with a 1 ps step limit
+as with the characteriser's 20 ps but at 182 ps, where QB's delay lay 0.1 ps
+from the limit and only the 20 ps step passed it, so here the step control
+moved the value by one 2 ps step at most. While M moves, it couples into the
+slave's outputs through the off data pair, and at 182 ps of setup QB started
+its fall from 1.207 V instead of the relaxed 1.196 V. The Liberty keeps the
+fixed level, because a timing tool times the edge where it crosses the pin's
 threshold, and a disturbed start makes that crossing later.
 
 tests/test_setup_second.py checks the value with decks written apart from
-the characteriser (tests/cases/msff_setup_second.sp). They preload Q with a
-clock edge instead of an ``.ic``, hold CK at 2.5 ns in every run and move D,
-judge Q, QB, M and MB with ``.meas`` at the relaxed run's middle with a 5 ps
-step limit, and bisect from 60 to 160 ps in 7 steps. The test fails if its
-value and the typical Liberty's differ by more than 5%. The decks bias both
-latches from the extracted cml_bias and drive the inputs from 0.68 VDD to
-VDD, as the characteriser does. On 2026-12-20 the test gave 107.7 ps
-(D rising) and 110.8 ps (D falling), against 108.4 ps for both in the
-typical Liberty.
+the characteriser (tests/cases/msff_setup_second.sp). They load every output
+with the Liberty's max_capacitance, preload Q with a clock edge instead of
+an ``.ic``, hold CK at 2.5 ns in every run and move D, judge Q, QB, M and MB
+with ``.meas`` at the relaxed run's middle with a 5 ps step limit, and bisect
+from 80 to 280 ps in 7 steps. The test fails if its value and the typical
+Liberty's differ by more than 5%. The decks bias both latches from the
+extracted cml_bias and drive the inputs from 0.68 VDD to VDD, as the
+characteriser does. On 2026-12-21 the test gave 181.6 ps (D rising) and
+184.7 ps (D falling), against 182.2 and 180.5 ps in the typical Liberty.
+
+tests/test_constraint_load.py races every setup, hold and pulse width of the
+committed Liberty at the first slew pair of its table, at every corner, with
+every output at 1 fF, 6 fF and max_capacitance, and fails if one does not
+pass. It also races each setup and pulse width 30% short of its value at
+max_capacitance, where it is found, and fails if that passes.
 
 Capacitance, leakage and energy
 -------------------------------
@@ -244,9 +251,9 @@ Figures at typ
 --------------
 
 The table gives some figures of the committed typical Liberty, from the
-``axmel lib`` run of 2026-12-20 with cml_bias that the count budget below
-describes. Delays are at 40 ps and 6 fF, rising and falling Q. Constraints
-are at 20 ps on both pins, the greater of D rising and falling.
+``axmel lib`` run of 2026-12-21 that the count budget below describes.
+Delays are at 40 ps and 6 fF, rising and falling Q. Constraints are at 20 ps
+on both pins, the greater of D rising and falling.
 
 .. list-table::
    :header-rows: 1
@@ -262,37 +269,37 @@ are at 20 ps on both pins, the greater of D rising and falling.
    * - mcml_latch
      - 57, 44 ps
      - 69, 88 ps
-     - 42 ps
+     - 68 ps
      - 6 ps
-     - 87 ps
+     - 115 ps
      - 12.4, 13.8 fF
      - 234 uW
    * - mcml_latch_split
      - 63, 57 ps
      - 84, 107 ps
-     - 40 ps
+     - 82 ps
      - -6 ps
-     - 94 ps
+     - 130 ps
      - 10.1, 13.9 fF
      - 238 uW
    * - mcml_latch_fbclk
      - 57, 45 ps
      - 72, 90 ps
-     - 42 ps
+     - 66 ps
      - 8 ps
-     - 88 ps
+     - 116 ps
      - 12.4, 13.8 fF
      - 234 uW
    * - mcml_msff
      - none
      - 70, 99 ps
-     - 108 ps
+     - 182 ps
      - 22 ps
-     - 83 ps
+     - 118 ps
      - 12.4, 27.3 fF
      - 468 uW
 
-mcml_msff's low pulse is 130 ps, and D to M takes 67 and 54 ps. Its CK pin
+mcml_msff's low pulse is 175 ps, and D to M takes 67 and 54 ps. Its CK pin
 drives both latches' clock switches, so it carries twice a latch's.
 
 Reading the figures
@@ -329,6 +336,13 @@ factor of 1.35. For mcml_latch_split and mcml_latch_fbclk the arcs check
 notes that its operating point loses some hold states, so it compares their
 leakage in fewer states.
 
+The arcs check races a constraint with 1 fF on every output only. A setup
+found at 24 fF is longer than the cell needs at 1 fF, and at fast the check
+finds four of them too much (mcml_latch, mcml_latch_split and both of
+mcml_latch_fbclk's), because the cell works 30% short of them there.
+signoff/pending lists these four items with a ``tool:`` reason, and
+tests/test_constraint_load.py stands in for them at 24 fF.
+
 tests/test_characterise.py holds the project's own checks of the figures:
 
 * Each cell's leakage at each corner lies between 0.8 and 1.05 times VDD
@@ -348,7 +362,9 @@ tests/test_characterise.py holds the project's own checks of the figures:
   tests/test_characterise.py: a pulse shorter than its ramps, the bisection
   and its moved brackets with the answers it gave before it shared sessions,
   the searches side by side (each gets its own waves back, in both orders of
-  the searches), and the pass rules at their bounds.
+  the searches), the greater of the two loads' values at each grid point
+  (in both orders, and unlike grids or a missing value fail), and the pass
+  rules at their bounds.
 * The measurement chain, with no ngspice: two trimmed runs of mcml_latch's
   data sweep (tests/cases/characterise_sweep_light.txt and _heavy.txt),
   recorded on the mirror bias with 0.4 V inputs before the move and read
@@ -362,7 +378,8 @@ tests/test_characterise.py holds the project's own checks of the figures:
 * tests/test_liberty.py: the writer's thresholds, units and template
   variables, six significant digits, and the top group.
 * tests/test_setup_second.py: mcml_msff's setup against decks written apart
-  from the characteriser, as the section on setup describes.
+  from the characteriser, and tests/test_constraint_load.py: every
+  constraint at three loads, as the section on setup describes.
 
 Count budget
 ------------
@@ -382,11 +399,11 @@ at all three corners were equal byte for byte.
 The counts are fixed: a search has a fixed number of steps, and each run has
 a fixed length. Only a neighbour's bracket that misses adds runs.
 build/lib/characterisation.txt gives the counts and times of each run of
-``axmel lib``. The table is from the run of 2026-12-20 with cml_bias, on 8
-workers, which wrote the committed Liberty. Task seconds are the wall times
-of the cell's tasks, summed, which is their core time while no task waits
-for a core. ``axmel lib`` runs as many tasks at a time as the CPUs it may
-run on, the searches first, because they take longest.
+``axmel lib``. The table is from the run of 2026-12-21 on 8 workers, which
+wrote the committed Liberty. Task seconds are the wall times of the cell's
+tasks, summed, which is their core time while no task waits for a core.
+``axmel lib`` runs as many tasks at a time as the CPUs it may run on, the
+searches first, because they take longest.
 
 .. list-table::
    :header-rows: 1
@@ -397,75 +414,43 @@ run on, the searches first, because they take longest.
      - Sessions
      - Task seconds
    * - mcml_latch
-     - 188
-     - 780 to 781 ns
+     - 326
+     - 1,116 to 1,119 ns
      - 26
-     - 77 to 108
+     - 231 to 303
    * - mcml_latch_split
-     - 188
-     - 780 ns
+     - 326
+     - 1,118 to 1,119 ns
      - 26
-     - 75 to 109
+     - 230 to 295
    * - mcml_latch_fbclk
-     - 188
-     - 780 to 781 ns
+     - 326
+     - 1,116 to 1,119 ns
      - 26
-     - 79 to 108
+     - 240 to 309
    * - mcml_msff
-     - 235
-     - 1,496 to 1,498 ns
+     - 395
+     - 2,067 to 2,074 ns
      - 27
-     - 223 to 271
+     - 628 to 764
    * - All, three corners
-     - 2,397
-     - 11,514 ns
+     - 4,119
+     - 16,271 ns
      - 315
-     - 1,572
+     - 4,647
 
 With no moved bracket a latch makes 50 sweep runs (two sweeps of 25 grid
-points) and 138 search runs at each corner, and mcml_msff 75 and 160. No
-bracket moved in this run. Every deck also holds the extracted cml_bias, so
-counted with the extracted netlists' fingers (30 to 32 MOSFETs for a latch,
-64 for mcml_msff and 35 for cml_bias), the step simulates about 900,000
-MOSFET-ns, of which cml_bias takes about 400,000.
+points) and 276 search runs at each corner, and mcml_msff 75 and 320,
+because every search runs at two loads. No bracket moved in this run. Every
+deck also holds the extracted cml_bias, so counted with the extracted
+netlists' fingers (30 to 32 MOSFETs for a latch, 64 for mcml_msff and 35 for
+cml_bias), the step simulates about 1,280,000 MOSFET-ns, of which cml_bias
+takes about 570,000. The run took 701 s on 8 workers. It has not been run on
+2 workers.
 
-The table below compares the last run with the mirror (477e0ac, alone in a
-built tree with the machine otherwise idle) and the run with cml_bias. Both
-were made on 2026-12-20.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Mirror
-     - cml_bias
-   * - Runs
-     - 2,454
-     - 2,397
-   * - Sessions
-     - 343
-     - 315
-   * - Task seconds
-     - 832
-     - 1,572
-   * - Wall time, 8 workers
-     - 109 s
-     - 205 s
-   * - Wall time, 2 workers
-     - 403 s
-     - not run yet
-
-The task seconds grew by 89% and the wall time on 8 workers by 88%, because
-every deck now also simulates the extracted cml_bias, about as many devices
-as a latch. The mirror run made 57 more runs in 28 more sessions, because at
-fast one constraint each of mcml_latch and mcml_latch_fbclk moved a bracket.
-The run on 2 workers under ``taskset -c 0,1`` has not been repeated with
-cml_bias yet, so this section gives no 2-worker time for it.
-
-Before the move, a session cost about 0.18 s to start for a latch and
-0.29 s for mcml_msff, most of it reading the kit's model sections, and a
-latch's race run added about 0.11 s and one of mcml_msff about 0.42 s,
-measured on one idle core with ``taskset``. These costs have not been
-measured with cml_bias in the deck. mcml_msff takes 745 of the 1,572 task
-seconds, nearly half. The design review, section CI time, gives the whole CI
-run on 8 cores and on 2 from before the move.
+Most of a search's time is its runs. On one idle core with ``taskset``, a
+session of mcml_latch's searches with 12 race runs took 10.3 s and the same
+deck cut to its first run 1.1 s, so a session costs about 0.2 s to start and
+a latch's race run about 0.8 s. For mcml_msff a session of 16 runs took
+26.3 s, about 1.6 s a run. mcml_msff takes 2,142 of the 4,647 task seconds,
+nearly half. The document CI time gives CI's step times.

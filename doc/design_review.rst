@@ -47,7 +47,7 @@ R10, with the severity given there.
        the neighbouring grid point, and CI prints the wall time of each step.
      - In part. CI runs pytest, ``axmel build block``, ``axmel lib`` and
        one full ``signoff run signoff/mcml.toml`` and prints the wall time
-       of each step. The section CI time below gives the measured runs.
+       of each step. The document CI time gives the measured runs.
        Characterisation counts its runs and sessions for each cell and
        corner, and brackets each later grid point's bisection from its
        neighbour. doc/characterisation.rst, section Count budget, gives
@@ -515,6 +515,10 @@ major, because it fails CI at random.
      - axmel loads the PCell library with a temp folder of its own.
      - tests/test_kit.py, which fails with the old loader, and the faults
        check in CI.
+   * - Constraints were found at 1 fF only. At 24 fF mcml_latch needs 68 ps
+       of setup at typ, not the stated 42 ps.
+     - Each is searched at 1 and 24 fF, the greater kept.
+     - tests/test_constraint_load.py, every corner, three loads.
 
 Findings of the fourth review, the datapath cells and the clock trees
 ---------------------------------------------------------------------
@@ -589,11 +593,11 @@ still to come, and their rows are on the pending list.
      - The window bench runs on a slice and bisects each edge, the
        loopback deck uses the step its edges need, and the issue that would
        push CI past 60 minutes first buys the time back.
-     - Each issue's CI time on 8 cores and under ``taskset -c 0,1``, in the
-       section CI time below. Not closed yet: the plan is still a minute
+     - Each issue's CI time on 8 cores and under ``taskset -c 0,1``, in
+       the document CI time. Not closed yet: the plan is still a minute
        over on two cores. A cell's constraint searches now share their
        sessions, and characterisation on 2 cores took 403 s instead of
-       653 s, 38% less (doc/characterisation.rst, section Count budget).
+       653 s, 38% less (a run at 477e0ac on 2026-12-20).
    * - U6
      - cml_demux2 cannot be benched as a divide-by-two.
      - minor
@@ -981,118 +985,3 @@ Proof of a running clock (case 3)
    The checker counts the words it has checked and makes that count
    readable beside the error count. A chip passes only when the word count
    has advanced by the expected amount and the error count is zero.
-
-CI time
--------
-
-The table gives the wall time of each step of ``.ci/run`` on clean clones
-of main on 2026-12-20. The first two columns are the runs at 477e0ac, before
-cml_bias, on all 8 cores and (at f114866, which changes only documents after
-it) under ``taskset -c 0,1``. The third and fourth are the runs with
-cml_bias in every bench, at 0a304ac on all 8 cores and at a5e86fa, which
-changes only documents after it, under ``taskset -c 0,1``.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Step
-     - 8 cores, mirror
-     - 2 cores, mirror
-     - 8 cores, cml_bias
-     - 2 cores, cml_bias
-   * - Set-up (uv and the venv)
-     - 13 s
-     - 12 s
-     - 16 s
-     - 10 s
-   * - ``axmel build block``
-     - 12 s
-     - 14 s
-     - 14 s
-     - 10 s
-   * - Unit tests
-     - 64 s
-     - 85 s
-     - 97 s
-     - 74 s
-   * - ``axmel lib``
-     - 112 s
-     - 472 s
-     - 252 s
-     - 770 s
-   * - ``axmel margins``
-     - 2 s
-     - 3 s
-     - 1 s
-     - 6 s
-   * - ``axmel check wide``
-     - 1 s
-     - 0 s
-     - 1 s
-     - 0 s
-   * - ``signoff run signoff/mcml.toml``
-     - 262 s
-     - 574 s
-     - 283 s
-     - 967 s
-   * - Whole run
-     - 466 s
-     - 1,160 s
-     - 664 s
-     - 1,837 s
-
-The 2-core run fits the 60 minutes with about half to spare.
-Characterisation grew most, because every deck now simulates the extracted
-cml_bias (35 devices) beside the cell (30 for a latch, 64 for mcml_msff).
-It made 2,397 runs in 315 sessions, 1,910 task seconds in CI against 934
-before. The unit tests grew by tests/test_bias.py, whose ngspice runs (the
-loop on the schematic at typ, three times) take about 5 s. In the sign-off
-step arcs took 234 s, logic 236 s and spec 221 s, all at once, and faults
-46 s, of which the new fault is one rebuild and one dc run at each corner.
-
-Count budget of cml_bias
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-The counts are schematic MOSFETs times simulated nanoseconds, as the
-architecture's budget counts them. cml_bias holds 12 MOSFETs. The times of
-one run are those of the extracted decks at slow, rerun alone with
-``ngspice -b`` in the CI run's folders.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs at each corner
-     - MOSFET-ns at each corner
-     - One run
-   * - dc
-     - 1 transient of 30 ns on mcml_array (79 MOSFETs)
-     - 2,400
-     - 10.4 s
-   * - startup, 10 ns ramp
-     - 1 transient of 3,010 ns, two copies (32 MOSFETs)
-     - 96,000
-     - 3.5 s
-   * - startup, 10 us ramp
-     - 1 transient of 13,000 ns, two copies
-     - 416,000
-     - 3.2 s
-   * - loop, one latch
-     - 2 ac sweeps of 281 points and a 300 ns transient (20 MOSFETs)
-     - 6,000
-     - 2.6 s
-   * - loop, 2 pF
-     - the same with cml_bias alone (12 MOSFETs)
-     - 3,600
-     - 1.6 s
-
-The MOSFET-ns of the start-up runs overstate their cost, because the supply
-settles and ngspice then takes steps of up to 1 ns (10 ns ramp) or 5 ns
-(10 us ramp). The three benches take about 21 s of ngspice a corner, 64 s in
-all. The logic check's fixtures each gained cml_bias's 12 MOSFETs:
-mcml_latch is 20 over 384 ns (7,700 MOSFET-ns), mcml_latch_split 21 (8,100),
-mcml_latch_fbclk 22 (8,400), mcml_msff 31 (11,900) and mcml_array, which
-holds its own cml_bias, 79 over 1,536 ns (121,300), so about 472,000
-MOSFET-ns for the fifteen runs against 362,000 with the mirror. Each rate
-unit of the MCML cells also gained 12 MOSFETs, 28 in a two-latch divider
-instead of 16.

@@ -10,7 +10,9 @@ from axmel import characterise, liberty, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
-CORNERS = ("typ", "slow")
+# A setup or pulse width this share short of its stated value must fail at max_capacitance, as signoff's arcs
+# check asks at its one load
+SHORT = 0.3
 
 
 def library_path(corner):
@@ -39,37 +41,44 @@ def stated(library, kind):
 
 
 def loads(library, limit):
-    """The delay tables' load index, from the lightest up to limit, and limit itself."""
+    """The lightest and the middle load of the delay tables' index, each under limit, and limit itself."""
     index = library.one("lu_table_template", "delay_5x5").numbers("index_2")
-    return sorted({load for load in index if load <= limit} | {limit})
+    return [load for load in (index[0], index[len(index) // 2]) if load < limit] + [limit]
 
 
 def bench(setting, kind, library, folder):
-    """[(constraint, load, stated ns, why it fails or "")] of one cell at one corner, each race at the stated value
-    beside its relaxed run at the same load, all in one session."""
+    """[(constraint, load, ns raced, whether it must pass, why it fails or "")] of one cell at one corner, all in
+    one session. Each constraint is raced at its stated value at every load, and a setup or pulse width also SHORT
+    of it at max_capacitance, where it is found, each beside its relaxed run at the same load."""
     constraints, limit = stated(library, kind)
-    cases, sequences = [], []
+    relaxed, cases, sequences = {}, [], []
     for load in loads(library, limit):
         for constraint, (value, slews) in constraints.items():
-            cases.append((constraint, load, value))
-            sequences += [characterise.race_sequence(kind, constraint, characterise.RELAXED, slews, load),
-                          characterise.race_sequence(kind, constraint, value, slews, load)]
+            relaxed[(constraint, load)] = len(sequences)
+            sequences.append(characterise.race_sequence(kind, constraint, characterise.RELAXED, slews, load))
+            raced = [(value, True)]
+            if load == limit and constraint.kind != "hold":
+                raced.append((value - SHORT * abs(value), False))
+            for moment, passes in raced:
+                cases.append((constraint, load, moment, passes, len(sequences)))
+                sequences.append(characterise.race_sequence(kind, constraint, moment, slews, load))
     waves = characterise.session(kind, setting, sequences, folder, "constraints at every load")
     found = []
-    for at, (constraint, load, value) in enumerate(cases):
-        relaxed, race = sequences[2 * at:2 * at + 2]
-        reference = characterise.race_outcome(kind, relaxed, waves[2 * at])
-        why = characterise.judge(kind, characterise.race_outcome(kind, race, waves[2 * at + 1]), waves[2 * at + 1],
-                                 reference, waves[2 * at], setting.vdd)
-        found.append((constraint, load, value, why))
+    for constraint, load, moment, passes, at in cases:
+        first = relaxed[(constraint, load)]
+        reference = characterise.race_outcome(kind, sequences[first], waves[first])
+        why = characterise.judge(kind, characterise.race_outcome(kind, sequences[at], waves[at]), waves[at],
+                                 reference, waves[first], setting.vdd)
+        found.append((constraint, load, moment, passes, why))
     return found
 
 
 def test_every_constraint_holds_at_every_load(tmp_path):
-    print("each setup, hold and pulse width of the committed Liberty at typ and slow, raced at its stated value "
-          "with every output at each load of the tables up to max_capacitance")
+    print("each setup, hold and pulse width of the committed Liberty at every corner, raced at its stated value with "
+          "every output at the lightest and the middle load of the tables and at max_capacitance; a setup or pulse "
+          f"width must fail {SHORT:.0%} short of it at max_capacitance")
     ngspice, models, osdi = spice.tools()
-    corners = spice.chosen_corners(CORNERS)
+    corners = spice.chosen_corners()
     extracted = characterise.netlists(list(characterise.KINDS))
     jobs = []
     for corner in corners:
@@ -82,15 +91,18 @@ def test_every_constraint_holds_at_every_load(tmp_path):
         results = list(pool.map(lambda job: bench(*job), jobs))
     failed, benched = [], set()
     for (setting, kind, _, _), found in zip(jobs, results):
-        for constraint, load, value, why in found:
+        for constraint, load, moment, passes, why in found:
             benched.add((setting.corner, kind.cell))
+            verdict = why or "passes"
             line = (f"  {setting.corner:5} {kind.cell:17} {constraint.timing:16} D/CK to {constraint.edge} "
-                    f"storing {constraint.stake} at {load * 1e3:4.0f} fF: {value * 1e3:6.1f} ps {why or 'holds'}")
+                    f"storing {constraint.stake} at {load * 1e3:4.0f} fF: {moment * 1e3:6.1f} ps "
+                    f"{'stated' if passes else 'short '} {verdict}")
             print(line)
-            if why:
+            if passes == bool(why):
                 failed.append(line)
-    assert benched == {(corner, cell) for corner in CORNERS for cell in characterise.KINDS}
-    assert not failed, f"{len(failed)} constraints fail at a load the Liberty allows:\n" + "\n".join(failed)
+    assert benched == {(corner.name, cell) for corner in corners for cell in characterise.KINDS}
+    assert not failed, (f"{len(failed)} constraints fail at a load the Liberty allows, or pass {SHORT:.0%} short "
+                        "at max_capacitance:\n" + "\n".join(failed))
 
 
 # The Liberty reading
@@ -110,14 +122,15 @@ def test_stated_reads_the_first_entry_of_each_table():
             assert slews == {"CK": characterise.PULSE_SLEW, "D": characterise.PULSE_SLEW}
         else:
             assert slews == {"CK": characterise.CONSTRAINT_SLEWS[0], "D": characterise.CONSTRAINT_SLEWS[0]}
-    assert loads(library, limit) == list(characterise.LOADS)
+    assert loads(library, limit) == [0.001, 0.006, 0.024]
 
 
 def test_loads_stop_at_the_limit():
-    print("a limit between index points ends the loads, and a limit past the index is tried too")
+    print("a limit under the middle load ends the loads, and a limit past the index is tried too")
     library = committed()
-    assert loads(library, 0.010) == [0.001, 0.003, 0.006, 0.010]
-    assert loads(library, 0.030) == [*characterise.LOADS, 0.030]
+    assert loads(library, 0.006) == [0.001, 0.006]
+    assert loads(library, 0.004) == [0.001, 0.004]
+    assert loads(library, 0.030) == [0.001, 0.006, 0.030]
 
 
 def test_missing_or_garbled_liberty_fails(tmp_path):

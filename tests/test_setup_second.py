@@ -17,7 +17,7 @@ HIGH = 1.2
 LOW = spice.VRB_SHARE * HIGH
 CLOCK_NS = 2.5
 RELAXED_NS = 1.0
-BRACKET_NS = (0.060, 0.160)
+BRACKET_NS = (0.080, 0.280)
 STEPS = 7
 PUSH = 0.10
 SETTLED = 0.10
@@ -33,7 +33,13 @@ def liberty_setup(rising):
     return timing.one("rise_constraint" if rising else "fall_constraint").numbers("values")[0]
 
 
-def simulate(folder, netlist, rising, setup_ns, middle):
+def liberty_load():
+    """The committed typical Liberty's max_capacitance of mcml_msff's Q, in fF."""
+    cell = liberty.read(LIBRARY).one("cell", "mcml_msff")
+    return cell.one("pin", "Q").numbers("max_capacitance")[0] * 1e3
+
+
+def simulate(folder, netlist, rising, setup_ns, middle, load_ff):
     """One race in its own folder; its measurements by name, in seconds and volts."""
     ngspice, models, osdi = spice.tools()
     low, high = (LOW, HIGH) if rising else (HIGH, LOW)
@@ -42,7 +48,8 @@ def simulate(folder, netlist, rising, setup_ns, middle):
         edges = {key: "fall" if value == "rise" else "rise" for key, value in edges.items()}
     text = DECK.read_text().format(models=models, netlist=netlist[0], bias_netlist=netlist[1], setup_ns=setup_ns,
                                    d_at_ns=CLOCK_NS - setup_ns, d_from=low, d_to=high, middle=f"{middle:.5f}",
-                                   low=f"{LOW:.4f}", input_middle=f"{(LOW + HIGH) / 2:.4f}", **edges)
+                                   low=f"{LOW:.4f}", input_middle=f"{(LOW + HIGH) / 2:.4f}", load_ff=f"{load_ff:g}",
+                                   **edges)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("".join(f"osdi '{path}'\n" for path in osdi))
     (folder / "race.sp").write_text(text)
@@ -59,17 +66,17 @@ def delays(run):
             "m": run["tm"] - run["tdata"], "mb": run["tmb"] - run["tdata"]}
 
 
-def setup_edge(folder, netlist, rising):
+def setup_edge(folder, netlist, rising, load_ff):
     """The least setup that keeps every output's end and push-out within the characteriser's rule, by
     bisection."""
-    first = simulate(folder / "levels", netlist, rising, RELAXED_NS, 1.0)
+    first = simulate(folder / "levels", netlist, rising, RELAXED_NS, 1.0, load_ff)
     middle = (first["qend"] + first["qbend"]) / 2
     swing = abs(first["qend"] - first["qbend"])
-    relaxed = simulate(folder / "relaxed", netlist, rising, RELAXED_NS, middle)
+    relaxed = simulate(folder / "relaxed", netlist, rising, RELAXED_NS, middle, load_ff)
     allowed = delays(relaxed)
 
     def passes(setup_ns):
-        run = simulate(folder / f"race_{setup_ns * 1e3:.3f}", netlist, rising, setup_ns, middle)
+        run = simulate(folder / f"race_{setup_ns * 1e3:.3f}", netlist, rising, setup_ns, middle, load_ff)
         ends = all(abs(run[f"{pin}end"] - relaxed[f"{pin}end"]) <= SETTLED * swing for pin in ("q", "qb", "m", "mb"))
         return ends and all(delay <= (1 + PUSH) * allowed[pin] for pin, delay in delays(run).items())
 
@@ -85,11 +92,13 @@ def setup_edge(folder, netlist, rising):
 
 
 def test_setup_agrees_with_a_second_simulation(tmp_path):
-    print("mcml_msff's setup at 20 ps and 1 fF: the committed typical Liberty against decks written apart")
+    load_ff = liberty_load()
+    print(f"mcml_msff's setup at 20 ps and {load_ff:g} fF, the Liberty's max_capacitance: the committed typical "
+          "Liberty against decks written apart")
     netlist = spice.signoff_extract(["mcml_msff", "cml_bias"])
     with concurrent.futures.ThreadPoolExecutor(2) as pool:
-        found = dict(zip((True, False), pool.map(lambda rising: setup_edge(tmp_path / str(rising), netlist, rising),
-                                                 (True, False))))
+        found = dict(zip((True, False), pool.map(
+            lambda rising: setup_edge(tmp_path / str(rising), netlist, rising, load_ff), (True, False))))
     for rising, (second, allowed) in found.items():
         stated = liberty_setup(rising)
         print(f"  D {'rising' if rising else 'falling'}: Liberty {stated * 1e3:.1f} ps, second simulation "

@@ -26,12 +26,12 @@ vdb db 0 pwl(0 {d_to} 'dat-ramp/2' {d_to} 'dat+ramp/2' {d_from})
 vck ck 0 pwl(0 {low} '0.5n-ramp/2' {low} '0.5n+ramp/2' 1.2 '1n-ramp/2' 1.2 '1n+ramp/2' {low} '2.5n-ramp/2' {low} '2.5n+ramp/2' 1.2)
 vckb ckb 0 pwl(0 1.2 '0.5n-ramp/2' 1.2 '0.5n+ramp/2' {low} '1n-ramp/2' {low} '1n+ramp/2' 1.2 '2.5n-ramp/2' 1.2 '2.5n+ramp/2' {low})
 
-* cell and 1 fF on every output
+* cell and the Liberty's max_capacitance on every output
 x1 d db ck ckb q qb m mb vbn vdd vss mcml_msff
-cq q 0 1f
-cqb qb 0 1f
-cm m 0 1f
-cmb mb 0 1f
+cq q 0 {load_ff}f
+cqb qb 0 {load_ff}f
+cm m 0 {load_ff}f
+cmb mb 0 {load_ff}f
 
 .tran 1p 3.2n 0 5p
 .meas tran tck when v(ck)={input_middle} rise=2

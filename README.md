@@ -1,6 +1,6 @@
 # AXMEL
 
-AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The latches and the flip-flop also have Liberty at the typ, slow and fast corners in lib/ (for example lib/mcml_typ_1p20V_25C.lib), and specify delays in their Verilog models. The documents in doc/ describe the slice template (Slice template), the circuits with their operating margins (Circuits), the characterisation (Characterisation) and the routed block (The routed block).
+AXMEL builds MOS current-mode logic (MCML) cells for IHP SG13G2 at 1.2 V, and later the PRBS7 loopback test chip that proves them in silicon. Every cell is a differential slice of one fixed height, drawn with gdsfactory from the kit's SG13_dev PCells, and comes with a hand-written CDL schematic, a Verilog model and a LEF abstract. The latches and the flip-flop also have Liberty at the typ, slow and fast corners in lib/ (for example lib/mcml_typ_1p20V_25C.lib), and specify delays in their Verilog models. The documents in doc/ describe the slice template (Slice template), the circuits with their operating margins (Circuits), the characterisation (Characterisation), the routed block (The routed block) and the time of each CI step (CI time).
 
 The library holds these cells so far.
 
@@ -88,6 +88,6 @@ The committed LEF in lef/ must equal the LEF that the build writes, which signof
 | signoff/ | the signoff configuration, the locked limits of the specification, and the pending list |
 | tests/ | pytest tests, with inputs written for them in tests/cases (among them the second simulation's deck of mcml_msff's setup) and planted faults in tests/faults |
 | scripts/ | the test command's steps (test.sh), the latch sizing sweep (latch_sweep.py) and the block's picture (render_block.py) |
-| doc/ | the slice template, the circuits, the characterisation, the routed block and the design review table |
+| doc/ | the slice template, the circuits, the characterisation, the routed block, the design review table and CI time |
 
 The specification's limits in signoff/mcml.limits.toml are locked and kept equal to the copy the project was given. `signoff run` compares them itself.
