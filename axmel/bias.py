@@ -38,15 +38,20 @@ SETTLE_SHARE = 0.01
 STILL_SHARE = 0.002
 STILL_NS = 500.0
 
-# DC: six phases of data and clock, each read at its end, so that every output is read high and low
+# DC: phases of data and clock, each read at its end but the first SETTLING, which set every latch and both of
+# mcml_msff's. In the phases read, every latch and both latches of mcml_msff hold each value, with D equal and with D
+# opposite, and every output is read high and low. Both columns take the same phases.
 PHASE_NS = 5.0
 EDGE_NS = 0.05
 READ_BEFORE_NS = 0.2
-DATA = (1, 1, 1, 0, 0, 0)
-CLOCK = (1, 0, 1, 1, 0, 1)
+SETTLING = 2
+DATA = (1, 1, 1, 1, 0, 0, 1, 1, 0, 0, 0, 1, 1, 0)
+CLOCK = (1, 0, 1, 0, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1)
 TEST_DROP = 0.4
 DC_STEP_NS = 0.01
-SHARED_INPUTS = {"D": "d", "DB": "db", "CK": "ck", "CKB": "ckb"}
+
+# Each input pair of the array is driven by a transparent mcml_latch on VBN, whose low level is a real cell's
+INPUT_PAIRS = {"D": ("DB", "data"), "CK": ("CKB", "clock")}
 
 
 class BiasError(InputError):
@@ -373,7 +378,35 @@ def pwl(levels):
 
 
 def reading_times():
-    return [((index + 1) * PHASE_NS - READ_BEFORE_NS) * 1e-9 for index in range(len(DATA))]
+    return [((index + 1) * PHASE_NS - READ_BEFORE_NS) * 1e-9 for index in range(SETTLING, len(DATA))]
+
+
+def input_pairs(ports):
+    """[(plus port, minus port, phase)] of the array's input pairs, each driven from the phase source named."""
+    names = [port.upper() for port in ports]
+    found = []
+    for name in names:
+        base = name.rstrip("0123456789")
+        if base not in INPUT_PAIRS:
+            continue
+        minus, phase = INPUT_PAIRS[base]
+        complement = minus + name[len(base):]
+        if complement not in names:
+            raise BiasError(f"{ARRAY}: port {name} has no {complement}")
+        found.append((name, complement, phase))
+    if not found:
+        raise BiasError(f"{ARRAY}: no input pair to drive")
+    return found
+
+
+def driver_lines(setting, pairs):
+    """A transparent mcml_latch for each input pair, on a supply of its own and VBN, its D from the pair's phase
+    source."""
+    latch = ports(setting, LATCH)
+    return [spice.instance(f"XDRIVE_{plus}", LATCH, latch,
+                           {"D": phase, "DB": f"{phase}b", "CK": "vdd", "CKB": "vrb", "Q": plus.lower(),
+                            "QB": minus.lower(), "VBN": "vbn", "VDD": "vdrive", "VSS": "vss"})
+            for plus, minus, phase in pairs]
 
 
 def swing_figures(levels, references):
@@ -417,22 +450,22 @@ def dc_bench(setting, rows):
                         f"the schematic {' '.join(cell for _, cell, _ in cells)}")
     nets = {"IREF": "iref", "VBN": "vbn", "VRB": "vrb", "VDD": "vdd", "VSS": "vss"}
     outputs = sorted({net for _, _, found in cells for net in found.values()})
+    pairs = input_pairs(ports(setting, ARRAY))
+    nets |= {port: port.lower() for pair in pairs for port in pair[:2]}
     for port in ports(setting, ARRAY):
-        base = port.upper().rstrip("0123456789")
         if port.upper() in nets:
             continue
-        if base in SHARED_INPUTS:
-            nets[port.upper()] = SHARED_INPUTS[base]
-        elif port in outputs:
+        if port in outputs:
             nets[port.upper()] = port.lower()
         else:
             raise BiasError(f"{ARRAY}: port {port} is no input, output or supply the bench knows")
+    drivers = driver_lines(setting, pairs)
     vectors = ["v(vdd)", "v(vrb)", "supply", "rtest_current"] + [f"v({output.lower()})" for output in outputs]
     resistor = cdl.schematic(LATCH).device("XRLOAD0")
     folder = setting.folder / "dc"
     text = spice.fill("dc", corner=setting.corner, header=setting.header, includes=includes(setting),
                       iref=f"{spice.IREF_CURRENT * 1e6:g}", data=pwl(DATA), clock=pwl(CLOCK),
-                      array=spice.instance("XARRAY", ARRAY, ports(setting, ARRAY), nets),
+                      array=spice.instance("XARRAY", ARRAY, ports(setting, ARRAY), nets), drivers=drivers,
                       load_resistor=f"{resistor.model} w={resistor.size('w'):g}u l={resistor.size('l'):g}u b=0",
                       test_drop=f"{TEST_DROP:g}", tran_step=f"{DC_STEP_NS:g}", tran_stop=f"{len(DATA) * PHASE_NS:g}",
                       output="dc.txt", vectors=" ".join(vectors))

@@ -342,6 +342,69 @@ def test_dc_bench_refuses_a_port_it_does_not_know(tmp_path):
         bias.dc_bench(setting, bias.array_rows())
 
 
+def phase_holds(data, clock, settling):
+    """{latch: {(stored value, D equal)}} held in the phases read, and {output: values read}, from a logic model of
+    a latch (transparent while CK is high) and mcml_msff (master while CK is low, slave while CK is high)."""
+    q = m = s = None
+    holds = {"latch": set(), "master": set(), "slave": set()}
+    read = {"Q": set(), "M": set(), "S": set()}
+    for index, (d, ck) in enumerate(zip(data, clock)):
+        if ck:
+            q, s = d, m
+        else:
+            m = d
+        if index < settling:
+            continue
+        assert None not in (q, m, s), f"phase {index} reads a latch that was never set"
+        if not ck:
+            holds["latch"].add((q, q == d))
+            holds["slave"].add((s, s == m))
+        else:
+            holds["master"].add((m, m == d))
+        for name, value in (("Q", q), ("M", m), ("S", s)):
+            read[name].add(value)
+    return holds, read
+
+
+def test_dc_phases_hold_each_value_against_equal_and_opposite_data():
+    print("in the phases read, each latch and both of mcml_msff's hold 0 and 1 with D equal and opposite")
+    holds, read = phase_holds(bias.DATA, bias.CLOCK, bias.SETTLING)
+    every = {(value, equal) for value in (0, 1) for equal in (True, False)}
+    for latch, found in holds.items():
+        print(f"  {latch}: {sorted(found)}")
+        assert found == every, latch
+    assert all(values == {0, 1} for values in read.values())
+    assert len(bias.reading_times()) == len(bias.DATA) - bias.SETTLING
+
+
+def test_phase_holds_finds_a_missing_opposite_hold():
+    print("the six phases the bench used before never hold a latch against opposite D")
+    holds, _ = phase_holds((1, 1, 1, 0, 0, 0), (1, 0, 1, 1, 0, 1), 2)
+    assert (1, False) not in holds["latch"] and (0, False) not in holds["latch"]
+
+
+def test_input_pairs_of_the_array():
+    pairs = bias.input_pairs(bias.ports(bias.schematic_setting(spice.chosen_corners(["typ"])[0], spice.tools(),
+                                                                   [bias.ARRAY], Path("unused")), bias.ARRAY))
+    print(f"  {pairs}")
+    assert pairs == [("D0", "DB0", "data"), ("CK0", "CKB0", "clock"), ("D1", "DB1", "data"), ("CK1", "CKB1", "clock")]
+
+
+def test_input_pairs_refuse_a_lone_pin_and_no_pair():
+    with pytest.raises(bias.BiasError, match="port CK1 has no CKB1"):
+        bias.input_pairs(["D0", "DB0", "CK1", "Q0", "VDD"])
+    with pytest.raises(bias.BiasError, match="no input pair"):
+        bias.input_pairs(["Q0", "QB0", "VDD", "VSS"])
+
+
+def test_drivers_are_transparent_latches_on_their_own_supply():
+    setting = bias.schematic_setting(spice.chosen_corners(["typ"])[0], spice.tools(), [bias.ARRAY], Path("unused"))
+    lines = bias.driver_lines(setting, [("D0", "DB0", "data"), ("CK1", "CKB1", "clock")])
+    print("\n".join(f"  {line}" for line in lines))
+    assert lines == ["XDRIVE_D0 data datab vdd vrb d0 db0 vbn vdrive vss mcml_latch",
+                     "XDRIVE_CK1 clock clockb vdd vrb ck1 ckb1 vbn vdrive vss mcml_latch"]
+
+
 def test_lef_width(tmp_path):
     assert bias.lef_width("mcml_msff") == pytest.approx(19.2)
     (tmp_path / "nokit.lef").write_text("MACRO nokit\n  CLASS BLOCK ;\nEND nokit\n")
