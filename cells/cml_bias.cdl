@@ -6,7 +6,7 @@
 * replica: one conducting half of mcml_latch, data and clock gates at VDD
 XRLOAD VDD rep VSS rppd w=0.5u l=3.6u b=0
 XMDATA rep VDD ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
-XMCLK ns VDD nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMCLK ns VDD nt VSS sg13_lv_nmos w=10.2u l=0.13u ng=6 m=1
 XMTAIL nt VBN VSS VSS sg13_lv_nmos w=10u l=0.25u ng=10 m=1
 * divider: VRB at 0.68 VDD, two segments over four of about equal length
 XRTOP0 VDD vt VSS rppd w=0.5u l=7u b=0

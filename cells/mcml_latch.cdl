@@ -16,8 +16,8 @@ XMDATA1 Q DB ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
 XMHOLD0 QB Q nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 XMHOLD1 Q QB nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 * clock switches
-XMCLK0 ns CK nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-XMCLK1 nh CKB nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMCLK0 ns CK nt VSS sg13_lv_nmos w=10.2u l=0.13u ng=6 m=1
+XMCLK1 nh CKB nt VSS sg13_lv_nmos w=10.2u l=0.13u ng=6 m=1
 * tail
 XMTAIL nt VBN VSS VSS sg13_lv_nmos w=10u l=0.25u ng=10 m=1
 .ends mcml_latch

@@ -13,8 +13,8 @@ XMDATA1 Q DB ns VSS sg13_lv_nmos w=7.2u l=0.13u ng=3 m=1
 XMHOLD0 QB Q nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 XMHOLD1 Q QB nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 * clock switches
-XMCLK0 ns CK nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-XMCLK1 nh CKB nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMCLK0 ns CK nt VSS sg13_lv_nmos w=10.2u l=0.13u ng=6 m=1
+XMCLK1 nh CKB nt VSS sg13_lv_nmos w=10.2u l=0.13u ng=6 m=1
 * feedback pair, cross-coupled across the clock switches' drains
 * Its W/L is about 1/46 of a clock switch's, so it only helps the switch
 * that is already on and cannot hold the tail current on its own.

@@ -15,8 +15,8 @@ XMDATA1 Q DB ns VSS sg13_lv_nmos w=5.76u l=0.13u ng=3 m=1
 XMHOLD0 QB Q nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 XMHOLD1 Q QB nh VSS sg13_lv_nmos w=8.1u l=0.13u ng=3 m=1
 * clock switches, steering the sample tail
-XMCLK0 ns CK nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
-XMCLK1 nh CKB nt VSS sg13_lv_nmos w=8u l=0.13u ng=4 m=1
+XMCLK0 ns CK nt VSS sg13_lv_nmos w=10.2u l=0.13u ng=6 m=1
+XMCLK1 nh CKB nt VSS sg13_lv_nmos w=10.2u l=0.13u ng=6 m=1
 * sample tail, steered by the clock, and hold tail, always on the hold pair
 * The two tails are fingers of one row in a 4:1 ratio, so together they
 * draw the conventional latch's current and the swing is the same in both

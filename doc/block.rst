@@ -121,10 +121,10 @@ distance units, and fails if the length differs from the router's total by
 more than 1% (or 1 um) or the via count differs at all. Every via name that
 follows a point of a path counts, so a path with two vias counts two.
 OpenROAD writes each via as a path of its own, so on this block the two
-ways of counting give the same 71.
+ways of counting give the same 69.
 
-The run of ``axmel build block`` on 2026-12-20 gave these figures. Two more
-runs, one of them on a single core, wrote the same DEF.
+The run of ``axmel build block`` on 2026-12-21, with the 10.2 um clock
+switches, gave these figures.
 
 .. list-table::
    :header-rows: 1
@@ -134,13 +134,13 @@ runs, one of them on a single core, wrote the same DEF.
    * - Violations after detailed_route
      - 0, after 4 iterations
    * - Wire length
-     - 692 um (Metal3 426, Metal4 184, Metal5 80), 692.1 um from the DEF
+     - 702 um (Metal3 423, Metal4 198, Metal5 80), 702.2 um from the DEF
    * - Vias
-     - 71, the same from the DEF
+     - 69, the same from the DEF
    * - OpenROAD's wall time
-     - 2.7 s
+     - 4.5 s
    * - Whole build, cells included
-     - 16 s
+     - 22 s
 
 KLayout then reads the routed DEF with the platform's stream layer map and
 puts in each placed cell from build/core.gds as the build wrote it, which
@@ -150,7 +150,7 @@ wide-metal spacing check (Mn.e and the others) on that file too.
 Sign-off
 --------
 
-``signoff run signoff/mcml.toml --only routed`` on 2026-12-20 passed all
+``signoff run signoff/mcml.toml --only routed`` on 2026-12-21 passed all
 seven items: uses/CELL for cml_tap, mcml_latch, mcml_latch_split,
 mcml_latch_fbclk and mcml_msff, the KLayout DRC of the whole block, and its
 LVS against the DEF's nets over the cells' schematics. The block's timing,

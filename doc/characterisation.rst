@@ -153,28 +153,28 @@ Each constraint is therefore searched twice, with every output at the
 lightest load (1 fF) and at max_capacitance (24 fF), each beside a relaxed
 run at the same load, and the table holds the greater of the two values.
 Setup and pulse width grow with the load and hold shrinks, because a loaded
-output follows a late D less readily. In the committed Liberty every setup
-and pulse width therefore comes from 24 fF and every hold from 1 fF, at all
-three corners. mcml_latch's setup at typ, for example, is 42 ps at 1 fF and
+output follows a late D less readily. In the run of 2026-12-21 that first
+searched both loads, on the cells with 8 um clock switches, every setup and
+pulse width at every corner took its 24 fF value and every hold kept its
+1 fF value. mcml_latch's setup at typ, for example, was 42 ps at 1 fF and
 68 ps at 24 fF.
 
 mcml_msff's setup (182 ps at typ) is 2.7 times a latch's, because the slave
-samples M, which follows D only after the master's own delay (83 to 92 ps at
-24 fF at typ). When D arrives later than that before CK rises, M is still
+samples M, which follows D only after the master's own delay (82 to 91 ps at
+20 ps and 24 fF at typ). When D arrives later than that before CK rises, M is still
 moving as the slave samples it, and Q's edge is pushed out past 10%.
 
 The push-out is measured where the output crosses the middle of the relaxed
 run's swing, a fixed level, as a timing tool reads the pin. Near the edge it
 changes slowly. In a run of 2026-12-21 for D rising at 20 ps and 24 fF at
-typ, QB's delay fell by only 0.15 ps for each ps of setup, from 139.5 ps at
-160 ps of setup to 132.1 ps at 210 ps, against 123.3 ps relaxed. A 1% change
-of the push-out limit therefore moves the setup by about 8 ps. The same runs
+typ, QB's delay fell by only 0.14 ps for each ps of setup, from 145.4 ps at
+160 ps of setup to 138.3 ps at 210 ps, against 128.7 ps relaxed. A 1% change
+of the push-out limit therefore moves the setup by about 9 ps. The same runs
 every 2 ps from 160 to 210 ps gave the same verdicts with a 1 ps step limit
-as with the characteriser's 20 ps but at 182 ps, where QB's delay lay 0.1 ps
-from the limit and only the 20 ps step passed it, so here the step control
-moved the value by one 2 ps step at most. While M moves, it couples into the
-slave's outputs through the off data pair, and at 182 ps of setup QB started
-its fall from 1.207 V instead of the relaxed 1.196 V. The Liberty keeps the
+as with the characteriser's 20 ps, so the step control does not move the
+value. While M moves, it couples into the slave's outputs through the off
+data pair, and at 182 ps of setup QB started its fall from 1.206 V instead
+of the relaxed 1.196 V. The Liberty keeps the
 fixed level, because a timing tool times the edge where it crosses the pin's
 threshold, and a disturbed start makes that crossing later.
 
@@ -187,7 +187,7 @@ from 80 to 280 ps in 7 steps. The test fails if its value and the typical
 Liberty's differ by more than 5%. The decks bias both latches from the
 extracted cml_bias and drive the inputs from 0.68 VDD to VDD, as the
 characteriser does. On 2026-12-21 the test gave 181.6 ps (D rising) and
-184.7 ps (D falling), against 182.2 and 180.5 ps in the typical Liberty.
+184.7 ps (D falling), against 182.2 and 178.7 ps in the typical Liberty.
 
 tests/test_constraint_load.py races every setup, hold and pulse width of the
 committed Liberty at the first slew pair of its table, at every corner, with
@@ -244,7 +244,7 @@ state (Q, M) and ``-:`` where it is the inverted state (QB, MB). It builds
 every block before it writes any model, and writes each model under a
 temporary name that it renames into place. The
 models need Icarus Verilog's ``-gspecify`` to use them. mcml_latch_split's
-worst hold is negative (-4.0 ps at typ), and a simulator without negative
+worst hold is negative (-0.6 ps at typ), and a simulator without negative
 timing checks reads it as zero.
 
 Figures at typ
@@ -268,38 +268,38 @@ on both pins, the greater of D rising and falling.
      - Leakage
    * - mcml_latch
      - 57, 44 ps
-     - 69, 88 ps
+     - 72, 92 ps
      - 68 ps
-     - 6 ps
-     - 115 ps
-     - 12.4, 13.8 fF
+     - 10 ps
+     - 116 ps
+     - 12.4, 17.6 fF
      - 234 uW
    * - mcml_latch_split
      - 63, 57 ps
-     - 84, 107 ps
-     - 82 ps
-     - -6 ps
-     - 130 ps
-     - 10.1, 13.9 fF
+     - 86, 113 ps
+     - 77 ps
+     - -1 ps
+     - 132 ps
+     - 10.1, 17.7 fF
      - 238 uW
    * - mcml_latch_fbclk
      - 57, 45 ps
-     - 72, 90 ps
+     - 74, 95 ps
      - 66 ps
-     - 8 ps
-     - 116 ps
-     - 12.4, 13.8 fF
+     - 14 ps
+     - 118 ps
+     - 12.4, 17.6 fF
      - 234 uW
    * - mcml_msff
      - none
-     - 70, 99 ps
+     - 72, 104 ps
      - 182 ps
-     - 22 ps
+     - 28 ps
      - 118 ps
-     - 12.4, 27.3 fF
+     - 12.4, 34.9 fF
      - 468 uW
 
-mcml_msff's low pulse is 175 ps, and D to M takes 67 and 54 ps. Its CK pin
+mcml_msff's low pulse is 174 ps, and D to M takes 66 and 53 ps. Its CK pin
 drives both latches' clock switches, so it carries twice a latch's.
 
 Reading the figures
@@ -337,11 +337,11 @@ notes that its operating point loses some hold states, so it compares their
 leakage in fewer states.
 
 The arcs check races a constraint with 1 fF on every output only. A setup
-found at 24 fF is longer than the cell needs at 1 fF, and at fast the check
-finds four of them too much (mcml_latch, mcml_latch_split and both of
-mcml_latch_fbclk's), because the cell works 30% short of them there.
-signoff/pending lists these four items with a ``tool:`` reason, and
-tests/test_constraint_load.py stands in for them at 24 fF.
+found at 24 fF is longer than the cell needs at 1 fF, and the check finds
+most of the three latches' setups too much, because the cell works 30%
+short of them at 1 fF. signoff/pending lists the latches' setup items with a
+``tool:`` reason, and tests/test_constraint_load.py stands in for them at
+24 fF.
 
 tests/test_characterise.py holds the project's own checks of the figures:
 
@@ -415,29 +415,29 @@ searches first, because they take longest.
      - Task seconds
    * - mcml_latch
      - 326
-     - 1,116 to 1,119 ns
+     - 1,116 to 1,118 ns
      - 26
-     - 231 to 303
+     - 203 to 264
    * - mcml_latch_split
      - 326
-     - 1,118 to 1,119 ns
+     - 1,117 to 1,119 ns
      - 26
-     - 230 to 295
+     - 201 to 270
    * - mcml_latch_fbclk
      - 326
      - 1,116 to 1,119 ns
      - 26
-     - 240 to 309
+     - 204 to 269
    * - mcml_msff
      - 395
-     - 2,067 to 2,074 ns
+     - 2,068 to 2,074 ns
      - 27
-     - 628 to 764
+     - 563 to 711
    * - All, three corners
      - 4,119
      - 16,271 ns
      - 315
-     - 4,647
+     - 4,090
 
 With no moved bracket a latch makes 50 sweep runs (two sweeps of 25 grid
 points) and 276 search runs at each corner, and mcml_msff 75 and 320,
@@ -445,12 +445,13 @@ because every search runs at two loads. No bracket moved in this run. Every
 deck also holds the extracted cml_bias, so counted with the extracted
 netlists' fingers (30 to 32 MOSFETs for a latch, 64 for mcml_msff and 35 for
 cml_bias), the step simulates about 1,280,000 MOSFET-ns, of which cml_bias
-takes about 570,000. The run took 701 s on 8 workers. It has not been run on
+takes about 570,000. The run took 617 s on 8 workers. It has not been run on
 2 workers.
 
-Most of a search's time is its runs. On one idle core with ``taskset``, a
-session of mcml_latch's searches with 12 race runs took 10.3 s and the same
-deck cut to its first run 1.1 s, so a session costs about 0.2 s to start and
-a latch's race run about 0.8 s. For mcml_msff a session of 16 runs took
-26.3 s, about 1.6 s a run. mcml_msff takes 2,142 of the 4,647 task seconds,
+Most of a search's time is its runs. On 2026-12-21, on one idle core with
+``taskset`` and with the 8 um clock switches, a session of mcml_latch's
+searches with 12 race runs took 10.3 s and the same deck cut to its first
+run 1.1 s, so a session costs about 0.2 s to start and a latch's race run
+about 0.8 s. For mcml_msff a session of 16 runs took 26.3 s, about 1.6 s a
+run. mcml_msff takes 1,918 of the 4,090 task seconds,
 nearly half. The document CI time gives CI's step times.

@@ -33,7 +33,7 @@ While CK is low MCLK1 steers it into the cross-coupled hold pair, which keeps th
      - hold pair
    * - XMCLK0, XMCLK1
      - ns CK nt, nh CKB nt
-     - 8 um / 0.13 um, 4 fingers
+     - 10.2 um / 0.13 um, 6 fingers
      - clock switches
    * - XMTAIL
      - nt VBN VSS
@@ -218,7 +218,7 @@ so the loop has no state without current. The cell is two slices wide.
      - replica load, as XRLOAD0 of mcml_latch
    * - XMDATA, XMCLK
      - rep VDD ns, ns VDD nt
-     - 7.2 um / 0.13 um, 3 fingers; 8 um / 0.13 um, 4 fingers
+     - 7.2 um / 0.13 um, 3 fingers; 10.2 um / 0.13 um, 6 fingers
      - replica data device and clock switch
    * - XMTAIL
      - nt VBN VSS
@@ -271,8 +271,7 @@ segments of the same rppd width, two of 7 um above VRB and four of 7.45 um
 below, so the sheet resistance and the heads move the ratio only through
 the small difference of the two lengths. With the
 model's heads it is 0.6799, and the operating points give 0.6798 to 0.6800
-over the corners. With the replica's real current instead of the study's
-mirror, the off margin at slow misses (see Operating margins below).
+over the corners.
 
 The replica's stack is that of a cell. Its load, data device, clock switch
 and tail have the latch's sizes and finger widths, lie in the latch's three
@@ -295,10 +294,10 @@ the 2 pF of prbs7_core (design review, R7, S4 and T6). The cells keep
 their 10 um tails. The diode and XMB draw about 0.1 mA, and the cell draws
 0.30 to 0.43 mA in all.
 
-The figures below are from the ``signoff run signoff/mcml.toml`` of
-.ci/run on a clean clone of 0a304ac on 2026-12-20, on the extracted
-netlists, with the benches of signoff/mcml.toml: startup and loop on
-cml_bias with one extracted mcml_latch or 2 pF on VBN, and dc on
+The figures below are from a ``signoff run signoff/mcml.toml`` on
+2026-12-21 in a built tree with the 10.2 um clock switches, on the
+extracted netlists, with the benches of signoff/mcml.toml: startup and loop
+on cml_bias with one extracted mcml_latch or 2 pF on VBN, and dc on
 mcml_array, whose fifth row holds one cml_bias.
 
 .. list-table::
@@ -313,36 +312,36 @@ mcml_array, whose fifth row holds one cml_bias.
      - 345.6
      - 422.7
    * - Least and greatest swing in mcml_array (mV)
-     - 381.0, 391.0
-     - 334.5, 351.9
-     - 421.2, 429.7
+     - 381.0, 390.1
+     - 330.1, 349.6
+     - 421.2, 428.9
    * - Greatest swing error against VDD - VRB (%)
-     - 1.77
-     - 3.22
-     - 1.65
+     - 1.55
+     - 4.48
+     - 1.47
    * - Greatest Metal1 rail current (mA/um)
-     - 0.198
+     - 0.197
      - 0.161
      - 0.240
    * - cml_bias supply current (mA)
      - 0.364
-     - 0.303
+     - 0.302
      - 0.432
    * - VBN settled after VDD at 90% (us), worst of four
      - 0.122
-     - 0.144
+     - 0.143
      - 0.140
    * - Phase margin, one latch / 2 pF (degrees)
-     - 83.4 / 78.4
-     - 86.6 / 82.7
-     - 81.6 / 76.0
+     - 83.3 / 78.3
+     - 86.5 / 82.5
+     - 81.5 / 75.9
    * - Unity-gain frequency, one latch (MHz)
      - 7.7
      - 4.6
      - 10.9
    * - Loop gain at 1 kHz (dB)
-     - 38.3
-     - 28.5
+     - 38.4
+     - 28.7
      - 40.9
 
 Every row of the specification that these benches bind holds at every
@@ -354,15 +353,20 @@ when VDD passes 90%, so that case reads 0.
 
 How the benches measure:
 
-* dc runs six phases of 5 ns with the data and clock inputs of every cell
-  between VRB and VDD, and reads every output at the end of each phase, so
-  that each output of the latches and of the flip-flop is read high and
-  low. A reading above the middle of the swing is high. An output's least
-  swing is its lowest high reading less its highest low reading, and its
-  greatest swing the other way round, so a holding latch's weaker low level
-  counts. At slow that is the least swing, 334.5 mV on Q4, because the off
-  clock switch of a holding latch leaks (see Operating margins). The array
-  is fed at its ports only, VDD and VSS on the Metal5 straps and 2 uA into
+* dc drives each input pair of mcml_array from an extracted mcml_latch held
+  transparent on the array's VBN, with a supply of its own, so that the
+  inputs sit at a real cell's levels, whose low level lies about 2 mV above
+  VRB. The drivers' D steps through 14 phases of 5 ns. The first two set
+  every latch, and in the other twelve each latch and both latches of
+  mcml_msff hold 0 and 1 with D equal and with D opposite. Every output is
+  read at the end of each of these twelve phases, high and low. A reading
+  above the middle of the swing is high. An output's least swing is its
+  lowest high reading less its highest low reading, and its greatest swing
+  the other way round, so a holding latch's weaker levels count. The off
+  clock switch of a holding latch leaks part of the tail into the sample
+  pair, and with D opposite that current pulls the high output down, so the
+  least swing at slow is that of a latch holding against opposite D. The
+  array is fed at its ports only, VDD and VSS on the Metal5 straps and 2 uA into
   IREF. Each cell's current is the sum of its load currents, VDD less each
   output over the load resistance, which a copy of the load resistor in the
   same deck gives at that corner; cml_bias's current is the rest of the
@@ -404,8 +408,8 @@ calculation:
 * Swing against VRB and the load. At slow the load resistor reads
   2179 ohm and VDD - VRB 345.6 mV, so a cell must carry 158.6 uA. The margin
   bench's tail current at slow is 158 to 159 uA, so I R is 344 to 346 mV,
-  and the dc bench reads 334.5 to 351.9 mV, the least of it on a holding
-  latch. For the ratio, the
+  and the dc bench reads 330.1 to 349.6 mV, the least of it on a latch
+  holding against opposite D. For the ratio, the
   kit's 260 ohm a square and 35 ohm um at each head give segments of
   3780 and 4014 ohm, so VRB = 4 x 4014 / (2 x 3780 + 4 x 4014) VDD =
   0.6799 VDD, as the operating points give.
@@ -439,9 +443,9 @@ no bench at all. Cells without a CK port (cml_tap, and mcml_array with its
 ports CK0 and CK1) are printed as not benched. mcml_array holds the same
 schematics as the cells it places.
 
-The figures below are from ``axmel margins`` on 2026-12-20, on the committed
-schematics after the sizing for toggle rate, with VBN from cml_bias. Swing
-and tail current are the ranges over the four states. VRB was 0.6799 VDD at
+The figures below are from ``axmel margins`` on 2026-12-21, on the committed
+schematics with 10.2 um clock switches, with VBN from cml_bias. Swing and
+tail current are the ranges over the four states. VRB was 0.6799 VDD at
 typ, 0.6800 at slow and 0.6798 at fast.
 
 .. list-table::
@@ -455,93 +459,91 @@ typ, 0.6800 at slow and 0.6798 at fast.
      - Least off margin (mV)
    * - mcml_latch
      - typ
-     - 381 to 383
+     - 382 to 383
      - 195 to 196
      - 103.7
-     - 111.2
+     - 126.1
    * - 
      - slow
-     - 329 to 342
+     - 331 to 341
      - 158 to 159
-     - 101.3
-     - 91.0, misses
+     - 113.6
+     - 106.5
    * - 
      - fast
      - 422 to 423
      - 237 to 238
      - 66.9
-     - 118.8
+     - 133.8
    * - mcml_latch_fbclk
      - typ
-     - 381 to 383
+     - 382 to 383
      - 195 to 196
      - 103.7
-     - 111.2
+     - 126.1
    * - 
      - slow
-     - 329 to 342
+     - 331 to 341
      - 158 to 159
-     - 101.3
-     - 91.1, misses
+     - 113.7
+     - 106.5
    * - 
      - fast
      - 422 to 423
      - 237 to 238
      - 66.9
-     - 118.8
+     - 133.8
    * - mcml_latch_split
      - typ
-     - 387 to 391
+     - 386 to 390
      - 198 to 199
-     - 99.4
-     - 120.5
+     - 100.2
+     - 133.4
    * - 
      - slow
-     - 339 to 351
-     - 161 to 163
-     - 109.1
-     - 99.9, misses
+     - 339 to 350
+     - 161 to 162
+     - 110.1
+     - 113.5
    * - 
      - fast
-     - 427 to 430
-     - 241 to 242
-     - 62.6
-     - 128.7
+     - 427 to 429
+     - 240 to 241
+     - 63.3
+     - 141.6
    * - mcml_msff
      - typ
-     - 381 to 383
+     - 382 to 383
      - 195 to 196
      - 103.5
-     - 110.1
+     - 125.1
    * - 
      - slow
-     - 329 to 342
+     - 331 to 342
      - 158 to 159
-     - 97.7
-     - 87.1, misses
+     - 110.1
+     - 102.7
    * - 
      - fast
      - 422 to 423
      - 238
      - 66.6
-     - 118.4
+     - 133.5
 
-The least off margin is that of the off clock switch of a holding latch.
-At the slow corner it misses the 100 mV in every cell, by 0.1 mV in
-mcml_latch_split and by 12.9 mV in the slave of mcml_msff, and
-signoff/pending lists the four cells with these numbers. The swing
-VDD - VRB is 346 mV there, and the conducting switch's overdrive at
-159 uA takes the rest. A holding copy at slow also swings only 329 mV,
-because its off clock switch leaks part of the tail into the sample pair.
-A wider clock switch or a VRB that rises with temperature would buy the
-margin back, and both belong to a re-sizing of the latches. The least
-saturation margin is that of the conducting data device at fast, or of the
-tail at slow, and every one is met. The feedback pair of mcml_latch_fbclk
-moves no figure by more than 0.1 mV, because it carries almost no current
-at rest. mcml_latch_split's data pair is four fifths of mcml_latch's, the
-same current density for the sample tail's share, because with the first
-latch's sizes an equal data pair kept only 40.6 mV of saturation margin at
-the slow corner.
+The least off margin is that of the off clock switch of a holding latch,
+and the least of all is 102.7 mV in the slave of mcml_msff at slow. The
+swing VDD - VRB is 346 mV there, and the conducting switch's overdrive at
+159 uA takes most of it, so a wider switch, whose overdrive is smaller,
+keeps more. With the 8 um switches of the toggle-rate sizing every cell
+missed 100 mV at slow (87.1 mV in that slave). A holding copy at slow
+swings only 331 mV, because its off clock switch leaks part of the tail
+into the sample pair. The least saturation margin is that of the
+conducting data device at fast, or of the tail at slow, and every one is
+met. The feedback pair of mcml_latch_fbclk moves no figure by more than
+0.1 mV, because it carries almost no current at rest. mcml_latch_split's
+data pair is four fifths of mcml_latch's, the same current density for the
+sample tail's share, because with the first latch's sizes an equal data
+pair kept only 40.6 mV of saturation margin at the slow corner.
 
 The bench's VDSAT and VTH readings were compared with a hand calculation
 from the drain current, with the 200 uA mirror that biased the bench before
@@ -571,9 +573,8 @@ The mirror's diode runs at VDS = VGS, about 0.55 V, while a cell's tail
 sits near 0.33 to 0.43 V, so the cells carry less than the reference: at
 slow and 0.32 VDD, 143 uA against 158.6 uA, a swing of about 300 mV. The
 study's margins therefore belong to that lower current. With cml_bias the
-cells carry the full 159 uA, and the off margin at slow falls from the
-study's 102.3 mV to 87.1 mV in the slave of mcml_msff (section Operating
-margins above).
+cells carry the full 159 uA, which is why the clock switches are wider than
+the study's 8 um (section Operating margins above).
 
 The two study runs on 2026-12-20 gave these least figures over
 mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff. The load
@@ -674,19 +675,21 @@ on the schematic at typ, and a plain transient judged by its own samples
 must divide at 0.9 times that clock and fail at 1.1 times it. At 2 GHz the
 same plain transient's own measures of the clock charge at one edge and of
 the mean supply current must lie within 5% and 2% of the bench's figures
-(25.1 fF and 0.387 mA in both with cml_bias, in a run of 2026-12-20). The first sizes' clock load on the
+(30.8 fF and 0.387 mA in both with the 10.2 um clock switches, in a run of
+2026-12-21). The first sizes' clock load on the
 extracted divider, 24.8 fF for each 16 um switch, also agrees with the
 design review's separate charge measurement of 24.6 fF (S5).
 
-The table gives the figures of the rate bench in the ``signoff run
-signoff/mcml.toml`` of .ci/run on a clean clone of 0a304ac on 2026-12-20
-at typ and slow, on the extracted cells
-with VBN from cml_bias and the clock between 0.68 VDD and VDD. Power and
-GHz/mW are those of the whole divider, two latches or one flip-flop, at
-typ. The VBN load is that of an ngspice AC run of each schematic at typ,
-the method of the design review's S4, and is not an extracted figure. The
-third design review's AC run on the extracted mcml_latch gave 28.8 to
-31.4 fF over the corners, which was not repeated here.
+The table gives the figures of the rate bench in a ``signoff run
+signoff/mcml.toml`` on 2026-12-21 in a built tree with the 10.2 um clock
+switches, at typ and slow, on the extracted cells with VBN from cml_bias
+and the clock between 0.68 VDD and VDD. Power and GHz/mW are those of the
+whole divider, two latches or one flip-flop, at typ. The VBN load is that
+of an ngspice AC run of each schematic at typ with the 8 um switches, the
+method of the design review's S4, and is not an extracted figure; the tail
+it measures is unchanged. The third design review's AC run on the
+extracted mcml_latch gave 28.8 to 31.4 fF over the corners, which was not
+repeated here.
 
 .. list-table::
    :header-rows: 1
@@ -700,35 +703,35 @@ third design review's AC run on the extracted mcml_latch gave 28.8 to
      - VBN load per cell, schematic (fF)
      - Area per cell (um2)
    * - two mcml_latch
-     - 5.77 / 4.19
+     - 5.77 / 4.25
      - 456
-     - 12.7
-     - 5.74
-     - 12.9
+     - 12.6
+     - 5.01
+     - 16.3
      - 27.2
      - 145
    * - two mcml_latch_split
      - 4.80 / 3.89
-     - 462
+     - 461
      - 10.4
-     - 5.27
-     - 12.7
+     - 4.65
+     - 16.1
      - 27.3
      - 145
    * - two mcml_latch_fbclk
      - 5.71 / 4.19
      - 456
      - 12.5
-     - 5.72
-     - 12.9
+     - 4.99
+     - 16.3
      - 27.2
      - 145
    * - mcml_msff
-     - 5.28 / 4.25
-     - 458
-     - 11.5
-     - 5.48
-     - 26.0
+     - 5.89 / 4.25
+     - 456
+     - 12.9
+     - 5.00
+     - 33.2
      - 54.1
      - 290
    * - sg13g2_dfrbpq_1 and sg13g2_inv_1
@@ -744,18 +747,11 @@ The MCML dividers reach about twice the kit flip-flop's top clock, at
 about a third of its GHz/mW when the clock driver is counted. The kit
 flip-flop's power is mostly switching, so it falls with the clock, while an
 MCML divider draws the same current at any clock. At the fast corner the
-dividers reach 5.53 to 6.86 GHz and the kit flip-flop 4.31 GHz. mcml_msff
+dividers reach 5.46 to 6.80 GHz and the kit flip-flop 4.31 GHz. mcml_msff
 meets msff_toggle at every corner, with 4.25 GHz at slow against 4.0 GHz,
-and misses the stretch row msff_toggle_goal at every corner (6.86 GHz at
-fast), which signoff/pending lists.
-
-With the 200 uA mirror and a 0.4 V clock the same bench gave 5.65 / 4.92,
-4.80 / 4.19, 5.59 / 4.86 and 5.71 / 4.98 GHz for the four MCML rows. The
-latches lost most at slow, where cml_bias sets 159 uA against the mirror's
-175 uA and the clock swings 346 mV. mcml_msff also lost 0.43 GHz at typ,
-where its master first fails to follow (M changes 7 times in 8 periods at
-5.34 GHz). VBN moved by no more than 3 mV in that run, so it is not VBN
-ringing; the cause was not traced further.
+and misses the stretch row msff_toggle_goal at every corner (6.80 GHz at
+fast, 5.89 GHz at typ), which signoff/pending lists. The dividers are
+slowest at slow, where cml_bias sets 159 uA and the clock swings 346 mV.
 
 Against the earlier judge, which looked only at the second half of each
 half period after a clock edge, the MCML top clocks rose by 0.06 to
@@ -778,7 +774,8 @@ switches) put about 50 fF on each clock net of a divider, which needs
 0.39 mA. The same bench, on the extracted cells with the first sizes, gave
 these figures. The first sizes' columns are from the earlier judge, with
 windows fixed to the clock, and were not rerun. The columns for the sizes
-of today are from the run of the section above.
+of today, with 10.2 um clock switches and VBN from cml_bias, are from the
+run of the section above.
 
 .. list-table::
    :header-rows: 1
@@ -794,30 +791,30 @@ of today are from the run of the section above.
      - 5.46 / 4.80
      - 11.6
      - 3.62
-     - 5.65 / 4.92
-     - 12.7
-     - 5.66
+     - 5.77 / 4.25
+     - 12.6
+     - 5.01
    * - two mcml_latch_split
      - 4.68 / 4.13
      - 9.9
      - 3.44
-     - 4.80 / 4.19
-     - 10.6
-     - 5.25
+     - 4.80 / 3.89
+     - 10.4
+     - 4.65
    * - two mcml_latch_fbclk
      - 5.46 / 4.80
      - 11.6
      - 3.63
-     - 5.59 / 4.86
+     - 5.71 / 4.19
      - 12.5
-     - 5.64
+     - 4.99
    * - mcml_msff
      - 5.53 / 4.86
      - 11.7
      - 3.61
-     - 5.71 / 4.98
-     - 12.8
-     - 5.64
+     - 5.89 / 4.25
+     - 12.9
+     - 5.00
 
 ``scripts/latch_sweep.py`` searched the sizes. It writes a copy of
 cells/mcml_latch.cdl for each of 90 candidates (clock switches of 6, 8, 10,
@@ -887,10 +884,25 @@ sets the speed, but they lower both margins. The candidate with a 5.4 um
 data pair and a 6 um hold pair leads by 6% and keeps only 0.8 mV of off
 margin. The cells keep at least a tenth over each margin (55 mV and
 110 mV), because the bench judges the schematic and cml_bias will move
-each corner's tail current, so the chosen sizes are 8 um clock switches, a
+each corner's tail current, so the sweep chose 8 um clock switches, a
 7.2 um data pair and an 8.1 um hold pair, with 78 mV and 117 mV. The data
 pair is wide on purpose: its lower VGS lifts the clock switches' drain,
 which holds the off margin with narrow switches.
+
+cml_bias then gave the cells the full 159 uA at slow that the sweep's
+mirror had not, and the 8 um switches kept only 87 to 100 mV of off
+margin there. The leaking off switch of a latch that holds against
+opposite D also pulled its high output down, and with the dc bench's real
+drivers the array's swing at slow missed VDD - VRB by 5.13%. The clock
+switches are therefore 10.2 um, six fingers of 1.7 um in the clock row's
+height, and cml_bias's replica switch follows them. On the schematics
+10 um kept 100.7 mV in the slave of mcml_msff and 4.59% of swing error,
+and 12 um 110.2 mV and 4.32%. The switch takes an even number of fingers,
+so that both ends of its row are sources as the generators wire them, and
+10 um does not split into six fingers on the 1 nm grid, so it is 10.2 um.
+The width costs clock load: a latch's CK pin grew from 13.8 to 17.6 fF in
+the typical Liberty, and the dividers' GHz/mW with the clock driver fell
+from about 5.7 to 5.0. The top clocks did not fall.
 
 The tail is 10 um by 0.25 um, in ten fingers of 1 um so that the split
 latch's two tails stay fingers of one row. Against the first 20 um by

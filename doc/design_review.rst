@@ -82,9 +82,10 @@ R10, with the severity given there.
      - The replica is a whole conducting half-circuit, VRB is set by an
        rppd divider (near 0.68 VDD after T7), and cml2cmos compares A
        with AB.
-     - The dc bench on mcml_array with its own cml_bias, whose row
-       swing_tracking held at every corner in the CI run at 0a304ac:
-       1.77, 3.22 and 1.65% at typ, slow and fast. The
+     - The dc bench on mcml_array with its own cml_bias and inputs from
+       transparent latches, whose row swing_tracking held at every corner
+       in a signoff run of 2026-12-21: 1.55, 4.48 and 1.47% at typ, slow
+       and fast. The
        logic check, the margin and rate benches and the characteriser take
        VBN from cml_bias. For the threshold sweep of cml2cmos, not yet: comes
        with cml2cmos.
@@ -775,13 +776,11 @@ bench. These faults turned up on the way.
        swing of about 300 mV. A holding latch at slow also swings only
        329 mV on the schematic, because the off switch leaks.
      - major
-     - None yet. A wider clock switch, or a VRB that rises with
-       temperature, would buy the margin back, and both belong to a
-       re-sizing of the latches. The four cells stand in signoff/pending
-       as axmel:margins:CELL with their numbers.
-     - ``axmel margins`` in ``make test``, which reports the cells as OPEN,
-       and the dc bench, whose least swing at slow (334.5 mV extracted)
-       comes from a holding latch.
+     - The clock switches are 10.2 um in every latch and in cml_bias's
+       replica. The least off margin at slow is 102.7 mV, in mcml_msff's
+       slave.
+     - ``axmel margins`` in ``make test``, and the dc bench, whose least
+       swing at slow comes from a latch holding against opposite D.
    * - The dc bench took an output's swing as its highest less its lowest
        reading, so a transparent latch's full low level hid the weaker low
        level of the same output while it held.
@@ -818,8 +817,8 @@ bench. These faults turned up on the way.
        cml_bias, more than the latches', and its master is the first to
        miss. VBN moved by no more than 3 mV in the failing run.
      - not graded
-     - None. msff_toggle still holds at 4.25 GHz at slow. The cause was
-       not traced.
+     - None. The cause was not traced. With the 10.2 um clock switches
+       mcml_msff divides up to 5.89 GHz at typ and 4.25 GHz at slow.
      - The rate bench in ``signoff run``, which prints the figure.
    * - scripts/latch_sweep.py biased each candidate with a mirror copied
        from the candidate's tail, which the rate bench no longer takes.
@@ -828,6 +827,11 @@ bench. These faults turned up on the way.
        sizes.
      - tests/test_latch_sweep.py, the candidate's replica. The sweep
        itself was not run again.
+   * - A latch holding against opposite D leaks through its off clock
+       switch; with real CML drivers swing_tracking missed at slow (5.13%).
+     - minor
+     - Switches widened to 10.2 um, replica too; dc inputs from latches.
+     - The dc bench's phases, tests/test_bias.py.
 
 Cases from a review of the architecture's text
 ----------------------------------------------

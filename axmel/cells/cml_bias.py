@@ -15,14 +15,16 @@ PAIR_X = 0.70
 PAIR_Y = 8.04
 OUTPUT_BAR = (10.63, 10.93)
 LOAD_Y = 9.95
-LOAD_LEFT_HEAD = 3.60
+# Metal1 space and half a pad from the split bar's end to the centre of the pair's gate pad
+PAIR_PAD_GAP = 0.18 + mos.PAD_HALF_WIDTH
+LOAD_LEFT_HEAD = 3.90
 
 # Amplifier devices beside the replica, lower-left corner of each active area (x, y). The diode sits in the tail's
 # row, so that its gate pads land on the VBN rail as the tail's do.
-MIRROR = (3.00, 4.32)
-INPUT_VRB = (3.00, 7.20)
-INPUT_REP = (3.00, 8.60)
-DIODE = (7.40, mcml_latch.TAIL_Y)
+MIRROR = (4.40, 4.32)
+INPUT_VRB = (4.40, 7.20)
+INPUT_REP = (4.40, 8.60)
+DIODE = (7.90, mcml_latch.TAIL_Y)
 CAPACITOR = (10.00, 1.25)
 # PMOS in the NWell band, their active areas at least 0.31 um inside it (NW.c)
 DRIVER = (0.40, 11.31)
@@ -31,7 +33,7 @@ MIRROR_PMOS_Y = (11.31, 12.94)
 # The band's ntap1, 1 um wide for NBL.a, over the driver (x)
 NTAP_X = 2.90
 # Gate pads: the reference diode's on its outer drain strip, the others at these x
-VRB_PAD_X = 6.60
+VRB_PAD_X = 8.00
 REP_PAD_X = LOAD_LEFT_HEAD
 DRIVER_PAD_X = 5.31
 CAPACITOR_PAD_X = 11.00
@@ -44,7 +46,7 @@ RPPD_END = 0.61
 RPPD_HEAD = 0.28
 # Wires: the o1 line on Metal2 (x), the via stacks onto the VSS and VDD rails (y), the load's supply bend under the
 # driver's gate strap (y0, y1), and the width of plain lines
-O1_LINE = 8.30
+O1_LINE = 9.70
 VSS_DROP_Y = 0.50
 RAIL_VIA_Y = 14.60
 SUPPLY_BEND = (10.45, 10.75)
@@ -103,17 +105,20 @@ def build(drawn=None):
     draw.box(cell, "Metal1", left, TAIL_BAR[0], tail.odd()[-1] + 0.15, TAIL_BAR[1])
 
     split = mcml_latch.SPLIT_BAR
+    split_end = clock.odd()[-1] + 0.09
     mos.run_down(cell, clock, clock.even(), TAIL_BAR[0] + 0.1)
     mos.run_up(cell, clock, clock.odd(), split[1])
     mos.run_down(cell, pair, pair.even(), split[0] + 0.1)
-    draw.box(cell, "Metal1", pair.x, split[0], clock.odd()[-1] + 0.09, split[1])
+    draw.box(cell, "Metal1", pair.x, split[0], split_end, split[1])
     mos.run_up(cell, pair, pair.odd(), OUTPUT_BAR[1])
 
-    # Tie the replica's gates to VDD on Metal3
+    # Tie the replica's gates to VDD on Metal3. The pair's gate pad lies past the split bar's end, on its strap
+    # drawn out to it, because the pad reaches down beside the bar.
     clock_pad = mos.gate_pad(cell, clock, clock.odd()[1], top="Metal3")
-    draw.box(cell, "GatPoly", pair.gates[-1][1] - 0.01, pair.y + mos.STRAP[0], pair.odd()[1] + 0.15,
+    pair_pad_x = max(pair.odd()[1], split_end + PAIR_PAD_GAP)
+    draw.box(cell, "GatPoly", pair.gates[-1][1] - 0.01, pair.y + mos.STRAP[0], pair_pad_x + 0.15,
              pair.y + mos.STRAP[1])
-    pair_pad = mos.gate_pad(cell, pair, pair.odd()[1], top="Metal3")
+    pair_pad = mos.gate_pad(cell, pair, pair_pad_x, top="Metal3")
     line(cell, "Metal3", clock_pad[0], clock_pad[1], clock_pad[0], RAIL_VIA_Y, draw.PAD)
     line(cell, "Metal3", clock_pad[0], pair_pad[1], pair_pad[0], pair_pad[1], draw.PAD)
     draw.via(cell, clock_pad[0], RAIL_VIA_Y, "Metal1", "Metal3")
@@ -196,6 +201,8 @@ def build(drawn=None):
     vrb_pad = mos.gate_pad(cell, input_vrb, VRB_PAD_X, top="Metal2")
     vrb_rail = sum(template.VRB_RAIL) / 2
     line(cell, "Metal2", vrb_pad[0], vrb_pad[1], vrb_pad[0], vrb_rail)
+    draw.box(cell, "GatPoly", REP_PAD_X - 0.15, input_rep.y + mos.STRAP[0], input_rep.gates[0][0] + 0.01,
+             input_rep.y + mos.STRAP[1])
     rep_pad = mos.gate_pad(cell, input_rep, REP_PAD_X, top="Metal2")
     draw.via(cell, *rep_head, "Metal1", "Metal2")
     line(cell, "Metal2", rep_pad[0], rep_pad[1], rep_head[0], rep_head[1])
