@@ -321,7 +321,15 @@ review ran the rate bench with ``parasitics = "rc"`` instead. The extracted
 dividers' top clocks fell by 0.7 to 1.6% at typ and slow (mcml_msff from
 5.71 to 5.65 GHz at typ and from 4.98 to 4.92 GHz at slow), the VBN, D and
 CK loads stayed within 0.5%, and the runs took 30 to 47% longer. Expect the
-delays of these tables to be a percent or two short of the wired cells.
+delays of these tables to be a percent or two short of cells extracted with
+the resistance of their own wiring, as those dividers were.
+
+In a chain of cells the two halves of a pair are not the mirrored straight
+ramps that the tables are made with: a CML output falls by its tail current
+faster than it rises through its load, so the pair's crossing, where the
+next cell switches, lags the midpoint of its falling pin. A path of cells
+can therefore take longer than the sum of its tables' delays, most on
+falling edges, so check a critical path of cells in a transient run.
 
 How it is checked
 -----------------
