@@ -73,6 +73,12 @@ def bench(setting, kind, library, folder):
     return found
 
 
+def wrong(passes, why):
+    """Whether a race went the other way from the one it must: a stated value that fails, or a short one that
+    passes."""
+    return passes == bool(why)
+
+
 def test_every_constraint_holds_at_every_load(tmp_path):
     print("each setup, hold and pulse width of the committed Liberty at every corner, raced at its stated value with "
           "every output at the lightest and the middle load of the tables and at max_capacitance; a setup or pulse "
@@ -98,7 +104,7 @@ def test_every_constraint_holds_at_every_load(tmp_path):
                     f"storing {constraint.stake} at {load * 1e3:4.0f} fF: {moment * 1e3:6.1f} ps "
                     f"{'stated' if passes else 'short '} {verdict}")
             print(line)
-            if passes == bool(why):
+            if wrong(passes, why):
                 failed.append(line)
     assert benched == {(corner.name, cell) for corner in corners for cell in characterise.KINDS}
     assert not failed, (f"{len(failed)} constraints fail at a load the Liberty allows, or pass {SHORT:.0%} short "
@@ -148,3 +154,51 @@ def test_missing_or_garbled_liberty_fails(tmp_path):
     (tmp_path / "unequal.lib").write_text(unequal)
     with pytest.raises(liberty.LibertyError, match="max_capacitance differ"):
         stated(liberty.read(tmp_path / "unequal.lib"), characterise.KINDS["mcml_latch"])
+
+
+# The bench's races and verdicts, with no ngspice
+
+def test_bench_races_stated_values_at_every_load_and_short_ones_at_the_limit(monkeypatch, tmp_path):
+    print("a fake cell that works from its stated value on: every stated race passes at 1, 6 and 24 fF, each "
+          "setup and pulse width is raced 30% short at 24 fF only, and those fail")
+    kind = characterise.KINDS["mcml_latch"]
+    library = committed()
+    constraints, limit = stated(library, kind)
+
+    def fake_session(kind, setting, sequences, folder, title):
+        return sequences
+
+    def gap(sequence):
+        *_, first, second = sequence.edges
+        return second.time - first.time
+
+    monkeypatch.setattr(characterise, "session", fake_session)
+    monkeypatch.setattr(characterise, "race_outcome", lambda kind, sequence, waves: sequence)
+    monkeypatch.setattr(characterise, "judge", lambda kind, race, waves, relaxed, relaxed_waves, vdd:
+                        "" if gap(race) >= constraints[race.constraint][0] - 1e-9 else "fails")
+    # Each sequence carries its constraint, so the fake judge knows the stated value
+    made = characterise.race_sequence
+
+    def race_sequence(kind, constraint, value, slews, load):
+        sequence = made(kind, constraint, value, slews, load)
+        sequence.constraint = constraint
+        return sequence
+
+    monkeypatch.setattr(characterise, "race_sequence", race_sequence)
+    setting = characterise.Setting("typ", 1.2, 25, [], {}, "ngspice", [])
+    found = bench(setting, kind, library, tmp_path)
+    for constraint, load, moment, passes, why in found:
+        print(f"  {constraint.timing} {constraint.edge} {constraint.stake} {load * 1e3:g} fF {moment * 1e3:.1f} ps "
+              f"{'stated' if passes else 'short'}: {why or 'passes'}")
+    assert not any(wrong(passes, why) for _, _, _, passes, why in found)
+    stated_races = {(constraint, load) for constraint, load, _, passes, _ in found if passes}
+    assert stated_races == {(constraint, load) for constraint in constraints for load in (0.001, 0.006, limit)}
+    short = [(constraint, load) for constraint, load, _, passes, _ in found if not passes]
+    assert sorted(short, key=str) == sorted(((constraint, limit) for constraint in constraints
+                                             if constraint.kind != "hold"), key=str)
+
+
+def test_wrong_flags_a_stated_failure_and_a_short_pass():
+    print("a stated value that fails and a short value that passes are wrong; the other two are right")
+    assert wrong(True, "Q ends at 0.816 V") and wrong(False, "")
+    assert not wrong(True, "") and not wrong(False, "Q is pushed out")
