@@ -48,7 +48,8 @@ SETTLING = 2
 DATA = (1, 1, 1, 1, 0, 0, 1, 1, 0, 0, 0, 1, 1, 0)
 CLOCK = (1, 0, 1, 0, 0, 1, 1, 0, 0, 1, 0, 0, 1, 1)
 TEST_DROP = 0.4
-DC_STEP_NS = 0.01
+# The readings are settled levels: a 10 ps step limit gave the same figures within 0.01 mV, at four times the cost
+DC_STEP_NS = 0.05
 
 # Each input pair of the array is driven by a transparent mcml_latch on VBN, whose low level is a real cell's
 INPUT_PAIRS = {"D": ("DB", "data"), "CK": ("CKB", "clock")}

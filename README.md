@@ -50,7 +50,7 @@ The venv is not on your PATH. Run the command line as `.venv/bin/axmel`, or put 
 | `axmel build core` | every cell's GDS in build/gds, build/core.gds with all cells, and LEF in build/lef | 10 s |
 | `axmel build CELL` | one cell, with the cells it places | under 10 s |
 | `axmel build block` | checks flow/mcml_block.v, draws every cell, then mcml_block in build/block: placement, OpenROAD's global and detailed route, the routed DEF and ODB, and the GDS merged by KLayout; fails on an open pin or any router violation | 14 s |
-| `axmel lib [CELL ...] [--corner C] [-j N]` | characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff on the netlists of `signoff extract` (which it runs first), each with VBN from the extracted cml_bias, and writes build/lib/mcml_typ_1p20V_25C.lib, mcml_slow_1p08V_125C.lib and mcml_fast_1p32V_m40C.lib, with the run and session counts and the time of each cell in build/lib/characterisation.txt | 252 s |
+| `axmel lib [CELL ...] [--corner C] [-j N]` | characterises mcml_latch, mcml_latch_split, mcml_latch_fbclk and mcml_msff on the netlists of `signoff extract` (which it runs first), each with VBN from the extracted cml_bias, and writes build/lib/mcml_typ_1p20V_25C.lib, mcml_slow_1p08V_125C.lib and mcml_fast_1p32V_m40C.lib, with the run and session counts and the time of each cell in build/lib/characterisation.txt | 711 s |
 | `axmel specify [CELL ...]` | writes the specify block of each characterised cell's Verilog model from the typical Liberty in lib/ | under 1 s |
 | `axmel sim CELL [--corner C] [--schematic]` | the benches of signoff/mcml.toml that hold the cell, on its extracted netlist, through `signoff sim`, into build/sim/CELL | 73 s (mcml_msff, typ and slow) |
 | `axmel check drc FILE` | writes every library cell of FILE to build/check/gds, runs `signoff run signoff/mcml.toml --only drc` on those files, then prints their items | 7 s (build/core.gds) |
@@ -59,17 +59,17 @@ The venv is not on your PATH. Run the command line as `.venv/bin/axmel`, or put 
 | `axmel margins [CELL ...]` | the DC operating margins (saturation and off clock switch) of every cell with a CK port, on its schematic at typ, slow and fast, with VBN from cml_bias and the inputs swinging from VRB to VDD; fails below 50 mV and 100 mV unless signoff/pending lists the cell as axmel:margins:CELL (then the cell is OPEN), and fails on a CK cell it cannot bench and when it benches nothing | 1 s |
 | `axmel margins --swing SHARE` | a study run of the same margins with a mirror in place of cml_bias, each corner's tail set for a swing of SHARE x VDD over that corner's load, and the inputs at that swing | about the same |
 | `axmel rate --schematic [--corner C] [-j N]` | the top clock of mcml_msff in toggle, of a two-latch divider of each latch kind and of the kit's sg13g2_dfrbpq_1 with an inverter, with supply current, clock load and clock driver current, on the schematics at typ, slow and fast, with VBN from cml_bias; the kit's cells come from `signoff extract`, which it runs first | 87 s |
-| `axmel bias dc\|startup\|loop [--schematic] [--corner C]` | a bench of cml_bias, on the schematics at typ, slow and fast with `--schematic`, otherwise on the extracted netlists under `signoff run` or `signoff sim`. dc: mcml_array with its own cml_bias, giving the least and greatest swing of every output, the greatest error against VDD - VRB and the current per um on the Metal1 rails. startup: VBN after VDD ramps of 10 ns and 10 us, with one latch and with 2 pF on VBN. loop: the phase margin of the replica loop, opened at the replica tail's gate, with one latch and with 2 pF on VBN | dc 13 s, startup 7 s, loop 4 s (`--schematic`, three corners) |
+| `axmel bias dc\|startup\|loop [--schematic] [--corner C]` | a bench of cml_bias, on the schematics at typ, slow and fast with `--schematic`, otherwise on the extracted netlists under `signoff run` or `signoff sim`. dc: mcml_array with its own cml_bias and its inputs driven by transparent mcml_latch cells, giving the least and greatest swing of every output, the greatest error against VDD - VRB and the current per um on the Metal1 rails. startup: VBN after VDD ramps of 10 ns and 10 us, with one latch and with 2 pF on VBN. loop: the phase margin of the replica loop, opened at the replica tail's gate, with one latch and with 2 pF on VBN | dc 18 s, startup 7 s, loop 4 s (`--schematic`, three corners) |
 | `axmel mc`, `axmel chip`, `axmel sheet` | not built yet: each says so with its row of signoff/pending and exits 2 | |
-| `make test` | the whole test, as above | 11.1 min |
+| `make test` | the whole test, as above | 31.4 min |
 
-The times of `axmel build block`, `axmel lib`, `axmel margins`, `axmel check wide` and `make test` are those of .ci/run on a clean clone of 0a304ac on 2026-12-20 (664 s in all, 16 s of it the venv). Each deck of the characteriser also simulates the extracted cml_bias, so `axmel lib` took 252 s there where the last run with the mirror took 112 s. `axmel lib` runs as many tasks at a time as the CPUs it may use (Characterisation, section Count budget). The bias benches were timed on the same day, one command at a time in a built tree, and the other commands one by one in a built tree with the machine otherwise idle. `axmel sim` exits as `signoff sim` does: with 1 while a row it prints is unmet or not measured, as mux2_select is until cml_mux2 exists.
+The times of `axmel build block`, `axmel lib`, `axmel margins`, `axmel check wide` and `make test` are those of .ci/run on a clean clone of afeeda1 on 2026-12-21 (1,903 s in all, 22 s of it the venv). Each deck of the characteriser also simulates the extracted cml_bias, and each constraint is searched at two loads, so `axmel lib` makes 4,119 runs. `axmel lib` runs as many tasks at a time as the CPUs it may use (Characterisation, section Count budget). The dc bench was timed on 2026-12-21 in a built tree, each command on a core of its own while CI ran on two others. The other bias benches and the other commands were timed on 2026-12-20, one by one in a built tree on an otherwise idle machine about twice as fast as the one of the CI run above (the sign-off step of the same design took 283 s there and 531 s here). `axmel sim` exits as `signoff sim` does: with 1 while a row it prints is unmet or not measured, as mux2_select is until cml_mux2 exists.
 
 `.venv/bin/python scripts/latch_sweep.py` reruns the search that sized the latches: the margin bench and the rate bench's latch divider on 90 candidate schematics, about 9 minutes on 8 cores (Circuits, section Toggle rate).
 
 Every bench reaches ngspice through axmel/spice.py, which fills the deck templates in benches/ and runs each deck in a folder of its own with one thread. The folder keeps the deck and a .spiceinit that loads the kit's OSDI models, so you can run a deck again by hand there with `ngspice -b`, for example `cd build/lib/work/typ/mcml_latch/constraints/session3 && ngspice -b session.sp`. The margins write build/margins/CELL/CORNER/margins.sp, the rate bench build/rate/UNIT/CORNER/CLOCK/rate.sp, `axmel bias --schematic` build/bias/schematic/CORNER/dc, startup/rampNns and loop/LOAD (latch or core2p), and the characteriser build/lib/work/CORNER/CELL/TASK/sessionN/session.sp.
 
-`signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner. `axmel sim mcml_msff --corner typ` runs it at one corner while you work. In the same way `signoff run` runs cml_bias's benches on the extracted netlists as its benches dc, startup and loop. On the same day `signoff sim signoff/mcml.toml dc --corner typ` took 14 s, `signoff sim signoff/mcml.toml startup` took 10 s for the three corners at once, and `signoff sim signoff/mcml.toml loop --corner slow` took 7 s.
+`signoff run` runs the same rate bench, as its bench rate, on the extracted cells at each corner. `axmel sim mcml_msff --corner typ` runs it at one corner while you work. In the same way `signoff run` runs cml_bias's benches on the extracted netlists as its benches dc, startup and loop. On 2026-12-21 `signoff sim signoff/mcml.toml dc --corner typ` took 36 s. On 2026-12-20 `signoff sim signoff/mcml.toml startup` took 10 s for the three corners at once, and `signoff sim signoff/mcml.toml loop --corner slow` took 7 s.
 
 `axmel --help`, `axmel check lvs`, `axmel sim`, `axmel margins`, `axmel rate`, `axmel bias`, `axmel lib` and `axmel specify` import no layout package. `axmel bias` reads mcml_array's rows from axmel.cells.rows, which is a plain list. `axmel check drc` and `axmel check wide` read GDS with KLayout's module klayout.db, and only `axmel build` imports gdsfactory. Bad input (an unknown cell, a schematic that lacks a device, an unreadable kit file, an open pin of the block) gives a one-line error and exit status 2. A command that fails leaves no GDS, LEF, Liberty, Verilog model or routed block that a later step could take as good.
 
