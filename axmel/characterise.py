@@ -22,9 +22,9 @@ LOADS = (0.001, 0.003, 0.006, 0.012, 0.024)
 CONSTRAINT_SLEWS = (0.020, 0.080)
 
 # A constraint table has no load index, so its value must hold at every load up to max_capacitance. A CML latch's
-# output is its own storage node, and a load slows the regeneration that decides a race, so each constraint is
-# searched at the lightest load and at max_capacitance and the table takes the greater.
-CONSTRAINT_LOADS = (LOADS[0], LOADS[-1])
+# output is its own storage node, and a load slows the regeneration that decides a race, so setup and pulse width
+# are searched at max_capacitance and hold, which a loaded output makes shorter, at the lightest load.
+CONSTRAINT_LOADS = {"setup": LOADS[-1], "pulse": LOADS[-1], "hold": LOADS[0]}
 PULSE_SLEW = 0.050
 QUICK = 0.050
 SLEW_SHARE = 0.6
@@ -675,19 +675,11 @@ def lockstep(kind, setting, searches, folder, tally):
 
 
 def constraint_task(kind, setting, chosen, folder, tally):
-    """{Constraint: table} of some constraints of a cell, each the worse of its tables at CONSTRAINT_LOADS, all
-    searched side by side."""
-    found = lockstep(kind, setting, {(constraint, load): constraint_runs(kind, constraint, setting.vdd, load)
-                                     for constraint in chosen for load in CONSTRAINT_LOADS}, folder, tally)
-    return {constraint: worst([found[(constraint, load)] for load in CONSTRAINT_LOADS]) for constraint in chosen}
-
-
-def worst(tables):
-    """The greatest value at each grid point of one constraint's tables at several loads."""
-    points = set(tables[0]) if tables else set()
-    if not points or any(set(table) != points for table in tables):
-        raise CharacteriseError(f"constraint tables over unlike grids: {[sorted(table) for table in tables]}")
-    return {point: spice.greatest(table[point] for table in tables) for point in sorted(points)}
+    """{Constraint: table} of some constraints of a cell, each at its load of CONSTRAINT_LOADS, searched side by
+    side."""
+    return lockstep(kind, setting, {constraint: constraint_runs(kind, constraint, setting.vdd,
+                                                                CONSTRAINT_LOADS[constraint.kind])
+                                    for constraint in chosen}, folder, tally)
 
 
 # Tasks

@@ -147,17 +147,17 @@ and 80 ps, and a pulse width is given at a CK slew of 50 ps. A pulse width is
 the worse of the two values that the pulse can store.
 
 A constraint table has no load index, so its value must hold at every load
-up to the outputs' max_capacitance. A CML latch's output is its own storage
-node, and a load on Q and QB slows the regeneration that decides a race.
-Each constraint is therefore searched twice, with every output at the
-lightest load (1 fF) and at max_capacitance (24 fF), each beside a relaxed
-run at the same load, and the table holds the greater of the two values.
-Setup and pulse width grow with the load and hold shrinks, because a loaded
-output follows a late D less readily. In the run of 2026-12-21 that first
-searched both loads, on the cells with 8 um clock switches, every setup and
-pulse width at every corner took its 24 fF value and every hold kept its
-1 fF value. mcml_latch's setup at typ, for example, was 42 ps at 1 fF and
-68 ps at 24 fF.
+up to the outputs' max_capacitance (24 fF). A CML latch's output is its own
+storage node, and a load on Q and QB slows the regeneration that decides a
+race, so setup and pulse width grow with the load, while hold shrinks,
+because a loaded output follows a late D less readily. Each setup and pulse
+width is therefore searched with every output at max_capacitance, and each
+hold at the lightest load (1 fF), each beside a relaxed run at the same
+load. Runs of 2026-12-21 that searched every constraint at both loads and
+kept the greater value, with the 8 um and with the 10.2 um clock switches,
+gave every setup and pulse width its 24 fF value and every hold its 1 fF
+value, at every corner. With the 8 um switches mcml_latch's setup at typ was
+42 ps at 1 fF and 68 ps at 24 fF.
 
 mcml_msff's setup (182 ps at typ) is 2.7 times a latch's, because the slave
 samples M, which follows D only after the master's own delay (82 to 91 ps at
@@ -192,8 +192,9 @@ characteriser does. On 2026-12-21 the test gave 181.6 ps (D rising) and
 tests/test_constraint_load.py races every setup, hold and pulse width of the
 committed Liberty at the first slew pair of its table, at every corner, with
 every output at 1 fF, 6 fF and max_capacitance, and fails if one does not
-pass. It also races each setup and pulse width 30% short of its value at
-max_capacitance, where it is found, and fails if that passes.
+pass, so a constraint whose worst load moves fails it. It also races each
+setup and pulse width 30% short of its value at max_capacitance, where it is
+found, and fails if that passes.
 
 Capacitance, leakage and energy
 -------------------------------
@@ -370,9 +371,8 @@ tests/test_characterise.py holds the project's own checks of the figures:
   tests/test_characterise.py: a pulse shorter than its ramps, the bisection
   and its moved brackets with the answers it gave before it shared sessions,
   the searches side by side (each gets its own waves back, in both orders of
-  the searches), the greater of the two loads' values at each grid point
-  (in both orders, and unlike grids or a missing value fail), and the pass
-  rules at their bounds.
+  the searches), the load each kind of constraint is searched at, and the
+  pass rules at their bounds.
 * The measurement chain, with no ngspice: two trimmed runs of mcml_latch's
   data sweep (tests/cases/characterise_sweep_light.txt and _heavy.txt),
   recorded on the mirror bias with 0.4 V inputs before the move and read

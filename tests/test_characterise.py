@@ -532,57 +532,31 @@ def test_constraint_task_covers_the_grid(monkeypatch, tmp_path, sessions):
     slews = characterise.CONSTRAINT_SLEWS
     assert found[setup] == {(i, j): pytest.approx(10 * slews[i] + slews[j]) for i in range(2) for j in range(2)}
     assert found[pulse] == {(0, 0): pytest.approx(11 * characterise.PULSE_SLEW)}
-    for load in characterise.CONSTRAINT_LOADS:
-        print(f"  at {load * 1e3:g} fF")
-        setups = [(slews, before) for kind, slews, before, at in calls if kind == "setup" and at == load]
-        assert len(setups) == 4 and setups[0][1] is None
-        for (slews, _), (following, before) in zip(setups, setups[1:]):
-            assert sum(slews[pin] != following[pin] for pin in ("CK", "D")) == 1
-            assert before == pytest.approx(10 * slews["CK"] + slews["D"])
-        assert [slews for kind, slews, _, at in calls if kind == "pulse" and at == load] == [
-            {"CK": characterise.PULSE_SLEW, "D": characterise.PULSE_SLEW}]
-    print("each pulse's one run shares the first session with the setup searches at both loads")
-    assert [len(tags) for _, tags in sessions] == [4, 2, 2, 2] and tally.sessions == 4
+    setups = [(slews, before) for kind, slews, before, _ in calls if kind == "setup"]
+    assert len(setups) == 4 and setups[0][1] is None
+    for (slews, _), (following, before) in zip(setups, setups[1:]):
+        assert sum(slews[pin] != following[pin] for pin in ("CK", "D")) == 1
+        assert before == pytest.approx(10 * slews["CK"] + slews["D"])
+    assert [slews for kind, slews, _, _ in calls if kind == "pulse"] == [{"CK": characterise.PULSE_SLEW,
+                                                                          "D": characterise.PULSE_SLEW}]
+    print("the pulse's one run shares the first session with the setup search's")
+    assert [len(tags) for _, tags in sessions] == [2, 1, 1, 1] and tally.sessions == 4
 
 
-@pytest.mark.parametrize("heavier", [True, False], ids=["heavy-worse", "light-worse"])
-def test_constraint_task_takes_the_worse_load_at_each_point(monkeypatch, tmp_path, sessions, heavier):
-    print("each grid point takes the greater value of the two loads, whichever load gives it")
-    heavy = characterise.CONSTRAINT_LOADS[-1]
+def test_constraint_task_searches_each_kind_at_its_load(monkeypatch, tmp_path, sessions):
+    print("setup and pulse width are searched at max_capacitance, hold at the lightest load")
+    loads = {}
 
     def fake_point(kind, constraint, slews, vdd, before, load):
-        yield from scripted(f"{load}{slews}", [1])
-        # Unequal at every point, and the worse load changes with the D slew
-        base = 10 * slews["CK"] + slews["D"]
-        worse = (load == heavy) == (heavier == (slews["D"] == characterise.CONSTRAINT_SLEWS[0]))
-        return base + (0.005 if worse else 0.0)
+        loads.setdefault(constraint.kind, set()).add(load)
+        yield from scripted(f"{constraint.kind}{slews}", [1])
+        return 0.01
 
     monkeypatch.setattr(characterise, "point_runs", fake_point)
-    setup = characterise.Constraint("setup", "setup_falling", 1, 1)
-    found = characterise.constraint_task(LATCH, fake_setting(), [setup], tmp_path, characterise.Tally())
-    slews = characterise.CONSTRAINT_SLEWS
-    assert found[setup] == {(i, j): pytest.approx(10 * slews[i] + slews[j] + 0.005) for i in range(2)
-                            for j in range(2)}
-
-
-def test_worst_takes_the_greatest_in_either_order():
-    print("the worse of two loads' tables is the greater value at each point, in either order")
-    light = {(0, 0): 0.040, (0, 1): 0.060}
-    heavy = {(0, 0): 0.070, (0, 1): 0.050}
-    for tables in ([light, heavy], [heavy, light]):
-        assert characterise.worst(tables) == {(0, 0): 0.070, (0, 1): 0.060}
-
-
-def test_worst_fails_on_missing_or_garbled_tables():
-    print("no tables, unlike grids and a value that is no number all fail")
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.worst([])
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.worst([{(0, 0): 0.04, (0, 1): 0.05}, {(0, 0): 0.04}])
-    with pytest.raises(characterise.CharacteriseError):
-        characterise.worst([{}, {}])
-    with pytest.raises(characterise.MeasureError):
-        characterise.worst([{(0, 0): 0.04}, {(0, 0): math.nan}])
+    characterise.constraint_task(FLOP, fake_setting(), characterise.constraints(FLOP), tmp_path, characterise.Tally())
+    print(f"  {loads}")
+    assert loads == {"setup": {characterise.LOADS[-1]}, "pulse": {characterise.LOADS[-1]},
+                     "hold": {characterise.LOADS[0]}}
 
 
 # Searches side by side
@@ -643,7 +617,7 @@ def test_search_that_raises_stops_its_task(monkeypatch, tmp_path, sessions):
         raise characterise.MeasureError("no bracket in this test")
 
     def fake_runs(kind, constraint, vdd, load):
-        return failing() if constraint.kind == "hold" else scripted(f"setup{load}", [1] * 5)
+        return failing() if constraint.kind == "hold" else scripted("setup", [1] * 5)
 
     monkeypatch.setattr(characterise, "constraint_runs", fake_runs)
     chosen = [characterise.Constraint("setup", "setup_falling", 1, 1), characterise.Constraint("hold", "hold_falling", 1, 0)]
